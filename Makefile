@@ -1,0 +1,115 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+
+PDK_ROOT ?= /opt/pdk
+KIT = ihp-sg13g2
+PYTHON = .venv/bin/python
+PYTHON_EXE ?= /opt/eda/bin/python
+NPROC := $(shell nproc)
+
+CELLS := $(strip $(file <cells/LIST))
+
+GENERATOR = build/cmake/beset
+VENV_STAMP = .venv/.installed
+TEMPLATE = tech/template.toml
+SHARED_CIRCUITS = $(wildcard cells/common.sp)
+
+# the klayout writer runs under the EDA python, or the venv's PyPI klayout where that is absent
+KLAYOUT_PYTHON = $(if $(wildcard $(PYTHON_EXE)),$(PYTHON_EXE),$(PYTHON))
+
+.PHONY: all venv generator views unit signoff test clean cell-list FORCE $(CELLS)
+
+all: cell-list $(CELLS)
+
+cell-list:
+	@if [ -z "$(strip $(CELLS))" ]; then echo "make: cells/LIST is missing or names no cell" >&2; exit 1; fi
+
+# venv
+
+venv: $(VENV_STAMP)
+
+$(VENV_STAMP): requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --disable-pip-version-check -q -r requirements.txt
+	touch $@
+
+# generator
+
+generator: $(GENERATOR)
+
+# Clear MAKEFLAGS so that the cmake build runs its own -j instead of warning about our jobserver.
+# The cells only rebuild when the link actually changed the executable.
+$(GENERATOR): FORCE | $(VENV_STAMP)
+	z3_root=$$($(PYTHON) -c 'import os, z3; print(os.path.dirname(z3.__file__))'); \
+	cmake -S . -B build/cmake -DZ3_ROOT="$$z3_root"; \
+	MAKEFLAGS= cmake --build build/cmake -j$(NPROC)
+
+# cells
+
+ifneq ($(CELLS),)
+$(CELLS): %: build/beset/%.json build/gds_klayout/%.gds
+endif
+
+# Remove the old views first, and the new ones if the run fails, so that a failed cell leaves nothing to judge.
+CELL_OUTPUTS = build/cdl/$*.cdl build/gds/$*.gds build/lef/$*.lef build/beset/$*.json build/beset/$*.shapes.json
+
+# every output is a product, never an intermediate for make to delete
+.NOTINTERMEDIATE: build/beset/%.json build/beset/%.shapes.json build/gds/%.gds build/lef/%.lef build/cdl/%.cdl
+
+build/beset/%.json build/beset/%.shapes.json build/gds/%.gds build/lef/%.lef build/cdl/%.cdl: \
+		cells/%.sp $(SHARED_CIRCUITS) $(TEMPLATE) $(GENERATOR)
+	@mkdir -p build/beset
+	@rm -f $(CELL_OUTPUTS)
+	$(GENERATOR) --pdk-root $(PDK_ROOT) --kit $(KIT) --template $(TEMPLATE) --circuit cells/$*.sp \
+		--cell $* --out build 2>&1 | tee build/beset/$*.log \
+		|| { rm -f $(CELL_OUTPUTS); echo "make: $* failed, see build/beset/$*.log" >&2; exit 1; }
+
+build/gds_klayout/%.gds: build/beset/%.shapes.json tools/gds_klayout.py | $(VENV_STAMP)
+	@mkdir -p build/gds_klayout
+	$(KLAYOUT_PYTHON) tools/gds_klayout.py $< $@ || { rm -f $@; exit 1; }
+
+# committed views
+
+views: cell-list $(CELLS:%=views/cdl/%.cdl) $(CELLS:%=views/lef/%.lef)
+
+views/cdl/%.cdl: build/cdl/%.cdl
+	cp $< $@
+
+views/lef/%.lef: build/lef/%.lef
+	cp $< $@
+
+# checks
+
+unit: generator
+	cd build/cmake && ctest --output-on-failure --no-tests=error -j$(NPROC)
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@mkdir -p build
+	signoff run signoff/beset.toml | tee build/signoff.log
+	@verdict=$$(tail -n 1 build/signoff.log); \
+	if ! [[ $$verdict =~ ^SIGNOFF\ (PASS|OPEN) ]]; then echo "make: signoff ended with: $$verdict" >&2; exit 1; fi
+
+# Every stage runs even after an earlier one fails, so the CI log shows them all.
+# The target fails if any stage did.
+STAGE = stage() { \
+	local name=$$1 start=$$(date +%s) status=0; shift; \
+	printf '\n=== %s started %s\n' "$$name" "$$(date -u '+%F %T')"; \
+	"$$@" || status=$$?; \
+	printf '=== %s ended %s after %ds, exit %d\n' "$$name" "$$(date -u '+%F %T')" $$(( $$(date +%s) - start )) $$status; \
+	return $$status; \
+}
+
+test:
+	@$(STAGE); failed=""; \
+	stage build $(MAKE) --no-print-directory -k all || failed="$$failed build"; \
+	stage unit $(MAKE) --no-print-directory unit || failed="$$failed unit"; \
+	stage signoff $(MAKE) --no-print-directory signoff || failed="$$failed signoff"; \
+	echo; echo "Open items (signoff/pending):"; \
+	cat signoff/pending || failed="$$failed pending"; \
+	if [ -n "$$failed" ]; then echo; echo "make test: failed:$$failed" >&2; exit 1; fi
+
+clean:
+	rm -rf build
+
+FORCE:

@@ -1,0 +1,25 @@
+* BESET building blocks shared by the cell descriptions
+
+* guard gate: an inverting C-element without keeper, so Y follows !A only while A and B agree
+* and floats otherwise. Stack devices keep the kit's single-stage widths (NMOS 0.74u, PMOS 1.12u).
+.subckt beset_guard A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+MP0 p1 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MP1 Y B p1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MN1 Y B n1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MN0 n1 A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+.ends
+
+* inverter, sized as sg13g2_inv_1
+.subckt beset_inv A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+.ends
+
+* transmission gate held on: NMOS gate at VDD, PMOS gate at VSS
+.subckt beset_tgate_on P Q VDD VSS
+*.PININFO P:B Q:B VDD:B VSS:B
+MP0 Q VSS P VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MN0 Q VDD P VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+.ends

@@ -1,0 +1,331 @@
+#include "layout.h"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+#include <set>
+#include <stdexcept>
+
+namespace beset {
+
+namespace {
+
+Coord half_up(Coord v, Coord grid) { return snap_up((v + 1) / 2, grid); }
+
+Coord area_length(Coord area_nm2, Coord width, Coord grid) {
+    return snap_up((area_nm2 + width - 1) / width, grid);
+}
+
+Shape shape(const std::string &layer, Rect r, const std::string &net = "", const std::string &purpose = "drawing") {
+    Shape s;
+    s.layer = layer;
+    s.purpose = purpose;
+    s.rect = r;
+    s.net = net;
+    return s;
+}
+
+}  // namespace
+
+Sizes Sizes::from(const Rules &r, Coord gate_length) {
+    Sizes z{};
+    z.grid = r.grid();
+    z.gate_length = gate_length;
+    if (gate_length < r.nm("Gat_a")) throw std::runtime_error("gate length below rule Gat_a");
+    z.cont = r.nm("Cnt_a");
+    z.cont_space = r.nm("Cnt_b");
+    z.cont_activ_enclosure = r.nm("Cnt_c");
+    z.cont_poly_enclosure = r.nm("Cnt_d");
+    z.poly_cont_to_activ = r.nm("Cnt_e");
+    z.activ_cont_to_gate = r.nm("Cnt_f");
+    z.activ_space = r.nm("Act_b");
+    z.poly_space = r.nm("Gat_b");
+    z.poly_endcap = r.nm("Gat_c");
+    z.poly_to_activ = r.nm("Gat_d");
+    z.m1_width = r.nm("M1_a");
+    z.m1_space = r.nm("M1_b");
+    z.m1_endcap = r.nm("M1_c1");
+    z.m1_area_nm2 = static_cast<Coord>(std::llround(r.um("M1_d") * 1e6));
+    z.m1_wide_space = r.nm("M1_e");
+    z.m1_wide_width = r.nm("M1_e_w");
+    z.m1_wide_run = r.nm("M1_e_cr");
+    z.via = r.nm("V1_a");
+    z.via_space = r.nm("V1_b");
+    z.via_m1_enclosure = r.nm("V1_c");
+    z.via_m1_endcap = r.nm("V1_c1");
+    z.m2_width = r.nm("Mn_a");
+    z.m2_space = r.nm("Mn_b");
+    z.m2_via_enclosure = r.nm("Mn_c");
+    z.m2_via_endcap = r.nm("Mn_c1");
+    z.m2_area_nm2 = static_cast<Coord>(std::llround(r.um("Mn_d") * 1e6));
+
+    z.half_pitch = snap_up(z.cont / 2 + z.activ_cont_to_gate + half_up(gate_length, z.grid), z.grid);
+    z.activ_ext = z.cont / 2 + z.cont_activ_enclosure;
+    Coord act_c = r.nm("Act_c");
+    if (z.half_pitch - gate_length / 2 + z.activ_ext < act_c) z.activ_ext = act_c + gate_length / 2 - z.half_pitch;
+
+    z.bar_half_height = std::max(z.via / 2 + z.via_m1_enclosure, z.m1_width / 2);
+    z.via_pad_half_x = z.via / 2 + z.via_m1_endcap;
+    // Metal1 over a gate contact holds a Via1 landing and meets the minimum area on its own, so every
+    // wire that reaches it may be short
+    z.gate_pad_half_x = std::max(z.via_pad_half_x, z.cont / 2 + z.m1_endcap);
+    z.gate_pad_half_y = std::max(z.bar_half_height, half_up(area_length(z.m1_area_nm2, 2 * z.gate_pad_half_x, z.grid), z.grid));
+    z.poly_pad_half = z.cont / 2 + z.cont_poly_enclosure;
+    z.m2_min_length = area_length(z.m2_area_nm2, z.m2_width, z.grid);
+    z.m2_end_past_via = z.via / 2 + z.m2_via_endcap;
+    if (z.m2_width < z.via + 2 * z.m2_via_enclosure) z.m2_width = z.via + 2 * z.m2_via_enclosure;
+    return z;
+}
+
+double rect_gap(const Rect &a, const Rect &b) {
+    double dx = std::max<Coord>({0, b.x0 - a.x1, a.x0 - b.x1});
+    double dy = std::max<Coord>({0, b.y0 - a.y1, a.y0 - b.y1});
+    return std::sqrt(dx * dx + dy * dy);
+}
+
+bool rects_overlap(const Rect &a, const Rect &b) {
+    return std::min(a.x1, b.x1) > std::max(a.x0, b.x0) && std::min(a.y1, b.y1) > std::max(a.y0, b.y0);
+}
+
+namespace {
+
+bool has_tie_column(const Placement &p, const Circuit &c) {
+    int last = p.columns - 1;
+    for (int idx : {p.nmos_at[last], p.pmos_at[last]})
+        if (idx >= 0 && is_tie(c.devices[idx])) return true;
+    return false;
+}
+
+struct TieEscape {
+    Coord x_strap_vss, x_strap_vdd;
+};
+
+TieEscape tie_positions(Coord x_last_slot, const Sizes &z) {
+    TieEscape t;
+    t.x_strap_vss = x_last_slot + std::max(z.activ_ext + z.poly_cont_to_activ + z.cont / 2,
+                                           z.m1_width + z.m1_space);
+    t.x_strap_vss = snap_up(t.x_strap_vss - x_last_slot, z.grid) + x_last_slot;
+    t.x_strap_vdd = t.x_strap_vss + z.m1_width + z.m1_space;
+    return t;
+}
+
+}  // namespace
+
+Coord left_extent(const Sizes &z) {
+    return std::max(z.activ_ext + z.activ_space / 2, z.poly_pad_half + z.poly_space / 2);
+}
+
+Coord right_extent(const Circuit &c, const Placement &p, const Sizes &z) {
+    Coord span = 2 * p.columns * z.half_pitch;
+    if (has_tie_column(p, c)) {
+        TieEscape t = tie_positions(span, z);
+        return t.x_strap_vdd + std::max(z.poly_pad_half + z.poly_space / 2, z.m1_width / 2 + z.m1_space / 2);
+    }
+    return span + left_extent(z);
+}
+
+DeviceLayout build_devices(const Circuit &c, const Placement &p, Coord width, Coord x0, const Sizes &z,
+                           const Template &t) {
+    DeviceLayout L;
+    L.width = width;
+    L.height = t.height;
+    L.x0 = x0;
+    const Coord H = t.height, W = width;
+    const int slots = 2 * p.columns + 1;
+    for (int s = 0; s < slots; ++s) L.slot_x.push_back(x0 + s * z.half_pitch);
+
+    // boundary, wells, implants, taps and rails
+    L.base.push_back(shape("prBoundary", {0, 0, W, H}, "", "boundary"));
+    L.base.push_back(shape("NWell", {-t.nwell_overhang, t.nwell_y0, W + t.nwell_overhang, t.nwell_y1}));
+    L.base.push_back(shape("pSD", {-t.psd_overhang, t.psd_tap_y0, W + t.psd_overhang, t.psd_tap_y1}));
+    L.base.push_back(shape("pSD", {-t.psd_overhang, t.psd_pmos_y0, W + t.psd_overhang, t.psd_pmos_y1}));
+    L.base.push_back(shape("Activ", {0, t.ptap_y0, W, t.ptap_y1}, "VSS"));
+    L.base.push_back(shape("Activ", {0, t.ntap_y0, W, t.ntap_y1}, "VDD"));
+    Coord ptap_mid = (t.ptap_y0 + t.ptap_y1) / 2, ntap_mid = (t.ntap_y0 + t.ntap_y1) / 2;
+    for (Coord x = t.tap_cont_first; x <= W - t.tap_cont_first; x += t.tap_cont_pitch) {
+        L.base.push_back(shape("Cont", {x - z.cont / 2, ptap_mid - z.cont / 2, x + z.cont / 2, ptap_mid + z.cont / 2}, "VSS"));
+        L.base.push_back(shape("Cont", {x - z.cont / 2, ntap_mid - z.cont / 2, x + z.cont / 2, ntap_mid + z.cont / 2}, "VDD"));
+    }
+    Rect vss_rail{0, -t.rail_half_width, W, t.rail_half_width};
+    Rect vdd_rail{0, H - t.rail_half_width, W, H + t.rail_half_width};
+    L.metal1.push_back({vss_rail, "VSS", "rail"});
+    L.metal1.push_back({vdd_rail, "VDD", "rail"});
+
+    // how many places each diffusion net is reached from
+    std::map<std::string, std::set<std::pair<int, int>>> diffusion_places;  // net -> (row, slot)
+    std::set<std::string> gate_nets, ports;
+    for (const auto &pi : c.ports) ports.insert(pi.name);
+    for (const Mos &m : c.devices) gate_nets.insert(m.gate);
+    for (int row = 0; row < 2; ++row) {
+        const auto &at = row == 0 ? p.nmos_at : p.pmos_at;
+        for (int col = 0; col < p.columns; ++col) {
+            if (at[col] < 0) continue;
+            const Mos &m = c.devices[at[col]];
+            diffusion_places[left_net(m, p.flip[at[col]])].insert({row, 2 * col});
+            diffusion_places[right_net(m, p.flip[at[col]])].insert({row, 2 * col + 2});
+        }
+    }
+
+    Coord nmos_top_max = t.nmos_activ_y0, pmos_bottom_min = t.pmos_activ_y1;
+
+    // diffusion rows
+    for (int row = 0; row < 2; ++row) {
+        const auto &at = row == 0 ? p.nmos_at : p.pmos_at;
+        int col = 0;
+        while (col < p.columns) {
+            if (at[col] < 0) { ++col; continue; }
+            int first = col;
+            while (col + 1 < p.columns && at[col + 1] >= 0) ++col;
+            int last = col;
+            ++col;
+
+            Coord w = c.devices[at[first]].w_nm;
+            Coord y0 = row == 0 ? t.nmos_activ_y0 : t.pmos_activ_y1 - w;
+            Coord y1 = row == 0 ? t.nmos_activ_y0 + w : t.pmos_activ_y1;
+            if (row == 0) nmos_top_max = std::max(nmos_top_max, y1);
+            else pmos_bottom_min = std::min(pmos_bottom_min, y0);
+            L.base.push_back(shape("Activ", {L.slot_x[2 * first] - z.activ_ext, y0, L.slot_x[2 * last + 2] + z.activ_ext, y1}));
+
+            // contacts and their Metal1 strips
+            for (int s = 2 * first; s <= 2 * last + 2; s += 2) {
+                int dev = s / 2 <= last && s / 2 >= first ? at[s / 2] : at[s / 2 - 1];
+                const Mos &m = c.devices[dev];
+                std::string net = (s / 2 <= last && s / 2 >= first) ? left_net(m, p.flip[dev]) : right_net(m, p.flip[dev]);
+                bool contacted = ports.count(net) || is_supply(net) || gate_nets.count(net) ||
+                                 diffusion_places[net].size() > 1;
+                if (!contacted) continue;
+                Coord pitch = z.cont + z.cont_space;
+                Coord room = w - 2 * z.cont_activ_enclosure;
+                int n = static_cast<int>((room + z.cont_space) / pitch);
+                if (n < 1) throw std::runtime_error("device " + m.name + " is too narrow for a contact");
+                Coord span = n * z.cont + (n - 1) * z.cont_space;
+                Coord cy0 = y0 + ((w - span) / 2 / z.grid) * z.grid;
+                Coord x = L.slot_x[s];
+                for (int k = 0; k < n; ++k) {
+                    Coord yk = cy0 + k * pitch;
+                    L.base.push_back(shape("Cont", {x - z.cont / 2, yk, x + z.cont / 2, yk + z.cont}, net));
+                }
+                Rect strip{x - z.m1_width / 2, cy0 - z.m1_endcap, x + z.m1_width / 2, cy0 + span + z.m1_endcap};
+                Coord need = area_length(z.m1_area_nm2, z.m1_width, z.grid);
+                if (strip.height() < need) {
+                    Coord grow = half_up(need - strip.height(), z.grid);
+                    strip.y0 -= grow;
+                    strip.y1 += grow;
+                }
+                if (net == "VSS") strip.y0 = -t.rail_half_width;
+                if (net == "VDD") strip.y1 = H + t.rail_half_width;
+                L.metal1.push_back({strip, net, "strip"});
+            }
+        }
+    }
+
+    // Metal1 tracks in the middle that can carry a gate contact
+    for (int j = 1; j < t.m1_tracks; ++j) {
+        Coord y = t.m1_track_y(j);
+        bool clear = y - z.poly_pad_half >= nmos_top_max + z.poly_to_activ &&
+                     y - z.cont / 2 >= nmos_top_max + z.poly_cont_to_activ &&
+                     y + z.poly_pad_half <= pmos_bottom_min - z.poly_to_activ &&
+                     y + z.cont / 2 <= pmos_bottom_min - z.poly_cont_to_activ;
+        if (clear) L.pad_tracks.push_back(j);
+    }
+    if (L.pad_tracks.empty()) throw std::runtime_error("no Metal1 track between the rows can hold a gate contact");
+    // one track, the one nearest the middle, so that a stem always reaches its contact
+    {
+        Coord middle = (nmos_top_max + pmos_bottom_min) / 2;
+        int best = L.pad_tracks.front();
+        for (int j : L.pad_tracks)
+            if (std::llabs(t.m1_track_y(j) - middle) < std::llabs(t.m1_track_y(best) - middle)) best = j;
+        L.pad_tracks = {best};
+    }
+
+    // gate columns
+    for (int col = 0; col < p.columns; ++col) {
+        int n = p.nmos_at[col], q = p.pmos_at[col];
+        if (n < 0 && q < 0) continue;
+        Coord xg = L.slot_x[2 * col + 1];
+        Coord half_l = z.gate_length / 2;
+        bool tie = (n >= 0 && is_tie(c.devices[n])) || (q >= 0 && is_tie(c.devices[q]));
+
+        if (tie) {
+            // held-on pair: each half leaves through the middle to a contact right of the last diffusion,
+            // and a Metal1 strap takes it to the opposite rail
+            TieEscape e = tie_positions(L.slot_x.back() - x0, z);
+            Coord xs = x0 + e.x_strap_vss, xd = x0 + e.x_strap_vdd;
+            Coord arm_n0 = nmos_top_max + z.poly_to_activ, arm_n1 = arm_n0 + z.gate_length;
+            Coord arm_p1 = pmos_bottom_min - z.poly_to_activ, arm_p0 = arm_p1 - z.gate_length;
+            if (arm_p0 - arm_n1 < z.poly_space) throw std::runtime_error("no room between the rows for a held-on gate pair");
+            if (n >= 0) {
+                const Mos &m = c.devices[n];
+                if (m.gate != "VDD") throw std::runtime_error("NMOS " + m.name + " held by a gate other than VDD");
+                Coord yc = arm_n1 - z.poly_pad_half;
+                L.base.push_back(shape("GatPoly", {xg - half_l, t.nmos_activ_y0 - z.poly_endcap, xg + half_l, arm_n1}, "VDD"));
+                L.base.push_back(shape("GatPoly", {xg - half_l, arm_n0, xd, arm_n1}, "VDD"));
+                L.base.push_back(shape("GatPoly", {xd - z.poly_pad_half, yc - z.poly_pad_half, xd + z.poly_pad_half, yc + z.poly_pad_half}, "VDD"));
+                L.base.push_back(shape("Cont", {xd - z.cont / 2, yc - z.cont / 2, xd + z.cont / 2, yc + z.cont / 2}, "VDD"));
+                L.metal1.push_back({{xd - z.m1_width / 2, yc - z.cont / 2 - z.m1_endcap, xd + z.m1_width / 2, H + t.rail_half_width}, "VDD", "strap"});
+                L.poly.push_back({xg - half_l, t.nmos_activ_y0 - z.poly_endcap, xg + half_l, arm_n1});
+                L.poly.push_back({xg - half_l, arm_n0, xd + z.poly_pad_half, arm_n1});
+            }
+            if (q >= 0) {
+                const Mos &m = c.devices[q];
+                if (m.gate != "VSS") throw std::runtime_error("PMOS " + m.name + " held by a gate other than VSS");
+                Coord yc = arm_n1 + z.poly_space + z.poly_pad_half;
+                if (yc - z.poly_pad_half > arm_p1 || yc + z.poly_pad_half < arm_p0)
+                    throw std::runtime_error("PMOS hold contact does not meet its arm");
+                L.base.push_back(shape("GatPoly", {xg - half_l, arm_p0, xg + half_l, t.pmos_activ_y1 + z.poly_endcap}, "VSS"));
+                L.base.push_back(shape("GatPoly", {xg - half_l, arm_p0, xs, arm_p1}, "VSS"));
+                L.base.push_back(shape("GatPoly", {xs - z.poly_pad_half, yc - z.poly_pad_half, xs + z.poly_pad_half, yc + z.poly_pad_half}, "VSS"));
+                L.base.push_back(shape("Cont", {xs - z.cont / 2, yc - z.cont / 2, xs + z.cont / 2, yc + z.cont / 2}, "VSS"));
+                L.metal1.push_back({{xs - z.m1_width / 2, -t.rail_half_width, xs + z.m1_width / 2, yc + z.cont / 2 + z.m1_endcap}, "VSS", "strap"});
+                L.poly.push_back({xg - half_l, arm_p0, xg + half_l, t.pmos_activ_y1 + z.poly_endcap});
+                L.poly.push_back({xg - half_l, arm_p0, xs + z.poly_pad_half, arm_p1});
+            }
+            continue;
+        }
+
+        std::string net = n >= 0 ? c.devices[n].gate : c.devices[q].gate;
+        for (int j : L.pad_tracks) {
+            Coord yc = t.m1_track_y(j);
+            Coord lo = n >= 0 ? t.nmos_activ_y0 - z.poly_endcap : yc - z.poly_pad_half;
+            Coord hi = q >= 0 ? t.pmos_activ_y1 + z.poly_endcap : yc + z.poly_pad_half;
+            Rect stem{xg - half_l, lo, xg + half_l, hi};
+            if (j == L.pad_tracks.front()) {
+                L.base.push_back(shape("GatPoly", stem, net));
+                L.poly.push_back(stem);
+            }
+            for (int shift : {-1, 0, 1}) {
+                GateOption o;
+                o.column = col;
+                o.net = net;
+                o.xc = xg + shift * z.half_pitch;
+                o.yc = yc;
+                o.poly = {std::min(xg - half_l, o.xc - z.poly_pad_half), yc - z.poly_pad_half,
+                          std::max(xg + half_l, o.xc + z.poly_pad_half), yc + z.poly_pad_half};
+                o.cont = {o.xc - z.cont / 2, yc - z.cont / 2, o.xc + z.cont / 2, yc + z.cont / 2};
+                o.metal = {o.xc - z.gate_pad_half_x, yc - z.gate_pad_half_y, o.xc + z.gate_pad_half_x, yc + z.gate_pad_half_y};
+                if (o.poly.x0 < z.poly_space / 2 || o.poly.x1 > W - z.poly_space / 2) continue;
+                if (o.metal.x0 < z.m1_space / 2 || o.metal.x1 > W - z.m1_space / 2) continue;
+                L.gate_options.push_back(o);
+            }
+        }
+    }
+
+    // an option whose poly comes too close to another column's fixed poly is dropped
+    std::vector<GateOption> kept;
+    for (const GateOption &o : L.gate_options) {
+        bool ok = true;
+        Coord xg = L.slot_x[2 * o.column + 1];
+        for (const Rect &r : L.poly) {
+            bool own = r.x0 <= xg && r.x1 >= xg && r.x1 - r.x0 == z.gate_length;
+            if (own) continue;
+            if (rects_overlap(r, o.poly) || rect_gap(r, o.poly) < z.poly_space) ok = false;
+        }
+        if (ok) kept.push_back(o);
+    }
+    L.gate_options = kept;
+
+    for (const FixedMetal &m : L.metal1) L.base.push_back(shape("Metal1", m.rect, m.net));
+    return L;
+}
+
+}  // namespace beset

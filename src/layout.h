@@ -1,0 +1,69 @@
+// Geometry core: the fixed shapes that a placement implies, and the sizes that the router works with.
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "cdl.h"
+#include "geometry.h"
+#include "place.h"
+#include "rules.h"
+#include "tmpl.h"
+
+namespace beset {
+
+// rule values in nm and the lengths derived from them
+struct Sizes {
+    Coord grid, gate_length;
+    Coord cont, cont_space, cont_activ_enclosure, cont_poly_enclosure, poly_cont_to_activ, activ_cont_to_gate;
+    Coord half_pitch;     // diffusion contact centre to gate centre
+    Coord activ_ext;      // Activ beyond the outer contact centre
+    Coord activ_space, poly_space, poly_endcap, poly_to_activ;
+    Coord m1_width, m1_space, m1_endcap, m1_area_nm2, m1_wide_space, m1_wide_width, m1_wide_run;
+    Coord via, via_space, via_m1_enclosure, via_m1_endcap;
+    Coord m2_width, m2_space, m2_via_enclosure, m2_via_endcap, m2_area_nm2;
+    Coord bar_half_height;  // horizontal Metal1 wires are as tall as a Via1 landing
+    Coord via_pad_half_x;   // Metal1 around a Via1, endcaps along x
+    Coord gate_pad_half_x, gate_pad_half_y;  // Metal1 over a gate contact
+    Coord poly_pad_half;    // GatPoly around a gate contact
+    Coord m2_min_length;
+    Coord m2_end_past_via;  // Metal2 end beyond a via centre
+
+    static Sizes from(const Rules &rules, Coord gate_length);
+};
+
+struct GateOption {
+    int column = -1;
+    std::string net;
+    Coord xc = 0, yc = 0;
+    Rect poly, cont, metal;
+};
+
+struct FixedMetal {
+    Rect rect;
+    std::string net;
+    std::string what;  // rail, strip, strap
+};
+
+struct DeviceLayout {
+    Coord width = 0, height = 0, x0 = 0;
+    std::vector<Coord> slot_x;
+    std::vector<Shape> base;          // every fixed shape on every layer
+    std::vector<FixedMetal> metal1;   // the fixed Metal1 pieces, with nets
+    std::vector<Rect> poly;           // fixed GatPoly, for the gate-contact options
+    std::vector<GateOption> gate_options;
+    std::vector<int> pad_tracks;      // Metal1 tracks where gate contacts sit
+};
+
+// the extent that the devices need right of x0, and left of x0
+Coord right_extent(const Circuit &c, const Placement &p, const Sizes &z);
+Coord left_extent(const Sizes &z);
+
+DeviceLayout build_devices(const Circuit &c, const Placement &p, Coord width, Coord x0, const Sizes &z,
+                           const Template &t);
+
+// Euclidean gap between two rectangles, 0 when they touch or overlap
+double rect_gap(const Rect &a, const Rect &b);
+bool rects_overlap(const Rect &a, const Rect &b);  // a shared area, not only an edge
+
+}  // namespace beset

@@ -1,0 +1,252 @@
+#include <chrono>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <set>
+#include <string>
+
+#include "cdl.h"
+#include "gds.h"
+#include "layout.h"
+#include "lef.h"
+#include "place.h"
+#include "report.h"
+#include "route.h"
+#include "rules.h"
+#include "solve.h"
+#include "tmpl.h"
+
+using namespace beset;
+
+namespace {
+
+struct Options {
+    std::string pdk_root, kit = "ihp-sg13g2", template_path = "tech/template.toml", circuit, cell, out = "build";
+    std::string supplement_path = "tech/rules_supplement.toml";
+    SolveSettings solve;
+    int max_extra_columns = 4;
+    int placements_per_width = 4;
+};
+
+void usage() {
+    std::fprintf(stderr,
+                 "usage: beset --circuit cells/CELL.sp --cell CELL [--pdk-root DIR] [--kit ihp-sg13g2]\n"
+                 "             [--template tech/template.toml] [--rule-supplement tech/rules_supplement.toml]\n"
+                 "             [--out build] [--seed N] [--rlimit N]\n");
+}
+
+Options parse(int argc, char **argv) {
+    Options o;
+    if (const char *p = std::getenv("PDK_ROOT")) o.pdk_root = p;
+    for (int i = 1; i < argc; ++i) {
+        std::string a = argv[i];
+        auto value = [&]() -> std::string {
+            if (i + 1 >= argc) throw std::runtime_error("option " + a + " needs a value");
+            return argv[++i];
+        };
+        if (a == "--pdk-root") o.pdk_root = value();
+        else if (a == "--kit") o.kit = value();
+        else if (a == "--template") o.template_path = value();
+        else if (a == "--rule-supplement") o.supplement_path = value();
+        else if (a == "--circuit") o.circuit = value();
+        else if (a == "--cell") o.cell = value();
+        else if (a == "--out") o.out = value();
+        else if (a == "--seed") o.solve.seed = static_cast<unsigned>(std::stoul(value()));
+        else if (a == "--rlimit") o.solve.rlimit = std::stoull(value());
+        else throw std::runtime_error("unknown option " + a);
+    }
+    if (o.circuit.empty() || o.cell.empty()) throw std::runtime_error("--circuit and --cell are required");
+    if (o.pdk_root.empty()) throw std::runtime_error("no --pdk-root given and PDK_ROOT is not set");
+    return o;
+}
+
+void write_text(const std::string &path, const std::string &text) {
+    std::filesystem::create_directories(std::filesystem::path(path).parent_path());
+    std::ofstream f(path, std::ios::binary);
+    if (!f) throw std::runtime_error("cannot write " + path);
+    f << text;
+}
+
+using Clock = std::chrono::steady_clock;
+double since(Clock::time_point t0) { return std::chrono::duration<double>(Clock::now() - t0).count(); }
+
+// x0 choices for the leftmost diffusion slot: the extremes, and positions that put a slot on a Metal2 track
+std::vector<Coord> origin_choices(Coord lo, Coord hi, const Sizes &z, const Template &t) {
+    std::set<Coord> picks{lo};
+    for (Coord x = lo; x <= hi; x += z.grid) {
+        if (x % t.m2_pitch == 0 || (x + z.half_pitch) % t.m2_pitch == 0) picks.insert(x);
+        if (picks.size() >= 3) break;
+    }
+    return {picks.begin(), picks.end()};
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+    Options opt;
+    try {
+        opt = parse(argc, argv);
+    } catch (const std::exception &e) {
+        std::fprintf(stderr, "beset: %s\n", e.what());
+        usage();
+        return 2;
+    }
+
+    CellReport report;
+    report.cell = opt.cell;
+    try {
+        auto t_start = Clock::now();
+        Rules rules = Rules::load(opt.pdk_root, opt.kit);
+        rules.add_supplement(opt.supplement_path);
+        Template tmpl = Template::load(opt.template_path);
+        Circuit circuit = read_cdl(opt.circuit, opt.cell);
+        report.stage_seconds["read"] = since(t_start);
+
+        std::set<Coord> lengths;
+        for (const Mos &m : circuit.devices) lengths.insert(m.l_nm);
+        if (lengths.size() != 1) throw std::runtime_error("cell " + opt.cell + ": every device must have one gate length");
+        Sizes z = Sizes::from(rules, *lengths.begin());
+
+        z3::context ctx;
+        Checker checker(ctx, opt.solve, opt.cell);
+
+        int lower = column_lower_bound(circuit);
+        std::printf("cell %s: %zu devices, column lower bound %d\n", opt.cell.c_str(), circuit.devices.size(), lower);
+
+        auto t_place = Clock::now();
+        double route_seconds = 0;
+        bool done = false;
+        RouteResult best;
+        DeviceLayout best_layout;
+        Placement best_place;
+        int best_sites = 0;
+        for (int columns = lower; columns <= lower + opt.max_extra_columns && !done; ++columns) {
+            z3::context pctx;
+            Checker pcheck(pctx, opt.solve, opt.cell);
+            int sites_guess = 0;
+            Placer placer(pctx, pcheck, circuit, columns, sites_guess);
+            Placement p;
+            for (int k = 0; k < opt.placements_per_width && placer.next(p); ++k) {
+                Coord need = left_extent(z) + right_extent(circuit, p, z);
+                Coord width = snap_up(need, tmpl.site_width);
+                int sites = static_cast<int>(width / tmpl.site_width);
+                Coord lo = left_extent(z), hi = width - right_extent(circuit, p, z);
+                for (Coord x0 : origin_choices(lo, hi, z, tmpl)) {
+                    DeviceLayout L = build_devices(circuit, p, width, x0, z, tmpl);
+                    auto t_route = Clock::now();
+                    std::string stage = "routing/columns=" + std::to_string(columns) + "/placement=" +
+                                        std::to_string(k + 1) + "/x0=" + std::to_string(x0);
+                    z3::context rctx;
+                    Checker rcheck(rctx, opt.solve, opt.cell);
+                    RouteResult r = route_cell(rctx, rcheck, circuit, L, z, tmpl, sites, stage);
+                    route_seconds += since(t_route);
+                    for (const SolveRecord &rec : rcheck.records()) report.solves.push_back(rec);
+                    if (r.routed && (!done || r.objective.better_than(best.objective))) {
+                        best = r;
+                        best_layout = L;
+                        best_place = p;
+                        best_sites = sites;
+                        done = true;
+                    }
+                }
+            }
+            for (const SolveRecord &rec : pcheck.records()) report.solves.push_back(rec);
+        }
+        report.stage_seconds["place_and_route"] = since(t_place);
+        report.stage_seconds["routing"] = route_seconds;
+        if (!done) {
+            std::fprintf(stderr, "beset: cell %s: no placement routes within %d columns above the lower bound %d\n",
+                         opt.cell.c_str(), opt.max_extra_columns, lower);
+            return 1;
+        }
+
+        // the cell's shapes
+        auto t_write = Clock::now();
+        CellGeometry g;
+        g.name = opt.cell;
+        g.width = best_layout.width;
+        g.height = best_layout.height;
+        g.site = tmpl.site;
+        g.site_width = tmpl.site_width;
+        for (const PortInfo &pi : circuit.ports) {
+            Pin pin;
+            pin.name = pi.name;
+            if (pi.name == "VDD") pin.use = PinUse::Power, pin.direction = PinDirection::InOut;
+            else if (pi.name == "VSS") pin.use = PinUse::Ground, pin.direction = PinDirection::InOut;
+            else pin.direction = pi.direction == 'O' ? PinDirection::Output : pi.direction == 'B' ? PinDirection::InOut : PinDirection::Input;
+            g.pins.push_back(pin);
+        }
+        g.shapes = best_layout.base;
+        for (const Shape &s : best.shapes) g.shapes.push_back(s);
+
+        // pin purpose copies and labels
+        std::set<std::string> pin_names;
+        for (const Pin &p : g.pins) pin_names.insert(p.name);
+        std::vector<Shape> pin_shapes;
+        std::map<std::string, Rect> label_at;
+        for (const Shape &s : g.shapes) {
+            if (s.layer != "Metal1" || !pin_names.count(s.net)) continue;
+            Shape p = s;
+            p.purpose = "pin";
+            pin_shapes.push_back(p);
+            bool rail = (s.net == "VDD" || s.net == "VSS") && s.rect.width() == g.width;
+            if (rail || (!is_supply(s.net) && !label_at.count(s.net))) label_at[s.net] = s.rect;
+        }
+        for (const Shape &p : pin_shapes) g.shapes.push_back(p);
+        for (const Pin &p : g.pins) {
+            Coord x, y;
+            auto hp = best.hit_points.find(p.name);
+            if (hp != best.hit_points.end() && !hp->second.empty()) {
+                x = hp->second.front().first;
+                y = hp->second.front().second;
+            } else if (label_at.count(p.name)) {
+                const Rect &r = label_at.at(p.name);
+                x = (r.x0 + r.x1) / 2;
+                y = (r.y0 + r.y1) / 2;
+            } else {
+                throw std::runtime_error("pin " + p.name + " has no Metal1 to label");
+            }
+            g.labels.push_back({"Metal1", x, y, p.name});
+        }
+
+        std::string cdl = "* generated by beset from " + opt.circuit + "; do not edit\n" + write_cdl(circuit);
+        write_text(opt.out + "/cdl/" + opt.cell + ".cdl", cdl);
+        std::filesystem::create_directories(opt.out + "/gds");
+        write_gds(opt.out + "/gds/" + opt.cell + ".gds", g, tmpl);
+        write_text(opt.out + "/lef/" + opt.cell + ".lef", lef_text(g));
+        write_text(opt.out + "/beset/" + opt.cell + ".shapes.json", shapes_json(g));
+        report.stage_seconds["write"] = since(t_write);
+
+        report.width_nm = g.width;
+        report.width_sites = best_sites;
+        for (const std::string &p : pin_names) {
+            if (is_supply(p)) continue;
+            report.hit_points[p] = static_cast<int>(best.hit_points[p].size());
+            report.hit_point_xy[p] = best.hit_points[p];
+        }
+        report.metal2_tracks_used = best.metal2_tracks;
+        report.metal2_segments = best.objective.metal2_segments;
+        for (int col = 0; col < best_place.columns; ++col) {
+            int n = best_place.nmos_at[col], q = best_place.pmos_at[col];
+            report.row_order_nmos.push_back(n >= 0 ? circuit.devices[n].name : "");
+            report.row_order_pmos.push_back(q >= 0 ? circuit.devices[q].name : "");
+        }
+        report.stage_seconds["total"] = since(t_start);
+        write_text(opt.out + "/beset/" + opt.cell + ".json", report_json(report));
+
+        std::printf("cell %s: %d sites (%.3f um), min pin hit points %d, total %d, Metal2 segments %d\n",
+                    opt.cell.c_str(), best_sites, g.width / 1000.0, best.objective.min_pin_hits,
+                    best.objective.total_hits, best.objective.metal2_segments);
+        for (auto &[stage, sec] : report.stage_seconds) std::printf("stage %s %s wall_s=%.2f\n", opt.cell.c_str(), stage.c_str(), sec);
+        return 0;
+    } catch (const SolveFailure &e) {
+        std::fprintf(stderr, "beset: %s\n", e.what());
+        return 3;
+    } catch (const std::exception &e) {
+        std::fprintf(stderr, "beset: cell %s: %s\n", opt.cell.c_str(), e.what());
+        return 1;
+    }
+}

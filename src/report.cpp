@@ -1,0 +1,61 @@
+#include "report.h"
+
+#include <nlohmann/json.hpp>
+
+namespace beset {
+
+using nlohmann::json;
+
+std::string report_json(const CellReport &r) {
+    json solves = json::array();
+    for (const SolveRecord &s : r.solves)
+        solves.push_back({{"stage", s.stage},
+                          {"width_sites", s.width_sites},
+                          {"status", s.status},
+                          {"rlimit_used", s.rlimit_used},
+                          {"rlimit_limit", s.rlimit_limit},
+                          {"wall_seconds", s.wall_seconds}});
+
+    json hit_point_xy = json::object();
+    for (const auto &[pin, points] : r.hit_point_xy) {
+        json list = json::array();
+        for (const auto &[x, y] : points)
+            list.push_back({x, y});
+        hit_point_xy[pin] = list;
+    }
+
+    json doc = {{"cell", r.cell},
+                {"width_sites", r.width_sites},
+                {"width_nm", r.width_nm},
+                {"hit_points", json(r.hit_points)},
+                {"hit_point_xy", hit_point_xy},
+                {"metal2_tracks_used", json(r.metal2_tracks_used)},
+                {"metal2_segments", r.metal2_segments},
+                {"row_order_nmos", json(r.row_order_nmos)},
+                {"row_order_pmos", json(r.row_order_pmos)},
+                {"solves", solves},
+                {"stage_seconds", json(r.stage_seconds)}};
+    return doc.dump(2) + "\n";
+}
+
+std::string shapes_json(const CellGeometry &cell) {
+    json shapes = json::array();
+    for (const Shape &s : cell.shapes)
+        shapes.push_back({{"layer", s.layer},
+                          {"purpose", s.purpose},
+                          {"rect", {{"x0", s.rect.x0}, {"y0", s.rect.y0}, {"x1", s.rect.x1}, {"y1", s.rect.y1}}},
+                          {"net", s.net}});
+
+    json labels = json::array();
+    for (const Label &l : cell.labels)
+        labels.push_back({{"layer", l.layer}, {"x", l.x}, {"y", l.y}, {"text", l.text}});
+
+    json doc = {{"cell", cell.name},
+                {"width", cell.width},
+                {"height", cell.height},
+                {"shapes", shapes},
+                {"labels", labels}};
+    return doc.dump(2) + "\n";
+}
+
+}  // namespace beset

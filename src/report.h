@@ -1,0 +1,38 @@
+// build/beset/CELL.json: what the generator found and how each solve went.
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "geometry.h"
+
+namespace beset {
+
+struct SolveRecord {
+    std::string stage;       // "placement" or "routing" and the step, e.g. "routing/min_pin_hits>=3"
+    int width_sites = 0;
+    std::string status;      // sat, unsat, unknown
+    unsigned long long rlimit_used = 0;  // z3 resource count of this check
+    unsigned long long rlimit_limit = 0;
+    double wall_seconds = 0;  // informational only, never a limit
+};
+
+struct CellReport {
+    std::string cell;
+    int width_sites = 0;
+    Coord width_nm = 0;
+    std::map<std::string, int> hit_points;        // pin -> Metal2-reachable hit points
+    std::map<std::string, std::vector<std::pair<Coord, Coord>>> hit_point_xy;  // pin -> (x, y) in nm
+    std::vector<Coord> metal2_tracks_used;        // x of each Metal2 track that the cell's own Metal2 uses
+    int metal2_segments = 0;
+    std::vector<std::string> row_order_nmos, row_order_pmos;  // device names left to right ("" for a gap)
+    std::vector<SolveRecord> solves;
+    std::map<std::string, double> stage_seconds;  // informational wall time per stage
+};
+
+std::string report_json(const CellReport &r);
+// Every shape and label, for tools/gds_klayout.py: {"cell", "width", "height", "shapes": [...], "labels": [...]}
+std::string shapes_json(const CellGeometry &cell);
+
+}  // namespace beset

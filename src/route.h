@@ -1,0 +1,39 @@
+// Routing model: Metal1 tracks and stubs, Via1 and Metal2 on the placement found.
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "cdl.h"
+#include "layout.h"
+#include "solve.h"
+
+namespace beset {
+
+struct RouteObjective {
+    int min_pin_hits = -1;  // hit points on the pin with the fewest
+    int total_hits = -1;
+    int metal2_segments = 0;
+
+    // better: more on the weakest pin, then more in all, then fewer Metal2 segments
+    bool better_than(const RouteObjective &o) const {
+        if (min_pin_hits != o.min_pin_hits) return min_pin_hits > o.min_pin_hits;
+        if (total_hits != o.total_hits) return total_hits > o.total_hits;
+        return metal2_segments < o.metal2_segments;
+    }
+};
+
+struct RouteResult {
+    bool routed = false;
+    RouteObjective objective;
+    std::vector<Shape> shapes;  // routed Metal1, Via1, Metal2 and the chosen gate contacts
+    std::map<std::string, std::vector<std::pair<Coord, Coord>>> hit_points;
+    std::vector<Coord> metal2_tracks;
+};
+
+// Routes every signal net of the cell on the fixed layout; routed is false when no routing exists.
+RouteResult route_cell(z3::context &ctx, Checker &checker, const Circuit &c, const DeviceLayout &L,
+                       const Sizes &z, const Template &t, int width_sites, const std::string &stage);
+
+}  // namespace beset

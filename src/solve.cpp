@@ -1,0 +1,68 @@
+#include "solve.h"
+
+#include <chrono>
+#include <sstream>
+
+namespace beset {
+
+Checker::Checker(z3::context &ctx, const SolveSettings &settings, std::string cell)
+    : ctx_(ctx), settings_(settings), cell_(std::move(cell)), solver_(z3::tactic(ctx, "smt").mk_solver()) {
+    z3::params p(ctx_);
+    p.set("random_seed", settings_.seed);
+    p.set("threads", 1u);
+    solver_.set(p);
+}
+
+unsigned long long Checker::resource_count() {
+    z3::stats st = solver_.statistics();
+    for (unsigned i = 0; i < st.size(); ++i) {
+        if (st.key(i) == "rlimit count") {
+            return st.is_uint(i) ? st.uint_value(i) : static_cast<unsigned long long>(st.double_value(i));
+        }
+    }
+    return 0;
+}
+
+z3::check_result Checker::check(const std::string &stage, int width_sites) {
+    z3::expr_vector none(ctx_);
+    return check(stage, width_sites, none);
+}
+
+z3::check_result Checker::check(const std::string &stage, int width_sites, const z3::expr_vector &assumptions) {
+    unsigned long long before = resource_count();
+    z3::params p(ctx_);
+    // z3 counts the limit from where the running total stands when the check starts
+    unsigned long long limit = settings_.rlimit;
+    p.set("rlimit", static_cast<unsigned>(limit > 0xffffffffULL ? 0xffffffffULL : limit));
+    solver_.set(p);
+
+    auto t0 = std::chrono::steady_clock::now();
+    z3::check_result r = assumptions.empty() ? solver_.check() : solver_.check(assumptions);
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+    unsigned long long used = resource_count() - before;
+
+    SolveRecord rec;
+    rec.stage = stage;
+    rec.width_sites = width_sites;
+    rec.status = r == z3::sat ? "sat" : r == z3::unsat ? "unsat" : "unknown";
+    rec.rlimit_used = used;
+    rec.rlimit_limit = settings_.rlimit;
+    rec.wall_seconds = seconds;
+    records_.push_back(rec);
+
+    std::ostringstream line;
+    line << "solve " << cell_ << " " << stage << " width=" << width_sites << " status=" << rec.status
+         << " rlimit_used=" << used << " rlimit=" << settings_.rlimit << " wall_s=" << seconds;
+    std::fprintf(stdout, "%s\n", line.str().c_str());
+    std::fflush(stdout);
+
+    if (r == z3::unknown) {
+        std::ostringstream msg;
+        msg << "cell " << cell_ << ": stage " << stage << " at width " << width_sites
+            << " sites ended undecided (" << solver_.reason_unknown() << ") with rlimit " << settings_.rlimit;
+        throw SolveFailure(msg.str());
+    }
+    return r;
+}
+
+}  // namespace beset

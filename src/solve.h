@@ -1,0 +1,49 @@
+// z3 settings shared by every model, and the accounting of each check.
+#pragma once
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include <z3++.h>
+
+#include "report.h"
+
+namespace beset {
+
+struct SolveFailure : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct SolveSettings {
+    unsigned seed = 1;
+    unsigned long long rlimit = 20000000;  // resource units for one check
+};
+
+// One z3 solver with a fixed seed, one thread and a resource limit for each check.
+class Checker {
+  public:
+    Checker(z3::context &ctx, const SolveSettings &settings, std::string cell);
+
+    z3::solver &solver() { return solver_; }
+
+    // Runs one check and records it. sat and unsat are answers; unknown (a spent limit or anything else)
+    // throws SolveFailure naming the cell, the stage and the limit.
+    z3::check_result check(const std::string &stage, int width_sites);
+    z3::check_result check(const std::string &stage, int width_sites, const z3::expr_vector &assumptions);
+
+    const std::vector<SolveRecord> &records() const { return records_; }
+    const std::string &cell() const { return cell_; }
+    unsigned long long rlimit() const { return settings_.rlimit; }
+
+  private:
+    unsigned long long resource_count();
+
+    z3::context &ctx_;
+    SolveSettings settings_;
+    std::string cell_;
+    z3::solver solver_;
+    std::vector<SolveRecord> records_;
+};
+
+}  // namespace beset

@@ -1,0 +1,2 @@
+* includes itself, which must be refused
+.include self_include.sp

@@ -1,0 +1,40 @@
+# BESET
+
+BESET is a library of standard cells for the IHP SG13G2 process that are hardened against single-event
+transients (SET), together with the program that draws them. Each cell starts as a small SPICE description in
+`cells/`. The generator, a C++17 program, places the transistors and routes Metal1 and Metal2 by solving constraint
+models with z3, and writes GDS, LEF and a flat CDL. The cells share rows with the kit's own sg13g2_stdcell cells.
+The library views we commit (CDL, LEF, Liberty and Verilog) are copies of the built ones.
+
+## Requirements
+
+The build needs g++ with C++17, CMake, Python 3 with venv, and the Debian packages nlohmann-json3-dev,
+libtomlplusplus-dev and libgtest-dev. z3, pytest and the klayout module come from PyPI into `.venv/`
+(see `requirements.txt`). The kit must be installed under `$PDK_ROOT` (default `/opt/pdk`) as `ihp-sg13g2`.
+
+KLayout, Magic, Netgen and ngspice must be on the PATH, and so must `signoff`, the project's sign-off tool. We need
+`signoff` but do not ship it. A library counts as signed off only after a run whose last line reads `SIGNOFF PASS`.
+
+## Use
+
+```sh
+make          # build every cell listed in cells/LIST into build/
+make test     # unit tests, then signoff run signoff/beset.toml, then the open items in signoff/pending
+```
+
+`make` builds the generator and the virtual environment first where needed. Cells are built one by one, so
+`make -k -j$(nproc)` carries on past a cell that fails to solve. CI runs `.ci/run`, which installs the packages
+and then calls `make test`.
+
+## Tree
+
+| folder | contents |
+|---|---|
+| `cells/` | circuit descriptions, one per cell, and `LIST` of the cells to build |
+| `src/` | the generator |
+| `tech/` | the cell template (`template.toml`) |
+| `tools/` | helper scripts, among them the klayout GDS writer |
+| `views/` | committed library views |
+| `signoff/` | sign-off configuration and the list of open items |
+| `doc/` | design notes and results |
+| `tests/` | unit tests, test inputs (`cases/`) and files taken from elsewhere (`fixtures/`) |
