@@ -12,6 +12,7 @@ CELLS := $(strip $(file <cells/LIST))
 GENERATOR = build/cmake/beset
 VENV_STAMP = .venv/.installed
 TEMPLATE = tech/template.toml
+RULE_SUPPLEMENT = tech/rules_supplement.toml
 SHARED_CIRCUITS = $(wildcard cells/common.sp)
 
 # the klayout writer runs under the EDA python, or the venv's PyPI klayout where that is absent
@@ -57,10 +58,10 @@ CELL_OUTPUTS = build/cdl/$*.cdl build/gds/$*.gds build/lef/$*.lef build/beset/$*
 .NOTINTERMEDIATE: build/beset/%.json build/beset/%.shapes.json build/gds/%.gds build/lef/%.lef build/cdl/%.cdl
 
 build/beset/%.json build/beset/%.shapes.json build/gds/%.gds build/lef/%.lef build/cdl/%.cdl: \
-		cells/%.sp $(SHARED_CIRCUITS) $(TEMPLATE) $(GENERATOR)
+		cells/%.sp $(SHARED_CIRCUITS) $(TEMPLATE) $(RULE_SUPPLEMENT) $(GENERATOR)
 	@mkdir -p build/beset
 	@rm -f $(CELL_OUTPUTS)
-	$(GENERATOR) --pdk-root $(PDK_ROOT) --kit $(KIT) --template $(TEMPLATE) --circuit cells/$*.sp \
+	$(GENERATOR) --pdk-root $(PDK_ROOT) --kit $(KIT) --template $(TEMPLATE) --rule-supplement $(RULE_SUPPLEMENT) --circuit cells/$*.sp \
 		--cell $* --out build 2>&1 | tee build/beset/$*.log \
 		|| { rm -f $(CELL_OUTPUTS); echo "make: $* failed, see build/beset/$*.log" >&2; exit 1; }
 

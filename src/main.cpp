@@ -126,8 +126,8 @@ int main(int argc, char **argv) {
         for (int columns = lower; columns <= lower + opt.max_extra_columns && !done; ++columns) {
             z3::context pctx;
             Checker pcheck(pctx, opt.solve, opt.cell);
-            int sites_guess = 0;
-            Placer placer(pctx, pcheck, circuit, columns, sites_guess);
+            // the placement fixes the column order, not the width, which follows from it
+            Placer placer(pctx, pcheck, circuit, columns, -1);
             Placement p;
             for (int k = 0; k < opt.placements_per_width && placer.next(p); ++k) {
                 Coord need = left_extent(z) + right_extent(circuit, p, z);

@@ -10,7 +10,7 @@ std::string report_json(const CellReport &r) {
     json solves = json::array();
     for (const SolveRecord &s : r.solves)
         solves.push_back({{"stage", s.stage},
-                          {"width_sites", s.width_sites},
+                          {"width_sites", s.width_sites < 0 ? json(nullptr) : json(s.width_sites)},
                           {"status", s.status},
                           {"rlimit_used", s.rlimit_used},
                           {"rlimit_limit", s.rlimit_limit},
@@ -43,7 +43,7 @@ std::string shapes_json(const CellGeometry &cell) {
     for (const Shape &s : cell.shapes)
         shapes.push_back({{"layer", s.layer},
                           {"purpose", s.purpose},
-                          {"rect", {{"x0", s.rect.x0}, {"y0", s.rect.y0}, {"x1", s.rect.x1}, {"y1", s.rect.y1}}},
+                          {"rect", json::array({s.rect.x0, s.rect.y0, s.rect.x1, s.rect.y1})},
                           {"net", s.net}});
 
     json labels = json::array();

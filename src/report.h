@@ -11,7 +11,7 @@ namespace beset {
 
 struct SolveRecord {
     std::string stage;       // "placement" or "routing" and the step, e.g. "routing/min_pin_hits>=3"
-    int width_sites = 0;
+    int width_sites = -1;    // the cell width the check was made at; -1 where the stage fixes no width (placement)
     std::string status;      // sat, unsat, unknown
     unsigned long long rlimit_used = 0;  // z3 resource count of this check
     unsigned long long rlimit_limit = 0;
@@ -32,7 +32,8 @@ struct CellReport {
 };
 
 std::string report_json(const CellReport &r);
-// Every shape and label, for tools/gds_klayout.py: {"cell", "width", "height", "shapes": [...], "labels": [...]}
+// Every shape and label, for tools/gds_klayout.py: {"cell", "width", "height", "shapes": [...], "labels": [...]},
+// each shape {"layer", "purpose", "rect": [x0, y0, x1, y1], "net"} in nm
 std::string shapes_json(const CellGeometry &cell);
 
 }  // namespace beset

@@ -51,15 +51,16 @@ z3::check_result Checker::check(const std::string &stage, int width_sites, const
     records_.push_back(rec);
 
     std::ostringstream line;
-    line << "solve " << cell_ << " " << stage << " width=" << width_sites << " status=" << rec.status
+    line << "solve " << cell_ << " " << stage << " width=" << (width_sites < 0 ? std::string("open") : std::to_string(width_sites)) << " status=" << rec.status
          << " rlimit_used=" << used << " rlimit=" << settings_.rlimit << " wall_s=" << seconds;
     std::fprintf(stdout, "%s\n", line.str().c_str());
     std::fflush(stdout);
 
     if (r == z3::unknown) {
         std::ostringstream msg;
-        msg << "cell " << cell_ << ": stage " << stage << " at width " << width_sites
-            << " sites ended undecided (" << solver_.reason_unknown() << ") with rlimit " << settings_.rlimit;
+        msg << "cell " << cell_ << ": stage " << stage;
+        if (width_sites >= 0) msg << " at width " << width_sites << " sites";
+        msg << " ended undecided (" << solver_.reason_unknown() << ") with rlimit " << settings_.rlimit;
         throw SolveFailure(msg.str());
     }
     return r;

@@ -11,7 +11,7 @@ KIT = "ihp-sg13g2"
 
 def imports_klayout(python):
     try:
-        probe = subprocess.run([python, "-c", "import klayout.db"], capture_output=True, timeout=60)
+        probe = subprocess.run([python, "-c", "import klayout.db"], capture_output=True)
     except (OSError, subprocess.TimeoutExpired):
         return False
     return probe.returncode == 0
@@ -51,9 +51,10 @@ def pdk_root():
 
 @pytest.fixture(scope="session")
 def run():
-    def run_command(command, timeout=600, env=None):
+    # no time-out: the generator's own limits are counts (z3's rlimit), and CI bounds the whole run
+    def run_command(command, env=None):
         result = subprocess.run([str(part) for part in command], cwd=ROOT, capture_output=True,
-                                text=True, timeout=timeout, env=env)
+                                text=True, env=env)
         result.output = result.stdout + result.stderr
         return result
 

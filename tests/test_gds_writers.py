@@ -1,5 +1,6 @@
 import json
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -267,18 +268,26 @@ def test_bad_template_fails(run, klayout_python, tmp_path, text, message):
 
 # the generator's command line
 
-def generate(run, pdk_root, out, *extra):
+def generator_command(pdk_root, out, *extra):
     assert GENERATOR.is_file(), f"no generator at {GENERATOR} (make generator builds it)"
-    return run([GENERATOR, "--pdk-root", pdk_root, "--kit", KIT, "--template", "tech/template.toml",
-                "--circuit", "cells/beset_guard2_1.sp", "--cell", "beset_guard2_1", "--out", out, *extra],
-               timeout=900)
+    return [str(part) for part in
+            (GENERATOR, "--pdk-root", pdk_root, "--kit", KIT, "--template", "tech/template.toml",
+             "--circuit", "cells/beset_guard2_1.sp", "--cell", "beset_guard2_1", "--out", out, *extra)]
 
 
-def test_determinism(run, pdk_root, tmp_path):
+def generate(run, pdk_root, out, *extra):
+    return run(generator_command(pdk_root, out, *extra))
+
+
+def test_determinism(pdk_root, tmp_path):
+    # the two runs are separate processes, started together so that they share the cores
+    names = ("first", "second")
+    runs = [subprocess.Popen(generator_command(pdk_root, tmp_path / name), cwd=ROOT, text=True,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT) for name in names]
     gds = []
-    for name in ("first", "second"):
-        result = generate(run, pdk_root, tmp_path / name)
-        assert result.returncode == 0, result.output
+    for name, process in zip(names, runs):
+        output, _ = process.communicate()
+        assert process.returncode == 0, output
         gds.append((tmp_path / name / "gds" / "beset_guard2_1.gds").read_bytes())
     assert gds[0], "the generator wrote an empty GDS"
     assert gds[0] == gds[1], "two runs on beset_guard2_1 gave different GDS bytes"

@@ -69,6 +69,6 @@ TEST(Report, Shapes) {
     EXPECT_EQ(doc["shapes"][0]["layer"], "Metal2");
     EXPECT_EQ(doc["shapes"][1]["purpose"], "pin");
     EXPECT_EQ(doc["shapes"][1]["net"], "VSS");
-    EXPECT_EQ(doc["shapes"][1]["rect"], nlohmann::json({{"x0", 0}, {"y0", -220}, {"x1", 960}, {"y1", 220}}));
+    EXPECT_EQ(doc["shapes"][1]["rect"], nlohmann::json::array({0, -220, 960, 220}));
     EXPECT_EQ(doc["labels"][0], nlohmann::json({{"layer", "Metal1"}, {"x", 480}, {"y", 0}, {"text", "VSS"}}));
 }

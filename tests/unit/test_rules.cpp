@@ -94,3 +94,44 @@ TEST(Rules, SnapUp) {
     EXPECT_EQ(beset::snap_up(161, 5), 165);
     EXPECT_EQ(beset::snap_up(164, 5), 165);
 }
+
+// the supplement: rules of the layout rules document that the kit's rule file lacks
+
+TEST(RuleSupplement, AddsTheProjectFile) {
+    Rules rules = Rules::load(pdk_root(), "ihp-sg13g2");
+    EXPECT_FALSE(rules.has("Mn_c1"));
+    rules.add_supplement(source_dir() + "/tech/rules_supplement.toml");
+    EXPECT_EQ(rules.nm("Mn_c1"), 50);
+}
+
+TEST(RuleSupplement, KeyOfTheKitIsRefused) {
+    Rules rules = Rules::load(pdk_root(), "ihp-sg13g2");
+    const std::string message = error_of<RuleError>(
+        [&] { rules.add_supplement(source_dir() + "/tests/cases/rules/supplement/kit_key.toml"); });
+    EXPECT_NE(message.find("M1_a"), std::string::npos) << message;
+    EXPECT_EQ(rules.nm("M1_a"), 160);
+}
+
+TEST(RuleSupplement, TextValueIsRefused) {
+    Rules rules = Rules::load(pdk_root(), "ihp-sg13g2");
+    const std::string message = error_of<RuleError>(
+        [&] { rules.add_supplement(source_dir() + "/tests/cases/rules/supplement/text_value.toml"); });
+    EXPECT_NE(message.find("Mn_c1"), std::string::npos) << message;
+}
+
+TEST(RuleSupplement, GarbledFileIsRefused) {
+    Rules rules = Rules::load(pdk_root(), "ihp-sg13g2");
+    const std::string message = error_of<RuleError>(
+        [&] { rules.add_supplement(source_dir() + "/tests/cases/rules/supplement/garbled.toml"); });
+    EXPECT_NE(message.find("garbled.toml"), std::string::npos) << message;
+}
+
+TEST(RuleSupplement, MissingTableOrFileIsRefused) {
+    Rules rules = Rules::load(pdk_root(), "ihp-sg13g2");
+    std::string message = error_of<RuleError>(
+        [&] { rules.add_supplement(source_dir() + "/tests/cases/rules/supplement/no_table.toml"); });
+    EXPECT_NE(message.find("[rules]"), std::string::npos) << message;
+    message = error_of<RuleError>(
+        [&] { rules.add_supplement(source_dir() + "/tests/cases/rules/supplement/nosuchfile.toml"); });
+    EXPECT_NE(message.find("nosuchfile.toml"), std::string::npos) << message;
+}

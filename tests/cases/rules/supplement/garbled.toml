@@ -1,0 +1,3 @@
+# test input: garbled on line 3
+[rules]
+Mn_c1 = = 0.05

@@ -1,0 +1,3 @@
+# test input: a rule value that is text
+[rules]
+Mn_c1 = "0.05"
