@@ -5,9 +5,8 @@ This table holds every failing case found in the plan, with its severity, the fi
 and the test or run that will catch it if it comes back. Rows 1 to 10 are the findings of the Design review of the
 BESET architecture. Rows 11 and 12 come from a second reading of the plan and concern the SET study.
 
-Nothing in the last column exists yet. Where a row says "not built yet", the check is part of the
-architecture and is listed in ``signoff/pending`` until it runs. A row is closed only when its check runs in
-``make test``.
+Where a row says "not built yet", the check is part of the architecture and is listed in ``signoff/pending``
+until it runs. A row is closed only when its check runs in ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -69,8 +68,10 @@ architecture and is listed in ``signoff/pending`` until it runs. A row is closed
      - A lower bound on the width is computed outside z3, widths are tried upward with plain satisfiability
        checks, routing is a second model, the replica symmetry is removed, and ``make -k`` builds each cell on
        its own.
-     - Solver resource counts in each cell's report, and a unit test that a tiny ``rlimit`` fails with the
-       cell's name and stage. Not built yet.
+     - Built for the first two cells: each check's status and resource count are printed and kept in
+       build/beset/CELL.json, and tests/test_gds_writers.py::test_tiny_rlimit runs beset_guard2_1 with an
+       rlimit of 1 and requires a non-zero exit naming the cell, the stage and the limit. The replica symmetry
+       and beset_gdmr_xor2_1 are not built yet.
    * - 8
      - The SET study as first planned needed about 20,000 ngspice runs, far past its share of the CI budget.
      - blocker

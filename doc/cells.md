@@ -1,0 +1,45 @@
+# Cells
+
+Figures from build/beset/CELL.json of the `make test` run on this machine on 2026-12-22 at commit 269c7a6 (the
+generator's output is the same on every run: tests/test_gds_writers.py::test_determinism compares the bytes of
+two runs). Sign-off in that run: drc, abutment, lvs, pex, lef, original, logic and rebuilt passed for both cells;
+liberty, arcs and routed are open (signoff/pending).
+
+A site is 0.48 um wide and the row is 3.78 um high, as in sg13g2_stdcell. Hit points are the Metal2 via
+positions on a pin's Metal1 that a router can reach on the 0.48 um x 0.42 um grid with no Metal2 of the cell
+within reach of the landing; the generator counts them and maximises the weakest pin's count first, then the
+total.
+
+## Layout
+
+| cell | devices | width (sites) | width (um) | Metal2 tracks used | hit points per pin |
+|---|---|---|---|---|---|
+| beset_guard2_1 | 4 | 4 | 1.92 | none | A 1, B 1, Y 9 |
+| beset_tgf_inv_1 | 4 | 6 | 2.88 | none | A 1, Y 2 |
+| sg13g2_inv_1 (kit) | 2 | 3 | 1.44 | none | not counted |
+| sg13g2_nand2_1 (kit) | 4 | 4 | 1.92 | none | not counted |
+
+The kit cells' widths are read from their LEF in the kit; their hit points were not counted, because the
+generator counts hit points only on its own routing model and no separate counter exists yet (the pin-access
+checker, listed as `pinaccess` in signoff/pending).
+
+beset_guard2_1 is as wide as sg13g2_nand2_1, which has the same four devices. Its two stacks share their
+middle diffusion (NMOS order MX0_MN1, MX0_MN0; PMOS order MX0_MP1, MX0_MP0).
+
+beset_tgf_inv_1 is twice as wide as sg13g2_inv_1. The transmission gate's gates are tied to the opposite rails
+(NMOS gate to VDD, PMOS gate to VSS); in the present layout model these ties leave through poly to contacts
+right of the last diffusion, which costs the extra sites. The router found no routing at 5 sites (the
+`routing/columns=2/placement=1/x0=255/feasible` check was unsat), and the chosen 6-site placement leaves its
+first column empty. A narrower tie (a gate contact strapped on Metal1 to the rail inside the column) is not
+modelled yet.
+
+## Solver effort
+
+Every check runs with random_seed 1, one thread and an rlimit of 20,000,000 resource units. In the run above:
+
+| cell | checks | largest count of one check | sum over checks | routing wall time |
+|---|---|---|---|---|
+| beset_guard2_1 | 28 | 4,947,910 | 58,258,965 | 34.8 s |
+| beset_tgf_inv_1 | 14 | 1,776,430 | 10,488,090 | 5.9 s |
+
+Every check was decided (sat or unsat); none reached its limit.
