@@ -20,5 +20,6 @@ case of the critical-charge bench (doc/set_study.md).
 
 ## Routing
 
-Contacts, Metal1 tracks and stubs, Via1 and Metal2 on 0.48 um tracks with line ends on the 5 nm grid. The
+Contacts, Metal1 tracks and stubs, Via1, and Metal2 on 0.48 um tracks whose line ends come in variants
+that carry the minimum-area extension. The
 objective is lexicographic: the hit points of the weakest pin, then the total, then fewer Metal2 segments.
