@@ -104,34 +104,22 @@ TEST(RuleSupplement, AddsTheProjectFile) {
     EXPECT_EQ(rules.nm("Mn_c1"), 50);
 }
 
-TEST(RuleSupplement, KeyOfTheKitIsRefused) {
-    Rules rules = Rules::load(pdk_root(), "ihp-sg13g2");
-    const std::string message = error_of<RuleError>(
-        [&] { rules.add_supplement(source_dir() + "/tests/cases/rules/supplement/kit_key.toml"); });
-    EXPECT_NE(message.find("M1_a"), std::string::npos) << message;
-    EXPECT_EQ(rules.nm("M1_a"), 160);
-}
-
-TEST(RuleSupplement, TextValueIsRefused) {
-    Rules rules = Rules::load(pdk_root(), "ihp-sg13g2");
-    const std::string message = error_of<RuleError>(
-        [&] { rules.add_supplement(source_dir() + "/tests/cases/rules/supplement/text_value.toml"); });
-    EXPECT_NE(message.find("Mn_c1"), std::string::npos) << message;
-}
-
-TEST(RuleSupplement, GarbledFileIsRefused) {
-    Rules rules = Rules::load(pdk_root(), "ihp-sg13g2");
-    const std::string message = error_of<RuleError>(
-        [&] { rules.add_supplement(source_dir() + "/tests/cases/rules/supplement/garbled.toml"); });
-    EXPECT_NE(message.find("garbled.toml"), std::string::npos) << message;
-}
-
-TEST(RuleSupplement, MissingTableOrFileIsRefused) {
-    Rules rules = Rules::load(pdk_root(), "ihp-sg13g2");
-    std::string message = error_of<RuleError>(
-        [&] { rules.add_supplement(source_dir() + "/tests/cases/rules/supplement/no_table.toml"); });
-    EXPECT_NE(message.find("[rules]"), std::string::npos) << message;
-    message = error_of<RuleError>(
-        [&] { rules.add_supplement(source_dir() + "/tests/cases/rules/supplement/nosuchfile.toml"); });
-    EXPECT_NE(message.find("nosuchfile.toml"), std::string::npos) << message;
+// Each bad supplement file is refused with a message holding the named text, and the kit's values stay.
+TEST(RuleSupplement, BadFilesAreRefused) {
+    const struct {
+        const char *file, *named;
+    } cases[] = {
+        {"kit_key.toml", "M1_a"},          // a rule the kit's file already has
+        {"text_value.toml", "Mn_c1"},      // a value that is text
+        {"garbled.toml", "garbled.toml"},  // TOML that does not parse
+        {"no_table.toml", "[rules]"},      // no [rules] table
+        {"nosuchfile.toml", "nosuchfile.toml"},
+    };
+    for (const auto &c : cases) {
+        Rules rules = Rules::load(pdk_root(), "ihp-sg13g2");
+        const std::string path = source_dir() + "/tests/cases/rules/supplement/" + c.file;
+        const std::string message = error_of<RuleError>([&] { rules.add_supplement(path); });
+        EXPECT_NE(message.find(c.named), std::string::npos) << c.file << ": " << message;
+        EXPECT_EQ(rules.nm("M1_a"), 160) << c.file;
+    }
 }
