@@ -18,9 +18,18 @@ SHARED_CIRCUITS = $(wildcard cells/common.sp)
 # the klayout writer runs under the EDA python, or the venv's PyPI klayout where that is absent
 KLAYOUT_PYTHON = $(if $(wildcard $(PYTHON_EXE)),$(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all venv generator views unit signoff test clean cell-list FORCE $(CELLS)
+.PHONY: all cells fragments libraries venv generator views unit signoff test clean cell-list FORCE $(CELLS)
 
-all: cell-list $(CELLS)
+# Three stages, each carried on past a cell that fails: layouts, then extraction and characterisation, then the
+# library files from every cell that got that far.
+all: cell-list
+	@status=0; \
+	$(MAKE) --no-print-directory -k cells || status=1; \
+	$(MAKE) --no-print-directory -k fragments || status=1; \
+	$(MAKE) --no-print-directory libraries || status=1; \
+	exit $$status
+
+cells: $(CELLS)
 
 cell-list:
 	@if [ -z "$(strip $(CELLS))" ]; then echo "make: cells/LIST is missing or names no cell" >&2; exit 1; fi
@@ -69,15 +78,56 @@ build/gds_klayout/%.gds: build/beset/%.shapes.json tools/gds_klayout.py | $(VENV
 	@mkdir -p build/gds_klayout
 	$(KLAYOUT_PYTHON) tools/gds_klayout.py $< $@ || { rm -f $@; exit 1; }
 
+# extraction, characterisation and the models read from it
+
+CORNERS = tt ss
+LIBRARY = beset
+CHARACTERISER = $(wildcard char/*.py) char/cells.toml signoff/beset.limits.toml
+LIBERTY = $(CORNERS:%=build/lib/%/$(LIBRARY)_%.lib)
+
+# kit cells whose netlists the characteriser's reference test reads
+KIT_REFERENCE = sg13g2_inv_1
+
+build/extracted/sg13g2_%.spice: signoff/beset.toml
+	@rm -f $@
+	signoff extract signoff/beset.toml sg13g2_$*
+	@test -s $@ || { echo "make: signoff extract wrote no $@" >&2; exit 1; }
+
+build/extracted/%.spice: build/gds/%.gds views/cdl/%.cdl signoff/beset.toml
+	@rm -f $@
+	signoff extract signoff/beset.toml $*
+	@test -s $@ || { echo "make: signoff extract wrote no $@" >&2; exit 1; }
+
+# one fragment per cell, so that a cell that fails leaves the others characterised
+build/char/%.json: build/extracted/%.spice build/lef/%.lef views/cdl/%.cdl $(CHARACTERISER) | $(VENV_STAMP)
+	$(PYTHON) -m char cell --cells $* --corners $(CORNERS)
+
+fragments: $(CELLS:%=build/char/%.json) $(KIT_REFERENCE:%=build/extracted/%.spice)
+
+# The Liberty files are written from whichever fragments exist, every time, and change only when their text does.
+# A cell without a fragment fails this step after the others are written.
+libraries: | $(VENV_STAMP)
+	@status=0; \
+	$(PYTHON) -m char lib --cells $(CELLS) --corners $(CORNERS) --name $(LIBRARY) || status=1; \
+	$(PYTHON) -m char verilog --lib build/lib/tt/$(LIBRARY)_tt.lib --out build/verilog || status=1; \
+	exit $$status
+
 # committed views
 
-views: cell-list $(CELLS:%=views/cdl/%.cdl) $(CELLS:%=views/lef/%.lef)
-
-views/cdl/%.cdl: build/cdl/%.cdl
-	cp $< $@
-
-views/lef/%.lef: build/lef/%.lef
-	cp $< $@
+# An explicit copy, never a pattern rule: make must not refresh a committed view on its own, because signoff's
+# rebuilt check compares the committed views with the built ones.
+views: cell-list
+	@for cell in $(CELLS); do \
+		for view in cdl/$$cell.cdl lef/$$cell.lef verilog/$$cell.v; do \
+			test -s build/$$view || { echo "make: no build/$$view" >&2; exit 1; }; \
+			mkdir -p views/$$(dirname $$view); cp build/$$view views/$$view; \
+		done; \
+	done
+	@for corner in $(CORNERS); do \
+		test -s build/lib/$$corner/$(LIBRARY)_$$corner.lib || { echo "make: no Liberty for $$corner" >&2; exit 1; }; \
+		mkdir -p views/lib; cp build/lib/$$corner/$(LIBRARY)_$$corner.lib views/lib/; \
+	done
+	@echo "make: views/ now holds the built views"
 
 # checks
 

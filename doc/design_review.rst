@@ -83,13 +83,17 @@ until it runs. A row is closed only when its check runs in ``make test``.
      - major
      - One deck per input slew holds every load, its window is sized from the slew and the expected delay, and
        only two corners are characterised.
-     - Characterisation time in the CI log. Not built yet.
+     - Built: ``char`` prints the ngspice CPU time of every cell's characterisation beside the budget of 15 CPU
+       minutes in the build stage of ``make test``, and fails past it. tests/test_char.py holds a case just
+       under and one just past a budget.
    * - 10
      - Each planted fault builds in a full copy of the project, so one fault re-extracts, re-characterises and
        re-routes everything.
      - major
      - Each fault's build remakes one cell's GDS, and its ``fails`` names that cell's item.
-     - Fault stage time in the CI log. Not built yet.
+     - Built for the transmission-gate fault, whose build is ``make -o build/cmake/beset -o .venv/.installed
+       build/gds/beset_tgf_inv_1.gds``. signoff prints the faults stage's time in the CI log. The other two
+       faults are not built yet.
    * - 11
      - One particle can upset both replicas of a GDMR cell. With A = 0, the two inverter replicas of
        beset_gdmr_inv_1 can share a VSS source diffusion when the second copy mirrors the first, which puts their
@@ -108,3 +112,64 @@ until it runs. A row is closed only when its check runs in ``make test``.
      - ``set/strike.toml`` states the loads, the same for our cell and its kit counterpart, and the goal must hold
        at both the lightest and the heaviest load of the Liberty table.
      - The critical-charge goals at both loads. Not built yet, because the SET study is not built.
+
+Findings while building the characteriser
+-----------------------------------------
+
+These came up while ``char/`` was written and first run against ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - The guard gate's enable delay at a light load depends on how long its output floated before the edge,
+       because the inner stack node joined to the output keeps drifting. The first Liberty let it float 0.5 ns
+       and gave 29.7 ps at tt, slew 1.263 ns and 1 fF, where the sign-off's trial measured 32.6 ps.
+     - major
+     - The output floats for 2.5 ns before every enable edge, about as long as the sign-off's trials. A longer
+       float still gives a few ps more at that point (36.2 ps after 11 ns), which doc/characterisation.md
+       states.
+     - The arcs check of ``signoff run`` at tt and ss.
+   * - C2
+     - Edge times written with seven digits in the sources moved the next edge a few fs before the end of the
+       window, so the leakage subtracted from one edge's energy was a switching current, and one entry of
+       beset_tgf_inv_1's fall energy came out as -1.24 fJ instead of +1.46 fJ.
+     - major
+     - Edge times lie on a 1 fs grid and are written with ten digits, and each window ends 20 ps before the next
+       edge starts.
+     - The second-simulation energy cases in tests/test_char_second.py and the timeline case in
+       tests/test_char.py.
+   * - C3
+     - Pattern rules that copied built views into views/ let ``make`` refresh a committed CDL on its own
+       whenever a later step needed it, so the rebuilt check would compare a file with its own copy.
+     - major
+     - Views are copied only by ``make views``, an explicit recipe with no pattern rule behind it.
+     - tests/test_make.py, which requires that ``make -n all`` writes nothing under views/.
+   * - C4
+     - The generator could tie a transmission gate's NMOS gate only to VDD, so the planted fault (that gate on
+       VSS) did not build, and signoff counts a failed build as no catch.
+     - minor
+     - The NMOS arm of a tied column takes its gate's rail and is strapped to it on Metal1. Both clean cells'
+       GDS stayed byte for byte the same.
+     - The ``tgate_nmos_gate_low`` fault in ``signoff run``, whose build must route the faulted cell.
+   * - C5
+     - The first Liberty gave the guard gate's three-state arcs the sense of the data (negative_unate), while a
+       three-state arc's sense is that of the edge that enables or disables the output, and A does both on
+       either edge.
+     - minor
+     - Three-state arcs take the sense of the enabling or disabling edge, here non_unate.
+     - The liberty check of ``signoff run`` (senses and completeness) and tests/test_char.py.
+   * - C6
+     - The disable delay ended where the current holding the output fell below a tenth, but at fast slews the
+       input's coupling through the gate capacitance kept that current up for the whole ramp. beset_guard2_1's
+       disable from A read 80.5 ps at a slew of 96.6 ps and 40.7 ps at 174 ps, so the table was not monotonic.
+     - major
+     - A second copy holds its output exactly at the driven rail, where the stack carries no current, and its
+       current (the coupling alone) is subtracted before the threshold is applied. The same entry now reads 14.8 ps.
+     - tests/test_char_second.py::test_guard_disable_delay, a second ngspice deck with the same definition.

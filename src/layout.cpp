@@ -256,13 +256,15 @@ DeviceLayout build_devices(const Circuit &c, const Placement &p, Coord width, Co
             if (arm_p0 - arm_n1 < z.poly_space) throw std::runtime_error("no room between the rows for a held-on gate pair");
             if (n >= 0) {
                 const Mos &m = c.devices[n];
-                if (m.gate != "VDD") throw std::runtime_error("NMOS " + m.name + " held by a gate other than VDD");
+                const std::string &g = m.gate;
                 Coord yc = arm_n1 - z.poly_pad_half;
-                L.base.push_back(shape("GatPoly", {xg - half_l, t.nmos_activ_y0 - z.poly_endcap, xg + half_l, arm_n1}, "VDD"));
-                L.base.push_back(shape("GatPoly", {xg - half_l, arm_n0, xd, arm_n1}, "VDD"));
-                L.base.push_back(shape("GatPoly", {xd - z.poly_pad_half, yc - z.poly_pad_half, xd + z.poly_pad_half, yc + z.poly_pad_half}, "VDD"));
-                L.base.push_back(shape("Cont", {xd - z.cont / 2, yc - z.cont / 2, xd + z.cont / 2, yc + z.cont / 2}, "VDD"));
-                L.metal1.push_back({{xd - z.m1_width / 2, yc - z.cont / 2 - z.m1_endcap, xd + z.m1_width / 2, H + t.rail_half_width}, "VDD", "strap"});
+                L.base.push_back(shape("GatPoly", {xg - half_l, t.nmos_activ_y0 - z.poly_endcap, xg + half_l, arm_n1}, g));
+                L.base.push_back(shape("GatPoly", {xg - half_l, arm_n0, xd, arm_n1}, g));
+                L.base.push_back(shape("GatPoly", {xd - z.poly_pad_half, yc - z.poly_pad_half, xd + z.poly_pad_half, yc + z.poly_pad_half}, g));
+                L.base.push_back(shape("Cont", {xd - z.cont / 2, yc - z.cont / 2, xd + z.cont / 2, yc + z.cont / 2}, g));
+                Rect strap = g == "VDD" ? Rect{xd - z.m1_width / 2, yc - z.cont / 2 - z.m1_endcap, xd + z.m1_width / 2, H + t.rail_half_width}
+                                        : Rect{xd - z.m1_width / 2, -t.rail_half_width, xd + z.m1_width / 2, yc + z.cont / 2 + z.m1_endcap};
+                L.metal1.push_back({strap, g, "strap"});
                 L.poly.push_back({xg - half_l, t.nmos_activ_y0 - z.poly_endcap, xg + half_l, arm_n1});
                 L.poly.push_back({xg - half_l, arm_n0, xd + z.poly_pad_half, arm_n1});
             }

@@ -87,7 +87,7 @@ Placer::Placer(z3::context &ctx, Checker &checker, const Circuit &c, int columns
                 const Mos &p = ma.type == MosType::Pmos ? ma : mb;
                 const Mos &n = ma.type == MosType::Pmos ? mb : ma;
                 bool same_gate = p.gate == n.gate && !is_supply(p.gate);
-                bool tied_pair = p.gate == "VSS" && n.gate == "VDD";
+                bool tied_pair = p.gate == "VSS" && is_supply(n.gate);
                 if (!same_gate && !tied_pair) s.add(column_[a] != column_[b]);
             }
         }

@@ -18,8 +18,9 @@ KLayout, Magic, Netgen and ngspice must be on the PATH, and so must `signoff`, t
 ## Use
 
 ```sh
-make          # build every cell listed in cells/LIST into build/
+make          # build, extract and characterise every cell listed in cells/LIST into build/
 make test     # unit tests, then signoff run signoff/beset.toml, then the open items in signoff/pending
+make views    # copy the built CDL, LEF, Liberty and Verilog views into views/
 ```
 
 `make` builds the generator and the virtual environment first where needed. Cells are built one by one, so
@@ -32,6 +33,7 @@ and then calls `make test`.
 |---|---|
 | `cells/` | circuit descriptions, one per cell, and `LIST` of the cells to build |
 | `src/` | the generator |
+| `char/` | the characteriser, which writes Liberty and Verilog from ngspice runs |
 | `tech/` | the cell template (`template.toml`) |
 | `tools/` | helper scripts, among them the klayout GDS writer |
 | `views/` | committed library views |

@@ -43,3 +43,29 @@ Every check runs with random_seed 1, one thread and an rlimit of 20,000,000 reso
 | beset_tgf_inv_1 | 14 | 1,776,430 | 10,488,090 | 5.9 s |
 
 Every check was decided (sat or unsat); none reached its limit.
+
+## Timing, capacitance and leakage
+
+Our figures are read from views/lib (written by char/ in the `make test` run on this machine at commit RUNCOMMIT,
+see doc/characterisation.md), the kit's from its own Liberty files (sg13g2_stdcell_typ_1p20V_25C and
+sg13g2_stdcell_slow_1p08V_125C), both at an input slew of 96.6 ps and a load of 23.4 fF. This point is a grid
+point of both libraries, so no figure is interpolated. Where a cell has two inputs, the delay and slew are the
+slower input's, and for beset_guard2_1 they are those of the three-state enable arcs (the output leaving its
+floating state as the late input arrives). Leakage is the cell's mean over its input states.
+
+| corner | cell | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | input capacitance (fF) | leakage (pW) |
+|---|---|---|---|---|---|---|---|
+| tt | beset_tgf_inv_1 | 162.6 | 138.6 | 195.1 | 133.5 | A 3.08 | 66.8 |
+| tt | sg13g2_inv_1 (kit) | 127.4 | 117.8 | 110.2 | 88.9 | A 2.87 | 63.0 |
+| tt | beset_guard2_1 | 195.5 | 152.5 | 205.9 | 139.5 | A 2.46, B 2.45 | 28.2 |
+| tt | sg13g2_nand2_1 (kit) | 133.5 | 165.6 | 115.4 | 146.4 | A 2.89, B 2.98 | 81.2 |
+| ss | beset_tgf_inv_1 | 239.7 | 205.6 | 304.2 | 220.9 | A 2.96 | 427.9 |
+| ss | sg13g2_inv_1 (kit) | 172.2 | 162.2 | 159.3 | 131.6 | A 2.70 | 306.5 |
+| ss | beset_guard2_1 | 288.3 | 228.1 | 320.5 | 230.4 | A 2.36, B 2.37 | 132.3 |
+| ss | sg13g2_nand2_1 (kit) | 180.7 | 246.0 | 167.5 | 232.1 | A 2.72, B 2.79 | 316.2 |
+
+beset_tgf_inv_1 is about 20 to 40 % slower than sg13g2_inv_1 and its output edges are slower still, because the
+transmission gate puts its resistance in series with the inverter's drive. That resistance is what filters
+short transients. beset_guard2_1 rises more slowly than sg13g2_nand2_1, because its output is pulled up through two
+PMOS in series where the NAND2 has one. It falls a little faster, where both have two NMOS in series. Its leakage is
+lower, since each rail reaches the output only through two devices in series.

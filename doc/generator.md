@@ -9,8 +9,8 @@ message naming the cell, the stage and the limit.
 
 One column per gate, an NMOS and a PMOS device in each (or a gap). Neighbouring devices share a diffusion where
 their facing terminals are on one net; a device may be flipped for that. Gates in one column are on one poly
-line where they share a net; gates tied apart (the transmission gate's NMOS gate to VDD and PMOS gate to VSS)
-get a split column. The column count starts from a lower bound computed outside z3 from Euler trails of the
+line where they share a net; gates tied apart (a transmission gate's PMOS gate to VSS and its NMOS gate to either
+rail) get a split column, with the NMOS gate's contact strapped on Metal1 to its rail. The column count starts from a lower bound computed outside z3 from Euler trails of the
 NMOS and PMOS graphs and goes up by one until a placement routes, up to four columns above the bound.
 
 Rule to add with the GDMR cells (not built yet, listed as `set:replica_drain_distance` in signoff/pending): the
