@@ -64,7 +64,8 @@ endif
 CELL_OUTPUTS = build/cdl/$*.cdl build/gds/$*.gds build/lef/$*.lef build/beset/$*.json build/beset/$*.shapes.json
 
 # every output is a product, never an intermediate for make to delete
-.NOTINTERMEDIATE: build/beset/%.json build/beset/%.shapes.json build/gds/%.gds build/lef/%.lef build/cdl/%.cdl
+.NOTINTERMEDIATE: build/beset/%.json build/beset/%.shapes.json build/gds/%.gds build/lef/%.lef build/cdl/%.cdl \
+	build/extracted/%.spice build/char/%.json
 
 build/beset/%.json build/beset/%.shapes.json build/gds/%.gds build/lef/%.lef build/cdl/%.cdl: \
 		cells/%.sp $(SHARED_CIRCUITS) $(TEMPLATE) $(RULE_SUPPLEMENT) $(GENERATOR)

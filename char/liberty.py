@@ -84,11 +84,7 @@ def cell_lines(data, grid):
                 lines += table_lines(name, "delay_7x7", slews, loads, arc.tables[name], 8)
         lines.append("      }")
     for related, tables in data.power.items():
-        lines += ["      internal_power () {", f'        related_pin : "{related}";']
-        for name in ("rise_power", "fall_power"):
-            if name in tables:
-                lines += table_lines(name, "energy_7x7", slews, loads, tables[name], 8)
-        lines.append("      }")
+        lines += power_lines(f'related_pin : "{related}"', tables, "energy_7x7", slews, loads)
     lines.append("    }")
     for pin in cell.inputs:
         rise, fall = data.capacitance[pin]["rise"], data.capacitance[pin]["fall"]
@@ -97,14 +93,18 @@ def cell_lines(data, grid):
                   f"      max_transition : {number(slews[-1])};"]
         for hidden_pin, when, tables in data.hidden:
             if hidden_pin == pin:
-                lines += ["      internal_power () {", f'        when : "{when}";']
-                for name in ("rise_power", "fall_power"):
-                    if name in tables:
-                        lines += table_lines(name, "energy_7", slews, None, tables[name], 8)
-                lines.append("      }")
+                lines += power_lines(f'when : "{when}"', tables, "energy_7", slews, None)
         lines.append("    }")
     lines.append("  }")
     return lines
+
+
+def power_lines(condition, tables, template, slews, loads):
+    lines = ["      internal_power () {", f"        {condition};"]
+    for name in ("rise_power", "fall_power"):
+        if name in tables:
+            lines += table_lines(name, template, slews, loads, tables[name], 8)
+    return lines + ["      }"]
 
 
 # reader

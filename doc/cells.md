@@ -57,11 +57,11 @@ floating state as the late input arrives). Leakage is the cell's mean over its i
 |---|---|---|---|---|---|---|---|
 | tt | beset_tgf_inv_1 | 162.6 | 138.6 | 195.1 | 133.5 | A 3.08 | 66.8 |
 | tt | sg13g2_inv_1 (kit) | 127.4 | 117.8 | 110.2 | 88.9 | A 2.87 | 63.0 |
-| tt | beset_guard2_1 | 195.5 | 152.5 | 205.9 | 139.5 | A 2.46, B 2.45 | 28.2 |
+| tt | beset_guard2_1 | 195.5 | 152.5 | 206.2 | 139.5 | A 2.46, B 2.45 | 28.2 |
 | tt | sg13g2_nand2_1 (kit) | 133.5 | 165.6 | 115.4 | 146.4 | A 2.89, B 2.98 | 81.2 |
 | ss | beset_tgf_inv_1 | 239.7 | 205.6 | 304.2 | 220.9 | A 2.96 | 427.9 |
 | ss | sg13g2_inv_1 (kit) | 172.2 | 162.2 | 159.3 | 131.6 | A 2.70 | 306.5 |
-| ss | beset_guard2_1 | 288.3 | 228.1 | 320.5 | 230.4 | A 2.36, B 2.37 | 132.3 |
+| ss | beset_guard2_1 | 288.3 | 228.1 | 320.6 | 230.5 | A 2.36, B 2.37 | 132.3 |
 | ss | sg13g2_nand2_1 (kit) | 180.7 | 246.0 | 167.5 | 232.1 | A 2.72, B 2.79 | 316.2 |
 
 beset_tgf_inv_1 is about 20 to 40 % slower than sg13g2_inv_1 and its output edges are slower still, because the
