@@ -46,8 +46,8 @@ Every check was decided (sat or unsat); none reached its limit.
 
 ## Timing, capacitance and leakage
 
-Our figures are read from views/lib (written by char/ in the `make test` run on this machine at commit RUNCOMMIT,
-see doc/characterisation.md), the kit's from its own Liberty files (sg13g2_stdcell_typ_1p20V_25C and
+Our figures are read from views/lib, which char/ wrote and which the `.ci/run` on a fresh clone of commit b556d06
+rebuilt equal on this machine (doc/characterisation.md), the kit's from its own Liberty files (sg13g2_stdcell_typ_1p20V_25C and
 sg13g2_stdcell_slow_1p08V_125C), both at an input slew of 96.6 ps and a load of 23.4 fF. This point is a grid
 point of both libraries, so no figure is interpolated. Where a cell has two inputs, the delay and slew are the
 slower input's, and for beset_guard2_1 they are those of the three-state enable arcs (the output leaving its

@@ -82,8 +82,9 @@ characterised. The CPU time of every ngspice run is added up and printed against
 characterising two corners (15 CPU minutes); past the budget the step fails. `make views` copies the built views
 into views/, which [[rebuilt]] then holds equal.
 
-In the `make test` run on this machine (8 cores) at commit 1f788bf with this work on top, characterisation took
-42.3 s of ngspice CPU time for both cells at both corners (beset_guard2_1 34.4 s, beset_tgf_inv_1 7.9 s).
+In the `.ci/run` on a fresh clone of commit b556d06 on this machine (8 cores), characterisation took 46.1 s of
+ngspice CPU time for both cells at both corners (beset_guard2_1 38.3 s, beset_tgf_inv_1 7.8 s), against the
+budget of 15 minutes.
 
 ## Checks
 
@@ -93,7 +94,13 @@ has a test of our own that computes the figure a second way:
 
 | figure | test |
 |---|---|
-| each table against the kit's | char on the kit's sg13g2_inv_1, whose median error must be within 10 % per table (tests/test_char_reference.py) |
+| each table against the kit's | char on the kit's sg13g2_inv_1 at tt, whose median error must be within 10 % per table (tests/test_char_reference.py) |
 | the split of energy between rise and fall, enable and input energy | second ngspice decks written in tests/test_char_second.py |
 | disable delay, floating leakage, three-state output capacitance | the same |
 | which table entry each Verilog delay is | tests/test_char.py |
+
+The same comparison was also run once outside the tests, on sg13g2_inv_1 and sg13g2_nand2_1 at tt and ss with
+the char of commit b556d06: the median error per table lay between -4.9 % and -0.3 %, and single entries between
+-19.5 % and +12.8 %, the largest at the corners of the grid. The kit's tables come from its own extraction and
+characterisation, so a few per cent apart is expected, while a swapped edge or a wrong threshold would show as
+tens of per cent.
