@@ -84,7 +84,6 @@ build/gds_klayout/%.gds: build/beset/%.shapes.json tools/gds_klayout.py | $(VENV
 CORNERS = tt ss
 LIBRARY = beset
 CHARACTERISER = $(wildcard char/*.py) char/cells.toml signoff/beset.limits.toml
-LIBERTY = $(CORNERS:%=build/lib/%/$(LIBRARY)_%.lib)
 
 # kit cells whose netlists the characteriser's reference test reads
 KIT_REFERENCE = sg13g2_inv_1

@@ -31,6 +31,8 @@ DISABLE_SHARE = 0.1
 
 SETTLE_SHARE = 0.02
 FIRST_SETTLE = 12 * NS
+# a stimulus that switches no output still waits this long for its inner nodes
+QUIET_SETTLE = 1.5 * NS
 RETRIES = 2
 STEPS_PER_WINDOW = 400
 # runs go on a little past the last window so that its end is always inside the data
@@ -41,6 +43,10 @@ TIME_GRID = 1e-15
 
 
 class CharError(RuntimeError):
+    pass
+
+
+class ShortWindow(MeasureError):
     pass
 
 
@@ -167,7 +173,7 @@ def stimulus_deck(stimulus, ports, netlist, corner, pdk_root, grid, slew, settle
 
 
 def measure_stimulus(table, stimulus, grid, corner, plan, slew):
-    """EdgeResults of both edges. Raises MeasureError, with 'settle' in its text where the window was short."""
+    """EdgeResults of both edges. Raises ShortWindow where the window was too short, else MeasureError."""
     vdd, times = corner.vdd, table["time"]
     ramp = ramp_time(slew * NS)
     results = []
@@ -180,7 +186,7 @@ def measure_stimulus(table, stimulus, grid, corner, plan, slew):
             if edge.kind in ("combinational", "enable"):
                 rising, target = edge.after == 1, vdd * edge.after
                 if not waves.settled(times, output, target, SETTLE_SHARE * vdd, start, stop):
-                    raise MeasureError(f"{stimulus.label}: y{k} does not settle within the window")
+                    raise ShortWindow(f"{stimulus.label}: y{k} does not settle within the window")
                 what = f"{stimulus.label} y{k}"
                 half = waves.crossing(times, output, DELAY_MARK * vdd, rising, start, stop, what)
                 low = waves.crossing(times, output, SLEW_LOW * vdd, rising, start, stop, what)
@@ -201,7 +207,7 @@ def measure_stimulus(table, stimulus, grid, corner, plan, slew):
             first, last = waves.window(times, start, stop)
             above = [times[j] for j in range(first, last + 1) if current[j] > DISABLE_SHARE * before]
             if not above or above[-1] >= times[last]:
-                raise MeasureError(f"{stimulus.label}: the output current does not fall to a tenth; settle")
+                raise ShortWindow(f"{stimulus.label}: the output current does not fall to a tenth within the window")
             off = waves.crossing(times, current, DISABLE_SHARE * before, False, above[-1], stop, f"{stimulus.label} disable")
             result.delay = [off - middle] * len(grid.loads)
         results.append(result)
@@ -218,7 +224,7 @@ def run_stimulus(stimulus, ports, netlist, corner, pdk_root, grid, slew, settle,
         try:
             return measure_stimulus(table, stimulus, grid, corner, plan, slew), settle
         except MeasureError as error:
-            if "settle" not in str(error) or attempt == RETRIES:
+            if not isinstance(error, ShortWindow) or attempt == RETRIES:
                 raise CharError(f"{stimulus.cell.name} at {corner.name}, slew {slew:g} ns: {error}") from None
             settle *= 2
     raise AssertionError("unreachable")
@@ -229,7 +235,7 @@ def settle_from(results):
     delays = [result.delay[-1] for result in results if result.slew]
     slews = [result.slew[-1] for result in results if result.slew]
     if not delays:
-        return FIRST_SETTLE / 8
+        return QUIET_SETTLE
     return max(2 * max(delays) + 4 * max(slews), 0.2 * NS)
 
 

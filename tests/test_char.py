@@ -263,3 +263,15 @@ def test_verilog_refuses_a_point_off_the_grid():
     pin = committed_tt().one("cell", "beset_tgf_inv_1").one("pin", "Y")
     with pytest.raises(verilog.VerilogError):
         verilog.path_delays(pin, "A", 0.1, 0.0234)
+
+
+def test_short_window_is_doubled_a_fixed_number_of_times(tmp_path, pdk_root):
+    netlist = ROOT / "build/extracted/beset_tgf_inv_1.spice"
+    assert netlist.is_file(), f"no {netlist} (make extracts it)"
+    cell = logic.Cell("beset_tgf_inv_1", ("A",), "Y", "!A")
+    grid = characterise.Grid([0.0186], [0.3])
+    stimulus = characterise.stimuli(cell)[0]
+    ports = library.read_ports(netlist, cell.name)
+    with pytest.raises(CharError, match="does not settle"):
+        characterise.run_stimulus(stimulus, ports, netlist, TT, pdk_root, grid, 0.0186, 1e-12, tmp_path)
+    assert sorted(path.name for path in tmp_path.iterdir()) == [f"try{k}" for k in range(characterise.RETRIES + 1)]
