@@ -127,7 +127,7 @@ def command_lib(arguments):
         print(f"char: over the characterisation budget of {budget:g} CPU minutes", file=sys.stderr)
         status = 1
     if missing:
-        print(f"char: no characterisation of {', '.join(missing)}, so the Liberty files lack them", file=sys.stderr)
+        print(f"char: no characterisation of {', '.join(missing)}, which the Liberty files therefore leave out", file=sys.stderr)
         status = 1
     return status
 
