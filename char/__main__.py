@@ -36,7 +36,10 @@ def load_corners(path, names):
         entries = tomllib.loads(Path(path).read_text()).get("corner", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CharError(f"cannot read {path}: {error}") from None
-    corners = {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])) for entry in entries}
+    try:
+        corners = {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])) for entry in entries}
+    except (KeyError, TypeError, ValueError) as error:
+        raise CharError(f"{path}: a corner lacks or garbles {error}") from None
     if missing := [name for name in names if name not in corners]:
         raise CharError(f"{path} has no corner {', '.join(missing)}")
     return [corners[name] for name in names]

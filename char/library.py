@@ -133,9 +133,9 @@ def characterise_cells(jobs, grid, pdk_root, work):
     work = Path(work)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
-        first, static = {}, {}
+        first, static, ports_of = {}, {}, {}
         for cell, area, netlist, corner in jobs:
-            ports = read_ports(netlist, cell.name)
+            ports = ports_of[netlist] = read_ports(netlist, cell.name)
             missing = {*cell.inputs, cell.output, "VDD", "VSS"} - set(ports)
             if missing:
                 raise CharError(f"{netlist}: {cell.name} has no port {', '.join(sorted(missing))}")
@@ -148,7 +148,7 @@ def characterise_cells(jobs, grid, pdk_root, work):
 
         later = {}
         for cell, area, netlist, corner in jobs:
-            ports = read_ports(netlist, cell.name)
+            ports = ports_of[netlist]
             folder = work / corner.name / cell.name
             for stimulus in characterise.stimuli(cell):
                 results, _ = first[cell.name, corner.name, stimulus].result()

@@ -275,3 +275,10 @@ def test_short_window_is_doubled_a_fixed_number_of_times(tmp_path, pdk_root):
     with pytest.raises(CharError, match="does not settle"):
         characterise.run_stimulus(stimulus, ports, netlist, TT, pdk_root, grid, 0.0186, 1e-12, tmp_path)
     assert sorted(path.name for path in tmp_path.iterdir()) == [f"try{k}" for k in range(characterise.RETRIES + 1)]
+
+
+def test_corner_without_a_supply_fails(capsys):
+    status = command.main(["lib", "--cells", "test_inv_1", "--corners", "tt", "--config", str(CASES / "small.toml"),
+                           "--limits", str(CASES / "limits_no_vdd.toml")])
+    assert status == 1
+    assert "a corner lacks or garbles" in capsys.readouterr().err

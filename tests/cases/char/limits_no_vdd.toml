@@ -1,0 +1,5 @@
+# a corner without its supply voltage
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 25
