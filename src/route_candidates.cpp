@@ -1,0 +1,215 @@
+#include <algorithm>
+#include <set>
+
+#include "route_model.h"
+
+namespace beset::routing {
+
+namespace {
+
+bool contains_range(Coord a0, Coord a1, Coord b0, Coord b1) { return a0 <= b0 && a1 >= b1; }
+
+}  // namespace
+
+bool is_metal1(Kind k) { return k == Kind::Fixed || k == Kind::Bar || k == Kind::Vertical || k == Kind::Gate; }
+
+Relation relate(const Rect &a, const Rect &b, Coord space, Coord wide_space, Coord wide_width, Coord wide_run) {
+    if (rects_overlap(a, b)) {
+        bool clean = contains_range(a.x0, a.x1, b.x0, b.x1) || contains_range(b.x0, b.x1, a.x0, a.x1) ||
+                     contains_range(a.y0, a.y1, b.y0, b.y1) || contains_range(b.y0, b.y1, a.y0, a.y1);
+        return clean ? Relation::Connect : Relation::Conflict;
+    }
+    double gap = rect_gap(a, b);
+    if (gap == 0) return Relation::Conflict;
+    Coord need = space;
+    auto narrow = [](const Rect &r) { return std::min(r.width(), r.height()); };
+    Coord run = std::max(std::min(a.x1, b.x1) - std::max(a.x0, b.x0), std::min(a.y1, b.y1) - std::max(a.y0, b.y0));
+    if ((narrow(a) > wide_width || narrow(b) > wide_width) && run > wide_run) need = wide_space;
+    return gap < need ? Relation::Conflict : Relation::None;
+}
+
+bool rect_contains(const Rect &outer, const Rect &inner) {
+    return outer.x0 <= inner.x0 && outer.x1 >= inner.x1 && outer.y0 <= inner.y0 && outer.y1 >= inner.y1;
+}
+
+int Candidates::net_index(const std::string &n) const {
+    auto it = std::find(nets.begin(), nets.end(), n);
+    return it == nets.end() ? -1 : static_cast<int>(it - nets.begin());
+}
+
+namespace {
+
+// nets to route: every signal net with a terminal
+void collect_nets(Candidates &k, const Circuit &c, const DeviceLayout &L) {
+    for (const FixedMetal &m : L.metal1)
+        if (!is_supply(m.net) && k.net_index(m.net) < 0) k.nets.push_back(m.net);
+    for (const GateOption &o : L.gate_options)
+        if (k.net_index(o.net) < 0) k.nets.push_back(o.net);
+
+    for (const PortInfo &p : c.ports)
+        if (!is_supply(p.name)) k.pins.push_back(p.name);
+    for (const std::string &p : k.pins)
+        if (k.net_index(p) < 0) throw SolveFailure("cell " + c.name + ": pin " + p + " has no terminal in the layout");
+}
+
+// fixed Metal1, gate contacts, Metal1 bars and stubs, and Metal2 segments
+void add_metal(Candidates &k, const DeviceLayout &L, const Sizes &z, const Template &t) {
+    std::vector<Element> &elems = k.elems;
+    const Coord W = L.width, H = L.height;
+    for (const FixedMetal &m : L.metal1) elems.push_back({Kind::Fixed, m.rect, m.net});
+    for (size_t i = 0; i < L.gate_options.size(); ++i) {
+        Element e{Kind::Gate, L.gate_options[i].metal, ""};
+        e.option = static_cast<int>(i);
+        elems.push_back(e);
+    }
+
+    for (Coord x = t.m2_pitch; x <= W - t.m2_pitch; x += t.m2_pitch) k.metal2_x.push_back(x);
+
+    const Coord bh = z.bar_half_height;
+    const Coord edge = z.m1_space / 2;
+    std::set<Coord> lefts, rights;
+    for (Coord x : L.slot_x) {
+        lefts.insert(x - z.m1_width / 2);
+        rights.insert(x + z.m1_width / 2);
+    }
+    for (Coord x : k.metal2_x) {
+        lefts.insert(x - z.via_pad_half_x);
+        rights.insert(x + z.via_pad_half_x);
+    }
+    for (const GateOption &o : L.gate_options) {
+        lefts.insert(o.metal.x0);
+        rights.insert(o.metal.x1);
+    }
+    // every wire joins a strip or a gate pad, which meet the minimum area alone, so a bar need only hold a via
+    Coord bar_min = 2 * z.via_pad_half_x;
+    for (int j = 1; j < t.m1_tracks; ++j) {
+        Coord y = t.m1_track_y(j);
+        for (Coord l : lefts)
+            for (Coord r : rights)
+                if (l >= edge && r <= W - edge && r - l >= bar_min) elems.push_back({Kind::Bar, {l, y - bh, r, y + bh}, ""});
+    }
+    for (Coord x : L.slot_x)
+        for (int ja = 1; ja < t.m1_tracks; ++ja)
+            for (int jb = ja + 1; jb < t.m1_tracks; ++jb)
+                elems.push_back({Kind::Vertical, {x - z.m1_width / 2, t.m1_track_y(ja) - bh, x + z.m1_width / 2, t.m1_track_y(jb) + bh}, ""});
+
+    k.first_metal2 = elems.size();
+    for (Coord x : k.metal2_x) {
+        std::set<std::pair<Coord, Coord>> seen;
+        for (int ja = 1; ja < t.m1_tracks; ++ja)
+            for (int jb = ja; jb < t.m1_tracks; ++jb) {
+                Coord y0 = t.m1_track_y(ja) - z.m2_end_past_via, y1 = t.m1_track_y(jb) + z.m2_end_past_via;
+                std::vector<std::pair<Coord, Coord>> variants;
+                Coord short_by = z.m2_min_length - (y1 - y0);
+                if (short_by <= 0) variants.push_back({y0, y1});
+                else {
+                    // Metal2 line ends sit on the fine grid, with the minimum-area extension on either end
+                    Coord half = snap_up((short_by + 1) / 2, z.grid);
+                    variants.push_back({y0 - half, y1 + (short_by - half > 0 ? snap_up(short_by - half, z.grid) : 0)});
+                    variants.push_back({y0 - snap_up(short_by, z.grid), y1});
+                    variants.push_back({y0, y1 + snap_up(short_by, z.grid)});
+                }
+                for (auto [a, b] : variants) {
+                    if (a < z.m2_space / 2 || b > H - z.m2_space / 2 || !seen.insert({a, b}).second) continue;
+                    Element e{Kind::Metal2, {x - z.m2_width / 2, a, x + z.m2_width / 2, b}, ""};
+                    e.track_x = x;
+                    elems.push_back(e);
+                }
+            }
+    }
+    k.end_metal2 = elems.size();
+}
+
+// allowed nets of each element, pruned against the fixed Metal1; an element that can't stand is dropped
+void prune(Candidates &k, const DeviceLayout &L, const Sizes &z) {
+    std::vector<Element> &elems = k.elems;
+    const int N = static_cast<int>(k.nets.size());
+    const size_t E0 = elems.size();
+    std::vector<std::vector<bool>> allowed(E0, std::vector<bool>(N, true));
+    std::vector<bool> dropped(E0, false);
+    for (size_t e = 0; e < E0; ++e) {
+        if (elems[e].kind == Kind::Fixed) {
+            int n = k.net_index(elems[e].fixed_net);
+            for (int i = 0; i < N; ++i) allowed[e][i] = i == n;
+            continue;
+        }
+        if (elems[e].kind == Kind::Gate) {
+            int n = k.net_index(L.gate_options[elems[e].option].net);
+            for (int i = 0; i < N; ++i) allowed[e][i] = i == n;
+        }
+        if (elems[e].kind == Kind::Metal2) continue;
+        for (size_t f = 0; f < E0 && !dropped[e]; ++f) {
+            if (elems[f].kind != Kind::Fixed) continue;
+            Relation r = relate(elems[e].rect, elems[f].rect, z.m1_space, z.m1_wide_space, z.m1_wide_width, z.m1_wide_run);
+            if (r == Relation::Conflict) dropped[e] = true;
+            if (r == Relation::Connect) {
+                int n = k.net_index(elems[f].fixed_net);
+                if (n < 0) dropped[e] = true;
+                else
+                    for (int i = 0; i < N; ++i) allowed[e][i] = allowed[e][i] && i == n;
+            }
+        }
+        if (std::none_of(allowed[e].begin(), allowed[e].end(), [](bool b) { return b; })) dropped[e] = true;
+    }
+
+    std::vector<Element> kept;
+    std::vector<std::vector<bool>> kept_allowed;
+    for (size_t e = 0; e < E0; ++e)
+        if (!dropped[e]) {
+            kept.push_back(elems[e]);
+            kept_allowed.push_back(allowed[e]);
+        }
+    k.first_metal2 = k.end_metal2 = kept.size();
+    for (size_t e = 0; e < kept.size(); ++e)
+        if (kept[e].kind == Kind::Metal2) {
+            k.first_metal2 = std::min(k.first_metal2, e);
+            k.end_metal2 = e + 1;
+        }
+    elems = kept;
+    k.allowed = kept_allowed;
+}
+
+// via sites at every crossing of a Metal2 track and a Metal1 track, and one via element each
+void add_vias(Candidates &k, const Sizes &z, const Template &t) {
+    const int N = static_cast<int>(k.nets.size());
+    const Coord bh = z.bar_half_height;
+    for (Coord x : k.metal2_x)
+        for (int j = 1; j < t.m1_tracks; ++j) {
+            Site st{x, t.m1_track_y(j), j, {}, {}, {}, {}};
+            st.pad = {x - z.via_pad_half_x, st.y - bh, x + z.via_pad_half_x, st.y + bh};
+            for (size_t e = 0; e < k.elems.size(); ++e) {
+                const Element &el = k.elems[e];
+                if ((el.kind == Kind::Bar || el.kind == Kind::Gate) && rect_contains(el.rect, st.pad)) st.metal1.push_back(static_cast<int>(e));
+                if (el.kind == Kind::Metal2 && el.track_x == x) {
+                    if (el.rect.y0 <= st.y - z.m2_end_past_via && el.rect.y1 >= st.y + z.m2_end_past_via) st.metal2.push_back(static_cast<int>(e));
+                    Coord lo = st.y - z.m2_end_past_via - z.m2_space, hi = st.y + z.m2_end_past_via + z.m2_space;
+                    if (el.rect.y1 > lo && el.rect.y0 < hi) st.metal2_near.push_back(static_cast<int>(e));
+                }
+            }
+            k.sites.push_back(st);
+        }
+    for (size_t i = 0; i < k.sites.size(); ++i) {
+        const Site &st = k.sites[i];
+        Element v{Kind::Via, {st.x - z.via / 2, st.y - z.via / 2, st.x + z.via / 2, st.y + z.via / 2}, ""};
+        v.site = static_cast<int>(i);
+        k.elems.push_back(v);
+        std::vector<bool> a(N, false);
+        for (int n = 0; n < N; ++n)
+            for (int m : st.metal1) a[n] = a[n] || k.allowed[m][n];
+        if (st.metal2.empty()) std::fill(a.begin(), a.end(), false);
+        k.allowed.push_back(a);
+    }
+}
+
+}  // namespace
+
+Candidates build_candidates(const Circuit &c, const DeviceLayout &L, const Sizes &z, const Template &t) {
+    Candidates k;
+    collect_nets(k, c, L);
+    add_metal(k, L, z, t);
+    prune(k, L, z);
+    add_vias(k, z, t);
+    return k;
+}
+
+}  // namespace beset::routing

@@ -1,0 +1,83 @@
+// The routing model's parts, shared by route_candidates.cpp, route_model.cpp and route_search.cpp.
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "route.h"
+
+namespace beset::routing {
+
+enum class Kind { Fixed, Bar, Vertical, Gate, Metal2, Via };
+
+struct Element {
+    Kind kind;
+    Rect rect;
+    std::string fixed_net;  // Fixed only
+    int option = -1;        // Gate only
+    int site = -1;          // Via only
+    Coord track_x = 0;      // Metal2 only
+};
+
+bool is_metal1(Kind k);
+
+struct Site {
+    Coord x, y;
+    int j;
+    Rect pad;                      // Metal1 that a Via1 needs here
+    std::vector<int> metal1;       // elements whose Metal1 holds the pad
+    std::vector<int> metal2;       // Metal2 segments that cover a via here
+    std::vector<int> metal2_near;  // Metal2 segments too close for a router via here
+};
+
+enum class Relation { None, Connect, Conflict };
+
+// two Metal1 shapes: joined cleanly, too close, or apart
+Relation relate(const Rect &a, const Rect &b, Coord space, Coord wide_space, Coord wide_width, Coord wide_run);
+bool rect_contains(const Rect &outer, const Rect &inner);
+
+// Candidates (route_candidates.cpp): every piece of metal and every via that a routing may use, with the nets
+// each may carry.
+struct Candidates {
+    std::vector<std::string> nets;  // signal nets with a terminal
+    std::vector<std::string> pins;  // signal ports
+    std::vector<Element> elems;
+    std::vector<std::vector<bool>> allowed;  // element x net
+    std::vector<Site> sites;
+    std::vector<Coord> metal2_x;
+    size_t first_metal2 = 0, end_metal2 = 0;
+
+    int net_index(const std::string &n) const;
+};
+
+Candidates build_candidates(const Circuit &c, const DeviceLayout &L, const Sizes &z, const Template &t);
+
+// The model (route_model.cpp): one variable per element and net, the conflicts between elements, and the
+// connectivity of every net.
+class Model {
+  public:
+    Model(z3::context &ctx, z3::solver &s, const Candidates &k, const DeviceLayout &L, const Sizes &z,
+          const std::string &stage);
+
+    // false when some gate column has no contact that can stand
+    bool add_gate_choice();
+    void add_conflicts();
+    void add_connectivity();
+
+    z3::context &ctx;
+    z3::solver &s;
+    const Candidates &k;
+    const DeviceLayout &L;
+    const Sizes &z;
+    std::string stage;
+    std::vector<std::vector<z3::expr>> u;  // element x net
+    std::vector<z3::expr> used;
+    std::vector<std::vector<int>> adjacent;
+};
+
+// The objective and the search (route_search.cpp): hit points, the lexicographic search with its connectivity
+// cuts, and the shapes of the best solution.
+RouteResult search_routing(Model &m, Checker &checker, const Circuit &c, int width_sites);
+
+}  // namespace beset::routing

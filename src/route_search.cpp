@@ -1,0 +1,258 @@
+#include <set>
+
+#include "route_model.h"
+
+namespace beset::routing {
+
+namespace {
+
+// hit points of each pin, the objective's counts, and the value of a model
+struct Objective {
+    std::vector<z3::expr> pin_hits;
+    z3::expr total;
+    z3::expr metal2_used;
+
+    Objective(Model &m) : total(m.ctx.int_val(0)), metal2_used(m.ctx.int_val(0)) {
+        const Candidates &k = m.k;
+        auto count = [&](const std::vector<z3::expr> &v) {
+            z3::expr sum = m.ctx.int_val(0);
+            for (const z3::expr &h : v) sum = sum + z3::ite(h, m.ctx.int_val(1), m.ctx.int_val(0));
+            return sum;
+        };
+        for (const std::string &pin : k.pins) {
+            int n = k.net_index(pin);
+            std::vector<z3::expr> hits;
+            for (const Site &st : k.sites) {
+                z3::expr_vector pad(m.ctx);
+                for (int e : st.metal1)
+                    if (k.allowed[e][n]) pad.push_back(m.u[e][n]);
+                if (pad.empty()) continue;
+                z3::expr_vector clear(m.ctx);
+                for (int e : st.metal2_near) clear.push_back(!m.used[e]);
+                hits.push_back(z3::mk_or(pad) && (clear.empty() ? m.ctx.bool_val(true) : z3::mk_and(clear)));
+            }
+            pin_hits.push_back(count(hits));
+            total = total + pin_hits.back();
+        }
+        for (size_t e = k.first_metal2; e < k.end_metal2; ++e)
+            if (k.elems[e].kind == Kind::Metal2) metal2_used = metal2_used + z3::ite(m.used[e], m.ctx.int_val(1), m.ctx.int_val(0));
+    }
+
+    RouteObjective value(const z3::model &model) const {
+        RouteObjective o;
+        o.min_pin_hits = 1 << 30;
+        for (auto &ph : pin_hits) o.min_pin_hits = std::min(o.min_pin_hits, model.eval(ph, true).get_numeral_int());
+        if (pin_hits.empty()) o.min_pin_hits = 0;
+        o.total_hits = model.eval(total, true).get_numeral_int();
+        o.metal2_segments = model.eval(metal2_used, true).get_numeral_int();
+        return o;
+    }
+};
+
+// Each solution is split into its pieces, and a piece of a net that misses the net's first terminal gets a cut
+// (a wire must leave it, or it must go). The reach encoding makes every answer connected already, so a cut here
+// means a fault in that encoding.
+class ConnectedCheck {
+  public:
+    ConnectedCheck(Model &m, Checker &checker, const Circuit &c, int width_sites)
+        : m_(m), checker_(checker), circuit_(c), width_sites_(width_sites), first_terminal_(m.k.nets.size(), -1) {
+        for (size_t e = 0; e < m.k.elems.size(); ++e)
+            if (m.k.elems[e].kind == Kind::Fixed) {
+                int n = m.k.net_index(m.k.elems[e].fixed_net);
+                if (n >= 0 && first_terminal_[n] < 0) first_terminal_[n] = static_cast<int>(e);
+            }
+    }
+
+    // a check whose sat answer is connected; cuts stay, since every connected routing satisfies them
+    bool operator()(const std::string &step, const z3::expr_vector &assume, z3::model *out) {
+        while (true) {
+            if (checker_.check(m_.stage + "/" + step, width_sites_, assume) != z3::sat) return false;
+            z3::model model = m_.s.get_model();
+            if (add_cuts(model) == 0) {
+                *out = model;
+                return true;
+            }
+            if (++rounds_ > max_rounds)
+                throw SolveFailure("cell " + circuit_.name + ": stage " + m_.stage + "/" + step + " at width " +
+                                   std::to_string(width_sites_) + " sites needed more than " +
+                                   std::to_string(max_rounds) + " connectivity cut rounds");
+        }
+    }
+
+  private:
+    int add_cuts(const z3::model &model) {
+        const Candidates &k = m_.k;
+        const size_t E = k.elems.size();
+        const int N = static_cast<int>(k.nets.size());
+        int added = 0;
+        std::vector<int> net_of(E, -1);
+        for (size_t e = 0; e < E; ++e)
+            for (int n = 0; n < N; ++n)
+                if (k.allowed[e][n] && model.eval(m_.u[e][n], true).is_true()) net_of[e] = n;
+        std::vector<int> piece(E, -1);
+        int pieces = 0;
+        for (int n = 0; n < N; ++n) {
+            // pieces of net n; the one holding the first strip is the anchor
+            std::vector<std::vector<int>> members;
+            for (size_t e0 = 0; e0 < E; ++e0) {
+                if (net_of[e0] != n || piece[e0] >= 0) continue;
+                std::vector<int> stack{static_cast<int>(e0)}, list;
+                piece[e0] = pieces;
+                while (!stack.empty()) {
+                    int e = stack.back();
+                    stack.pop_back();
+                    list.push_back(e);
+                    for (int f : m_.adjacent[e])
+                        if (net_of[f] == n && piece[f] < 0) {
+                            piece[f] = pieces;
+                            stack.push_back(f);
+                        }
+                }
+                members.push_back(list);
+                ++pieces;
+            }
+            if (members.size() <= 1) continue;
+            size_t anchor = 0;
+            for (size_t i = 0; i < members.size(); ++i)
+                for (int e : members[i])
+                    if (e == first_terminal_[n]) anchor = i;
+            for (size_t i = 0; i < members.size(); ++i) {
+                if (i == anchor) continue;
+                std::set<int> inside(members[i].begin(), members[i].end());
+                z3::expr_vector cut(m_.ctx);
+                for (int e : members[i]) {
+                    for (int f : m_.adjacent[e])
+                        if (!inside.count(f) && k.allowed[f][n]) cut.push_back(m_.u[f][n]);
+                    if (k.elems[e].kind != Kind::Fixed) cut.push_back(!m_.u[e][n]);
+                }
+                m_.s.add(cut.empty() ? m_.ctx.bool_val(false) : z3::mk_or(cut));
+                ++added;
+            }
+        }
+        return added;
+    }
+
+    static constexpr int max_rounds = 400;
+    Model &m_;
+    Checker &checker_;
+    const Circuit &circuit_;
+    int width_sites_;
+    std::vector<int> first_terminal_;
+    int rounds_ = 0;
+};
+
+RouteResult shapes_of(const Model &m, const z3::model &best, const RouteObjective &obj) {
+    const Candidates &k = m.k;
+    const int N = static_cast<int>(k.nets.size());
+    RouteResult result;
+    result.routed = true;
+    result.objective = obj;
+    std::set<Coord> tracks;
+    for (size_t e = 0; e < k.elems.size(); ++e) {
+        if (k.elems[e].kind == Kind::Fixed) continue;
+        int net = -1;
+        for (int n = 0; n < N; ++n)
+            if (k.allowed[e][n] && best.eval(m.u[e][n], true).is_true()) net = n;
+        if (net < 0) continue;
+        const Element &el = k.elems[e];
+        Shape sh;
+        sh.net = k.nets[net];
+        sh.rect = el.rect;
+        switch (el.kind) {
+        case Kind::Bar:
+        case Kind::Vertical:
+            sh.layer = "Metal1";
+            result.shapes.push_back(sh);
+            break;
+        case Kind::Gate: {
+            const GateOption &o = m.L.gate_options[el.option];
+            result.shapes.push_back({"GatPoly", "drawing", o.poly, o.net});
+            result.shapes.push_back({"Cont", "drawing", o.cont, o.net});
+            result.shapes.push_back({"Metal1", "drawing", o.metal, o.net});
+            break;
+        }
+        case Kind::Metal2:
+            sh.layer = "Metal2";
+            result.shapes.push_back(sh);
+            tracks.insert(el.track_x);
+            break;
+        case Kind::Via:
+            sh.layer = "Via1";
+            result.shapes.push_back(sh);
+            break;
+        default:
+            break;
+        }
+    }
+    result.metal2_tracks.assign(tracks.begin(), tracks.end());
+
+    for (const std::string &pin : k.pins) {
+        int n = k.net_index(pin);
+        for (const Site &st : k.sites) {
+            bool pad = false, clear = true;
+            for (int e : st.metal1)
+                if (k.allowed[e][n] && best.eval(m.u[e][n], true).is_true()) pad = true;
+            for (int e : st.metal2_near)
+                if (best.eval(m.used[e], true).is_true()) clear = false;
+            if (pad && clear) result.hit_points[pin].push_back({st.x, st.y});
+        }
+    }
+    return result;
+}
+
+}  // namespace
+
+RouteResult search_routing(Model &m, Checker &checker, const Circuit &c, int width_sites) {
+    Objective objective(m);
+    ConnectedCheck connected_check(m, checker, c, width_sites);
+    int guard_id = 0;
+    auto guarded = [&](const z3::expr &bound) {
+        z3::expr g = m.ctx.bool_const((m.stage + "_bound" + std::to_string(guard_id++)).c_str());
+        m.s.add(z3::implies(g, bound));
+        z3::expr_vector a(m.ctx);
+        a.push_back(g);
+        return a;
+    };
+
+    // lexicographic search by plain checks with tightening bounds
+    z3::model best(m.ctx);
+    z3::expr_vector at_least_one(m.ctx);
+    for (auto &ph : objective.pin_hits) at_least_one.push_back(ph >= 1);
+    z3::expr first = at_least_one.empty() ? m.ctx.bool_val(true) : z3::mk_and(at_least_one);
+    if (!connected_check("feasible", guarded(first), &best)) return RouteResult{};
+    RouteObjective obj = objective.value(best);
+
+    // the weakest pin
+    while (true) {
+        z3::expr_vector tighter(m.ctx);
+        for (auto &ph : objective.pin_hits) tighter.push_back(ph >= obj.min_pin_hits + 1);
+        z3::model model(m.ctx);
+        if (!connected_check("min_pin_hits>=" + std::to_string(obj.min_pin_hits + 1), guarded(z3::mk_and(tighter)), &model)) break;
+        best = model;
+        obj = objective.value(best);
+    }
+    for (auto &ph : objective.pin_hits) m.s.add(ph >= obj.min_pin_hits);
+
+    // every pin
+    while (true) {
+        z3::model model(m.ctx);
+        if (!connected_check("total_hits>=" + std::to_string(obj.total_hits + 1), guarded(objective.total >= obj.total_hits + 1), &model)) break;
+        best = model;
+        obj = objective.value(best);
+    }
+    m.s.add(objective.total >= obj.total_hits);
+
+    // fewer Metal2 segments
+    while (obj.metal2_segments > 0) {
+        z3::model model(m.ctx);
+        if (!connected_check("metal2_segments<=" + std::to_string(obj.metal2_segments - 1),
+                             guarded(objective.metal2_used <= obj.metal2_segments - 1), &model))
+            break;
+        best = model;
+        obj = objective.value(best);
+    }
+
+    return shapes_of(m, best, obj);
+}
+
+}  // namespace beset::routing
