@@ -18,7 +18,7 @@ SHARED_CIRCUITS = $(wildcard cells/common.sp)
 # the klayout writer runs under the EDA python, or the venv's PyPI klayout where that is absent
 KLAYOUT_PYTHON = $(if $(wildcard $(PYTHON_EXE)),$(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all cells fragments libraries venv generator views unit signoff test clean cell-list FORCE $(CELLS)
+.PHONY: all cells fragments libraries venv generator views unit signoff test bench-generator clean cell-list FORCE $(CELLS)
 
 # Three stages, each carried on past a cell that fails: layouts, then extraction and characterisation, then the
 # library files from every cell that got that far.
@@ -140,6 +140,18 @@ signoff:
 	signoff run signoff/beset.toml | tee build/signoff.log
 	@verdict=$$(tail -n 1 build/signoff.log); \
 	if ! [[ $$verdict =~ ^SIGNOFF\ (PASS|OPEN) ]]; then echo "make: signoff ended with: $$verdict" >&2; exit 1; fi
+
+# benchmark
+
+# The circuits run one after another unless BENCH_JOBS says otherwise, because each can take gigabytes. Not part
+# of make test.
+BENCH_RLIMIT ?= 200000000
+BENCH_SEARCH_RLIMIT ?= 2000000000
+BENCH_JOBS ?= 1
+
+bench-generator: $(GENERATOR) $(VENV_STAMP)
+	$(PYTHON) tools/bench_generator.py --pdk-root $(PDK_ROOT) --generator $(GENERATOR) \
+		--rlimit $(BENCH_RLIMIT) --search-rlimit $(BENCH_SEARCH_RLIMIT) --jobs $(BENCH_JOBS)
 
 # Every stage runs even after an earlier one fails, so the CI log shows them all.
 # The target fails if any stage did.

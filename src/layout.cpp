@@ -70,6 +70,8 @@ Sizes Sizes::from(const Rules &r, Coord gate_length) {
     // wire that reaches it may be short
     z.gate_pad_half_x = std::max(z.via_pad_half_x, z.cont / 2 + z.m1_endcap);
     z.gate_pad_half_y = std::max(z.bar_half_height, half_up(area_length(z.m1_area_nm2, 2 * z.gate_pad_half_x, z.grid), z.grid));
+    z.narrow_pad_half_x = std::max(z.m1_width / 2, z.cont / 2 + r.nm("M1_c"));
+    z.narrow_pad_half_y = z.cont / 2 + z.m1_endcap;
     z.poly_pad_half = z.cont / 2 + z.cont_poly_enclosure;
     z.m2_min_length = area_length(z.m2_area_nm2, z.m2_width, z.grid);
     z.m2_end_past_via = z.via / 2 + z.m2_via_endcap;
@@ -186,7 +188,7 @@ DeviceLayout build_devices(const Circuit &c, const Placement &p, Coord width, Co
             else pmos_bottom_min = std::min(pmos_bottom_min, y0);
             L.base.push_back(shape("Activ", {L.slot_x[2 * first] - z.activ_ext, y0, L.slot_x[2 * last + 2] + z.activ_ext, y1}));
 
-            // contacts and their Metal1 strips
+            // contact options: every run of contacts that touches one end of the diffusion, and all of them
             for (int s = 2 * first; s <= 2 * last + 2; s += 2) {
                 int dev = s / 2 <= last && s / 2 >= first ? at[s / 2] : at[s / 2 - 1];
                 const Mos &m = c.devices[dev];
@@ -201,41 +203,51 @@ DeviceLayout build_devices(const Circuit &c, const Placement &p, Coord width, Co
                 Coord span = n * z.cont + (n - 1) * z.cont_space;
                 Coord cy0 = y0 + ((w - span) / 2 / z.grid) * z.grid;
                 Coord x = L.slot_x[s];
-                for (int k = 0; k < n; ++k) {
-                    Coord yk = cy0 + k * pitch;
-                    L.base.push_back(shape("Cont", {x - z.cont / 2, yk, x + z.cont / 2, yk + z.cont}, net));
+                int group = L.strip_groups++;
+                std::vector<std::pair<int, int>> runs{{0, n - 1}};
+                for (int k = 0; k + 1 < n; ++k) {
+                    runs.push_back({0, k});
+                    runs.push_back({n - 1 - k, n - 1});
                 }
-                Rect strip{x - z.m1_width / 2, cy0 - z.m1_endcap, x + z.m1_width / 2, cy0 + span + z.m1_endcap};
-                Coord need = area_length(z.m1_area_nm2, z.m1_width, z.grid);
-                if (strip.height() < need) {
-                    Coord grow = half_up(need - strip.height(), z.grid);
-                    strip.y0 -= grow;
-                    strip.y1 += grow;
+                for (auto [lo, hi] : runs) {
+                    // a supply strip runs to its rail, so only the runs on the rail's side differ
+                    if (net == "VSS" && lo != 0) continue;
+                    if (net == "VDD" && hi != n - 1) continue;
+                    StripOption o;
+                    o.group = group;
+                    o.net = net;
+                    for (int k = lo; k <= hi; ++k) {
+                        Coord yk = cy0 + k * pitch;
+                        o.contacts.push_back({x - z.cont / 2, yk, x + z.cont / 2, yk + z.cont});
+                    }
+                    Rect strip{x - z.m1_width / 2, cy0 + lo * pitch - z.m1_endcap, x + z.m1_width / 2, cy0 + hi * pitch + z.cont + z.m1_endcap};
+                    Coord need = area_length(z.m1_area_nm2, z.m1_width, z.grid);
+                    bool full = lo == 0 && hi == n - 1;
+                    if (full && strip.height() < need) {
+                        Coord grow = half_up(need - strip.height(), z.grid);
+                        strip.y0 -= grow;
+                        strip.y1 += grow;
+                    }
+                    if (net == "VSS") strip.y0 = -t.rail_half_width;
+                    if (net == "VDD") strip.y1 = H + t.rail_half_width;
+                    o.metal = strip;
+                    o.meets_area = is_supply(net) || strip.height() >= need;
+                    L.strips.push_back(o);
                 }
-                if (net == "VSS") strip.y0 = -t.rail_half_width;
-                if (net == "VDD") strip.y1 = H + t.rail_half_width;
-                L.metal1.push_back({strip, net, "strip"});
             }
         }
     }
 
-    // Metal1 tracks in the middle that can carry a gate contact
-    for (int j = 1; j < t.m1_tracks; ++j) {
-        Coord y = t.m1_track_y(j);
-        bool clear = y - z.poly_pad_half >= nmos_top_max + z.poly_to_activ &&
-                     y - z.cont / 2 >= nmos_top_max + z.poly_cont_to_activ &&
-                     y + z.poly_pad_half <= pmos_bottom_min - z.poly_to_activ &&
-                     y + z.cont / 2 <= pmos_bottom_min - z.poly_cont_to_activ;
-        if (clear) L.pad_tracks.push_back(j);
-    }
-    if (L.pad_tracks.empty()) throw std::runtime_error("no Metal1 track between the rows can hold a gate contact");
-    // one track, the one nearest the middle, so that a stem always reaches its contact
+    // gate-contact heights in the channel: the lowest, the highest, and the Metal1 tracks between
+    Coord low = snap_up(std::max(nmos_top_max + z.poly_cont_to_activ + z.cont / 2, nmos_top_max + z.poly_to_activ + z.poly_pad_half), z.grid);
+    Coord high = std::min(pmos_bottom_min - z.poly_cont_to_activ - z.cont / 2, pmos_bottom_min - z.poly_to_activ - z.poly_pad_half);
+    high = (high / z.grid) * z.grid;
+    if (low > high) throw std::runtime_error("no room between the rows for a gate contact");
     {
-        Coord middle = (nmos_top_max + pmos_bottom_min) / 2;
-        int best = L.pad_tracks.front();
-        for (int j : L.pad_tracks)
-            if (std::llabs(t.m1_track_y(j) - middle) < std::llabs(t.m1_track_y(best) - middle)) best = j;
-        L.pad_tracks = {best};
+        std::set<Coord> heights{low, high};
+        for (int j = 1; j < t.m1_tracks; ++j)
+            if (t.m1_track_y(j) >= low && t.m1_track_y(j) <= high) heights.insert(t.m1_track_y(j));
+        L.pad_heights.assign(heights.begin(), heights.end());
     }
 
     // gate columns
@@ -286,25 +298,43 @@ DeviceLayout build_devices(const Circuit &c, const Placement &p, Coord width, Co
         }
 
         std::string net = n >= 0 ? c.devices[n].gate : c.devices[q].gate;
-        for (int j : L.pad_tracks) {
-            Coord yc = t.m1_track_y(j);
-            Coord lo = n >= 0 ? t.nmos_activ_y0 - z.poly_endcap : yc - z.poly_pad_half;
-            Coord hi = q >= 0 ? t.pmos_activ_y1 + z.poly_endcap : yc + z.poly_pad_half;
-            Rect stem{xg - half_l, lo, xg + half_l, hi};
-            if (j == L.pad_tracks.front()) {
-                L.base.push_back(shape("GatPoly", stem, net));
-                L.poly.push_back(stem);
-            }
-            for (int shift : {-1, 0, 1}) {
+        Coord stem_lo = n >= 0 ? t.nmos_activ_y0 - z.poly_endcap : pmos_bottom_min - z.poly_endcap;
+        Coord stem_hi = q >= 0 ? t.pmos_activ_y1 + z.poly_endcap : nmos_top_max + z.poly_endcap;
+        Rect stem{xg - half_l, stem_lo, xg + half_l, stem_hi};
+        L.base.push_back(shape("GatPoly", stem, net));
+        L.poly.push_back(stem);
+
+        // wide contacts on the gate or on a neighbouring slot, narrow ones on the gate or just off it
+        Coord narrow_shift = ((2 * z.half_pitch - half_l - z.poly_space - z.poly_pad_half) / z.grid) * z.grid;
+        std::vector<std::pair<Coord, bool>> shifts{{-z.half_pitch, true}, {0, true}, {z.half_pitch, true}, {0, false}};
+        if (narrow_shift > 0) {
+            shifts.push_back({-narrow_shift, false});
+            shifts.push_back({narrow_shift, false});
+        }
+        for (Coord yc : L.pad_heights) {
+            for (auto [shift, wide] : shifts) {
+                // a wide pad off the tracks holds no via, and the narrow one does its other job in less room
+                if (wide && yc % t.m1_pitch != 0) continue;
                 GateOption o;
                 o.column = col;
                 o.net = net;
-                o.xc = xg + shift * z.half_pitch;
+                o.wide = wide;
+                o.xc = xg + shift;
                 o.yc = yc;
                 o.poly = {std::min(xg - half_l, o.xc - z.poly_pad_half), yc - z.poly_pad_half,
                           std::max(xg + half_l, o.xc + z.poly_pad_half), yc + z.poly_pad_half};
+                // a half column's stem is carried on to the contact
+                if (yc - z.poly_pad_half > stem_hi) o.poly.y0 = stem_hi;
+                if (yc + z.poly_pad_half < stem_lo) o.poly.y1 = stem_lo;
+                if (o.poly.y0 == stem_hi || o.poly.y1 == stem_lo) {
+                    o.poly.x0 = std::min(o.poly.x0, xg - half_l);
+                    o.poly.x1 = std::max(o.poly.x1, xg + half_l);
+                }
                 o.cont = {o.xc - z.cont / 2, yc - z.cont / 2, o.xc + z.cont / 2, yc + z.cont / 2};
-                o.metal = {o.xc - z.gate_pad_half_x, yc - z.gate_pad_half_y, o.xc + z.gate_pad_half_x, yc + z.gate_pad_half_y};
+                if (wide)
+                    o.metal = {o.xc - z.gate_pad_half_x, yc - z.gate_pad_half_y, o.xc + z.gate_pad_half_x, yc + z.gate_pad_half_y};
+                else
+                    o.metal = {o.xc - z.narrow_pad_half_x, yc - z.narrow_pad_half_y, o.xc + z.narrow_pad_half_x, yc + z.narrow_pad_half_y};
                 if (o.poly.x0 < z.poly_space / 2 || o.poly.x1 > W - z.poly_space / 2) continue;
                 if (o.metal.x0 < z.m1_space / 2 || o.metal.x1 > W - z.m1_space / 2) continue;
                 L.gate_options.push_back(o);

@@ -25,6 +25,7 @@ struct Sizes {
     Coord bar_half_height;  // horizontal Metal1 wires are as tall as a Via1 landing
     Coord via_pad_half_x;   // Metal1 around a Via1, endcaps along x
     Coord gate_pad_half_x, gate_pad_half_y;  // Metal1 over a gate contact
+    Coord narrow_pad_half_x, narrow_pad_half_y;  // the least Metal1 over a gate contact
     Coord poly_pad_half;    // GatPoly around a gate contact
     Coord m2_min_length;
     Coord m2_end_past_via;  // Metal2 end beyond a via centre
@@ -37,6 +38,17 @@ struct GateOption {
     std::string net;
     Coord xc = 0, yc = 0;
     Rect poly, cont, metal;
+    bool wide = false;  // Metal1 that holds a Via1 landing and meets the minimum area alone
+};
+
+// One way to contact a diffusion slot: a run of its contacts under one Metal1 strip. Every contacted slot is a
+// group, and exactly one option of each group is drawn.
+struct StripOption {
+    int group = -1;
+    std::string net;
+    Rect metal;
+    std::vector<Rect> contacts;
+    bool meets_area = false;  // alone, or through its rail
 };
 
 struct FixedMetal {
@@ -49,10 +61,12 @@ struct DeviceLayout {
     Coord width = 0, height = 0, x0 = 0;
     std::vector<Coord> slot_x;
     std::vector<Shape> base;          // every fixed shape on every layer
-    std::vector<FixedMetal> metal1;   // the fixed Metal1 pieces, with nets
+    std::vector<FixedMetal> metal1;   // the fixed Metal1 pieces (rails and straps), with nets
     std::vector<Rect> poly;           // fixed GatPoly, for the gate-contact options
     std::vector<GateOption> gate_options;
-    std::vector<int> pad_tracks;      // Metal1 tracks where gate contacts sit
+    std::vector<StripOption> strips;
+    int strip_groups = 0;
+    std::vector<Coord> pad_heights;   // gate-contact centres in the channel between the rows
 };
 
 // the extent that the devices need right of x0, and left of x0

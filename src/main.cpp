@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <chrono>
 #include <cstdio>
 #include <cstdlib>
@@ -35,7 +36,7 @@ void usage() {
     std::fprintf(stderr,
                  "usage: beset --circuit cells/CELL.sp --cell CELL [--pdk-root DIR] [--kit ihp-sg13g2]\n"
                  "             [--template tech/template.toml] [--rule-supplement tech/rules_supplement.toml]\n"
-                 "             [--out build] [--seed N] [--rlimit N]\n");
+                 "             [--out build] [--seed N] [--rlimit N] [--step-rlimit N] [--search-rlimit N]\n");
 }
 
 Options parse(int argc, char **argv) {
@@ -56,6 +57,8 @@ Options parse(int argc, char **argv) {
         else if (a == "--out") o.out = value();
         else if (a == "--seed") o.solve.seed = static_cast<unsigned>(std::stoul(value()));
         else if (a == "--rlimit") o.solve.rlimit = std::stoull(value());
+        else if (a == "--step-rlimit") o.solve.step_rlimit = std::stoull(value());
+        else if (a == "--search-rlimit") o.solve.search_rlimit = std::stoull(value());
         else throw std::runtime_error("unknown option " + a);
     }
     if (o.circuit.empty() || o.cell.empty()) throw std::runtime_error("--circuit and --cell are required");
@@ -81,6 +84,24 @@ std::vector<Coord> origin_choices(Coord lo, Coord hi, const Sizes &z, const Temp
         if (picks.size() >= 3) break;
     }
     return {picks.begin(), picks.end()};
+}
+
+// every origin on the grid between lo and hi
+size_t origin_count(Coord lo, Coord hi, const Sizes &z) { return hi < lo ? 0 : static_cast<size_t>((hi - lo) / z.grid) + 1; }
+
+WidthRecord &width_record(SearchRecord &search, int sites) {
+    for (WidthRecord &w : search.widths)
+        if (w.sites == sites) return w;
+    WidthRecord w;
+    w.sites = sites;
+    auto at = std::find_if(search.widths.begin(), search.widths.end(), [&](const WidthRecord &o) { return o.sites > sites; });
+    return *search.widths.insert(at, w);
+}
+
+unsigned long long units_spent(const CellReport &r) {
+    unsigned long long sum = 0;
+    for (const SolveRecord &s : r.solves) sum += s.rlimit_used;
+    return sum;
 }
 
 }  // namespace
@@ -115,6 +136,23 @@ int main(int argc, char **argv) {
 
         int lower = column_lower_bound(circuit);
         std::printf("cell %s: %zu devices, column lower bound %d\n", opt.cell.c_str(), circuit.devices.size(), lower);
+        report.devices = static_cast<int>(circuit.devices.size());
+        report.search.lower_bound_columns = lower;
+        report.search.lower_bound_sites =
+            static_cast<int>(snap_up(2 * left_extent(z) + 2 * lower * z.half_pitch, tmpl.site_width) / tmpl.site_width);
+        report.search.rlimit_per_check = opt.solve.rlimit;
+        report.search.step_rlimit = opt.solve.step_rlimit;
+        report.search.search_rlimit = opt.solve.search_rlimit;
+
+        // a report is written however the search ends
+        auto stop = [&](const std::string &outcome, const std::string &message, int status) {
+            report.outcome = outcome;
+            report.message = message;
+            report.stage_seconds["total"] = since(t_start);
+            write_text(opt.out + "/beset/" + opt.cell + ".json", report_json(report));
+            std::fprintf(stderr, "beset: %s\n", message.c_str());
+            return status;
+        };
 
         auto t_place = Clock::now();
         double route_seconds = 0;
@@ -129,39 +167,91 @@ int main(int argc, char **argv) {
             // the placement fixes the column order, not the width, which follows from it
             Placer placer(pctx, pcheck, circuit, columns, -1);
             Placement p;
-            for (int k = 0; k < opt.placements_per_width && placer.next(p); ++k) {
+            std::set<int> widths_here;
+            int k = 0;
+            bool exhausted = false;
+            while (true) {
+                if (k == opt.placements_per_width) break;
+                bool found;
+                try {
+                    found = placer.next(p);
+                } catch (const SolveFailure &e) {
+                    for (const SolveRecord &rec : pcheck.records()) report.solves.push_back(rec);
+                    return stop("undecided", e.what(), 3);
+                }
+                if (!found) {
+                    exhausted = true;
+                    break;
+                }
                 Coord need = left_extent(z) + right_extent(circuit, p, z);
                 Coord width = snap_up(need, tmpl.site_width);
                 int sites = static_cast<int>(width / tmpl.site_width);
+                widths_here.insert(sites);
                 Coord lo = left_extent(z), hi = width - right_extent(circuit, p, z);
-                for (Coord x0 : origin_choices(lo, hi, z, tmpl)) {
+                std::vector<Coord> origins = origin_choices(lo, hi, z, tmpl);
+                WidthRecord &record = width_record(report.search, sites);
+                record.placements_tried++;
+                if (origins.size() < origin_count(lo, hi, z)) record.all_origins_tried = false;
+                for (Coord x0 : origins) {
                     DeviceLayout L = build_devices(circuit, p, width, x0, z, tmpl);
                     auto t_route = Clock::now();
                     std::string stage = "routing/columns=" + std::to_string(columns) + "/placement=" +
                                         std::to_string(k + 1) + "/x0=" + std::to_string(x0);
                     z3::context rctx;
                     Checker rcheck(rctx, opt.solve, opt.cell);
-                    RouteResult r = route_cell(rctx, rcheck, circuit, L, z, tmpl, sites, stage);
+                    RouteResult r;
+                    try {
+                        r = route_cell(rctx, rcheck, circuit, L, z, tmpl, sites, stage);
+                    } catch (const SolveFailure &e) {
+                        for (const SolveRecord &rec : rcheck.records()) report.solves.push_back(rec);
+                        for (const SolveRecord &rec : pcheck.records()) report.solves.push_back(rec);
+                        width_record(report.search, sites).undecided++;
+                        width_record(report.search, sites).origins_tried++;
+                        return stop("undecided", e.what(), 3);
+                    }
                     route_seconds += since(t_route);
                     for (const SolveRecord &rec : rcheck.records()) report.solves.push_back(rec);
-                    if (r.routed && (!done || r.objective.better_than(best.objective))) {
+                    WidthRecord &after = width_record(report.search, sites);
+                    after.origins_tried++;
+                    (r.routed ? after.routed : after.unroutable)++;
+                    bool better = r.routed && (!done || better_layout(sites, r.objective, best_sites, best.objective));
+                    if (better) {
                         best = r;
                         best_layout = L;
                         best_place = p;
                         best_sites = sites;
                         done = true;
                     }
+                    if (opt.solve.search_rlimit > 0 && units_spent(report) > opt.solve.search_rlimit) {
+                        for (const SolveRecord &rec : pcheck.records()) report.solves.push_back(rec);
+                        if (!done)
+                            return stop("search budget spent",
+                                        "cell " + opt.cell + ": the search spent its " + std::to_string(opt.solve.search_rlimit) +
+                                            " resource units at width " + std::to_string(sites) + " sites (columns=" +
+                                            std::to_string(columns) + ") without a routing",
+                                        1);
+                        break;
+                    }
                 }
+                ++k;
+                if (opt.solve.search_rlimit > 0 && units_spent(report) > opt.solve.search_rlimit) break;
             }
+            if (!exhausted)
+                for (int sites : widths_here) width_record(report.search, sites).all_placements_tried = false;
             for (const SolveRecord &rec : pcheck.records()) report.solves.push_back(rec);
+            if (opt.solve.search_rlimit > 0 && units_spent(report) > opt.solve.search_rlimit) break;
         }
         report.stage_seconds["place_and_route"] = since(t_place);
         report.stage_seconds["routing"] = route_seconds;
         if (!done) {
-            std::fprintf(stderr, "beset: cell %s: no placement routes within %d columns above the lower bound %d\n",
-                         opt.cell.c_str(), opt.max_extra_columns, lower);
-            return 1;
+            int widest = report.search.widths.empty() ? 0 : report.search.widths.back().sites;
+            return stop("no route", "cell " + opt.cell + ": no placement routes within " + std::to_string(opt.max_extra_columns) +
+                                        " columns above the lower bound " + std::to_string(lower) + " (widest tried " +
+                                        std::to_string(widest) + " sites)",
+                        1);
         }
+        report.outcome = "routed";
+        report.undecided_steps = best.undecided_steps;
 
         // the cell's shapes
         auto t_write = Clock::now();

@@ -24,7 +24,29 @@ std::string report_json(const CellReport &r) {
         hit_point_xy[pin] = list;
     }
 
+    json widths = json::array();
+    for (const WidthRecord &w : r.search.widths)
+        widths.push_back({{"sites", w.sites},
+                          {"placements_tried", w.placements_tried},
+                          {"all_placements_tried", w.all_placements_tried},
+                          {"origins_tried", w.origins_tried},
+                          {"all_origins_tried", w.all_origins_tried},
+                          {"routed", w.routed},
+                          {"unroutable", w.unroutable},
+                          {"undecided", w.undecided}});
+    json search = {{"lower_bound_columns", r.search.lower_bound_columns},
+                   {"lower_bound_sites", r.search.lower_bound_sites},
+                   {"rlimit_per_check", r.search.rlimit_per_check},
+                   {"step_rlimit", r.search.step_rlimit},
+                   {"search_rlimit", r.search.search_rlimit},
+                   {"widths", widths}};
+
     json doc = {{"cell", r.cell},
+                {"devices", r.devices},
+                {"outcome", r.outcome},
+                {"message", r.message},
+                {"undecided_steps", json(r.undecided_steps)},
+                {"search", search},
                 {"width_sites", r.width_sites},
                 {"width_nm", r.width_nm},
                 {"hit_points", json(r.hit_points)},

@@ -18,8 +18,29 @@ struct SolveRecord {
     double wall_seconds = 0;  // informational only, never a limit
 };
 
+// what the search tried at one cell width
+struct WidthRecord {
+    int sites = 0;
+    int placements_tried = 0;
+    bool all_placements_tried = true;  // the placer ran out of placements at this width
+    int origins_tried = 0;             // layouts routed, over every placement
+    bool all_origins_tried = true;     // every origin of every placement tried was routed
+    int routed = 0, unroutable = 0, undecided = 0;
+};
+
+struct SearchRecord {
+    int lower_bound_columns = 0, lower_bound_sites = 0;
+    unsigned long long rlimit_per_check = 0, step_rlimit = 0, search_rlimit = 0;
+    std::vector<WidthRecord> widths;  // ascending
+};
+
 struct CellReport {
     std::string cell;
+    int devices = 0;
+    std::string outcome;  // routed, no route, undecided, search budget spent
+    std::string message;  // what stopped the search, when it did not route
+    std::vector<std::string> undecided_steps;  // improvements of the chosen routing left unproved
+    SearchRecord search;
     int width_sites = 0;
     Coord width_nm = 0;
     std::map<std::string, int> hit_points;        // pin -> Metal2-reachable hit points

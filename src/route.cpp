@@ -12,10 +12,11 @@ RouteResult route_cell(z3::context &ctx, Checker &checker, const Circuit &c, con
     std::printf("route %s: %zu elements, %zu via sites, %zu nets\n", stage.c_str(), k.elems.size(), k.sites.size(),
                 k.nets.size());
 
-    routing::Model m(ctx, checker.solver(), k, L, z, stage);
-    if (!m.add_gate_choice()) return RouteResult{};
+    routing::Model m(ctx, checker.solver(), k, L, z, t.m1_tracks, stage);
+    if (!m.add_choices()) return RouteResult{};
     m.add_conflicts();
     m.add_connectivity();
+    m.add_area();
     return routing::search_routing(m, checker, c, width_sites);
 }
 

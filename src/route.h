@@ -24,12 +24,19 @@ struct RouteObjective {
     }
 };
 
+// between two routed layouts: the narrower, then the better objective
+inline bool better_layout(int sites, const RouteObjective &objective, int other_sites, const RouteObjective &other) {
+    if (sites != other_sites) return sites < other_sites;
+    return objective.better_than(other);
+}
+
 struct RouteResult {
     bool routed = false;
     RouteObjective objective;
     std::vector<Shape> shapes;  // routed Metal1, Via1, Metal2 and the chosen gate contacts
     std::map<std::string, std::vector<std::pair<Coord, Coord>>> hit_points;
     std::vector<Coord> metal2_tracks;
+    std::vector<std::string> undecided_steps;  // improvements of the objective left unproved at the step limit
 };
 
 // Routes every signal net of the cell on the fixed layout; routed is false when no routing exists.

@@ -11,7 +11,9 @@ bool contains_range(Coord a0, Coord a1, Coord b0, Coord b1) { return a0 <= b0 &&
 
 }  // namespace
 
-bool is_metal1(Kind k) { return k == Kind::Fixed || k == Kind::Bar || k == Kind::Vertical || k == Kind::Gate; }
+bool is_metal1(Kind k) {
+    return k == Kind::Fixed || k == Kind::Strip || k == Kind::Bar || k == Kind::Vertical || k == Kind::Gate;
+}
 
 Relation relate(const Rect &a, const Rect &b, Coord space, Coord wide_space, Coord wide_width, Coord wide_run) {
     if (rects_overlap(a, b)) {
@@ -43,6 +45,8 @@ namespace {
 void collect_nets(Candidates &k, const Circuit &c, const DeviceLayout &L) {
     for (const FixedMetal &m : L.metal1)
         if (!is_supply(m.net) && k.net_index(m.net) < 0) k.nets.push_back(m.net);
+    for (const StripOption &o : L.strips)
+        if (!is_supply(o.net) && k.net_index(o.net) < 0) k.nets.push_back(o.net);
     for (const GateOption &o : L.gate_options)
         if (k.net_index(o.net) < 0) k.nets.push_back(o.net);
 
@@ -52,46 +56,82 @@ void collect_nets(Candidates &k, const Circuit &c, const DeviceLayout &L) {
         if (k.net_index(p) < 0) throw SolveFailure("cell " + c.name + ": pin " + p + " has no terminal in the layout");
 }
 
-// fixed Metal1, gate contacts, Metal1 bars and stubs, and Metal2 segments
+// fixed Metal1, contact options, Metal1 pieces, and Metal2 segments
 void add_metal(Candidates &k, const DeviceLayout &L, const Sizes &z, const Template &t) {
     std::vector<Element> &elems = k.elems;
     const Coord W = L.width, H = L.height;
-    for (const FixedMetal &m : L.metal1) elems.push_back({Kind::Fixed, m.rect, m.net});
+    auto meets_area = [&](const Rect &r) { return r.width() * r.height() >= z.m1_area_nm2; };
+    for (const FixedMetal &m : L.metal1) {
+        Element e{Kind::Fixed, m.rect, m.net};
+        e.meets_area = true;
+        elems.push_back(e);
+    }
+    for (size_t i = 0; i < L.strips.size(); ++i) {
+        Element e{Kind::Strip, L.strips[i].metal, L.strips[i].net};
+        e.option = static_cast<int>(i);
+        e.meets_area = L.strips[i].meets_area;
+        elems.push_back(e);
+    }
     for (size_t i = 0; i < L.gate_options.size(); ++i) {
         Element e{Kind::Gate, L.gate_options[i].metal, ""};
         e.option = static_cast<int>(i);
+        e.meets_area = meets_area(e.rect);
+        e.landing = L.gate_options[i].wide;
         elems.push_back(e);
     }
 
     for (Coord x = t.m2_pitch; x <= W - t.m2_pitch; x += t.m2_pitch) k.metal2_x.push_back(x);
 
-    const Coord bh = z.bar_half_height;
+    // vertical lines on the diffusion slots and the gates; a line on every narrow gate contact and Metal2 track
+    // as well made the model about a third larger and routed no more of the benchmark
+    const Coord bh = z.bar_half_height, hw = z.m1_width / 2;
     const Coord edge = z.m1_space / 2;
-    std::set<Coord> lefts, rights;
-    for (Coord x : L.slot_x) {
-        lefts.insert(x - z.m1_width / 2);
-        rights.insert(x + z.m1_width / 2);
+    {
+        std::set<Coord> xs(L.slot_x.begin(), L.slot_x.end());
+        for (Coord x : xs)
+            if (x - hw >= edge && x + hw <= W - edge) k.vertical_x.push_back(x);
     }
-    for (Coord x : k.metal2_x) {
-        lefts.insert(x - z.via_pad_half_x);
-        rights.insert(x + z.via_pad_half_x);
-    }
-    for (const GateOption &o : L.gate_options) {
-        lefts.insert(o.metal.x0);
-        rights.insert(o.metal.x1);
-    }
-    // every wire joins a strip or a gate pad, which meet the minimum area alone, so a bar need only hold a via
-    Coord bar_min = 2 * z.via_pad_half_x;
+
+    // horizontal pieces between neighbouring lines; a wire is a run of them
     for (int j = 1; j < t.m1_tracks; ++j) {
         Coord y = t.m1_track_y(j);
-        for (Coord l : lefts)
-            for (Coord r : rights)
-                if (l >= edge && r <= W - edge && r - l >= bar_min) elems.push_back({Kind::Bar, {l, y - bh, r, y + bh}, ""});
+        for (size_t i = 0; i + 1 < k.vertical_x.size(); ++i) {
+            Element e{Kind::Bar, {k.vertical_x[i] - hw, y - bh, k.vertical_x[i + 1] + hw, y + bh}, ""};
+            e.meets_area = meets_area(e.rect);
+            elems.push_back(e);
+        }
     }
-    for (Coord x : L.slot_x)
-        for (int ja = 1; ja < t.m1_tracks; ++ja)
-            for (int jb = ja + 1; jb < t.m1_tracks; ++jb)
-                elems.push_back({Kind::Vertical, {x - z.m1_width / 2, t.m1_track_y(ja) - bh, x + z.m1_width / 2, t.m1_track_y(jb) + bh}, ""});
+
+    // Via1 landings on the Metal2 tracks: the landing alone, which must join Metal1 that meets the minimum area,
+    // and landings long enough to meet it alone
+    {
+        Coord pad = z.via_pad_half_x;
+        Coord length = std::max(2 * pad, snap_up((z.m1_area_nm2 + 2 * bh - 1) / (2 * bh), z.grid));
+        Coord extra = length - 2 * pad;
+        Coord half = snap_up((extra + 1) / 2, z.grid);
+        for (int j = 1; j < t.m1_tracks; ++j) {
+            Coord y = t.m1_track_y(j);
+            for (Coord x : k.metal2_x) {
+                std::set<std::pair<Coord, Coord>> seen;
+                for (auto [left, right] : {std::pair<Coord, Coord>{0, 0}, {half, extra - half}, {extra, 0}, {0, extra}}) {
+                    Rect r{x - pad - left, y - bh, x + pad + right, y + bh};
+                    if (r.x0 < edge || r.x1 > W - edge || !seen.insert({r.x0, r.x1}).second) continue;
+                    Element e{Kind::Bar, r, ""};
+                    e.meets_area = meets_area(r);
+                    e.landing = true;
+                    elems.push_back(e);
+                }
+            }
+        }
+    }
+
+    // vertical pieces between neighbouring tracks
+    for (Coord x : k.vertical_x)
+        for (int j = 1; j + 1 < t.m1_tracks; ++j) {
+            Element e{Kind::Vertical, {x - hw, t.m1_track_y(j) - bh, x + hw, t.m1_track_y(j + 1) + bh}, ""};
+            e.meets_area = meets_area(e.rect);
+            elems.push_back(e);
+        }
 
     k.first_metal2 = elems.size();
     for (Coord x : k.metal2_x) {
@@ -128,7 +168,7 @@ void prune(Candidates &k, const DeviceLayout &L, const Sizes &z) {
     std::vector<std::vector<bool>> allowed(E0, std::vector<bool>(N, true));
     std::vector<bool> dropped(E0, false);
     for (size_t e = 0; e < E0; ++e) {
-        if (elems[e].kind == Kind::Fixed) {
+        if (elems[e].kind == Kind::Fixed || elems[e].kind == Kind::Strip) {
             int n = k.net_index(elems[e].fixed_net);
             for (int i = 0; i < N; ++i) allowed[e][i] = i == n;
             continue;
@@ -179,7 +219,7 @@ void add_vias(Candidates &k, const Sizes &z, const Template &t) {
             st.pad = {x - z.via_pad_half_x, st.y - bh, x + z.via_pad_half_x, st.y + bh};
             for (size_t e = 0; e < k.elems.size(); ++e) {
                 const Element &el = k.elems[e];
-                if ((el.kind == Kind::Bar || el.kind == Kind::Gate) && rect_contains(el.rect, st.pad)) st.metal1.push_back(static_cast<int>(e));
+                if (el.landing && rect_contains(el.rect, st.pad)) st.metal1.push_back(static_cast<int>(e));
                 if (el.kind == Kind::Metal2 && el.track_x == x) {
                     if (el.rect.y0 <= st.y - z.m2_end_past_via && el.rect.y1 >= st.y + z.m2_end_past_via) st.metal2.push_back(static_cast<int>(e));
                     Coord lo = st.y - z.m2_end_past_via - z.m2_space, hi = st.y + z.m2_end_past_via + z.m2_space;

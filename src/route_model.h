@@ -9,15 +9,17 @@
 
 namespace beset::routing {
 
-enum class Kind { Fixed, Bar, Vertical, Gate, Metal2, Via };
+enum class Kind { Fixed, Strip, Bar, Vertical, Gate, Metal2, Via };
 
 struct Element {
     Kind kind;
     Rect rect;
-    std::string fixed_net;  // Fixed only
-    int option = -1;        // Gate only
+    std::string fixed_net;  // Fixed and Strip
+    int option = -1;        // Gate and Strip: the option's index in the layout
     int site = -1;          // Via only
     Coord track_x = 0;      // Metal2 only
+    bool meets_area = false;  // Metal1 that meets the minimum area alone
+    bool landing = false;     // Metal1 that may carry a Via1
 };
 
 bool is_metal1(Kind k);
@@ -46,6 +48,7 @@ struct Candidates {
     std::vector<std::vector<bool>> allowed;  // element x net
     std::vector<Site> sites;
     std::vector<Coord> metal2_x;
+    std::vector<Coord> vertical_x;  // x of every vertical Metal1 line
     size_t first_metal2 = 0, end_metal2 = 0;
 
     int net_index(const std::string &n) const;
@@ -57,19 +60,22 @@ Candidates build_candidates(const Circuit &c, const DeviceLayout &L, const Sizes
 // connectivity of every net.
 class Model {
   public:
-    Model(z3::context &ctx, z3::solver &s, const Candidates &k, const DeviceLayout &L, const Sizes &z,
+    Model(z3::context &ctx, z3::solver &s, const Candidates &k, const DeviceLayout &L, const Sizes &z, int tracks,
           const std::string &stage);
 
-    // false when some gate column has no contact that can stand
-    bool add_gate_choice();
+    // exactly one contact option per gate column and per contacted slot; false when a column has none
+    bool add_choices();
     void add_conflicts();
     void add_connectivity();
+    // every net holds Metal1 that meets the minimum area alone
+    void add_area();
 
     z3::context &ctx;
     z3::solver &s;
     const Candidates &k;
     const DeviceLayout &L;
     const Sizes &z;
+    int tracks;  // Metal1 tracks of the template
     std::string stage;
     std::vector<std::vector<z3::expr>> u;  // element x net
     std::vector<z3::expr> used;

@@ -63,10 +63,15 @@ class ConnectedCheck {
             }
     }
 
-    // a check whose sat answer is connected; cuts stay, since every connected routing satisfies them
-    bool operator()(const std::string &step, const z3::expr_vector &assume, z3::model *out) {
+    // A check whose sat answer is connected; cuts stay, since every connected routing satisfies them. An
+    // improvement runs under the step limit, and a spent limit there is remembered, not thrown.
+    bool operator()(const std::string &step, const z3::expr_vector &assume, z3::model *out, bool improvement = false) {
         while (true) {
-            if (checker_.check(m_.stage + "/" + step, width_sites_, assume) != z3::sat) return false;
+            std::string stage = m_.stage + "/" + step;
+            z3::check_result r = improvement ? checker_.check_step(stage, width_sites_, assume)
+                                             : checker_.check(stage, width_sites_, assume);
+            if (r == z3::unknown) undecided.push_back(step);
+            if (r != z3::sat) return false;
             z3::model model = m_.s.get_model();
             if (add_cuts(model) == 0) {
                 *out = model;
@@ -78,6 +83,8 @@ class ConnectedCheck {
                                    std::to_string(max_rounds) + " connectivity cut rounds");
         }
     }
+
+    std::vector<std::string> undecided;  // improvements whose check spent the step limit
 
   private:
     int add_cuts(const z3::model &model) {
@@ -92,7 +99,7 @@ class ConnectedCheck {
         std::vector<int> piece(E, -1);
         int pieces = 0;
         for (int n = 0; n < N; ++n) {
-            // pieces of net n; the one holding the first strip is the anchor
+            // pieces of net n; the one holding the first terminal is the anchor
             std::vector<std::vector<int>> members;
             for (size_t e0 = 0; e0 < E; ++e0) {
                 if (net_of[e0] != n || piece[e0] >= 0) continue;
@@ -150,6 +157,13 @@ RouteResult shapes_of(const Model &m, const z3::model &best, const RouteObjectiv
     std::set<Coord> tracks;
     for (size_t e = 0; e < k.elems.size(); ++e) {
         if (k.elems[e].kind == Kind::Fixed) continue;
+        if (k.elems[e].kind == Kind::Strip) {
+            if (!best.eval(m.used[e], true).is_true()) continue;
+            const StripOption &o = m.L.strips[k.elems[e].option];
+            for (const Rect &r : o.contacts) result.shapes.push_back({"Cont", "drawing", r, o.net});
+            result.shapes.push_back({"Metal1", "drawing", o.metal, o.net});
+            continue;
+        }
         int net = -1;
         for (int n = 0; n < N; ++n)
             if (k.allowed[e][n] && best.eval(m.u[e][n], true).is_true()) net = n;
@@ -227,7 +241,7 @@ RouteResult search_routing(Model &m, Checker &checker, const Circuit &c, int wid
         z3::expr_vector tighter(m.ctx);
         for (auto &ph : objective.pin_hits) tighter.push_back(ph >= obj.min_pin_hits + 1);
         z3::model model(m.ctx);
-        if (!connected_check("min_pin_hits>=" + std::to_string(obj.min_pin_hits + 1), guarded(z3::mk_and(tighter)), &model)) break;
+        if (!connected_check("min_pin_hits>=" + std::to_string(obj.min_pin_hits + 1), guarded(z3::mk_and(tighter)), &model, true)) break;
         best = model;
         obj = objective.value(best);
     }
@@ -236,7 +250,7 @@ RouteResult search_routing(Model &m, Checker &checker, const Circuit &c, int wid
     // every pin
     while (true) {
         z3::model model(m.ctx);
-        if (!connected_check("total_hits>=" + std::to_string(obj.total_hits + 1), guarded(objective.total >= obj.total_hits + 1), &model)) break;
+        if (!connected_check("total_hits>=" + std::to_string(obj.total_hits + 1), guarded(objective.total >= obj.total_hits + 1), &model, true)) break;
         best = model;
         obj = objective.value(best);
     }
@@ -246,13 +260,15 @@ RouteResult search_routing(Model &m, Checker &checker, const Circuit &c, int wid
     while (obj.metal2_segments > 0) {
         z3::model model(m.ctx);
         if (!connected_check("metal2_segments<=" + std::to_string(obj.metal2_segments - 1),
-                             guarded(objective.metal2_used <= obj.metal2_segments - 1), &model))
+                             guarded(objective.metal2_used <= obj.metal2_segments - 1), &model, true))
             break;
         best = model;
         obj = objective.value(best);
     }
 
-    return shapes_of(m, best, obj);
+    RouteResult result = shapes_of(m, best, obj);
+    result.undecided_steps = connected_check.undecided;
+    return result;
 }
 
 }  // namespace beset::routing

@@ -1,5 +1,6 @@
 #include "solve.h"
 
+#include <algorithm>
 #include <chrono>
 #include <sstream>
 
@@ -29,10 +30,26 @@ z3::check_result Checker::check(const std::string &stage, int width_sites) {
 }
 
 z3::check_result Checker::check(const std::string &stage, int width_sites, const z3::expr_vector &assumptions) {
+    z3::check_result r = run(stage, width_sites, assumptions, settings_.rlimit);
+    if (r == z3::unknown) {
+        std::ostringstream msg;
+        msg << "cell " << cell_ << ": stage " << stage;
+        if (width_sites >= 0) msg << " at width " << width_sites << " sites";
+        msg << " ended undecided (" << solver_.reason_unknown() << ") with rlimit " << settings_.rlimit;
+        throw SolveFailure(msg.str());
+    }
+    return r;
+}
+
+z3::check_result Checker::check_step(const std::string &stage, int width_sites, const z3::expr_vector &assumptions) {
+    return run(stage, width_sites, assumptions, std::min(settings_.step_rlimit, settings_.rlimit));
+}
+
+z3::check_result Checker::run(const std::string &stage, int width_sites, const z3::expr_vector &assumptions,
+                              unsigned long long limit) {
     unsigned long long before = resource_count();
     z3::params p(ctx_);
     // z3 counts the limit from where the running total stands when the check starts
-    unsigned long long limit = settings_.rlimit;
     p.set("rlimit", static_cast<unsigned>(limit > 0xffffffffULL ? 0xffffffffULL : limit));
     solver_.set(p);
 
@@ -46,23 +63,15 @@ z3::check_result Checker::check(const std::string &stage, int width_sites, const
     rec.width_sites = width_sites;
     rec.status = r == z3::sat ? "sat" : r == z3::unsat ? "unsat" : "unknown";
     rec.rlimit_used = used;
-    rec.rlimit_limit = settings_.rlimit;
+    rec.rlimit_limit = limit;
     rec.wall_seconds = seconds;
     records_.push_back(rec);
 
     std::ostringstream line;
     line << "solve " << cell_ << " " << stage << " width=" << (width_sites < 0 ? std::string("open") : std::to_string(width_sites)) << " status=" << rec.status
-         << " rlimit_used=" << used << " rlimit=" << settings_.rlimit << " wall_s=" << seconds;
+         << " rlimit_used=" << used << " rlimit=" << limit << " wall_s=" << seconds;
     std::fprintf(stdout, "%s\n", line.str().c_str());
     std::fflush(stdout);
-
-    if (r == z3::unknown) {
-        std::ostringstream msg;
-        msg << "cell " << cell_ << ": stage " << stage;
-        if (width_sites >= 0) msg << " at width " << width_sites << " sites";
-        msg << " ended undecided (" << solver_.reason_unknown() << ") with rlimit " << settings_.rlimit;
-        throw SolveFailure(msg.str());
-    }
     return r;
 }
 

@@ -17,7 +17,9 @@ struct SolveFailure : std::runtime_error {
 
 struct SolveSettings {
     unsigned seed = 1;
-    unsigned long long rlimit = 20000000;  // resource units for one check
+    unsigned long long rlimit = 100000000;      // resource units for one check
+    unsigned long long step_rlimit = 20000000;  // for one improvement of the routing objective
+    unsigned long long search_rlimit = 0;       // for the whole search of one cell; 0 for no bound
 };
 
 // One z3 solver with a fixed seed, one thread and a resource limit for each check.
@@ -31,13 +33,18 @@ class Checker {
     // throws SolveFailure naming the cell, the stage and the limit.
     z3::check_result check(const std::string &stage, int width_sites);
     z3::check_result check(const std::string &stage, int width_sites, const z3::expr_vector &assumptions);
+    // A check of an improvement under its own limit, where unknown is an answer: the improvement was not found.
+    z3::check_result check_step(const std::string &stage, int width_sites, const z3::expr_vector &assumptions);
 
     const std::vector<SolveRecord> &records() const { return records_; }
     const std::string &cell() const { return cell_; }
     unsigned long long rlimit() const { return settings_.rlimit; }
+    const SolveSettings &settings() const { return settings_; }
 
   private:
     unsigned long long resource_count();
+    z3::check_result run(const std::string &stage, int width_sites, const z3::expr_vector &assumptions,
+                         unsigned long long limit);
 
     z3::context &ctx_;
     SolveSettings settings_;

@@ -51,6 +51,33 @@ TEST(Report, KeysValuesAndOrder) {
     EXPECT_LT(text.find("\"cell\""), text.find("\"width_nm\""));
 }
 
+TEST(Report, SearchRecord) {
+    CellReport r = small_report();
+    r.outcome = "no route";
+    r.message = "cell beset_test_1: no placement routes";
+    r.undecided_steps = {"total_hits>=5"};
+    r.search.lower_bound_columns = 2;
+    r.search.lower_bound_sites = 4;
+    WidthRecord narrow, wide;
+    narrow.sites = 4;
+    narrow.placements_tried = 2;
+    narrow.unroutable = 6;
+    wide.sites = 5;
+    wide.all_placements_tried = false;
+    wide.undecided = 1;
+    r.search.widths = {narrow, wide};
+
+    const auto doc = nlohmann::json::parse(report_json(r));
+    EXPECT_EQ(doc["outcome"], "no route");
+    EXPECT_EQ(doc["undecided_steps"][0], "total_hits>=5");
+    EXPECT_EQ(doc["search"]["lower_bound_sites"], 4);
+    EXPECT_EQ(doc["search"]["widths"][0]["sites"], 4);
+    EXPECT_EQ(doc["search"]["widths"][0]["unroutable"], 6);
+    EXPECT_EQ(doc["search"]["widths"][0]["all_placements_tried"], true);
+    EXPECT_EQ(doc["search"]["widths"][1]["all_placements_tried"], false);
+    EXPECT_EQ(doc["search"]["widths"][1]["undecided"], 1);
+}
+
 TEST(Report, Shapes) {
     CellGeometry c;
     c.name = "beset_test_1";

@@ -33,3 +33,11 @@ TEST(RouteObjective, FewerMetal2SegmentsDecideLast) {
     EXPECT_FALSE(b.better_than(a));
     EXPECT_FALSE(a.better_than(a));
 }
+
+TEST(RouteObjective, NarrowerLayoutWinsWhateverItsObjective) {
+    const RouteObjective weak = objective(1, 3, 2), strong = objective(4, 12, 0);
+    EXPECT_TRUE(beset::better_layout(4, weak, 5, strong));
+    EXPECT_FALSE(beset::better_layout(5, strong, 4, weak));
+    EXPECT_TRUE(beset::better_layout(4, strong, 4, weak));
+    EXPECT_FALSE(beset::better_layout(4, weak, 4, strong));
+}

@@ -1,0 +1,134 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import bench_generator  # noqa: E402
+from bench_generator import BenchError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "generator"
+REPORTS = CASES / "reports"
+KIT_LEF = CASES / "kit.lef"
+RUN = {"wall_seconds": 12.34, "peak_kb": 204800}
+
+
+def load(name):
+    return json.loads((REPORTS / name).read_text())
+
+
+@pytest.fixture
+def routed():
+    return load("routed.json")
+
+
+def width_at(report, sites):
+    return next(width for width in report["search"]["widths"] if width["sites"] == sites)
+
+
+# narrower widths
+
+def test_every_placement_and_origin_unroutable_is_proved(routed):
+    assert bench_generator.proved_unroutable(width_at(routed, 4))
+    assert bench_generator.narrower_widths(routed) == "3: proved unroutable; 4: proved unroutable"
+
+
+def test_one_undecided_check_is_not_proved(routed):
+    width = width_at(routed, 4)
+    width["unroutable"] -= 1
+    width["undecided"] = 1
+    assert not bench_generator.proved_unroutable(width)
+    assert bench_generator.width_note(width) == "3 layouts of 2 placements: 5 unroutable, 1 undecided"
+
+
+def test_placements_left_untried_is_not_proved(routed):
+    width = width_at(routed, 4)
+    width["all_placements_tried"] = False
+    assert not bench_generator.proved_unroutable(width)
+    assert bench_generator.width_note(width) == "3 layouts of 2 placements unroutable, further placements not tried"
+
+
+def test_chosen_width_is_not_listed_as_narrower(routed):
+    assert "5:" not in bench_generator.narrower_widths(routed)
+
+
+# weakest pin and largest check
+
+@pytest.mark.parametrize("hit_points, weakest", [({"A": 1, "B": 3}, "1 (A)"), ({"A": 3, "B": 1}, "1 (B)")])
+def test_weakest_pin(routed, hit_points, weakest):
+    routed["hit_points"] = hit_points
+    assert bench_generator.weakest_pin(routed) == weakest
+
+
+@pytest.mark.parametrize("used", [[9000, 1200], [1200, 9000]])
+def test_largest_check(routed, used):
+    routed["solves"] = [dict(routed["solves"][0], rlimit_used=units) for units in used]
+    assert bench_generator.resource_units(routed) == (10200, 9000)
+
+
+# reports that cannot be read
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(BenchError, match="no report"):
+        bench_generator.read_report(tmp_path / "bench_nand2.json")
+
+
+def test_garbled_report_fails():
+    with pytest.raises(BenchError, match="not JSON"):
+        bench_generator.read_report(REPORTS / "garbled.json")
+
+
+def test_report_without_search_fails():
+    report = bench_generator.read_report(REPORTS / "no_search.json")
+    with pytest.raises(BenchError, match="lacks 'search'"):
+        bench_generator.circuit_row("bench_nand2", 4, report, RUN)
+
+
+# rows
+
+def test_routed_row(routed):
+    row = dict(zip(bench_generator.COLUMNS, bench_generator.circuit_row("bench_nand2", 4, routed, RUN)))
+    assert row["width (sites)"] == "5"
+    assert row["kit width (sites)"] == "4"
+    assert row["resource units"] == "13,200"
+    assert row["largest check"] == "9,000"
+    assert row["peak memory (MB)"] == "200"
+    assert row["weakest pin hit points"] == "2 (A)"
+    assert row["Metal2 tracks used"] == "2"
+
+
+def test_no_route_prints_how_far_it_went():
+    report = load("no_route.json")
+    row = dict(zip(bench_generator.COLUMNS, bench_generator.circuit_row("bench_gdmr_xor2", None, report, RUN)))
+    assert row["width (sites)"].startswith("no route: bench_gdmr_xor2: no routing found")
+    assert row["width (sites)"].endswith("(widest tried 14 sites)")
+    assert row["narrower widths"] == ("13: proved unroutable; 14: 3 layouts of 4 placements unroutable, "
+                                      "further placements and origins not tried")
+    assert row["kit width (sites)"] == row["weakest pin hit points"] == row["Metal2 tracks used"] == ""
+
+
+def test_table_escapes_pipes():
+    row = bench_generator.error_row("bench_nand2", "a | b")
+    table = bench_generator.markdown_table([row])
+    assert "a \\| b" in table
+    assert all(line.count(" | ") == len(bench_generator.COLUMNS) - 1 for line in table.splitlines()[2:])
+
+
+# kit width
+
+def test_kit_width_from_lef():
+    assert bench_generator.kit_sites(KIT_LEF, "sg13g2_inv_1", 0.48) == 2
+    assert bench_generator.kit_sites(KIT_LEF, "sg13g2_nand2_1", 0.48) == 4
+
+
+def test_unknown_kit_cell_fails():
+    with pytest.raises(BenchError, match="no MACRO nokit"):
+        bench_generator.kit_sites(KIT_LEF, "nokit", 0.48)
+
+
+def test_bench_list_reads():
+    circuits = bench_generator.load_circuits(CASES / "bench.toml")
+    assert circuits[0] == ("bench_nand2", "sg13g2_nand2_1")
+    assert all((CASES / f"{cell}.sp").is_file() for cell, _ in circuits)

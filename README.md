@@ -21,6 +21,7 @@ KLayout, Magic, Netgen and ngspice must be on the PATH, and so must `signoff`, t
 make          # build, extract and characterise every cell listed in cells/LIST into build/
 make test     # unit tests, then signoff run signoff/beset.toml, then the open items in signoff/pending
 make views    # copy the built CDL, LEF, Liberty and Verilog views into views/
+make bench-generator  # the generator's benchmark on tests/cases/generator (not part of make test)
 ```
 
 `make` builds the generator and the virtual environment first where needed. Cells are built one by one, so
