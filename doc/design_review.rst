@@ -113,6 +113,131 @@ until it runs. A row is closed only when its check runs in ``make test``.
        at both the lightest and the heaviest load of the Liberty table.
      - The critical-charge goals at both loads. Not built yet, because the SET study is not built.
 
+Generator findings
+------------------
+
+Row 21 is the review's finding on the first generator, run at review on circuits it had not been built for. Rows
+G1 to G13 come from one review of the second generator's design (doc/generator.md) against the architecture and
+the kit's rule values, by a reviewer who saw only those. Where the design already did what a finding asks, the
+row says which part of the document was unclear and how it now reads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 21
+     - The first generator routed no cell with two stages: an AND2 found no routing at 5 to 9 sites, two NAND2 on
+       shared inputs none up to 10 sites, and the GDMR cells none, with checks of up to 125 million resource
+       units. Every gate contact sat on one Metal1 track in the channel, and every diffusion contact strip covered
+       its whole diffusion, so the channel held one wire at most.
+     - blocker
+     - Contacts are options: runs of diffusion contacts from either end, gate contacts at three heights, wide or
+       narrow and shifted. Metal1 is built from short pieces between vertical lines. The GDMR budgets and a
+       placement ranked by routability are the next step.
+     - ``make bench-generator`` (doc/generator.md gives the table and its run).
+   * - G1
+     - The document said a held-on transmission gate gets a split column with a contact per half, which cannot
+       fit: two contacts in a 0.745 um channel leave 0.005 um of poly space.
+     - minor
+     - None in the layout: the two arms leave through the channel to contacts right of the last diffusion, which
+       the document now says. It also names VDD as the NMOS gate's rail in our cells.
+     - drc and lvs of beset_tgf_inv_1 in ``signoff run``.
+   * - G2
+     - The document gave the wide gate pad as 0.29 x 0.31 um, which is 0.0899 um2 against a minimum area of
+       0.09 um2.
+     - minor
+     - None in the layout, which rounds the pad's length up on the grid to 0.32 um (0.0928 um2); the document now
+       gives that size. Whether an element meets the area is computed from its own rectangle.
+     - tests/unit/test_layout.cpp::Routing.InverterMeetsMetal1Rules and Nand2MeetsMetal1Rules, which measure every
+       Metal1 island of a routed cell on a raster.
+   * - G3
+     - A wide gate pad at y = 1.55 or 1.855 um does not hold a Via1 landing at a track crossing, so counting it as
+       a hit point would report access that no router finds.
+     - major
+     - None needed: a pad counts only where it contains the whole landing at a crossing, which the document now
+       states.
+     - The pin-access table of the block issue, which counts hit points from OpenROAD. Not built yet.
+   * - G4
+     - "No Metal2 of the cell within one Via1 landing" leaves 0.60 um of free track where a router's Metal2 patch
+       at an access point needs about 1.14 um with its spacing, so a counted hit point can be unusable.
+     - major
+     - Not fixed here: the definition is the architecture's, and the pin-access checker codes it again. Whether
+       OpenROAD uses such points is measured on the block.
+     - The pin-access table on path10_beset. Not built yet (``block:pin_access_table`` in signoff/pending).
+   * - G5
+     - A reach bound of 16 steps cannot join gates twelve columns apart with pieces a quarter pitch long, so a
+       routable GDMR XOR2 is reported unroutable at every width.
+     - major
+     - The bound is the number of vertical lines plus the tracks plus four, at least 16. The document says that
+       an unroutable answer is one about the model.
+     - The benchmark's XOR2 and GDMR XOR2 rows.
+   * - G6
+     - The document could be read as allowing a Metal1 island of a one-contact strip and a short landing
+       (0.073 um2) when the net's large element lies in another island.
+     - major
+     - None in the model, where a short landing must touch a large element directly. The document now says
+       so.
+     - tests/unit/test_layout.cpp raster tests on routed cells, and drc in ``signoff run``.
+   * - G7
+     - Placements are taken in the solver's order and the replicas' symmetry is left in, so four placements can
+       be two and their mirrors, and the width steps up past a placement that would route.
+     - major
+     - Not fixed here; it is the next step with the GDMR budgets (placements ranked by net span and track
+       density, the second replica a repeat or mirror of the first).
+     - ``budget:gdmr_solve`` and ``set:replica_drain_distance`` in signoff/pending.
+   * - G8
+     - An improvement of the objective left undecided at its limit is kept as a routing, against the
+       architecture's rule that a spent limit fails; an undecided placement check was not caught at all and
+       ended the program without a report.
+     - major
+     - The first check at a layout asks for a hit point on every pin and must be decided; only later
+       improvements may stay undecided, and they are listed in the report's ``undecided_steps``. An undecided
+       placement check now stops the cell with a report (exit 3). The document states the exit codes.
+     - The report of every cell; beset_guard2_1 lists two undecided improvements.
+   * - G9
+     - The architecture's budgets (GDMR NAND2 in 60 s and 1.5 GB, GDMR XOR2 in 5 minutes and 3 GB, parallel
+       solves bounded by memory) are not enforced, and the default limits were not measured on the largest
+       cell.
+     - major
+     - Not fixed here: that is the next step. The benchmark records each circuit's resource units, wall time
+       and peak memory.
+     - ``budget:gdmr_solve`` in signoff/pending, and the benchmark table.
+   * - G10
+     - A PMOS wider than the kit's (1.5 um) next to an NMOS-only column leaves no gate-contact height, or a
+       contact beside its diffusion.
+     - minor
+     - The heights are taken from the highest NMOS and lowest PMOS diffusion of the whole cell, and a cell with
+       no legal height stops with a message. The document says so.
+     - tests/unit/test_layout.cpp::Layout.GateHeightsAreTheExtremesOfTheChannel (at the rule, and one grid step
+       past it).
+   * - G11
+     - The cell's edges were not stated, so a landing or Metal2 on an edge track could short to a flipped
+       neighbour.
+     - minor
+     - None in the layout: Metal2 tracks and landings lie strictly inside the cell, and Metal1 and poly keep half
+       their spacing from the edge. The document now states the edges.
+     - abutment in ``signoff run``.
+   * - G12
+     - Diffusions share only between equal widths, and the lower bound does not count the breaks that unequal
+       widths force.
+     - minor
+     - Not fixed: every cell and benchmark circuit uses equal widths per row. A cell with unequal widths would
+       start its search one or more columns too narrow, which costs time, not correctness.
+     - None yet.
+   * - G13
+     - The document gave 0.285 um where the gap from a one-contact NMOS strip to a piece on the next track is
+       0.235 um, did not say along which axis the narrow pad's endcap lies, and said the wide pad sits on a
+       neighbouring slot without saying that the contact moves with it.
+     - minor
+     - The document now gives 0.235 um, the endcap along y, and the contact and poly moving with the pad. GDS
+       dates are fixed in both writers.
+     - tests/test_gds_writers.py::test_determinism compares the bytes of two runs.
+
 Findings while building the characteriser
 -----------------------------------------
 
