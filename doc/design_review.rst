@@ -117,6 +117,7 @@ Generator findings
 ------------------
 
 Row 21 is the review's finding on the first generator, run at review on circuits it had not been built for. Rows
+G14 and G15 came from the benchmark and from probes while the second generator was built. Rows
 G1 to G13 come from one review of the second generator's design (doc/generator.md) against the architecture and
 the kit's rule values, by a reviewer who saw only those. Where the design already did what a finding asks, the
 row says which part of the document was unclear and how it now reads.
@@ -237,6 +238,35 @@ row says which part of the document was unclear and how it now reads.
      - The document now gives 0.235 um, the endcap along y, and the contact and poly moving with the pad. GDS
        dates are fixed in both writers.
      - tests/test_gds_writers.py::test_determinism compares the bytes of two runs.
+
+Findings while building the second generator
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G14
+     - Our twelve-transistor XOR2 finds no routing: every layout tried at 9 sites is unroutable in the model and a
+       first check at 10 sites stays undecided at 200 and at 600 million resource units. Metal1 is the only
+       horizontal layer, and with the gate contacts in the channel a stretch of the cell offers about three
+       horizontal tracks to passing nets.
+     - major
+     - None yet. Placements ranked by the nets that cross each column gap, and more horizontal room (contacts off
+       the channel, or Metal1 off the tracks), are the candidates; neither is built.
+     - ``make bench-generator`` and ``generator:xor2_route`` in signoff/pending.
+   * - G15
+     - beset_guard2_1's output lost hit points (9 to 4) while its inputs gained (1 to 3 each). The objective takes
+       the weakest pin first, and a routing with at least 2 on each input and 9 on Y is unsat at every layout
+       tried at 4 sites, so the objective's order and a rule that no pin may lose hit points cannot both hold.
+     - minor
+     - None: the architecture's objective is kept, and the loss is listed.
+     - ``generator:guard2_hit_points`` in signoff/pending.
 
 Findings while building the characteriser
 -----------------------------------------

@@ -107,6 +107,7 @@ unsigned long long units_spent(const CellReport &r) {
 }  // namespace
 
 int main(int argc, char **argv) {
+    std::setvbuf(stdout, nullptr, _IOLBF, 0);  // the log follows the search line by line
     Options opt;
     try {
         opt = parse(argc, argv);

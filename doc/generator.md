@@ -119,6 +119,18 @@ larger of half the Activ spacing plus the Activ extension and half the poly spac
 | one improvement of the objective | 20,000,000 (never above the check limit) | `--step-rlimit` |
 | one cell's whole search | none | `--search-rlimit` |
 
+## Known limits
+
+Metal1 is the only layer that runs across the cell, and every gate contact sits in the channel, so a stretch of
+the cell offers few horizontal tracks to nets that pass it: y = 1.26 um over NMOS diffusion contacted at its lower
+end, y = 2.10 and 2.52 um over PMOS diffusion contacted at its upper end, y = 2.94 um over PMOS diffusion contacted
+at its lower end, and y = 1.68 um, which every gate contact of another net interrupts. This follows from the rule values above; it
+was not measured. Our XOR2 needs several nets across the middle of the cell and found no routing (below).
+
+With beset_guard2_1 the objective's order costs the output hit points: a routing with at least 2 hit points on A
+and B and 9 on Y is unsat at both of its placements and both origins tried at 4 sites (a probe that added those
+floors to the first check of commit dab2340's model), so the weakest pin's 3 hit points come with 4 on Y.
+
 ## Benchmark
 
 `make bench-generator` runs the generator over the circuits listed in tests/cases/generator/bench.toml, one at a
