@@ -155,6 +155,8 @@ int main(int argc, char **argv) {
             return status;
         };
 
+        auto budget_spent = [&] { return opt.solve.search_rlimit > 0 && units_spent(report) > opt.solve.search_rlimit; };
+
         auto t_place = Clock::now();
         double route_seconds = 0;
         bool done = false;
@@ -223,24 +225,25 @@ int main(int argc, char **argv) {
                         best_sites = sites;
                         done = true;
                     }
-                    if (opt.solve.search_rlimit > 0 && units_spent(report) > opt.solve.search_rlimit) {
-                        for (const SolveRecord &rec : pcheck.records()) report.solves.push_back(rec);
-                        if (!done)
+                    if (budget_spent()) {
+                        if (!done) {
+                            for (const SolveRecord &rec : pcheck.records()) report.solves.push_back(rec);
                             return stop("search budget spent",
                                         "cell " + opt.cell + ": the search spent its " + std::to_string(opt.solve.search_rlimit) +
                                             " resource units at width " + std::to_string(sites) + " sites (columns=" +
                                             std::to_string(columns) + ") without a routing",
                                         1);
+                        }
                         break;
                     }
                 }
                 ++k;
-                if (opt.solve.search_rlimit > 0 && units_spent(report) > opt.solve.search_rlimit) break;
+                if (budget_spent()) break;
             }
             if (!exhausted)
                 for (int sites : widths_here) width_record(report.search, sites).all_placements_tried = false;
             for (const SolveRecord &rec : pcheck.records()) report.solves.push_back(rec);
-            if (opt.solve.search_rlimit > 0 && units_spent(report) > opt.solve.search_rlimit) break;
+            if (budget_spent()) break;
         }
         report.stage_seconds["place_and_route"] = since(t_place);
         report.stage_seconds["routing"] = route_seconds;

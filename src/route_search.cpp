@@ -49,19 +49,13 @@ struct Objective {
     }
 };
 
-// Each solution is split into its pieces, and a piece of a net that misses the net's first terminal gets a cut
-// (a wire must leave it, or it must go). The reach encoding makes every answer connected already, so a cut here
-// means a fault in that encoding.
+// Each solution is split into its pieces, and every piece of a net but the first gets a cut (a wire must leave
+// it, or it must go); a net in several pieces makes each a proper part, so every cut holds for a connected
+// routing. The reach encoding makes every answer connected already, so a cut here means a fault in that encoding.
 class ConnectedCheck {
   public:
     ConnectedCheck(Model &m, Checker &checker, const Circuit &c, int width_sites)
-        : m_(m), checker_(checker), circuit_(c), width_sites_(width_sites), first_terminal_(m.k.nets.size(), -1) {
-        for (size_t e = 0; e < m.k.elems.size(); ++e)
-            if (m.k.elems[e].kind == Kind::Fixed) {
-                int n = m.k.net_index(m.k.elems[e].fixed_net);
-                if (n >= 0 && first_terminal_[n] < 0) first_terminal_[n] = static_cast<int>(e);
-            }
-    }
+        : m_(m), checker_(checker), circuit_(c), width_sites_(width_sites) {}
 
     // A check whose sat answer is connected; cuts stay, since every connected routing satisfies them. An
     // improvement runs under the step limit, and a spent limit there is remembered, not thrown.
@@ -99,7 +93,7 @@ class ConnectedCheck {
         std::vector<int> piece(E, -1);
         int pieces = 0;
         for (int n = 0; n < N; ++n) {
-            // pieces of net n; the one holding the first terminal is the anchor
+            // pieces of net n
             std::vector<std::vector<int>> members;
             for (size_t e0 = 0; e0 < E; ++e0) {
                 if (net_of[e0] != n || piece[e0] >= 0) continue;
@@ -119,12 +113,7 @@ class ConnectedCheck {
                 ++pieces;
             }
             if (members.size() <= 1) continue;
-            size_t anchor = 0;
-            for (size_t i = 0; i < members.size(); ++i)
-                for (int e : members[i])
-                    if (e == first_terminal_[n]) anchor = i;
-            for (size_t i = 0; i < members.size(); ++i) {
-                if (i == anchor) continue;
+            for (size_t i = 1; i < members.size(); ++i) {
                 std::set<int> inside(members[i].begin(), members[i].end());
                 z3::expr_vector cut(m_.ctx);
                 for (int e : members[i]) {
@@ -144,7 +133,6 @@ class ConnectedCheck {
     Checker &checker_;
     const Circuit &circuit_;
     int width_sites_;
-    std::vector<int> first_terminal_;
     int rounds_ = 0;
 };
 
