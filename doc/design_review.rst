@@ -188,8 +188,9 @@ row says which part of the document was unclear and how it now reads.
      - Placements are taken in the solver's order and the replicas' symmetry is left in, so four placements can
        be two and their mirrors, and the width steps up past a placement that would route.
      - major
-     - Not fixed here; it is the next step with the GDMR budgets (placements ranked by net span and track
-       density, the second replica a repeat or mirror of the first).
+     - In part: placements are now ranked by net span (G16); a placement and its mirror still come one after
+       the other, since they sit differently against the Metal2 tracks. Track density and the second replica as
+       a repeat or mirror of the first come with the GDMR budgets.
      - ``budget:gdmr_solve`` and ``set:replica_drain_distance`` in signoff/pending.
    * - G8
      - An improvement of the objective left undecided at its limit is kept as a routing, against the
@@ -253,20 +254,40 @@ Findings while building the second generator
      - Covered by
    * - G14
      - Our twelve-transistor XOR2 finds no routing: every layout tried at 9 sites is unroutable in the model and a
-       first check at 10 sites stays undecided at 200 and at 600 million resource units. Metal1 is the only
-       horizontal layer, and with the gate contacts in the channel a stretch of the cell offers about three
-       horizontal tracks to passing nets.
+       first check at 10 sites stays undecided at 200 and at 600 million resource units. Probes with the checks on
+       z3's SAT solver found it unsat at wider layouts too, and a ten-transistor transmission-gate XOR2 unsat at
+       every layout tried from 8 to 11 sites; that check turns sat only when no gate column has to carry a
+       contact, and stays unsat with any one column, or any two inner columns, freed of it.
      - major
-     - None yet. Placements ranked by the nets that cross each column gap, and more horizontal room (contacts off
-       the channel, or Metal1 off the tracks), are the candidates; neither is built.
-     - ``make bench-generator`` and ``generator:xor2_route`` in signoff/pending.
+     - None yet. Placements are now ranked by span (G16), which did not make it route. The probes point at the
+       one gate contact per column in the channel; poly that joins gates of one net, as in sg13g2_xor2_1, is the
+       candidate, and it departs from the architecture's straight gate columns.
+     - ``make bench-generator``, the probes in doc/generator.md (Known limits), and ``generator:xor2_route`` in
+       signoff/pending.
    * - G15
-     - beset_guard2_1's output lost hit points (9 to 4) while its inputs gained (1 to 3 each). The objective takes
-       the weakest pin first, and a routing with at least 2 on each input and 9 on Y is unsat at every layout
-       tried at 4 sites, so the objective's order and a rule that no pin may lose hit points cannot both hold.
+     - beset_guard2_1's output lost hit points (9 to 3 or 4) while its inputs gained (1 to 3 or 4). The objective
+       takes the weakest pin first, and a routing with at least 2 on each input and 9 on Y is unsat at every
+       layout tried at 4 sites, so the objective's order and a rule that no pin may lose hit points cannot both
+       hold.
      - minor
      - None: the architecture's objective is kept, and the loss is listed.
      - ``generator:guard2_hit_points`` in signoff/pending.
+   * - G16
+     - Placements came in the solver's order. For four inverters in a chain at 5 columns the first had a span of
+       17 half columns, one net crossing almost the whole cell, where the least is 9.
+     - major
+     - The placer ranks placements by the sum of their nets' spans, least first, with the least found by plain
+       checks on a bound; every placement, its mirror image included, is still given once.
+     - tests/unit/test_place.cpp: the span of a placement against a hand calculation, the order in both
+       device orders, no placement twice, and garbled placements refused.
+   * - G17
+     - One layout got different routings depending on its placement's rank: the routing model's variable names
+       held the stage name, and z3's search follows the names where a step limit cuts it short. beset_guard2_1 has
+       the same two placements either way, and gave A 3, B 3, Y 4 with them in the solver's order but A 2, B 2,
+       Y 5 once they were ranked.
+     - minor
+     - The names leave out the stage; each layout has its own z3 context, so they do not clash.
+     - tests/unit/test_layout.cpp::OneLayoutOneRoutingWhateverItsStage, which fails with the earlier names.
 
 Findings while building the characteriser
 -----------------------------------------

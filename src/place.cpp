@@ -4,6 +4,7 @@
 #include <functional>
 #include <map>
 #include <set>
+#include <stdexcept>
 
 namespace beset {
 
@@ -55,8 +56,47 @@ int column_lower_bound(const Circuit &c) {
     return best;
 }
 
+int placement_span(const Circuit &c, const Placement &p) {
+    const int devices = static_cast<int>(c.devices.size());
+    if (static_cast<int>(p.flip.size()) != devices || static_cast<int>(p.nmos_at.size()) != p.columns ||
+        static_cast<int>(p.pmos_at.size()) != p.columns)
+        throw std::invalid_argument("placement of " + c.name + ": " + std::to_string(p.columns) + " columns, " +
+                                    std::to_string(p.nmos_at.size()) + " and " + std::to_string(p.pmos_at.size()) +
+                                    " row entries and " + std::to_string(p.flip.size()) + " flips for " +
+                                    std::to_string(devices) + " devices");
+    std::vector<int> seen(devices, 0);
+    for (const auto *row : {&p.nmos_at, &p.pmos_at})
+        for (int d : *row) {
+            if (d < -1 || d >= devices) throw std::invalid_argument("placement of " + c.name + ": no device " + std::to_string(d));
+            if (d >= 0) seen[d]++;
+        }
+    for (int d = 0; d < devices; ++d)
+        if (seen[d] != 1)
+            throw std::invalid_argument("placement of " + c.name + ": device " + c.devices[d].name + " placed " +
+                                        std::to_string(seen[d]) + " times");
+    std::map<std::string, std::pair<int, int>> extent;
+    auto at = [&](const std::string &net, int pos) {
+        if (is_supply(net)) return;
+        auto it = extent.find(net);
+        if (it == extent.end()) extent[net] = {pos, pos};
+        else it->second = {std::min(it->second.first, pos), std::max(it->second.second, pos)};
+    };
+    for (const auto *row : {&p.nmos_at, &p.pmos_at})
+        for (int col = 0; col < static_cast<int>(row->size()); ++col) {
+            int d = (*row)[col];
+            if (d < 0) continue;
+            const Mos &m = c.devices[d];
+            at(m.gate, 2 * col + 1);
+            at(left_net(m, p.flip[d]), 2 * col);
+            at(right_net(m, p.flip[d]), 2 * col + 2);
+        }
+    int total = 0;
+    for (auto &[net, lohi] : extent) total += lohi.second - lohi.first;
+    return total;
+}
+
 Placer::Placer(z3::context &ctx, Checker &checker, const Circuit &c, int columns, int width_sites)
-    : ctx_(ctx), checker_(checker), circuit_(c), columns_(columns), width_sites_(width_sites) {
+    : ctx_(ctx), checker_(checker), circuit_(c), columns_(columns), width_sites_(width_sites), span_(ctx.int_val(0)) {
     z3::solver &s = checker_.solver();
     const auto &devs = circuit_.devices;
     for (size_t d = 0; d < devs.size(); ++d) {
@@ -94,28 +134,83 @@ Placer::Placer(z3::context &ctx, Checker &checker, const Circuit &c, int columns
         // the held-on pair escapes through the middle to the right edge, so it takes the last column
         if (is_tie(devs[a])) s.add(column_[a] == columns_ - 1);
     }
+
+    // the span of every signal net, for ranking: lo and hi bound its terminals' positions in half columns
+    std::map<std::string, std::vector<z3::expr>> terminals;
+    for (size_t d = 0; d < devs.size(); ++d) {
+        const Mos &m = devs[d];
+        z3::expr gate = 2 * column_[d] + 1;
+        z3::expr left = 2 * column_[d], right = 2 * column_[d] + 2;
+        if (!is_supply(m.gate)) terminals[m.gate].push_back(gate);
+        // flip puts the drain on the left
+        if (!is_supply(m.source)) terminals[m.source].push_back(z3::ite(flip_[d], right, left));
+        if (!is_supply(m.drain)) terminals[m.drain].push_back(z3::ite(flip_[d], left, right));
+    }
+    for (auto &[net, positions] : terminals) {
+        if (positions.size() < 2) continue;
+        z3::expr lo = ctx_.int_const(("span_lo_" + net).c_str()), hi = ctx_.int_const(("span_hi_" + net).c_str());
+        for (const z3::expr &pos : positions) s.add(lo <= pos && pos <= hi);
+        span_ = span_ + (hi - lo);
+    }
 }
 
-bool Placer::next(Placement &out) {
-    z3::solver &s = checker_.solver();
-    std::string stage = "placement/columns=" + std::to_string(columns_) + "/solution=" + std::to_string(found_ + 1);
-    if (checker_.check(stage, width_sites_) != z3::sat) return false;
-    z3::model model = s.get_model();
-
-    out = Placement{};
+Placement Placer::read(const z3::model &model) {
+    Placement out;
     out.columns = columns_;
     out.nmos_at.assign(columns_, -1);
     out.pmos_at.assign(columns_, -1);
-    z3::expr_vector differ(ctx_);
     for (size_t d = 0; d < circuit_.devices.size(); ++d) {
         int col = model.eval(column_[d], true).get_numeral_int();
-        bool fl = model.eval(flip_[d], true).is_true();
-        out.flip.push_back(fl);
+        out.flip.push_back(model.eval(flip_[d], true).is_true());
         (circuit_.devices[d].type == MosType::Nmos ? out.nmos_at : out.pmos_at)[col] = static_cast<int>(d);
-        differ.push_back(column_[d] != col);
-        differ.push_back(fl ? !flip_[d] : flip_[d]);
     }
-    s.add(z3::mk_or(differ));
+    return out;
+}
+
+// rules out this placement
+void Placer::block(const Placement &p) {
+    z3::expr_vector differ(ctx_);
+    for (const auto *row : {&p.nmos_at, &p.pmos_at})
+        for (int col = 0; col < columns_; ++col) {
+            int d = (*row)[col];
+            if (d < 0) continue;
+            differ.push_back(column_[d] != col);
+            differ.push_back(p.flip[d] ? !flip_[d] : flip_[d]);
+        }
+    checker_.solver().add(z3::mk_or(differ));
+}
+
+bool Placer::next(Placement &out) {
+    std::string stage = "placement/columns=" + std::to_string(columns_) + "/solution=" + std::to_string(found_ + 1);
+    auto bounded = [&](int bound) {
+        z3::expr_vector a(ctx_);
+        z3::expr lit = ctx_.bool_const(("span_at_most_" + std::to_string(bound)).c_str());
+        checker_.solver().add(z3::implies(lit, span_ <= bound));
+        a.push_back(lit);
+        return checker_.check(stage + "/span<=" + std::to_string(bound), width_sites_, a) == z3::sat;
+    };
+    // the least span of the placements left, from lo up: any placement, then halve the gap between the least
+    // bound left open and the best found; false when none is left
+    auto least = [&](int lo) {
+        if (checker_.check(stage, width_sites_) != z3::sat) return false;
+        int hi = placement_span(circuit_, read(checker_.solver().get_model()));
+        while (lo < hi) {
+            int mid = (lo + hi) / 2;
+            if (bounded(mid)) hi = placement_span(circuit_, read(checker_.solver().get_model()));
+            else lo = mid + 1;
+        }
+        bound_ = hi;
+        return true;
+    };
+    if (bound_ < 0) {
+        if (!least(0)) return false;
+    } else if (!bounded(bound_)) {
+        if (!least(bound_ + 1)) return false;
+    }
+    // least() found a placement within the bound, so this check can only be unsat if the model is inconsistent
+    if (!bounded(bound_)) throw std::logic_error("placement of " + circuit_.name + ": no placement within the least span found");
+    out = read(checker_.solver().get_model());
+    block(out);
     ++found_;
     return true;
 }

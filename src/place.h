@@ -26,11 +26,21 @@ bool is_tie(const Mos &m);
 // Columns needed by the wider row: devices plus the diffusion breaks that the diffusion graph forces.
 int column_lower_bound(const Circuit &c);
 
+// The placement's wire length as the placer ranks it: for every signal net (not VDD or VSS), the distance in half
+// columns between its leftmost and rightmost terminal, a gate counting at its column's centre and a source or
+// drain at its diffusion slot; summed over the nets.
+int placement_span(const Circuit &c, const Placement &p);
+
+// Placements in order of placement_span, least first: every placement of the least span, then of the next, and
+// so on. A placement and its mirror image have one span, so they tend to come one after the other; both are
+// given, since they sit differently against the Metal2 tracks.
 class Placer {
   public:
     Placer(z3::context &ctx, Checker &checker, const Circuit &c, int columns, int width_sites);
-    // the next placement at this width; false once every placement has been found
+    // the next placement at this width; false once every placement has been given
     bool next(Placement &out);
+    // the span bound of the last placement given
+    int span_bound() const { return bound_; }
 
   private:
     z3::context &ctx_;
@@ -39,7 +49,12 @@ class Placer {
     int columns_;
     int width_sites_;
     int found_ = 0;
+    int bound_ = -1;     // placements of span up to this are being given; -1 before the least span is known
     std::vector<z3::expr> column_, flip_;
+    z3::expr span_;
+
+    Placement read(const z3::model &model);
+    void block(const Placement &p);
 };
 
 }  // namespace beset

@@ -57,7 +57,8 @@ struct Candidates {
 Candidates build_candidates(const Circuit &c, const DeviceLayout &L, const Sizes &z, const Template &t);
 
 // The model (route_model.cpp): one variable per element and net, the conflicts between elements, and the
-// connectivity of every net.
+// connectivity of every net. Variable names leave out the stage (which holds the placement's rank): every layout
+// is solved in a context of its own, and so one layout gets one routing whatever rank its placement has.
 class Model {
   public:
     Model(z3::context &ctx, z3::solver &s, const Candidates &k, const DeviceLayout &L, const Sizes &z, int tracks,

@@ -293,6 +293,30 @@ TEST(Routing, Nand2MeetsMetal1Rules) {
     expect_metal1_rules(f, route_and_collect(f, L, 4), width);
 }
 
+// A layout's routing does not hang on the stage name, which holds the rank of its placement: two stages, one
+// NAND2 layout, the same shapes.
+TEST(Routing, OneLayoutOneRoutingWhateverItsStage) {
+    Fixture f(nand2, "nand2");
+    const Coord width = 4 * f.t.site_width;
+    DeviceLayout L = nand2_layout(f, width, f.t.m2_pitch);
+    std::vector<std::vector<Shape>> runs;
+    for (const char *stage : {"routing/columns=2/placement=1/x0=480", "routing/columns=2/placement=4/x0=480"}) {
+        z3::context ctx;
+        SolveSettings settings;
+        settings.step_rlimit = 3000000;  // a short search: some improvements stay undecided, as in the builds
+        Checker checker(ctx, settings, f.c.name);
+        RouteResult r = route_cell(ctx, checker, f.c, L, f.z, f.t, 4, stage);
+        ASSERT_TRUE(r.routed) << stage;
+        runs.push_back(r.shapes);
+    }
+    ASSERT_EQ(runs[0].size(), runs[1].size());
+    for (size_t i = 0; i < runs[0].size(); ++i) {
+        EXPECT_EQ(runs[0][i].layer, runs[1][i].layer) << i;
+        EXPECT_EQ(runs[0][i].net, runs[1][i].net) << i;
+        EXPECT_TRUE(runs[0][i].rect == runs[1][i].rect) << i;
+    }
+}
+
 // the raster's own limits: an island one step under the area, and two islands one step under the spacing
 TEST(Routing, RasterFindsAnIslandTooSmall) {
     Fixture f(inverter, "inv");

@@ -1,7 +1,7 @@
 # Cells
 
-Figures from build/beset/CELL.json of a `make all` run on this machine on 2026-12-22 with the sources of commit
-dab2340, which brought the second routing model (doc/generator.md).
+Figures from build/beset/CELL.json of a `make all` run on this machine on 2026-12-22 with the sources of the
+commit that ranks placements by their span (doc/generator.md, Placement), the first after commit 68f95b0.
 The generator's output is the same on every run: tests/test_gds_writers.py::test_determinism compares the bytes of
 two runs. The `signoff run` after that build passed drc, abutment, lvs, pex, lef, original, liberty, arcs, logic,
 rebuilt and faults for both cells; routed is open (signoff/pending).
@@ -16,7 +16,7 @@ those of the routing found, not proved maxima.
 
 | cell | devices | width (sites) | width (um) | Metal2 tracks used | hit points per pin |
 |---|---|---|---|---|---|
-| beset_guard2_1 | 4 | 4 | 1.92 | x = 0.96 um | A 3, B 3, Y 4 |
+| beset_guard2_1 | 4 | 4 | 1.92 | x = 0.96 um | A 4, B 3, Y 3 |
 | beset_tgf_inv_1 | 4 | 6 | 2.88 | x = 0.96 um | A 4, Y 4 |
 | sg13g2_inv_1 (kit) | 2 | 3 | 1.44 | none | not counted |
 | sg13g2_nand2_1 (kit) | 4 | 4 | 1.92 | none | not counted |
@@ -27,8 +27,10 @@ checker, listed as `pinaccess` in signoff/pending).
 
 beset_guard2_1 is as wide as sg13g2_nand2_1, which has the same four devices. Its two stacks share their
 middle diffusion (NMOS order MX0_MN1, MX0_MN0; PMOS order MX0_MP1, MX0_MP0). The first generator gave it A 1,
-B 1 and Y 9 hit points. The second model puts the weakest pin first and finds 3, but Y has 4 where it had 9, and
-the check for a total above 10 stayed undecided at its limit. That loss is listed in signoff/pending.
+B 1 and Y 9 hit points. The second model puts the weakest pin first and finds 3, but Y has 3 where it had 9, and
+the check for a total above 10 stayed undecided at its limit. That loss is listed in signoff/pending. Commit dab2340
+gave A 3, B 3, Y 4 with the same weakest pin and total; the routing of one layout then depended on the names of
+its variables, which held the placement's rank, and that is no longer so (doc/generator.md, Search and report).
 
 beset_tgf_inv_1 is twice as wide as sg13g2_inv_1. The transmission gate's gates are tied to the opposite rails
 (NMOS gate to VDD, PMOS gate to VSS); in the present layout model these ties leave through poly to contacts
@@ -44,8 +46,8 @@ objective under 20,000,000, with random_seed 1 and one thread. In the run above:
 
 | cell | checks | largest count of one check | sum over checks | improvements left undecided | routing wall time |
 |---|---|---|---|---|---|
-| beset_guard2_1 | 30 | 20,000,000 | 303,328,633 | 8 (2 at the chosen layout) | 115.5 s |
-| beset_tgf_inv_1 | 23 | 20,000,000 | 154,614,815 | 1 | 74.0 s |
+| beset_guard2_1 | 30 | 20,000,000 | 269,378,864 | 8 (2 at the chosen layout) | 91.0 s |
+| beset_tgf_inv_1 | 41 | 20,000,000 | 209,914,490 | 1 | 77.7 s |
 
 Every first check was decided (sat or unsat). The largest first check measured in `make`'s builds is that of the
 planted fault's beset_tgf_inv_1 at 6 sites, 21.6 million units (unsat), so the check limit has about 4.6 times
@@ -61,16 +63,16 @@ floating state as the late input arrives). Leakage is the cell's mean over its i
 
 | corner | cell | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | input capacitance (fF) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| tt | beset_tgf_inv_1 | 165.0 | 140.6 | 196.0 | 134.1 | A 3.55 | 66.8 |
+| tt | beset_tgf_inv_1 | 165.5 | 141.0 | 196.7 | 134.7 | A 3.59 | 66.8 |
 | tt | sg13g2_inv_1 (kit) | 127.4 | 117.8 | 110.2 | 88.9 | A 2.87 | 63.0 |
-| tt | beset_guard2_1 | 198.2 | 154.4 | 207.9 | 140.4 | A 2.60, B 2.84 | 28.2 |
+| tt | beset_guard2_1 | 197.4 | 153.9 | 208.0 | 140.6 | A 2.75, B 2.68 | 28.2 |
 | tt | sg13g2_nand2_1 (kit) | 133.5 | 165.6 | 115.4 | 146.4 | A 2.89, B 2.98 | 81.2 |
-| ss | beset_tgf_inv_1 | 243.4 | 208.9 | 305.1 | 221.2 | A 3.43 | 427.9 |
+| ss | beset_tgf_inv_1 | 244.3 | 209.6 | 306.6 | 222.5 | A 3.47 | 427.9 |
 | ss | sg13g2_inv_1 (kit) | 172.2 | 162.2 | 159.3 | 131.6 | A 2.70 | 306.5 |
-| ss | beset_guard2_1 | 292.5 | 231.2 | 323.0 | 232.4 | A 2.50, B 2.76 | 132.3 |
+| ss | beset_guard2_1 | 291.4 | 230.3 | 323.2 | 231.8 | A 2.65, B 2.60 | 132.3 |
 | ss | sg13g2_nand2_1 (kit) | 180.7 | 246.0 | 167.5 | 232.1 | A 2.72, B 2.79 | 316.2 |
 
-The input capacitances rose by 0.1 to 0.5 fF over the first generator's layouts, because the inputs now carry
+The input capacitances rose by 0.2 to 0.5 fF over the first generator's layouts (as this page gave them at commit 4fd1c38), because the inputs now carry
 more Metal1 for their extra hit points. beset_tgf_inv_1 is about 20 to 40 % slower than sg13g2_inv_1 and its output edges are slower still, because the
 transmission gate puts its resistance in series with the inverter's drive. That resistance is what filters
 short transients. beset_guard2_1 rises more slowly than sg13g2_nand2_1, because its output is pulled up through two

@@ -16,8 +16,23 @@ take each to the opposite rail. These contacts are fixed shapes, not options.
 
 The column count starts from a lower bound computed outside z3 from Euler trails of the NMOS and PMOS diffusion
 graphs, and goes up by one until some placement routes, at most four columns above the bound. At each column
-count the placer gives up to four placements in the solver's order, and each is routed at up to three origins
-(x of the leftmost diffusion slot): the leftmost, and the first positions that put a slot on a Metal2 track.
+count the placer gives up to four placements, and each is routed at up to three origins (x of the leftmost
+diffusion slot): the leftmost, and the first positions that put a slot on a Metal2 track.
+
+The placements come ranked by their span, least first. A net's span is the distance, in half columns, between its
+leftmost and rightmost terminal (a gate at its column's centre, a source or drain at its diffusion slot); VDD and
+VSS count nothing, since the rails carry them; the placement's span is the sum over its nets. The placement model
+holds each net's span as two integers that bound its terminals, and the placer finds the least sum by plain
+checks: any placement, then bounds halved between the least bound shown unsat and the best sum found. It gives
+every placement within that bound (each found placement is ruled out once given), then finds the least span of
+those left in the same way. A placement and its mirror image have one span and are both given, because they sit
+differently against the Metal2 tracks; for a cell as small as beset_guard2_1 the two are all there is. Every
+check is recorded (`placement/columns=C/solution=K/span<=B`). The span ranks what the routing needs only in
+part: it does not count how many nets cross one column boundary, nor the gate contacts in the channel (Known
+limits). Before this, placements came in the solver's order: in a probe with commit 68f95b0's placer, the first
+placement of four inverters in a chain at 5 columns had a span of 17 (one net crossed 9 of the 10 half columns),
+where the least is 9; tests/unit/test_place.cpp holds the span of a least placement to a hand calculation and
+checks the order.
 
 Rule to add with the GDMR cells (not built yet, listed as `set:replica_drain_distance` in signoff/pending): the
 second replica repeats or mirrors the first, and matching output drains of the two replicas must lie at least a
@@ -109,6 +124,13 @@ tried. The report is written however the search ends: routed (exit 0), no route 
 bound, naming the widest width tried (exit 1), undecided (exit 3), or the search's own resource budget spent
 (`--search-rlimit`, off by default; exit 1). GDS, LEF and CDL are written only for a routed cell.
 
+Each layout is solved in a z3 context of its own, and the names of the routing model's variables do not carry
+the stage name. Until the placements were ranked they did, and the stage name holds the placement's rank:
+beset_guard2_1 has the same two placements either way, and gave A 3, B 3, Y 4 with them in the solver's order
+but A 2, B 2, Y 5 once they were ranked, because z3's search follows the names where the step limit cuts it
+short. tests/unit/test_layout.cpp routes one NAND2 layout under two stage names and compares the shapes; with
+the names of commit 68f95b0 it fails.
+
 The cell's edges: Metal2 tracks run at x = 0.48 k strictly inside the cell (the tracks on the two edges are the
 router's), Metal1 and poly keep half their spacing from the edge, and the leftmost diffusion slot is at least the
 larger of half the Activ spacing plus the Activ extension and half the poly spacing plus the poly pad from it.
@@ -129,7 +151,36 @@ was not measured. Our XOR2 needs several nets across the middle of the cell and 
 
 With beset_guard2_1 the objective's order costs the output hit points: a routing with at least 2 hit points on A
 and B and 9 on Y is unsat at both of its placements and both origins tried at 4 sites (a probe that added those
-floors to the first check of commit dab2340's model), so the weakest pin's 3 hit points come with 4 on Y.
+floors to the first check of commit dab2340's model), so the weakest pin's 3 hit points come with 3 or 4 on Y.
+
+Why our XOR2 finds no routing was probed with a modified build of this generator (not kept): its routing checks
+ran on z3's SAT solver for finite domains (`QF_FD`) instead of `smt`, on the ranked placements, and it could drop
+named rules from the first check. Results:
+
+- A transmission-gate XOR2 (inverters for A, for its inverse and for B, and two transmission gates switched by B
+  and its inverse; ten devices) is unsat at every layout tried: four placements at both origins at 8 sites
+  (6 columns, the least) and at 9 sites, four placements at the one origin tried at 10 sites, and the first
+  placement at 11 sites.
+- bench_xor2 is unsat at four placements at both origins at 9 sites, three at 10 sites and two each at 11 and 12
+  sites (one origin each at 10 to 12 sites).
+- At the transmission-gate XOR2's first placement at 8 sites, origin x0 = 480 nm, the first check turns sat when
+  no gate column has to have a contact. Freed for any one column, or for any two of its four inner columns, it
+  stays unsat.
+- bench_xor2 at 9 sites, with one column of each pair of neighbouring columns on one gate net freed of its contact
+  (as a poly strap between them would allow; no strap was drawn), stays unsat at the two placements with such a
+  pair, at both origins.
+
+So the gate contacts in the channel are what the XOR2 runs out of. A reason, from the rule values and not
+measured: at the column pitch of 0.48 um, a vertical Metal1 line on a diffusion slot (0.16 um wide) keeps the
+Metal1 spacing (0.18 um) from the narrow pads on the two gates beside it only when both pads are shifted 0.115 um
+away from it; a shifted pad covers the slot on its other side, and two neighbouring pads shifted towards each
+other come 0.09 um apart in x, while the three contact heights put two pads at most 0.045 um apart in y. Metal1
+therefore crosses the channel at most on every other slot, and every crossing fixes the pads beside it; the other
+crossings need Metal2, which lies on the slots only at the origins that put them there. The kit's sg13g2_xor2_1
+(read from the kit's GDS) joins the gates of A and of B with poly, by a run below the NMOS diffusion and by jogs
+in the channel, and needs four gate contacts for its ten devices. The change that follows is in the layout model:
+poly that joins gates of one net, so that fewer columns need a contact in the channel. It departs from the
+architecture's straight gate columns and is not built.
 
 ## Benchmark
 
@@ -139,26 +190,26 @@ build/bench/generator.md. The circuits are built from the blocks in cells/common
 benchmark, not a test: `make test` does not run it.
 
 The table below is from `make bench-generator BENCH_JOBS=4` on this machine (8 cores) on 2026-12-22, run on the
-sources of commit dab2340, apart from three changes made while it ran that do
-not touch its figures: the default check limit (the benchmark sets its own), the comparison of two layouts moved
-into a function, and the wording of the narrower-widths column, which is given here as the tool now writes it (a
-layout is one placement at one origin). Wall times are with four circuits sharing the cores. The kit widths come
-from the kit's LEF.
+sources of the commit that ranks placements by span (the first after commit 68f95b0). Wall times are with four
+circuits sharing the cores, and two cell builds beside them for part of the run. The kit widths come from the
+kit's LEF.
 
 | circuit | devices | column lower bound | lower-bound sites | width (sites) | kit width (sites) | narrower widths | resource units | largest check | wall time (s) | peak memory (MB) | weakest pin hit points | Metal2 tracks used |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| bench_nand2 | 4 | 2 | 4 | 4 | 4 |  | 581,491,969 | 20,000,000 | 180.1 | 172 | 3 (A) | 1 |
-| bench_and2 | 6 | 3 | 5 | 5 | 5 |  | 341,295,081 | 35,312,576 | 161.6 | 276 | 1 (A) | 2 |
-| bench_nand2_pair | 8 | 4 | 6 | 6 |  |  | 626,532,130 | 40,112,723 | 341.2 | 412 | 1 (Z) | 2 |
-| bench_gdmr_inv | 10 | 6 | 8 | undecided: cell bench_gdmr_inv: stage routing/columns=6/placement=3/x0=480/feasible at width 8 sites ended undecided (canceled) with rlimit 200000000 (widest tried 8 sites) |  | 8: 6 layouts of 3 placements: 5 unroutable, 1 undecided, further origins not tried | 549,425,877 | 200,000,000 | 295.0 | 717 |  |  |
-| bench_gdmr_nand2 | 14 | 8 | 10 | undecided: cell bench_gdmr_nand2: stage routing/columns=8/placement=1/x0=255/feasible at width 10 sites ended undecided (canceled) with rlimit 200000000 (widest tried 10 sites) |  | 10: 1 layout of 1 placement: 1 undecided, further origins not tried | 200,406,628 | 200,000,000 | 126.1 | 1000 |  |  |
-| bench_xor2 | 12 | 6 | 8 | undecided: cell bench_xor2: stage routing/columns=8/placement=2/x0=255/feasible at width 10 sites ended undecided (canceled) with rlimit 200000000 (widest tried 10 sites) | 8 | 9: 8 layouts of 4 placements unroutable, further placements and origins not tried; 10: 2 layouts of 2 placements: 1 unroutable, 1 undecided, further origins not tried | 1,010,415,988 | 200,000,000 | 571.5 | 1333 |  |  |
-| bench_gdmr_xor2 | 30 | 17 | 20 | undecided: cell bench_gdmr_xor2: stage placement/columns=17/solution=1 ended undecided (canceled) with rlimit 200000000 (no width tried) |  |  | 200,000,000 | 200,000,000 | 95.6 | 79 |  |  |
+| bench_nand2 | 4 | 2 | 4 | 4 | 4 |  | 621,796,133 | 20,000,000 | 233.2 | 167 | 3 (A) | 1 |
+| bench_and2 | 6 | 3 | 5 | 5 | 5 |  | 349,607,991 | 35,312,576 | 166.3 | 266 | 1 (A) | 1 |
+| bench_nand2_pair | 8 | 4 | 6 | 6 |  |  | 570,915,026 | 40,112,723 | 283.8 | 401 | 1 (A) | 3 |
+| bench_gdmr_inv | 10 | 6 | 8 | undecided: cell bench_gdmr_inv: stage routing/columns=6/placement=4/x0=480/feasible at width 8 sites ended undecided (canceled) with rlimit 200000000 (widest tried 8 sites) |  | 8: 8 layouts of 4 placements: 2 routed, 5 unroutable, 1 undecided, further origins not tried | 997,641,298 | 200,000,000 | 519.0 | 722 |  |  |
+| bench_gdmr_nand2 | 14 | 8 | 10 | undecided: cell bench_gdmr_nand2: stage routing/columns=8/placement=1/x0=255/feasible at width 10 sites ended undecided (canceled) with rlimit 200000000 (widest tried 10 sites) |  | 10: 1 layout of 1 placement: 1 undecided, further origins not tried | 278,408,408 | 200,000,000 | 110.5 | 995 |  |  |
+| bench_xor2 | 12 | 6 | 8 | undecided: cell bench_xor2: stage routing/columns=8/placement=1/x0=255/feasible at width 10 sites ended undecided (canceled) with rlimit 200000000 (widest tried 10 sites) | 8 | 9: 8 layouts of 4 placements unroutable, further placements and origins not tried; 10: 1 layout of 1 placement: 1 undecided, further origins not tried | 1,126,820,333 | 200,000,000 | 452.2 | 759 |  |  |
+| bench_gdmr_xor2 | 30 | 17 | 20 | undecided: cell bench_gdmr_xor2: stage placement/columns=17/solution=1 ended undecided (canceled) with rlimit 200000000 (no width tried) |  |  | 200,000,000 | 200,000,000 | 9.7 | 62 |  |  |
 
 The NAND2, the AND2 and the two NAND2 on shared inputs route at their lower bound in sites, so no narrower width
 exists in this placement model; the AND2 is as wide as sg13g2_and2_1. The hit points are those of the routing
 found: for each of these three, some improvements of the objective stayed undecided at the step limit. Our XOR2
-does not route: every layout tried at 9 sites is unroutable in the model, and the second layout at 10 sites left
-its first check undecided, which stops the search. The GDMR rows stand as they are: the GDMR INV and GDMR NAND2
-stop on undecided first checks, and the GDMR XOR2's placement check is undecided before any width is tried. These
-are listed in signoff/pending (`generator:xor2_route`, `budget:gdmr_solve`).
+does not route: every layout tried at 9 sites is unroutable in the model, and the first layout at 10 sites left
+its first check undecided, which stops the search (Known limits gives what was probed beyond it). The GDMR INV
+now routes at two layouts at 8 sites, its lower bound, but the search stops at the eighth layout there, whose
+first check is undecided, so it writes no cell: an undecided first check stops the cell even where a routing is
+in hand. The GDMR NAND2 stops on an undecided first check, and the GDMR XOR2's placement check is undecided before
+any width is tried. These are listed in signoff/pending (`generator:xor2_route`, `budget:gdmr_solve`).
