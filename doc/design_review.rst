@@ -288,6 +288,51 @@ Findings while building the second generator
      - minor
      - The names leave out the stage; each layout has its own z3 context, so they do not clash.
      - tests/unit/test_layout.cpp::OneLayoutOneRoutingWhateverItsStage, which fails with the earlier names.
+   * - G18
+     - A review of the ranked placer, made after it was written, from the architecture and this page alone:
+       every bound check on the span ran under the check limit, and an undecided one stopped the cell. So a
+       ranking, which no claim rests on, could stop a cell that had a routing in hand, and the bound checks
+       are proofs of the hard direction that the width search is built to avoid.
+     - major
+     - Bound checks run under the step limit, and an undecided one ends that bisection with the least span
+       found. Only the unbounded check, under the check limit as before, can stop the cell or say that no
+       placement is left.
+     - tests/unit/test_place.cpp::AnUndecidedBoundEndsTheRankingNotTheCell (every bound check starved, the
+       same placements given).
+   * - G19
+     - The same review: the document said a placement and its mirror image are both given, but a cell with a
+       tie column has no mirror in the model (the tie takes the last column).
+     - minor
+     - Wording: a mirror is given only where it is a placement of the model. The placer never builds
+       mirrors; it only finds them.
+     - doc/generator.md (Placement).
+   * - G20
+     - The same review: the span is the sum over column gaps of the nets that cross each gap, so a placement
+       with four nets through one gap (crossings 0, 1, 4, 4, 1, 0, sum 10) ranks ahead of one with at most two
+       (1, 2, 2, 2, 2, 2, sum 11). With four placements a column count, two of them mirrors, one defect shared
+       by the least-span placements can fail the whole column count. The architecture names track density
+       beside span.
+     - major
+     - None yet. A second key, the peak crossing count, and a slot kept for a placement outside the least
+       span are the candidates; they come with the GDMR budgets.
+     - ``budget:gdmr_solve`` and ``generator:xor2_route`` in signoff/pending.
+   * - G21
+     - The same review: least span pulls the GDMR replicas' output drains next to the guard gate's columns,
+       which is what the drain-distance rule is to forbid.
+     - major
+     - None yet: no GDMR cell is built. The rule goes into the placement model before a GDMR cell is placed
+       with the ranking, as doc/generator.md (Placement) says.
+     - ``set:replica_drain_distance`` in signoff/pending.
+   * - G22
+     - The same review: the cost of the ranking was not stated, the bench table does not split placement from
+       routing, and it was not said whether the span integers made the unbounded placement check harder (the
+       GDMR XOR2's first placement check is undecided at 200,000,000 units, after 10 to 13 s where it took
+       95.6 s before the ranking).
+     - minor
+     - In part: doc/generator.md gives the checks and their units for one circuit, every check is in the
+       report and counts against ``--search-rlimit`` there, and the bound checks have the step limit. The
+       bench split is not built.
+     - ``budget:gdmr_solve`` in signoff/pending.
 
 Findings while building the characteriser
 -----------------------------------------

@@ -181,35 +181,41 @@ void Placer::block(const Placement &p) {
 }
 
 bool Placer::next(Placement &out) {
+    z3::solver &s = checker_.solver();
     std::string stage = "placement/columns=" + std::to_string(columns_) + "/solution=" + std::to_string(found_ + 1);
+    // a bound on the span is a ranking step under the step limit: undecided, it only ends the ranking's search
     auto bounded = [&](int bound) {
         z3::expr_vector a(ctx_);
         z3::expr lit = ctx_.bool_const(("span_at_most_" + std::to_string(bound)).c_str());
-        checker_.solver().add(z3::implies(lit, span_ <= bound));
+        s.add(z3::implies(lit, span_ <= bound));
         a.push_back(lit);
-        return checker_.check(stage + "/span<=" + std::to_string(bound), width_sites_, a) == z3::sat;
+        return checker_.check_step(stage + "/span<=" + std::to_string(bound), width_sites_, a);
     };
-    // the least span of the placements left, from lo up: any placement, then halve the gap between the least
-    // bound left open and the best found; false when none is left
-    auto least = [&](int lo) {
-        if (checker_.check(stage, width_sites_) != z3::sat) return false;
-        int hi = placement_span(circuit_, read(checker_.solver().get_model()));
-        while (lo < hi) {
-            int mid = (lo + hi) / 2;
-            if (bounded(mid)) hi = placement_span(circuit_, read(checker_.solver().get_model()));
-            else lo = mid + 1;
-        }
-        bound_ = hi;
-        return true;
-    };
-    if (bound_ < 0) {
-        if (!least(0)) return false;
-    } else if (!bounded(bound_)) {
-        if (!least(bound_ + 1)) return false;
+
+    bool have = false;
+    if (bound_ >= 0 && bounded(bound_) == z3::sat) {
+        out = read(s.get_model());
+        have = true;
     }
-    // least() found a placement within the bound, so this check can only be unsat if the model is inconsistent
-    if (!bounded(bound_)) throw std::logic_error("placement of " + circuit_.name + ": no placement within the least span found");
-    out = read(checker_.solver().get_model());
+    if (!have) {
+        // none left within the bound (or none shown): any placement, under the check limit, then bisect the span
+        // between one above the greatest bound shown unsat and the least sum found
+        if (checker_.check(stage, width_sites_) != z3::sat) return false;
+        out = read(s.get_model());
+        int lo = bound_ + 1, hi = placement_span(circuit_, out);
+        while (lo < hi) {
+            int mid = lo + (hi - lo) / 2;
+            z3::check_result r = bounded(mid);
+            if (r == z3::unknown) break;
+            if (r == z3::unsat) {
+                lo = mid + 1;
+                continue;
+            }
+            out = read(s.get_model());
+            hi = placement_span(circuit_, out);
+        }
+        bound_ = std::max(bound_, hi);
+    }
     block(out);
     ++found_;
     return true;

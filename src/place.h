@@ -32,8 +32,10 @@ int column_lower_bound(const Circuit &c);
 int placement_span(const Circuit &c, const Placement &p);
 
 // Placements in order of placement_span, least first: every placement of the least span, then of the next, and
-// so on. A placement and its mirror image have one span, so they tend to come one after the other; both are
-// given, since they sit differently against the Metal2 tracks.
+// so on. The bounds on the span are checked under the step limit, and one left undecided ends that search with
+// the least span found so far, so the order is least first only where every such check was decided. A placement
+// whose mirror image is a placement too is given along with it, since the two sit differently against the
+// Metal2 tracks.
 class Placer {
   public:
     Placer(z3::context &ctx, Checker &checker, const Circuit &c, int columns, int width_sites);
@@ -49,7 +51,7 @@ class Placer {
     int columns_;
     int width_sites_;
     int found_ = 0;
-    int bound_ = -1;     // placements of span up to this are being given; -1 before the least span is known
+    int bound_ = -1;     // placements of span up to this are being given; -1 before the first
     std::vector<z3::expr> column_, flip_;
     z3::expr span_;
 

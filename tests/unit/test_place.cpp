@@ -1,6 +1,8 @@
 // The placer's ranking: placements come least span first, none twice, and the span of a known placement
 // matches a hand calculation.
 #include <algorithm>
+#include <set>
+#include <tuple>
 #include <stdexcept>
 
 #include <gtest/gtest.h>
@@ -56,9 +58,9 @@ bool mirrors(const Placement &a, const Placement &b) {
     return true;
 }
 
-std::vector<Placement> all_placements(const Circuit &c, int columns, std::vector<int> *bounds) {
+std::vector<Placement> all_placements(const Circuit &c, int columns, std::vector<int> *bounds,
+                                      SolveSettings settings = SolveSettings{}) {
     z3::context ctx;
-    SolveSettings settings;
     Checker checker(ctx, settings, c.name);
     Placer placer(ctx, checker, c, columns, -1);
     std::vector<Placement> out;
@@ -147,4 +149,20 @@ TEST(Placer, GivesEveryPlacementOnceWithItsMirrorImage) {
     }
     EXPECT_EQ(given, 1);
     EXPECT_EQ(mirrored, 1);
+}
+
+// With every bound on the span left undecided the ranking stops, but the placements are all still given, each
+// once; only the unbounded check decides that none is left.
+TEST(Placer, AnUndecidedBoundEndsTheRankingNotTheCell) {
+    const Circuit c = read_cdl_text(chain(false), "test", "inv4");
+    SolveSettings starved;
+    starved.step_rlimit = 1;
+    std::vector<Placement> ranked = all_placements(c, 5, nullptr), unranked = all_placements(c, 5, nullptr, starved);
+    auto key = [](const Placement &p) { return std::make_tuple(p.nmos_at, p.pmos_at, p.flip); };
+    std::set<decltype(key(ranked[0]))> a, b;
+    for (const Placement &p : ranked) a.insert(key(p));
+    for (const Placement &p : unranked) b.insert(key(p));
+    EXPECT_EQ(unranked.size(), ranked.size());
+    EXPECT_EQ(b.size(), unranked.size());
+    EXPECT_TRUE(a == b);
 }

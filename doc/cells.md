@@ -1,7 +1,8 @@
 # Cells
 
-Figures from build/beset/CELL.json of a `make all` run on this machine on 2026-12-22 with the sources of the
-commit that ranks placements by their span (doc/generator.md, Placement), the first after commit 68f95b0.
+Figures from build/beset/CELL.json of a `make all` run on this machine on 2026-12-22 with the sources committed
+along with these figures (the second commit after 68f95b0, which ranks placements by their span; doc/generator.md,
+Placement). The benchmark ran beside that build, so its wall times are longer than a build alone takes.
 The generator's output is the same on every run: tests/test_gds_writers.py::test_determinism compares the bytes of
 two runs. The `signoff run` after that build passed drc, abutment, lvs, pex, lef, original, liberty, arcs, logic,
 rebuilt and faults for both cells; routed is open (signoff/pending).
@@ -46,8 +47,8 @@ objective under 20,000,000, with random_seed 1 and one thread. In the run above:
 
 | cell | checks | largest count of one check | sum over checks | improvements left undecided | routing wall time |
 |---|---|---|---|---|---|
-| beset_guard2_1 | 30 | 20,000,000 | 269,378,864 | 8 (2 at the chosen layout) | 91.0 s |
-| beset_tgf_inv_1 | 41 | 20,000,000 | 209,914,490 | 1 | 77.7 s |
+| beset_guard2_1 | 28 | 20,000,000 | 269,370,479 | 8 (2 at the chosen layout) | 130.0 s |
+| beset_tgf_inv_1 | 35 | 20,000,000 | 224,767,723 | 4 (1 at the chosen layout) | 124.1 s |
 
 Every first check was decided (sat or unsat). The largest first check measured in `make`'s builds is that of the
 planted fault's beset_tgf_inv_1 at 6 sites, 21.6 million units (unsat), so the check limit has about 4.6 times

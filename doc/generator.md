@@ -20,19 +20,36 @@ count the placer gives up to four placements, and each is routed at up to three 
 diffusion slot): the leftmost, and the first positions that put a slot on a Metal2 track.
 
 The placements come ranked by their span, least first. A net's span is the distance, in half columns, between its
-leftmost and rightmost terminal (a gate at its column's centre, a source or drain at its diffusion slot); VDD and
-VSS count nothing, since the rails carry them; the placement's span is the sum over its nets. The placement model
-holds each net's span as two integers that bound its terminals, and the placer finds the least sum by plain
-checks: any placement, then bounds halved between the least bound shown unsat and the best sum found. It gives
-every placement within that bound (each found placement is ruled out once given), then finds the least span of
-those left in the same way. A placement and its mirror image have one span and are both given, because they sit
-differently against the Metal2 tracks; for a cell as small as beset_guard2_1 the two are all there is. Every
-check is recorded (`placement/columns=C/solution=K/span<=B`). The span ranks what the routing needs only in
-part: it does not count how many nets cross one column boundary, nor the gate contacts in the channel (Known
-limits). Before this, placements came in the solver's order: in a probe with commit 68f95b0's placer, the first
-placement of four inverters in a chain at 5 columns had a span of 17 (one net crossed 9 of the 10 half columns),
-where the least is 9; tests/unit/test_place.cpp holds the span of a least placement to a hand calculation and
-checks the order.
+leftmost and rightmost terminal (a gate at its column's centre, a source or drain at its diffusion slot). VDD and
+VSS count nothing, since the rails carry them, and the placement's span is the sum over its nets. The placement
+model holds each net's span as two integers that bound its terminals.
+
+The placer asks for any placement first, under the check limit, as before; an undecided answer there stops the
+cell, and an unsat one means that no placement is left. It then bisects the span between one above the greatest
+bound shown unsat and the least sum found so far, with a bound check under the step limit at each step. Each
+later call first asks for a placement within the current bound and, when none is shown, starts over in the same
+way above it. A found placement is ruled out once given, and the column loop takes up to four. The checks are
+recorded as `placement/columns=C/solution=K` (no bound) and `placement/columns=C/solution=K/span<=B`. A bound
+check left undecided ends that bisection with the least span found so far, so the order is least first only where
+every bound check was decided, and only the unbounded check can say that the placements are all given (a unit
+test starves every bound check and gets the same placements). For the
+inverter chain of tests/unit/test_place.cpp at 5 columns the 24 placements cost 47 checks in all (30 sat,
+17 unsat), none above 850,000 units.
+
+A placement whose mirror image is also a placement of the model has the same span, and the two are both given,
+usually close together, because they sit differently against the Metal2 tracks. So two of the four placements are
+often one order and its mirror. For beset_guard2_1 at 2 columns the two are all there is. A cell with a tie
+column has no mirror, since the tie takes the last column.
+
+The span ranks what the routing needs only in part. It is the sum over the column gaps of the nets crossing each
+gap, so it favours the least average crossing, not the least peak, and it does not count the gate contacts in the
+channel (Known limits). It also pulls a net's drains and the gates it drives together, which for a GDMR cell means
+the two replicas' output drains next to the guard gate's columns; the rule on their distance
+(`set:replica_drain_distance`) must be in the placement model before GDMR cells are placed this way. Before the
+ranking, placements came in the solver's order: in a probe with commit 68f95b0's placer, the first placement of
+four inverters in a chain at 5 columns had a span of 17 (one net crossed 9 of the 10 half columns), where the
+least is 9. tests/unit/test_place.cpp holds the span of a least placement to a hand calculation and checks the
+order.
 
 Rule to add with the GDMR cells (not built yet, listed as `set:replica_drain_distance` in signoff/pending): the
 second replica repeats or mirrors the first, and matching output drains of the two replicas must lie at least a
@@ -125,10 +142,11 @@ bound, naming the widest width tried (exit 1), undecided (exit 3), or the search
 (`--search-rlimit`, off by default; exit 1). GDS, LEF and CDL are written only for a routed cell.
 
 Each layout is solved in a z3 context of its own, and the names of the routing model's variables do not carry
-the stage name. Until the placements were ranked they did, and the stage name holds the placement's rank:
-beset_guard2_1 has the same two placements either way, and gave A 3, B 3, Y 4 with them in the solver's order
-but A 2, B 2, Y 5 once they were ranked, because z3's search follows the names where the step limit cuts it
-short. tests/unit/test_layout.cpp routes one NAND2 layout under two stage names and compares the shapes; with
+the stage name; they are built from element and net indices only. Until this change they did. The stage name
+holds the placement's rank, so ranking changed every name, and z3's search, and with it the model that a sat
+check returns, follows the names. beset_guard2_1 has the same two placements either way, and gave A 3, B 3, Y 4
+with them in the solver's order but A 2, B 2, Y 5 once they were ranked, because its improvement checks ended
+differently at the step limit. tests/unit/test_layout.cpp routes one NAND2 layout under two stage names and compares the shapes; with
 the names of commit 68f95b0 it fails.
 
 The cell's edges: Metal2 tracks run at x = 0.48 k strictly inside the cell (the tracks on the two edges are the
@@ -190,26 +208,26 @@ build/bench/generator.md. The circuits are built from the blocks in cells/common
 benchmark, not a test: `make test` does not run it.
 
 The table below is from `make bench-generator BENCH_JOBS=4` on this machine (8 cores) on 2026-12-22, run on the
-sources of the commit that ranks placements by span (the first after commit 68f95b0). Wall times are with four
-circuits sharing the cores, and two cell builds beside them for part of the run. The kit widths come from the
-kit's LEF.
+sources committed along with it (the second commit after 68f95b0). Wall times are with four circuits sharing the
+cores, and a `make all` beside them for part of the run. The kit widths come from the kit's LEF.
 
 | circuit | devices | column lower bound | lower-bound sites | width (sites) | kit width (sites) | narrower widths | resource units | largest check | wall time (s) | peak memory (MB) | weakest pin hit points | Metal2 tracks used |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| bench_nand2 | 4 | 2 | 4 | 4 | 4 |  | 621,796,133 | 20,000,000 | 233.2 | 167 | 3 (A) | 1 |
-| bench_and2 | 6 | 3 | 5 | 5 | 5 |  | 349,607,991 | 35,312,576 | 166.3 | 266 | 1 (A) | 1 |
-| bench_nand2_pair | 8 | 4 | 6 | 6 |  |  | 570,915,026 | 40,112,723 | 283.8 | 401 | 1 (A) | 3 |
-| bench_gdmr_inv | 10 | 6 | 8 | undecided: cell bench_gdmr_inv: stage routing/columns=6/placement=4/x0=480/feasible at width 8 sites ended undecided (canceled) with rlimit 200000000 (widest tried 8 sites) |  | 8: 8 layouts of 4 placements: 2 routed, 5 unroutable, 1 undecided, further origins not tried | 997,641,298 | 200,000,000 | 519.0 | 722 |  |  |
-| bench_gdmr_nand2 | 14 | 8 | 10 | undecided: cell bench_gdmr_nand2: stage routing/columns=8/placement=1/x0=255/feasible at width 10 sites ended undecided (canceled) with rlimit 200000000 (widest tried 10 sites) |  | 10: 1 layout of 1 placement: 1 undecided, further origins not tried | 278,408,408 | 200,000,000 | 110.5 | 995 |  |  |
-| bench_xor2 | 12 | 6 | 8 | undecided: cell bench_xor2: stage routing/columns=8/placement=1/x0=255/feasible at width 10 sites ended undecided (canceled) with rlimit 200000000 (widest tried 10 sites) | 8 | 9: 8 layouts of 4 placements unroutable, further placements and origins not tried; 10: 1 layout of 1 placement: 1 undecided, further origins not tried | 1,126,820,333 | 200,000,000 | 452.2 | 759 |  |  |
-| bench_gdmr_xor2 | 30 | 17 | 20 | undecided: cell bench_gdmr_xor2: stage placement/columns=17/solution=1 ended undecided (canceled) with rlimit 200000000 (no width tried) |  |  | 200,000,000 | 200,000,000 | 9.7 | 62 |  |  |
+| bench_nand2 | 4 | 2 | 4 | 4 | 4 |  | 621,775,106 | 20,000,000 | 305.0 | 168 | 3 (A) | 1 |
+| bench_and2 | 6 | 3 | 5 | 5 | 5 |  | 349,555,034 | 35,312,576 | 208.6 | 269 | 1 (A) | 1 |
+| bench_nand2_pair | 8 | 4 | 6 | 6 |  |  | 570,449,471 | 40,112,723 | 349.2 | 396 | 1 (A) | 3 |
+| bench_gdmr_inv | 10 | 6 | 8 | undecided: cell bench_gdmr_inv: stage routing/columns=6/placement=2/x0=480/feasible at width 8 sites ended undecided (canceled) with rlimit 200000000 (widest tried 8 sites) |  | 8: 4 layouts of 2 placements: 2 routed, 1 unroutable, 1 undecided, further origins not tried | 604,696,338 | 200,000,000 | 405.1 | 718 |  |  |
+| bench_gdmr_nand2 | 14 | 8 | 10 | undecided: cell bench_gdmr_nand2: stage routing/columns=8/placement=2/x0=255/feasible at width 10 sites ended undecided (canceled) with rlimit 200000000 (widest tried 10 sites) |  | 10: 2 layouts of 2 placements: 1 unroutable, 1 undecided, further origins not tried | 356,596,881 | 200,000,000 | 212.6 | 1166 |  |  |
+| bench_xor2 | 12 | 6 | 8 | undecided: cell bench_xor2: stage routing/columns=8/placement=2/x0=255/feasible at width 10 sites ended undecided (canceled) with rlimit 200000000 (widest tried 10 sites) | 8 | 9: 8 layouts of 4 placements unroutable, further placements and origins not tried; 10: 2 layouts of 2 placements: 1 unroutable, 1 undecided, further origins not tried | 1,017,221,046 | 200,000,000 | 554.9 | 1195 |  |  |
+| bench_gdmr_xor2 | 30 | 17 | 20 | undecided: cell bench_gdmr_xor2: stage placement/columns=17/solution=1 ended undecided (canceled) with rlimit 200000000 (no width tried) |  |  | 200,000,000 | 200,000,000 | 12.5 | 62 |  |  |
 
 The NAND2, the AND2 and the two NAND2 on shared inputs route at their lower bound in sites, so no narrower width
 exists in this placement model; the AND2 is as wide as sg13g2_and2_1. The hit points are those of the routing
 found: for each of these three, some improvements of the objective stayed undecided at the step limit. Our XOR2
-does not route: every layout tried at 9 sites is unroutable in the model, and the first layout at 10 sites left
+does not route: every layout tried at 9 sites is unroutable in the model, and at 10 sites the second layout left
 its first check undecided, which stops the search (Known limits gives what was probed beyond it). The GDMR INV
-now routes at two layouts at 8 sites, its lower bound, but the search stops at the eighth layout there, whose
-first check is undecided, so it writes no cell: an undecided first check stops the cell even where a routing is
-in hand. The GDMR NAND2 stops on an undecided first check, and the GDMR XOR2's placement check is undecided before
-any width is tried. These are listed in signoff/pending (`generator:xor2_route`, `budget:gdmr_solve`).
+now routes at both origins of its first placement at 8 sites, its lower bound, but the search stops at the fourth
+layout there, whose first check is undecided, so it writes no cell: an undecided first check stops the cell even
+where a routing is in hand. The GDMR NAND2 stops on an undecided first check at 10 sites, and the GDMR XOR2's
+placement check is undecided before any width is tried. These are listed in signoff/pending
+(`generator:xor2_route`, `budget:gdmr_solve`).
