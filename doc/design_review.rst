@@ -330,8 +330,9 @@ Findings while building the second generator
        95.6 s before the ranking).
      - minor
      - In part: doc/generator.md gives the checks and their units for one circuit, every check is in the
-       report, and the bound checks have the step limit. The placement checks of a column count join the sum
-       that ``--search-rlimit`` bounds only once that column count is done, and the bench split is not built.
+       report, the bound checks have the step limit, and the placement checks of the column count under way
+       count against ``--search-rlimit`` (before, they joined its sum only when the column count ended). The
+       bench split is not built.
      - ``budget:gdmr_solve`` in signoff/pending.
 
 Findings while building the characteriser

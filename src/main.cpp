@@ -48,6 +48,13 @@ Options parse(int argc, char **argv) {
             if (i + 1 >= argc) throw std::runtime_error("option " + a + " needs a value");
             return argv[++i];
         };
+        // a count of resource units or a seed: digits only, so that "2e9" or "20M" is refused, not cut short
+        auto count = [&]() -> unsigned long long {
+            std::string v = value();
+            if (v.empty() || v.size() > 19 || v.find_first_not_of("0123456789") != std::string::npos)
+                throw std::runtime_error("option " + a + " takes a whole number, not '" + v + "'");
+            return std::stoull(v);
+        };
         if (a == "--pdk-root") o.pdk_root = value();
         else if (a == "--kit") o.kit = value();
         else if (a == "--template") o.template_path = value();
@@ -55,10 +62,14 @@ Options parse(int argc, char **argv) {
         else if (a == "--circuit") o.circuit = value();
         else if (a == "--cell") o.cell = value();
         else if (a == "--out") o.out = value();
-        else if (a == "--seed") o.solve.seed = static_cast<unsigned>(std::stoul(value()));
-        else if (a == "--rlimit") o.solve.rlimit = std::stoull(value());
-        else if (a == "--step-rlimit") o.solve.step_rlimit = std::stoull(value());
-        else if (a == "--search-rlimit") o.solve.search_rlimit = std::stoull(value());
+        else if (a == "--seed") {
+            unsigned long long seed = count();
+            if (seed > 0xffffffffULL) throw std::runtime_error("option --seed takes a number below 2^32");
+            o.solve.seed = static_cast<unsigned>(seed);
+        }
+        else if (a == "--rlimit") o.solve.rlimit = count();
+        else if (a == "--step-rlimit") o.solve.step_rlimit = count();
+        else if (a == "--search-rlimit") o.solve.search_rlimit = count();
         else throw std::runtime_error("unknown option " + a);
     }
     if (o.circuit.empty() || o.cell.empty()) throw std::runtime_error("--circuit and --cell are required");
@@ -155,7 +166,13 @@ int main(int argc, char **argv) {
             return status;
         };
 
-        auto budget_spent = [&] { return opt.solve.search_rlimit > 0 && units_spent(report) > opt.solve.search_rlimit; };
+        // the checks so far, with those of the column count under way, whose records join the report at its end
+        auto budget_spent = [&](const Checker *placing) {
+            unsigned long long spent = units_spent(report);
+            if (placing)
+                for (const SolveRecord &rec : placing->records()) spent += rec.rlimit_used;
+            return opt.solve.search_rlimit > 0 && spent > opt.solve.search_rlimit;
+        };
 
         auto t_place = Clock::now();
         double route_seconds = 0;
@@ -225,7 +242,7 @@ int main(int argc, char **argv) {
                         best_sites = sites;
                         done = true;
                     }
-                    if (budget_spent()) {
+                    if (budget_spent(&pcheck)) {
                         if (!done) {
                             for (const SolveRecord &rec : pcheck.records()) report.solves.push_back(rec);
                             return stop("search budget spent",
@@ -238,12 +255,12 @@ int main(int argc, char **argv) {
                     }
                 }
                 ++k;
-                if (budget_spent()) break;
+                if (budget_spent(&pcheck)) break;
             }
             if (!exhausted)
                 for (int sites : widths_here) width_record(report.search, sites).all_placements_tried = false;
             for (const SolveRecord &rec : pcheck.records()) report.solves.push_back(rec);
-            if (budget_spent()) break;
+            if (budget_spent(nullptr)) break;
         }
         report.stage_seconds["place_and_route"] = since(t_place);
         report.stage_seconds["routing"] = route_seconds;

@@ -185,10 +185,13 @@ bool Placer::next(Placement &out) {
     std::string stage = "placement/columns=" + std::to_string(columns_) + "/solution=" + std::to_string(found_ + 1);
     // a bound on the span is a ranking step under the step limit: undecided, it only ends the ranking's search
     auto bounded = [&](int bound) {
+        auto it = span_at_most_.find(bound);
+        if (it == span_at_most_.end()) {
+            it = span_at_most_.emplace(bound, ctx_.bool_const(("span_at_most_" + std::to_string(bound)).c_str())).first;
+            s.add(z3::implies(it->second, span_ <= bound));
+        }
         z3::expr_vector a(ctx_);
-        z3::expr lit = ctx_.bool_const(("span_at_most_" + std::to_string(bound)).c_str());
-        s.add(z3::implies(lit, span_ <= bound));
-        a.push_back(lit);
+        a.push_back(it->second);
         return checker_.check_step(stage + "/span<=" + std::to_string(bound), width_sites_, a);
     };
 

@@ -1,6 +1,7 @@
 // Placement model: a column and a flip for every transistor, in two rows.
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -54,6 +55,7 @@ class Placer {
     int bound_ = -1;     // placements of span up to this are being given; -1 before the first
     std::vector<z3::expr> column_, flip_;
     z3::expr span_;
+    std::map<int, z3::expr> span_at_most_;  // one assumption literal per bound tried
 
     Placement read(const z3::model &model);
     void block(const Placement &p);

@@ -17,14 +17,14 @@ Model::Model(z3::context &ctx_, z3::solver &s_, const Candidates &k_, const Devi
             z3::expr v = ctx.bool_val(false);
             if (k.allowed[e][n]) {
                 if (fixed) v = ctx.bool_val(true);
-                else v = ctx.bool_const((std::string("route_u") + std::to_string(e) + "_" + std::to_string(n)).c_str());
+                else v = ctx.bool_const(("route_u" + std::to_string(e) + "_" + std::to_string(n)).c_str());
             }
             u[e].push_back(v);
             any.push_back(v);
         }
         if (fixed) used.push_back(ctx.bool_val(true));
         else if (k.elems[e].kind == Kind::Strip && k.net_index(k.elems[e].fixed_net) < 0)  // a supply strip, on no routed net
-            used.push_back(ctx.bool_const((std::string("route_s") + std::to_string(e)).c_str()));
+            used.push_back(ctx.bool_const(("route_s" + std::to_string(e)).c_str()));
         else used.push_back(any.empty() ? ctx.bool_val(false) : z3::mk_or(any));
 
         // one net an element
@@ -174,7 +174,7 @@ void Model::add_connectivity() {
             std::vector<z3::expr> next;
             for (size_t i = 0; i < members.size(); ++i) {
                 int e = members[i];
-                z3::expr r = ctx.bool_const((std::string("route_r") + std::to_string(n) + "_" + std::to_string(e) + "_" + std::to_string(step)).c_str());
+                z3::expr r = ctx.bool_const(("route_r" + std::to_string(n) + "_" + std::to_string(e) + "_" + std::to_string(step)).c_str());
                 z3::expr_vector from(ctx);
                 from.push_back(prev[i]);
                 for (int f : adjacent[e])

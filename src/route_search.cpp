@@ -209,7 +209,7 @@ RouteResult search_routing(Model &m, Checker &checker, const Circuit &c, int wid
     ConnectedCheck connected_check(m, checker, c, width_sites);
     int guard_id = 0;
     auto guarded = [&](const z3::expr &bound) {
-        z3::expr g = m.ctx.bool_const((std::string("route_bound") + std::to_string(guard_id++)).c_str());
+        z3::expr g = m.ctx.bool_const(("route_bound" + std::to_string(guard_id++)).c_str());
         m.s.add(z3::implies(g, bound));
         z3::expr_vector a(m.ctx);
         a.push_back(g);

@@ -299,3 +299,30 @@ def test_tiny_rlimit(run, pdk_root, tmp_path):
     assert "beset_guard2_1" in result.output
     assert re.search(r"\b(placement|routing)\b", result.output), result.output
     assert re.search(r"\brlimit[ =]1\b", result.output), result.output
+
+
+# beset_tgf_inv_1's first layout (5 sites) is unroutable, so a budget of one unit is spent with no routing in hand;
+# the report still holds the placement checks of that column count
+def test_search_budget_spent(run, pdk_root, tmp_path):
+    out = tmp_path / "out"
+    result = run([GENERATOR, "--pdk-root", pdk_root, "--kit", KIT, "--template", "tech/template.toml",
+                  "--circuit", "cells/beset_tgf_inv_1.sp", "--cell", "beset_tgf_inv_1", "--out", out,
+                  "--search-rlimit", "1"])
+    assert result.returncode == 1, result.output
+    assert "spent its 1 resource units at width 5 sites (columns=2) without a routing" in result.output
+    report = json.loads((out / "beset" / "beset_tgf_inv_1.json").read_text())
+    assert report["outcome"] == "search budget spent"
+    stages = [solve["stage"] for solve in report["solves"]]
+    assert any(stage.startswith("placement/columns=2/") for stage in stages), stages
+    assert any(stage.startswith("routing/columns=2/placement=1/") for stage in stages), stages
+    assert not (out / "gds" / "beset_tgf_inv_1.gds").exists()
+
+
+@pytest.mark.parametrize("option, text", [
+    ("--search-rlimit", "2e9"), ("--rlimit", "20M"), ("--step-rlimit", ""), ("--seed", "-1"),
+    ("--seed", "4294967296"), ("--rlimit", "99999999999999999999"),
+])
+def test_garbled_counts_fail(run, pdk_root, tmp_path, option, text):
+    result = generate(run, pdk_root, tmp_path / "out", option, text)
+    assert result.returncode != 0, result.output
+    assert option in result.output, result.output

@@ -139,7 +139,9 @@ left undecided. A width is proved unroutable only where every placement at every
 generator tries four placements and three origins, so in practice a narrower width is reported as not fully
 tried. The report is written however the search ends: routed (exit 0), no route within four columns above the
 bound, naming the widest width tried (exit 1), undecided (exit 3), or the search's own resource budget spent
-(`--search-rlimit`, off by default; exit 1). GDS, LEF and CDL are written only for a routed cell.
+(`--search-rlimit`, off by default; exit 1). The search budget is compared after each layout with the units of
+every check so far, placement checks included, so a routing in hand is kept and a search without one stops there.
+GDS, LEF and CDL are written only for a routed cell.
 
 Each layout is solved in a z3 context of its own, and the names of the routing model's variables do not carry
 the stage name; they are built from element and net indices only. Until this change they did. The stage name
@@ -158,6 +160,8 @@ larger of half the Activ spacing plus the Activ extension and half the poly spac
 | one check | 100,000,000 (the largest first check in `make`'s builds took 21.6 million) | `--rlimit` |
 | one improvement of the objective | 20,000,000 (never above the check limit) | `--step-rlimit` |
 | one cell's whole search | none | `--search-rlimit` |
+
+The limits and `--seed` take whole numbers written in digits; `2e9` or `20M` is refused, not read as 2 or 20.
 
 ## Known limits
 
