@@ -145,7 +145,7 @@ signoff:
 
 # The circuits run one after another unless BENCH_JOBS says otherwise, because each can take gigabytes. Not part
 # of make test.
-BENCH_RLIMIT ?= 200000000
+BENCH_RLIMIT ?= 2000000000
 BENCH_SEARCH_RLIMIT ?= 2000000000
 BENCH_JOBS ?= 1
 

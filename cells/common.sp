@@ -49,3 +49,19 @@ MN1 n1 B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 MN2 Y An n2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 MN3 n2 Bn VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 .ends
+
+* XOR2 of ten transistors: a NOR2 whose output n drives an AOI21 with A and B, so that Y = !(A&B | n). It needs
+* no input inverters; the AOI21's pull-down and its PMOS stack keep the inverter's widths, and so does the NOR2.
+.subckt beset_xor2_aoi A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+MP0 p1 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MP1 n B p1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MN0 n A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MN1 n B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MP2 p2 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MP3 p2 B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MP4 Y n p2 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MN2 Y n VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MN3 Y B n2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MN4 n2 A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+.ends

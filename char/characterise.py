@@ -13,12 +13,16 @@ NS, PF = 1e-9, 1e-12
 # the straight ramp's 20 to 80 % time is the table's slew
 SLEW_LOW, SLEW_HIGH, DELAY_MARK = 0.2, 0.8, 0.5
 
-# Before an enable edge the output is pulled to the other rail through 100 ohm for 1.5 ns and then left alone
-# for 1 ns. An inner stack node joined to the output keeps sinking in that time, and the longer it is, the later
-# a light load switches (at tt, slew 1.263 ns, 1 fF: 30.1 ps after 0.5 ns, 32.7 ps after 2.5 ns, 36.2 ps after 11 ns).
+# Before an enable edge the pin is first held at its level after the edge, so that the output and the inner
+# stack nodes are driven, as in the arcs check's own sequence. The pin then returns, the floating output is
+# pulled to the other rail through 100 ohm for 1.5 ns and left alone for 0.2 ns before the edge. An inner stack
+# node joined to the output keeps sinking while it floats, and the longer the gap, the later a light load
+# switches (at tt, slew 1.263 ns, 1 fF: 30.1 ps after 0.5 ns, 32.7 ps after 2.5 ns, 36.2 ps after 11 ns, with
+# no drive before), so the gap is kept short: the arcs check starts an enabled output at the other rail.
+DRIVE_TIME = 1.0 * NS
 PULL_SIEMENS = 0.01
 PULL_TIME = 1.5 * NS
-PULL_GAP = 1.0 * NS
+PULL_GAP = 0.2 * NS
 LEAD_TIME = 0.2 * NS
 
 # The disable delay ends when the output current, with the output held 10 % of the swing off its driven
@@ -105,6 +109,7 @@ class Timeline:
     window: float     # s, from an edge's start to the end of its measurement
     pulls: list       # (on, off, level) before enable edges
     end: float
+    drives: list = field(default_factory=list)  # (start, rising) of the pin's turns before enable edges
 
 
 def on_grid(time):
@@ -113,15 +118,19 @@ def on_grid(time):
 
 def timeline(stimulus, slew, settle):
     """Edge starts and pulls on a 1 fs grid, so that the deck's sources change exactly where they are measured."""
-    window = on_grid(ramp_time(slew) + settle)
-    starts, pulls, now = [], [], LEAD_TIME
+    ramp = ramp_time(slew)
+    window = on_grid(ramp + settle)
+    starts, pulls, drives, now = [], [], [], LEAD_TIME
     for edge in stimulus.edges:
         if edge.kind == "enable":
+            drives.append((on_grid(now), edge.rising))
+            drives.append((on_grid(now + ramp + DRIVE_TIME), not edge.rising))
+            now += 2 * ramp + DRIVE_TIME + EDGE_GAP
             pulls.append((now, now + PULL_TIME, 1 - edge.after))
             now += PULL_TIME + PULL_GAP
         starts.append(on_grid(now))
         now = on_grid(now + window + EDGE_GAP)
-    return Timeline(starts, window, pulls, now)
+    return Timeline(starts, window, pulls, now, drives)
 
 
 def node_names(ports, mapping):
@@ -133,9 +142,10 @@ def stimulus_deck(stimulus, ports, netlist, corner, pdk_root, grid, slew, settle
     cell, vdd = stimulus.cell, corner.vdd
     plan = timeline(stimulus, slew * NS, settle)
     ramp = ramp_time(slew * NS)
-    level = [(0.0, 0.0)]
-    for start, edge in zip(plan.starts, stimulus.edges):
-        level += [(start, 0.0 if edge.rising else vdd), (start + ramp, vdd if edge.rising else 0.0)]
+    turns = sorted([(start, edge.rising) for start, edge in zip(plan.starts, stimulus.edges)] + plan.drives)
+    level = [(0.0, 0.0 if turns[0][1] else vdd)]
+    for start, rising in turns:
+        level += [(start, 0.0 if rising else vdd), (start + ramp, vdd if rising else 0.0)]
     level.append((plan.end + 1 * NS, level[-1][1]))
     lines = [f"* {cell.name} {stimulus.label} at slew {slew:g} ns, {corner.name}",
              *spice.model_lines(pdk_root, corner), f'.include "{netlist}"',

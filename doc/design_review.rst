@@ -259,13 +259,17 @@ Findings while building the second generator
        every layout tried from 8 to 11 sites; that check turns sat only when no gate column has to carry a
        contact, and stays unsat with any one column, or any two inner columns, freed of it.
      - major
-     - None yet. Placements are now ranked by span (G16), which did not make it route. The probes point at the
-       one gate contact per column in the channel; poly that joins gates of one net, as in sg13g2_xor2_1, is the
-       candidate, and it departs from the architecture's straight gate columns.
-     - ``make bench-generator``, the probes in doc/generator.md (Known limits), and ``generator:xor2_route`` in
-       signoff/pending.
+     - In part. Placements are ranked by span (G16), routing runs on the SAT core, and poly straps join
+       neighbouring columns of one net; none of these made an XOR2 route alone. Putting a routing of three nets of
+       a NOR2 into AOI21 XOR2 to the model as assumptions found the missing exception for pieces of one net
+       within the spacing (G33). With it, our XOR2 is now that circuit (beset_xor2_aoi), and it routes at
+       8 sites, the kit's width. The twelve-transistor XOR2 stays in the benchmark and is undecided at 9 sites.
+     - ``make bench-generator`` (the bench_xor2 and bench_xor2_aoi rows) and the probes in doc/generator.md
+       (Known limits).
    * - G15
-     - beset_guard2_1's output lost hit points (9 to 3 or 4) while its inputs gained (1 to 3 or 4). The objective
+     - beset_guard2_1's output lost hit points (9 to 3 or 4) while its inputs gained (1 to 3 or 4); the build on
+       the SAT core with the poly straps gives A 3, B 4, Y 3, and the floors A 2, B 2, Y 9 are still unsat at every
+       layout at 4 sites (sat at 5). The objective
        takes the weakest pin first, and a routing with at least 2 on each input and 9 on Y is unsat at every
        layout tried at 4 sites, so the objective's order and a rule that no pin may lose hit points cannot both
        hold.
@@ -315,7 +319,7 @@ Findings while building the second generator
      - major
      - None yet. A second key, the peak crossing count, and a slot kept for a placement outside the least
        span are the candidates; they come with the GDMR budgets.
-     - ``budget:gdmr_solve`` and ``generator:xor2_route`` in signoff/pending.
+     - ``budget:gdmr_solve`` in signoff/pending.
    * - G21
      - The same review: least span pulls the GDMR replicas' output drains next to the guard gate's columns,
        which is what the drain-distance rule is to forbid.
@@ -334,6 +338,107 @@ Findings while building the second generator
        count against ``--search-rlimit`` (before, they joined its sum only when the column count ended). The
        bench split is not built.
      - ``budget:gdmr_solve`` in signoff/pending.
+
+   * - G23
+     - A review of the poly straps and the SAT core, from the architecture and this page alone: poly joined Metal1
+       islands in the connectivity model. A pin on two strapped columns could be a pad with a hit point of its own
+       that meets the rest of the pin only through two contacts and the strap, and a net on two strapped columns
+       could join its PMOS and NMOS drains the same way, its current then running through poly.
+     - blocker
+     - Connectivity in two layers. Metal elements reach a metal root (the first contact group, or one drawn gate
+       contact that the solver picks for a net of gates only), and each gate column reaches a drawn contact
+       through poly. The split check after a sat answer follows metal only.
+     - tests/unit/test_layout.cpp::TwoContactsJoinedOnlyThroughPolyAreNoRouting, which is sat with poly in the
+       metal reach (run on a copy with that change) and unsat now; PolyJoinsNoMetal.
+   * - G24
+     - The same review: the rule added with the straps, that a narrow gate pad must touch Metal1 meeting the minimum
+       area directly, forbade ordinary routes, such as a pad joined by a short track piece to a vertical piece.
+     - major
+     - The rule is gone. With G23 every island reaches its net in metal again, so the per-net area argument holds.
+     - The Metal1 raster tests in tests/unit/test_layout.cpp (island area) and the kit's DRC in ``signoff run``.
+   * - G25
+     - The same review: a pad shifted 0.115 um at a 0.48 um pitch would break the poly spacing, and a strap's
+       carried stem could leave a notch with a pad of its other column that overlaps the bar.
+     - minor
+     - The column pitch is 0.51 um (the page said 0.48 in Known limits, now corrected), so a 0.115 um shift keeps
+       the 0.18 um spacing exactly. The notch rule is now judged for each piece of the strap (bar and carried
+       stems) against the contact's poly, not for the strap as a whole.
+     - tests/unit/test_layout.cpp::ShiftedNarrowPadKeepsPolySpacing. The per-piece notch rule has no test of its
+       own; the kit's DRC ran on the benchmark cells with straps (doc/generator.md, Benchmark).
+   * - G26
+     - The same review: one ``--rlimit`` now governs checks on two cores whose resource units differ, and the
+       search budget and the benchmark add them together.
+     - major
+     - In part: each check in the report names its core, and the benchmark keeps placement (SMT) and routing (SAT)
+       units apart. Separate limits per core, set from measured counts, are left to the GDMR budgets.
+     - tests/test_bench_generator.py (units kept apart in both orders, a missing or unknown core refused);
+       ``budget:gdmr_solve`` in signoff/pending.
+   * - G27
+     - The same review: the page held a placeholder and a benchmark table from before both changes.
+     - major
+     - The benchmark was run again on the sources of this change, and the page names that run.
+     - doc/generator.md (Benchmark).
+   * - G28
+     - The same review: the page dismissed straps below the NMOS diffusion with arithmetic that only holds for a
+       run under another column; between the two stems that a bar joins there is room.
+     - major
+     - Bars below the NMOS and above the PMOS diffusion are offered for neighbouring columns that both reach
+       there, at the Activ spacing from the diffusion.
+     - tests/unit/test_layout.cpp::StrapsJoinNeighbouringColumnsOfOneNetOnly.
+   * - G29
+     - The same review: the notch rule compares whole rectangles, so a pad shifted away from the strap's side,
+       with the bar on the other side of the stem, is refused though the two leave no notch.
+     - minor
+     - None: the rule errs on the safe side, and no cell was seen to need that pair.
+     - None.
+   * - G30
+     - The same review: the reach bound was not stated for paths through poly, nor which layers the split check
+       follows.
+     - minor
+     - Poly has its own reach, two steps a column; the metal reach and its bound are as before, and the split
+       check follows metal only.
+     - doc/generator.md (Routing).
+   * - G31
+     - The same review: a strap between two columns that both hold a contact costs nothing in the model, so poly
+       and input capacitance are added for nothing.
+     - minor
+     - A strap is drawn only where one of its columns has no contact of its own.
+     - tests/unit/test_layout.cpp::AColumnWithoutContactIsJoinedByAStrap (the strap used where a column has no
+       contact option).
+   * - G32
+     - The same review: "strap" named both the poly straps and the Metal1 tie straps, neighbours were not defined,
+       and the bar width was not stated for unequal gate lengths.
+     - minor
+     - Wording: poly straps and tie straps; neighbours may have an empty column between them; the generator
+       refuses a cell with more than one gate length.
+     - doc/generator.md (Layout options).
+   * - G33
+     - Probing the XOR2 found that two pieces of one net closer than the Metal1 spacing were never both drawn, even
+       where a third piece joined both and covered the space between. A wire along a track that turned onto a
+       vertical line could not run more than one piece past the turn (its second piece lies 0.095 um from the
+       line), so many routings were missing from the model.
+     - blocker
+     - Such a pair may be drawn where a joining piece of the net covers the space between them.
+     - tests/unit/test_route.cpp::GapBetween (the space at a turn and a piece one grid step short of it, two
+       parallel lines that a track piece does not close, the corner box in both orders), and the kit's DRC in
+       ``signoff run`` on both cells.
+   * - G34
+     - A benchmark cell at the leftmost origin had its PMOS diffusion 0.175 um from the pSD edge, which the kit's DRC
+       flags as pSD.c (0.18 um) when the cell is checked alone. The left extent counted the Activ spacing and the
+       poly, not the implant enclosures.
+     - major
+     - The left and right extents hold the pSD and NWell enclosures less their overhangs past the edge.
+     - tests/unit/test_layout.cpp::PmosDiffusionKeepsThePsdEnclosureAtBothEdges (at the rule, one grid step
+       closer breaks it).
+   * - G35
+     - After the routing changed, ``signoff run``'s arcs check failed for beset_guard2_1's enable arcs (A to Y
+       falling from A = 0, B = 1: 70.9 ps in our table against 66.1 ps at slew 174 ps and 1 fF). Our bench pulled
+       the floating output to the other rail from a state it had never been driven in, and left it floating for
+       1 ns before the edge, so the inner stack node started elsewhere than in the check's own sequence.
+     - major
+     - Before an enable edge the pin is first held at its level after the edge, so the output and the stack nodes
+       are driven, then returns; the pull follows, and the gap before the edge is 0.2 ns.
+     - The arcs check in ``signoff run``; tests/test_char.py for the timeline.
 
 Findings while building the characteriser
 -----------------------------------------

@@ -39,6 +39,8 @@ Sizes Sizes::from(const Rules &r, Coord gate_length) {
     z.poly_cont_to_activ = r.nm("Cnt_e");
     z.activ_cont_to_gate = r.nm("Cnt_f");
     z.activ_space = r.nm("Act_b");
+    z.psd_activ_enclosure = r.nm("pSD_c");
+    z.nwell_activ_enclosure = r.nm("NW_c");
     z.poly_space = r.nm("Gat_b");
     z.poly_endcap = r.nm("Gat_c");
     z.poly_to_activ = r.nm("Gat_d");
@@ -113,17 +115,21 @@ TieEscape tie_positions(Coord x_last_slot, const Sizes &z) {
 
 }  // namespace
 
-Coord left_extent(const Sizes &z) {
-    return std::max(z.activ_ext + z.activ_space / 2, z.poly_pad_half + z.poly_space / 2);
+// The pSD and NWell edges lie a fixed overhang past the cell's edge, so a cell checked alone must hold its
+// PMOS Activ their enclosure less the overhang inside; in a row the neighbour's layers continue them.
+Coord left_extent(const Sizes &z, const Template &t) {
+    Coord activ_in = std::max({z.activ_space / 2, z.psd_activ_enclosure - t.psd_overhang,
+                               z.nwell_activ_enclosure - t.nwell_overhang});
+    return std::max(z.activ_ext + activ_in, z.poly_pad_half + z.poly_space / 2);
 }
 
-Coord right_extent(const Circuit &c, const Placement &p, const Sizes &z) {
+Coord right_extent(const Circuit &c, const Placement &p, const Sizes &z, const Template &t) {
     Coord span = 2 * p.columns * z.half_pitch;
     if (has_tie_column(p, c)) {
         TieEscape t = tie_positions(span, z);
         return t.x_strap_vdd + std::max(z.poly_pad_half + z.poly_space / 2, z.m1_width / 2 + z.m1_space / 2);
     }
-    return span + left_extent(z);
+    return span + left_extent(z, t);
 }
 
 DeviceLayout build_devices(const Circuit &c, const Placement &p, Coord width, Coord x0, const Sizes &z,
@@ -303,6 +309,7 @@ DeviceLayout build_devices(const Circuit &c, const Placement &p, Coord width, Co
         Rect stem{xg - half_l, stem_lo, xg + half_l, stem_hi};
         L.base.push_back(shape("GatPoly", stem, net));
         L.poly.push_back(stem);
+        L.gate_columns.push_back({col, net, stem});
 
         // wide contacts on the gate or on a neighbouring slot, narrow ones on the gate or just off it
         Coord narrow_shift = ((2 * z.half_pitch - half_l - z.poly_space - z.poly_pad_half) / z.grid) * z.grid;
@@ -355,6 +362,40 @@ DeviceLayout build_devices(const Circuit &c, const Placement &p, Coord width, Co
         if (ok) kept.push_back(o);
     }
     L.gate_options = kept;
+
+    // poly straps between neighbouring columns of one net, at the contact heights in the channel and past both
+    // diffusion ends; a column that holds one row only has its stem carried on to the bar, as its contacts do.
+    // Each keeps the poly spacing from every other fixed poly shape.
+    for (size_t i = 0; i + 1 < L.gate_columns.size(); ++i) {
+        const GateColumn &a = L.gate_columns[i], &b = L.gate_columns[i + 1];
+        if (a.net != b.net) continue;
+        bool between = false;
+        for (int col = a.column + 1; col < b.column; ++col)
+            between = between || p.nmos_at[col] >= 0 || p.pmos_at[col] >= 0;
+        if (between) continue;
+        const Coord half_w = z.gate_length / 2;
+        std::vector<Coord> heights = L.pad_heights;
+        // past the diffusion ends, as close to the diffusion as the poly may come, where both columns reach there
+        if (a.stem.y0 < t.nmos_activ_y0 && b.stem.y0 < t.nmos_activ_y0)
+            heights.push_back(t.nmos_activ_y0 - z.poly_to_activ - half_w);
+        if (a.stem.y1 > t.pmos_activ_y1 && b.stem.y1 > t.pmos_activ_y1)
+            heights.push_back(t.pmos_activ_y1 + z.poly_to_activ + half_w);
+        for (Coord yc : heights) {
+            PolyStrap ps{a.column, b.column, a.net, {a.stem.x0, yc - half_w, b.stem.x1, yc + half_w}, {}};
+            ps.poly.push_back(ps.bar);
+            for (const GateColumn *g : {&a, &b}) {
+                if (ps.bar.y0 > g->stem.y1) ps.poly.push_back({g->stem.x0, g->stem.y1, g->stem.x1, ps.bar.y1});
+                if (ps.bar.y1 < g->stem.y0) ps.poly.push_back({g->stem.x0, ps.bar.y0, g->stem.x1, g->stem.y0});
+            }
+            bool ok = true;
+            for (const Rect &f : L.poly) {
+                if (f == a.stem || f == b.stem) continue;
+                for (const Rect &r : ps.poly)
+                    if (rects_overlap(r, f) || rect_gap(r, f) < z.poly_space) ok = false;
+            }
+            if (ok) L.poly_straps.push_back(ps);
+        }
+    }
 
     for (const FixedMetal &m : L.metal1) L.base.push_back(shape("Metal1", m.rect, m.net));
     return L;

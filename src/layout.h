@@ -19,6 +19,7 @@ struct Sizes {
     Coord half_pitch;     // diffusion contact centre to gate centre
     Coord activ_ext;      // Activ beyond the outer contact centre
     Coord activ_space, poly_space, poly_endcap, poly_to_activ;
+    Coord psd_activ_enclosure, nwell_activ_enclosure;  // of PMOS Activ
     Coord m1_width, m1_space, m1_endcap, m1_area_nm2, m1_wide_space, m1_wide_width, m1_wide_run;
     Coord via, via_space, via_m1_enclosure, via_m1_endcap;
     Coord m2_width, m2_space, m2_via_enclosure, m2_via_endcap, m2_area_nm2;
@@ -51,6 +52,23 @@ struct StripOption {
     bool meets_area = false;  // alone, or through its rail
 };
 
+// A gate column that the routing joins to its net: by a contact of its own, or by a poly strap to a neighbour.
+struct GateColumn {
+    int column = -1;
+    std::string net;
+    Rect stem;
+};
+
+// GatPoly in the channel between the rows that joins the gates of two neighbouring columns of one net, so that
+// one contact serves both. Gates over diffusion stay straight; a strap lies off the diffusion only. The bar runs
+// from stem to stem at a contact height, and the stem of a column that holds one row only is carried on to it.
+struct PolyStrap {
+    int column_a = -1, column_b = -1;  // column_a < column_b, with no device between them
+    std::string net;
+    Rect bar;
+    std::vector<Rect> poly;  // the bar and the carried stems
+};
+
 struct FixedMetal {
     Rect rect;
     std::string net;
@@ -64,14 +82,16 @@ struct DeviceLayout {
     std::vector<FixedMetal> metal1;   // the fixed Metal1 pieces (rails and straps), with nets
     std::vector<Rect> poly;           // fixed GatPoly, for the gate-contact options
     std::vector<GateOption> gate_options;
+    std::vector<GateColumn> gate_columns;  // every column but a held-on pair's
+    std::vector<PolyStrap> poly_straps;
     std::vector<StripOption> strips;
     int strip_groups = 0;
     std::vector<Coord> pad_heights;   // gate-contact centres in the channel between the rows
 };
 
 // the extent that the devices need right of x0, and left of x0
-Coord right_extent(const Circuit &c, const Placement &p, const Sizes &z);
-Coord left_extent(const Sizes &z);
+Coord right_extent(const Circuit &c, const Placement &p, const Sizes &z, const Template &t);
+Coord left_extent(const Sizes &z, const Template &t);
 
 DeviceLayout build_devices(const Circuit &c, const Placement &p, Coord width, Coord x0, const Sizes &z,
                            const Template &t);

@@ -151,7 +151,7 @@ int main(int argc, char **argv) {
         report.devices = static_cast<int>(circuit.devices.size());
         report.search.lower_bound_columns = lower;
         report.search.lower_bound_sites =
-            static_cast<int>(snap_up(2 * left_extent(z) + 2 * lower * z.half_pitch, tmpl.site_width) / tmpl.site_width);
+            static_cast<int>(snap_up(2 * left_extent(z, tmpl) + 2 * lower * z.half_pitch, tmpl.site_width) / tmpl.site_width);
         report.search.rlimit_per_check = opt.solve.rlimit;
         report.search.step_rlimit = opt.solve.step_rlimit;
         report.search.search_rlimit = opt.solve.search_rlimit;
@@ -203,11 +203,11 @@ int main(int argc, char **argv) {
                     exhausted = true;
                     break;
                 }
-                Coord need = left_extent(z) + right_extent(circuit, p, z);
+                Coord need = left_extent(z, tmpl) + right_extent(circuit, p, z, tmpl);
                 Coord width = snap_up(need, tmpl.site_width);
                 int sites = static_cast<int>(width / tmpl.site_width);
                 widths_here.insert(sites);
-                Coord lo = left_extent(z), hi = width - right_extent(circuit, p, z);
+                Coord lo = left_extent(z, tmpl), hi = width - right_extent(circuit, p, z, tmpl);
                 std::vector<Coord> origins = origin_choices(lo, hi, z, tmpl);
                 WidthRecord &record = width_record(report.search, sites);
                 record.placements_tried++;
@@ -218,28 +218,37 @@ int main(int argc, char **argv) {
                     std::string stage = "routing/columns=" + std::to_string(columns) + "/placement=" +
                                         std::to_string(k + 1) + "/x0=" + std::to_string(x0);
                     z3::context rctx;
-                    Checker rcheck(rctx, opt.solve, opt.cell);
+                    Checker rcheck(rctx, opt.solve, opt.cell, Core::Sat);
                     RouteResult r;
+                    bool undecided = false;
                     try {
                         r = route_cell(rctx, rcheck, circuit, L, z, tmpl, sites, stage);
                     } catch (const SolveFailure &e) {
                         for (const SolveRecord &rec : rcheck.records()) report.solves.push_back(rec);
-                        for (const SolveRecord &rec : pcheck.records()) report.solves.push_back(rec);
                         width_record(report.search, sites).undecided++;
                         width_record(report.search, sites).origins_tried++;
-                        return stop("undecided", e.what(), 3);
+                        if (!done) {
+                            for (const SolveRecord &rec : pcheck.records()) report.solves.push_back(rec);
+                            return stop("undecided", e.what(), 3);
+                        }
+                        // with a routing in hand, an undecided layout is counted and the search goes on
+                        std::printf("%s; a routing is in hand, so the search goes on\n", e.what());
+                        undecided = true;
                     }
                     route_seconds += since(t_route);
-                    for (const SolveRecord &rec : rcheck.records()) report.solves.push_back(rec);
-                    WidthRecord &after = width_record(report.search, sites);
-                    after.origins_tried++;
-                    (r.routed ? after.routed : after.unroutable)++;
+                    if (!undecided) {
+                        for (const SolveRecord &rec : rcheck.records()) report.solves.push_back(rec);
+                        WidthRecord &after = width_record(report.search, sites);
+                        after.origins_tried++;
+                        (r.routed ? after.routed : after.unroutable)++;
+                    }
                     bool better = r.routed && (!done || better_layout(sites, r.objective, best_sites, best.objective));
                     if (better) {
                         best = r;
                         best_layout = L;
                         best_place = p;
                         best_sites = sites;
+                        report.chosen_layout = stage;
                         done = true;
                     }
                     if (budget_spent(&pcheck)) {

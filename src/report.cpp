@@ -12,6 +12,7 @@ std::string report_json(const CellReport &r) {
         solves.push_back({{"stage", s.stage},
                           {"width_sites", s.width_sites < 0 ? json(nullptr) : json(s.width_sites)},
                           {"status", s.status},
+                          {"core", s.core},
                           {"rlimit_used", s.rlimit_used},
                           {"rlimit_limit", s.rlimit_limit},
                           {"wall_seconds", s.wall_seconds}});
@@ -46,6 +47,7 @@ std::string report_json(const CellReport &r) {
                 {"outcome", r.outcome},
                 {"message", r.message},
                 {"undecided_steps", json(r.undecided_steps)},
+                {"chosen_layout", r.chosen_layout},
                 {"search", search},
                 {"width_sites", r.width_sites},
                 {"width_nm", r.width_nm},

@@ -13,6 +13,7 @@ struct SolveRecord {
     std::string stage;       // "placement" or "routing" and the step, e.g. "routing/min_pin_hits>=3"
     int width_sites = -1;    // the cell width the check was made at; -1 where the stage fixes no width (placement)
     std::string status;      // sat, unsat, unknown
+    std::string core;        // smt or sat: z3's resource units differ between the two
     unsigned long long rlimit_used = 0;  // z3 resource count of this check
     unsigned long long rlimit_limit = 0;
     double wall_seconds = 0;  // informational only, never a limit
@@ -40,6 +41,7 @@ struct CellReport {
     std::string outcome;  // routed, no route, undecided, search budget spent
     std::string message;  // what stopped the search, when it did not route
     std::vector<std::string> undecided_steps;  // improvements of the chosen routing left unproved
+    std::string chosen_layout;                 // the stage of the chosen layout, e.g. "routing/columns=2/placement=1/x0=260"
     SearchRecord search;
     int width_sites = 0;
     Coord width_nm = 0;

@@ -1,6 +1,7 @@
 #include "route.h"
 
 #include <cstdio>
+#include <stdexcept>
 
 #include "route_model.h"
 
@@ -8,6 +9,8 @@ namespace beset {
 
 RouteResult route_cell(z3::context &ctx, Checker &checker, const Circuit &c, const DeviceLayout &L, const Sizes &z,
                        const Template &t, int width_sites, const std::string &stage) {
+    // the model's counts are cardinality constraints, which the SMT core solves no faster than sums
+    if (checker.core() != Core::Sat) throw std::logic_error("route_cell: the routing is solved on the SAT core (Core::Sat)");
     routing::Candidates k = routing::build_candidates(c, L, z, t);
     std::printf("route %s: %zu elements, %zu via sites, %zu nets\n", stage.c_str(), k.elems.size(), k.sites.size(),
                 k.nets.size());

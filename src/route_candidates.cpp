@@ -34,6 +34,16 @@ bool rect_contains(const Rect &outer, const Rect &inner) {
     return outer.x0 <= inner.x0 && outer.x1 >= inner.x1 && outer.y0 <= inner.y0 && outer.y1 >= inner.y1;
 }
 
+Rect gap_between(const Rect &a, const Rect &b) {
+    auto between = [](Coord a0, Coord a1, Coord b0, Coord b1) {
+        Coord lo = std::min(a1, b1), hi = std::max(a0, b0);
+        return lo < hi ? std::pair<Coord, Coord>{lo, hi} : std::pair<Coord, Coord>{hi, lo};
+    };
+    auto [x0, x1] = between(a.x0, a.x1, b.x0, b.x1);
+    auto [y0, y1] = between(a.y0, a.y1, b.y0, b.y1);
+    return {x0, y0, x1, y1};
+}
+
 int Candidates::net_index(const std::string &n) const {
     auto it = std::find(nets.begin(), nets.end(), n);
     return it == nets.end() ? -1 : static_cast<int>(it - nets.begin());
@@ -49,6 +59,8 @@ void collect_nets(Candidates &k, const Circuit &c, const DeviceLayout &L) {
         if (!is_supply(o.net) && k.net_index(o.net) < 0) k.nets.push_back(o.net);
     for (const GateOption &o : L.gate_options)
         if (k.net_index(o.net) < 0) k.nets.push_back(o.net);
+    for (const GateColumn &g : L.gate_columns)
+        if (!is_supply(g.net) && k.net_index(g.net) < 0) k.nets.push_back(g.net);
 
     for (const PortInfo &p : c.ports)
         if (!is_supply(p.name)) k.pins.push_back(p.name);
@@ -77,6 +89,17 @@ void add_metal(Candidates &k, const DeviceLayout &L, const Sizes &z, const Templ
         e.option = static_cast<int>(i);
         e.meets_area = meets_area(e.rect);
         e.landing = L.gate_options[i].wide;
+        elems.push_back(e);
+    }
+
+    for (size_t i = 0; i < L.gate_columns.size(); ++i) {
+        Element e{Kind::Column, L.gate_columns[i].stem, L.gate_columns[i].net};
+        e.option = static_cast<int>(i);
+        elems.push_back(e);
+    }
+    for (size_t i = 0; i < L.poly_straps.size(); ++i) {
+        Element e{Kind::Poly, L.poly_straps[i].bar, ""};
+        e.option = static_cast<int>(i);
         elems.push_back(e);
     }
 
@@ -171,6 +194,15 @@ void prune(Candidates &k, const DeviceLayout &L, const Sizes &z) {
         if (elems[e].kind == Kind::Fixed || elems[e].kind == Kind::Strip) {
             int n = k.net_index(elems[e].fixed_net);
             for (int i = 0; i < N; ++i) allowed[e][i] = i == n;
+            continue;
+        }
+        if (elems[e].kind == Kind::Column || elems[e].kind == Kind::Poly) {
+            // poly: of its gate net, and apart from Metal1
+            const std::string &net = elems[e].kind == Kind::Column ? L.gate_columns[elems[e].option].net
+                                                                     : L.poly_straps[elems[e].option].net;
+            int n = k.net_index(net);
+            for (int i = 0; i < N; ++i) allowed[e][i] = i == n;
+            if (n < 0) dropped[e] = true;
             continue;
         }
         if (elems[e].kind == Kind::Gate) {

@@ -1,4 +1,5 @@
 #include <algorithm>
+#include <functional>
 #include <set>
 
 #include "route_model.h"
@@ -7,12 +8,13 @@ namespace beset::routing {
 
 Model::Model(z3::context &ctx_, z3::solver &s_, const Candidates &k_, const DeviceLayout &L_, const Sizes &z_,
              int tracks_, const std::string &stage_)
-    : ctx(ctx_), s(s_), k(k_), L(L_), z(z_), tracks(tracks_), stage(stage_), u(k_.elems.size()), adjacent(k_.elems.size()) {
+    : ctx(ctx_), s(s_), k(k_), L(L_), z(z_), tracks(tracks_), stage(stage_), u(k_.elems.size()), adjacent(k_.elems.size()),
+      poly_adjacent(k_.elems.size()) {
     const size_t E = k.elems.size();
     const int N = static_cast<int>(k.nets.size());
     for (size_t e = 0; e < E; ++e) {
         z3::expr_vector any(ctx);
-        bool fixed = k.elems[e].kind == Kind::Fixed;
+        bool fixed = k.elems[e].kind == Kind::Fixed || k.elems[e].kind == Kind::Column;
         for (int n = 0; n < N; ++n) {
             z3::expr v = ctx.bool_val(false);
             if (k.allowed[e][n]) {
@@ -38,9 +40,19 @@ Model::Model(z3::context &ctx_, z3::solver &s_, const Candidates &k_, const Devi
 }
 
 bool Model::add_choices() {
-    std::map<int, z3::expr_vector> by_column, by_group;
+    std::map<int, z3::expr_vector> by_column, by_group, by_pair;
+    std::set<int> strapped;  // columns that a strap may join
     for (size_t e = 0; e < k.elems.size(); ++e) {
         const Element &el = k.elems[e];
+        if (el.kind == Kind::Poly) {
+            const PolyStrap &ps = L.poly_straps[el.option];
+            int pair = ps.column_a;  // a column has one right neighbour, so its index names the pair
+            by_pair.emplace(pair, z3::expr_vector(ctx));
+            by_pair.at(pair).push_back(used[e]);
+            strapped.insert(ps.column_a);
+            strapped.insert(ps.column_b);
+            continue;
+        }
         if (el.kind != Kind::Gate && el.kind != Kind::Strip) continue;
         auto &groups = el.kind == Kind::Gate ? by_column : by_group;
         int id = el.kind == Kind::Gate ? L.gate_options[el.option].column : L.strips[el.option].group;
@@ -49,10 +61,24 @@ bool Model::add_choices() {
     }
     std::set<int> columns, groups;
     for (const GateOption &o : L.gate_options) columns.insert(o.column);
+    for (const GateColumn &g : L.gate_columns)
+        if (k.net_index(g.net) >= 0) columns.insert(g.column);
     for (const StripOption &o : L.strips) groups.insert(o.group);
+    // a column is joined by its own contact or by a strap to a neighbour; connectivity says which it needs
     for (int col : columns) {
-        if (!by_column.count(col)) return false;
-        s.add(z3::atmost(by_column.at(col), 1) && z3::atleast(by_column.at(col), 1));
+        if (!by_column.count(col)) {
+            if (!strapped.count(col)) return false;
+            continue;
+        }
+        s.add(z3::atmost(by_column.at(col), 1));
+    }
+    for (auto &[pair, straps] : by_pair) s.add(z3::atmost(straps, 1));
+    // a strap only where one of its columns has no contact of its own, so that no poly is drawn for nothing
+    for (size_t e = 0; e < k.elems.size(); ++e) {
+        if (k.elems[e].kind != Kind::Poly) continue;
+        const PolyStrap &ps = L.poly_straps[k.elems[e].option];
+        auto contacted = [&](int col) { return by_column.count(col) ? z3::mk_or(by_column.at(col)) : ctx.bool_val(false); };
+        s.add(z3::implies(used[e], !contacted(ps.column_a) || !contacted(ps.column_b)));
     }
     for (int g : groups) {
         if (!by_group.count(g)) return false;
@@ -64,6 +90,7 @@ bool Model::add_choices() {
 void Model::add_conflicts() {
     const size_t E = k.elems.size();
     const int N = static_cast<int>(k.nets.size());
+    std::vector<std::pair<size_t, size_t>> close_pairs;  // Metal1 of a shared net, apart but within the spacing
     for (size_t a = 0; a < E; ++a) {
         for (size_t b = a + 1; b < E; ++b) {
             const Element &ea = k.elems[a], &eb = k.elems[b];
@@ -74,7 +101,12 @@ void Model::add_conflicts() {
             // Metal1 against Metal1: too close, or joined (then of one net)
             if (is_metal1(ea.kind) && is_metal1(eb.kind)) {
                 Relation r = relate(ea.rect, eb.rect, z.m1_space, z.m1_wide_space, z.m1_wide_width, z.m1_wide_run);
-                if (r == Relation::Conflict) s.add(!used[a] || !used[b]);
+                bool share = false;
+                for (int n = 0; n < N; ++n) share = share || (k.allowed[a][n] && k.allowed[b][n]);
+                if (r == Relation::Conflict && share && !rects_overlap(ea.rect, eb.rect) && rect_gap(ea.rect, eb.rect) > 0)
+                    close_pairs.push_back({a, b});
+                else if (r == Relation::Conflict)
+                    s.add(!used[a] || !used[b]);
                 if (r == Relation::Connect) {
                     for (int n = 0; n < N; ++n) {
                         if (k.allowed[a][n]) s.add(z3::implies(u[a][n] && used[b], u[b][n]));
@@ -93,11 +125,67 @@ void Model::add_conflicts() {
                     s.add(!used[a] || !used[b]);
             }
 
+            // a strap against a gate contact's poly, and against another strap
+            if ((ea.kind == Kind::Poly && (eb.kind == Kind::Gate || eb.kind == Kind::Poly)) ||
+                (eb.kind == Kind::Poly && ea.kind == Kind::Gate)) {
+                const Element &sp = ea.kind == Kind::Poly ? ea : eb;
+                const Element &other = ea.kind == Kind::Poly ? eb : ea;
+                const PolyStrap &ps = L.poly_straps[sp.option];
+                std::vector<Rect> other_poly = other.kind == Kind::Gate ? std::vector<Rect>{L.gate_options[other.option].poly}
+                                                                        : L.poly_straps[other.option].poly;
+                const std::string &other_net = other.kind == Kind::Gate ? L.gate_options[other.option].net
+                                                                         : L.poly_straps[other.option].net;
+                bool conflict = false;
+                if (other.kind == Kind::Gate) {
+                    int col = L.gate_options[other.option].column;
+                    bool own = col == ps.column_a || col == ps.column_b;
+                    // Against a contact on one of its own columns, each piece of the strap either overlaps the
+                    // contact's poly or keeps the spacing from it, so that the two leave no notch.
+                    for (const Rect &r : ps.poly)
+                        for (const Rect &o : other_poly) {
+                            bool overlap = rects_overlap(r, o), close = rect_gap(r, o) < z.poly_space;
+                            conflict = conflict || (own ? close && !overlap : overlap || close);
+                        }
+                } else if (other_net != ps.net) {
+                    // straps of one net meet only on a stem that they share
+                    for (const Rect &r : ps.poly)
+                        for (const Rect &o : other_poly)
+                            conflict = conflict || rects_overlap(r, o) || rect_gap(r, o) < z.poly_space;
+                }
+                if (conflict) s.add(!used[a] || !used[b]);
+            }
+
+            // poly joins: a contact to its column, a strap to the two columns it joins
+            if (ea.kind == Kind::Column || eb.kind == Kind::Column) {
+                const Element &col = ea.kind == Kind::Column ? ea : eb;
+                const Element &other = ea.kind == Kind::Column ? eb : ea;
+                int c = L.gate_columns[col.option].column;
+                bool joins = (other.kind == Kind::Gate && L.gate_options[other.option].column == c) ||
+                             (other.kind == Kind::Poly &&
+                              (L.poly_straps[other.option].column_a == c || L.poly_straps[other.option].column_b == c));
+                if (joins) {
+                    poly_adjacent[a].push_back(static_cast<int>(b));
+                    poly_adjacent[b].push_back(static_cast<int>(a));
+                }
+            }
+
             // Metal2 line ends on one track
             if (ea.kind == Kind::Metal2 && eb.kind == Kind::Metal2 && ea.track_x == eb.track_x) {
                 if (rects_overlap(ea.rect, eb.rect) || rect_gap(ea.rect, eb.rect) < z.m2_space) s.add(!used[a] || !used[b]);
             }
         }
+    }
+
+    // Two pieces of one net closer than the spacing leave no gap where a third piece that joins both covers the
+    // space between them: a wire along a track that turns onto a vertical line, say, passes the line's next
+    // neighbour within the spacing.
+    for (auto [a, b] : close_pairs) {
+        const Rect gap = gap_between(k.elems[a].rect, k.elems[b].rect);
+        z3::expr_vector bridges(ctx);
+        for (int c : adjacent[a])
+            if (std::find(adjacent[b].begin(), adjacent[b].end(), c) != adjacent[b].end() && rect_contains(k.elems[c].rect, gap))
+                bridges.push_back(used[c]);
+        s.add(!used[a] || !used[b] || (bridges.empty() ? ctx.bool_val(false) : z3::mk_or(bridges)));
     }
 
     // a via stands on Metal1 and Metal2 of its net
@@ -123,68 +211,101 @@ void Model::add_conflicts() {
     }
 }
 
-// Every used element is joined to its net's root: the first contact group of the net, or its first gate column,
-// of which exactly one option is used.
+// Connectivity has two layers. In metal (Metal1, Via1, Metal2 and the contacts) every used element is joined to
+// its net's root: the first contact group of the net, or, for a net of gates only, one drawn gate contact that
+// the solver picks. In poly every gate column reaches a drawn contact of its net, through its own contact or
+// through straps. Poly never joins two pieces of metal, so a pin's Metal1 is one piece in metal and vias.
 void Model::add_connectivity() {
     const size_t E = k.elems.size();
     const int N = static_cast<int>(k.nets.size());
-    std::vector<int> root_group(N, -1), root_column(N, -1);
+    auto is_poly = [&](size_t e) { return k.elems[e].kind == Kind::Column || k.elems[e].kind == Kind::Poly; };
+
+    std::vector<int> root_group(N, -1);
     for (const StripOption &o : L.strips) {
         int n = k.net_index(o.net);
         if (n >= 0 && root_group[n] < 0) root_group[n] = o.group;
     }
-    for (const GateOption &o : L.gate_options) {
-        int n = k.net_index(o.net);
-        if (n >= 0 && root_group[n] < 0 && (root_column[n] < 0 || o.column < root_column[n])) root_column[n] = o.column;
+    std::map<int, z3::expr> picked;  // gate contact -> picked as its net's root
+    for (int n = 0; n < N; ++n) {
+        if (root_group[n] >= 0) continue;
+        z3::expr_vector picks(ctx);
+        for (size_t e = 0; e < E; ++e) {
+            if (k.elems[e].kind != Kind::Gate || !k.allowed[e][n]) continue;
+            z3::expr p = ctx.bool_const(("route_p" + std::to_string(n) + "_" + std::to_string(e)).c_str());
+            s.add(z3::implies(p, u[e][n]));
+            picks.push_back(p);
+            picked.emplace(static_cast<int>(e), p);
+        }
+        if (picks.empty()) s.add(ctx.bool_val(false));
+        else s.add(z3::atmost(picks, 1) && z3::atleast(picks, 1));
     }
-    auto is_root = [&](size_t e, int n) {
+    auto root_of = [&](size_t e, int n) {
         const Element &el = k.elems[e];
-        if (el.kind == Kind::Strip) return L.strips[el.option].group == root_group[n];
-        if (el.kind == Kind::Gate) return root_group[n] < 0 && L.gate_options[el.option].column == root_column[n];
-        return false;
+        if (el.kind == Kind::Strip && L.strips[el.option].group == root_group[n]) return u[e][n];
+        auto it = picked.find(static_cast<int>(e));
+        return it == picked.end() ? ctx.bool_val(false) : it->second;
     };
 
-    // locally: a used element that is no root touches another of its net
+    // locally: a used metal element that is no root touches another of its net
     for (size_t e = 0; e < E; ++e) {
-        if (k.elems[e].kind == Kind::Fixed) continue;
+        if (k.elems[e].kind == Kind::Fixed || is_poly(e)) continue;
         for (int n = 0; n < N; ++n) {
-            if (!k.allowed[e][n] || is_root(e, n)) continue;
+            if (!k.allowed[e][n]) continue;
             z3::expr_vector touch(ctx);
             for (int f : adjacent[e])
                 if (k.allowed[f][n]) touch.push_back(u[f][n]);
-            s.add(z3::implies(u[e][n], touch.empty() ? ctx.bool_val(false) : z3::mk_or(touch)));
+            s.add(z3::implies(u[e][n] && !root_of(e, n), touch.empty() ? ctx.bool_val(false) : z3::mk_or(touch)));
             // no dangling piece of wire: it joins two others of its net, or it lands a via
             Kind kd = k.elems[e].kind;
             if ((kd == Kind::Bar || kd == Kind::Vertical) && !k.elems[e].landing)
                 s.add(z3::implies(u[e][n], touch.size() >= 2 ? z3::atleast(touch, 2) : ctx.bool_val(false)));
         }
     }
-    // In full: reach says that e is joined to its net's root within so many steps. A wire across the cell takes
-    // a piece per vertical line and per track, so the bound grows with the cell.
-    const int depth = std::max(16, static_cast<int>(k.vertical_x.size()) + tracks + 4);
-    for (int n = 0; n < N; ++n) {
-        std::vector<int> members;
-        for (size_t e = 0; e < E; ++e)
-            if (k.allowed[e][n]) members.push_back(static_cast<int>(e));
+
+    // In full: reach says that e is joined to a root within so many steps. A wire across the cell takes a piece
+    // per vertical line and per track, so the bound grows with the cell.
+    auto reach = [&](int n, const std::vector<int> &members, const std::vector<std::vector<int>> &links,
+                     const std::function<z3::expr(int)> &root, int depth, const std::string &name) {
         std::vector<z3::expr> prev;
         std::map<int, int> index;
         for (size_t i = 0; i < members.size(); ++i) index[members[i]] = static_cast<int>(i);
-        for (int e : members) prev.push_back(is_root(e, n) ? u[e][n] : ctx.bool_val(false));
+        for (int e : members) prev.push_back(root(e));
         for (int step = 1; step <= depth; ++step) {
             std::vector<z3::expr> next;
             for (size_t i = 0; i < members.size(); ++i) {
                 int e = members[i];
-                z3::expr r = ctx.bool_const(("route_r" + std::to_string(n) + "_" + std::to_string(e) + "_" + std::to_string(step)).c_str());
+                z3::expr r = ctx.bool_const((name + std::to_string(n) + "_" + std::to_string(e) + "_" + std::to_string(step)).c_str());
                 z3::expr_vector from(ctx);
                 from.push_back(prev[i]);
-                for (int f : adjacent[e])
+                for (int f : links[e])
                     if (index.count(f)) from.push_back(prev[index[f]]);
                 s.add(z3::implies(r, u[e][n] && z3::mk_or(from)));
                 next.push_back(r);
             }
             prev = next;
         }
-        for (size_t i = 0; i < members.size(); ++i) s.add(z3::implies(u[members[i]][n], prev[i]));
+        return prev;
+    };
+    const int depth = std::max(16, static_cast<int>(k.vertical_x.size()) + tracks + 4);
+    for (int n = 0; n < N; ++n) {
+        std::vector<int> metal, poly;
+        int columns = 0;
+        for (size_t e = 0; e < E; ++e) {
+            if (!k.allowed[e][n]) continue;
+            if (k.elems[e].kind == Kind::Gate || is_poly(e)) poly.push_back(static_cast<int>(e));
+            if (!is_poly(e)) metal.push_back(static_cast<int>(e));
+            columns += k.elems[e].kind == Kind::Column;
+        }
+        std::vector<z3::expr> joined = reach(n, metal, adjacent, [&](int e) { return root_of(e, n); }, depth, "route_r");
+        for (size_t i = 0; i < metal.size(); ++i) s.add(z3::implies(u[metal[i]][n], joined[i]));
+
+        // every column, always there, reaches a drawn contact of its net; two steps a column are enough
+        std::vector<z3::expr> gated = reach(
+            n, poly, poly_adjacent,
+            [&](int e) { return k.elems[e].kind == Kind::Gate ? u[e][n] : ctx.bool_val(false); }, 2 * columns + 1,
+            "route_g");
+        for (size_t i = 0; i < poly.size(); ++i)
+            if (k.elems[poly[i]].kind == Kind::Column) s.add(gated[i]);
     }
 }
 

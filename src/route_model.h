@@ -9,13 +9,14 @@
 
 namespace beset::routing {
 
-enum class Kind { Fixed, Strip, Bar, Vertical, Gate, Metal2, Via };
+// Column is a gate column's poly, always there and of its gate net; Poly is a strap that may join two columns.
+enum class Kind { Fixed, Strip, Bar, Vertical, Gate, Metal2, Via, Column, Poly };
 
 struct Element {
     Kind kind;
     Rect rect;
     std::string fixed_net;  // Fixed and Strip
-    int option = -1;        // Gate and Strip: the option's index in the layout
+    int option = -1;        // Gate, Strip, Column and Poly: the index in the layout's list
     int site = -1;          // Via only
     Coord track_x = 0;      // Metal2 only
     bool meets_area = false;  // Metal1 that meets the minimum area alone
@@ -38,6 +39,9 @@ enum class Relation { None, Connect, Conflict };
 // two Metal1 shapes: joined cleanly, too close, or apart
 Relation relate(const Rect &a, const Rect &b, Coord space, Coord wide_space, Coord wide_width, Coord wide_run);
 bool rect_contains(const Rect &outer, const Rect &inner);
+// the space between two shapes that do not overlap: their gap along x or y, across their common extent the other
+// way (a corner box where they lie apart both ways); a shape that contains it leaves no notch between the two
+Rect gap_between(const Rect &a, const Rect &b);
 
 // Candidates (route_candidates.cpp): every piece of metal and every via that a routing may use, with the nets
 // each may carry.
@@ -64,7 +68,8 @@ class Model {
     Model(z3::context &ctx, z3::solver &s, const Candidates &k, const DeviceLayout &L, const Sizes &z, int tracks,
           const std::string &stage);
 
-    // exactly one contact option per gate column and per contacted slot; false when a column has none
+    // exactly one contact option per contacted slot, at most one per gate column, at most one strap per pair of
+    // columns; false when a column has neither a contact option nor a strap
     bool add_choices();
     void add_conflicts();
     void add_connectivity();
@@ -80,7 +85,8 @@ class Model {
     std::string stage;
     std::vector<std::vector<z3::expr>> u;  // element x net
     std::vector<z3::expr> used;
-    std::vector<std::vector<int>> adjacent;
+    std::vector<std::vector<int>> adjacent;       // joined in metal: Metal1, Via1, Metal2 and the contacts
+    std::vector<std::vector<int>> poly_adjacent;  // joined in poly: a contact or a strap to its column
 };
 
 // The objective and the search (route_search.cpp): hit points, the lexicographic search with its connectivity

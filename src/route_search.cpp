@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <set>
 
 #include "route_model.h"
@@ -6,45 +7,66 @@ namespace beset::routing {
 
 namespace {
 
-// hit points of each pin, the objective's counts, and the value of a model
+// hit points of each pin and the Metal2 segments, as Booleans whose counts the search bounds with cardinality
+// constraints (z3::atleast, z3::atmost) on the SAT core, and the value of a model
 struct Objective {
-    std::vector<z3::expr> pin_hits;
-    z3::expr total;
-    z3::expr metal2_used;
+    z3::context &ctx;
+    std::vector<z3::expr_vector> pin_hits;  // one Boolean a via site, per pin
+    z3::expr_vector all_hits;
+    z3::expr_vector metal2_used;
 
-    Objective(Model &m) : total(m.ctx.int_val(0)), metal2_used(m.ctx.int_val(0)) {
+    Objective(Model &m) : ctx(m.ctx), all_hits(m.ctx), metal2_used(m.ctx) {
         const Candidates &k = m.k;
-        auto count = [&](const std::vector<z3::expr> &v) {
-            z3::expr sum = m.ctx.int_val(0);
-            for (const z3::expr &h : v) sum = sum + z3::ite(h, m.ctx.int_val(1), m.ctx.int_val(0));
-            return sum;
-        };
         for (const std::string &pin : k.pins) {
             int n = k.net_index(pin);
-            std::vector<z3::expr> hits;
+            z3::expr_vector hits(ctx);
             for (const Site &st : k.sites) {
-                z3::expr_vector pad(m.ctx);
+                z3::expr_vector pad(ctx);
                 for (int e : st.metal1)
                     if (k.allowed[e][n]) pad.push_back(m.u[e][n]);
                 if (pad.empty()) continue;
-                z3::expr_vector clear(m.ctx);
+                z3::expr_vector clear(ctx);
                 for (int e : st.metal2_near) clear.push_back(!m.used[e]);
-                hits.push_back(z3::mk_or(pad) && (clear.empty() ? m.ctx.bool_val(true) : z3::mk_and(clear)));
+                z3::expr h = z3::mk_or(pad) && (clear.empty() ? ctx.bool_val(true) : z3::mk_and(clear));
+                hits.push_back(h);
+                all_hits.push_back(h);
             }
-            pin_hits.push_back(count(hits));
-            total = total + pin_hits.back();
+            pin_hits.push_back(hits);
         }
         for (size_t e = k.first_metal2; e < k.end_metal2; ++e)
-            if (k.elems[e].kind == Kind::Metal2) metal2_used = metal2_used + z3::ite(m.used[e], m.ctx.int_val(1), m.ctx.int_val(0));
+            if (k.elems[e].kind == Kind::Metal2) metal2_used.push_back(m.used[e]);
+    }
+
+    // at least n of v; a pin without a site holds no hit point
+    z3::expr at_least(const z3::expr_vector &v, int n) const {
+        if (n <= 0) return ctx.bool_val(true);
+        if (static_cast<int>(v.size()) < n) return ctx.bool_val(false);
+        return z3::atleast(v, static_cast<unsigned>(n));
+    }
+    z3::expr at_most(const z3::expr_vector &v, int n) const {
+        if (n < 0) return ctx.bool_val(false);
+        if (static_cast<int>(v.size()) <= n) return ctx.bool_val(true);
+        return z3::atmost(v, static_cast<unsigned>(n));
+    }
+    z3::expr every_pin_at_least(int n) const {
+        z3::expr_vector all(ctx);
+        for (const z3::expr_vector &v : pin_hits) all.push_back(at_least(v, n));
+        return all.empty() ? ctx.bool_val(true) : z3::mk_and(all);
+    }
+
+    static int count(const z3::model &model, const z3::expr_vector &v) {
+        int c = 0;
+        for (unsigned i = 0; i < v.size(); ++i) c += model.eval(v[i], true).is_true() ? 1 : 0;
+        return c;
     }
 
     RouteObjective value(const z3::model &model) const {
         RouteObjective o;
         o.min_pin_hits = 1 << 30;
-        for (auto &ph : pin_hits) o.min_pin_hits = std::min(o.min_pin_hits, model.eval(ph, true).get_numeral_int());
+        for (const z3::expr_vector &v : pin_hits) o.min_pin_hits = std::min(o.min_pin_hits, count(model, v));
         if (pin_hits.empty()) o.min_pin_hits = 0;
-        o.total_hits = model.eval(total, true).get_numeral_int();
-        o.metal2_segments = model.eval(metal2_used, true).get_numeral_int();
+        o.total_hits = count(model, all_hits);
+        o.metal2_segments = count(model, metal2_used);
         return o;
     }
 };
@@ -87,9 +109,12 @@ class ConnectedCheck {
         const int N = static_cast<int>(k.nets.size());
         int added = 0;
         std::vector<int> net_of(E, -1);
-        for (size_t e = 0; e < E; ++e)
+        // pieces in metal; poly joins no metal (the model's connectivity)
+        for (size_t e = 0; e < E; ++e) {
+            if (k.elems[e].kind == Kind::Column || k.elems[e].kind == Kind::Poly) continue;
             for (int n = 0; n < N; ++n)
                 if (k.allowed[e][n] && model.eval(m_.u[e][n], true).is_true()) net_of[e] = n;
+        }
         std::vector<int> piece(E, -1);
         int pieces = 0;
         for (int n = 0; n < N; ++n) {
@@ -173,6 +198,9 @@ RouteResult shapes_of(const Model &m, const z3::model &best, const RouteObjectiv
             result.shapes.push_back({"Metal1", "drawing", o.metal, o.net});
             break;
         }
+        case Kind::Poly:
+            for (const Rect &r : m.L.poly_straps[el.option].poly) result.shapes.push_back({"GatPoly", "drawing", r, sh.net});
+            break;
         case Kind::Metal2:
             sh.layer = "Metal2";
             result.shapes.push_back(sh);
@@ -218,37 +246,36 @@ RouteResult search_routing(Model &m, Checker &checker, const Circuit &c, int wid
 
     // lexicographic search by plain checks with tightening bounds
     z3::model best(m.ctx);
-    z3::expr_vector at_least_one(m.ctx);
-    for (auto &ph : objective.pin_hits) at_least_one.push_back(ph >= 1);
-    z3::expr first = at_least_one.empty() ? m.ctx.bool_val(true) : z3::mk_and(at_least_one);
-    if (!connected_check("feasible", guarded(first), &best)) return RouteResult{};
+    if (!connected_check("feasible", guarded(objective.every_pin_at_least(1)), &best)) return RouteResult{};
     RouteObjective obj = objective.value(best);
 
     // the weakest pin
     while (true) {
-        z3::expr_vector tighter(m.ctx);
-        for (auto &ph : objective.pin_hits) tighter.push_back(ph >= obj.min_pin_hits + 1);
         z3::model model(m.ctx);
-        if (!connected_check("min_pin_hits>=" + std::to_string(obj.min_pin_hits + 1), guarded(z3::mk_and(tighter)), &model, true)) break;
+        if (!connected_check("min_pin_hits>=" + std::to_string(obj.min_pin_hits + 1),
+                             guarded(objective.every_pin_at_least(obj.min_pin_hits + 1)), &model, true))
+            break;
         best = model;
         obj = objective.value(best);
     }
-    for (auto &ph : objective.pin_hits) m.s.add(ph >= obj.min_pin_hits);
+    m.s.add(objective.every_pin_at_least(obj.min_pin_hits));
 
     // every pin
     while (true) {
         z3::model model(m.ctx);
-        if (!connected_check("total_hits>=" + std::to_string(obj.total_hits + 1), guarded(objective.total >= obj.total_hits + 1), &model, true)) break;
+        if (!connected_check("total_hits>=" + std::to_string(obj.total_hits + 1),
+                             guarded(objective.at_least(objective.all_hits, obj.total_hits + 1)), &model, true))
+            break;
         best = model;
         obj = objective.value(best);
     }
-    m.s.add(objective.total >= obj.total_hits);
+    m.s.add(objective.at_least(objective.all_hits, obj.total_hits));
 
     // fewer Metal2 segments
     while (obj.metal2_segments > 0) {
         z3::model model(m.ctx);
         if (!connected_check("metal2_segments<=" + std::to_string(obj.metal2_segments - 1),
-                             guarded(objective.metal2_used <= obj.metal2_segments - 1), &model, true))
+                             guarded(objective.at_most(objective.metal2_used, obj.metal2_segments - 1)), &model, true))
             break;
         best = model;
         obj = objective.value(best);

@@ -6,8 +6,17 @@
 
 namespace beset {
 
-Checker::Checker(z3::context &ctx, const SolveSettings &settings, std::string cell)
-    : ctx_(ctx), settings_(settings), cell_(std::move(cell)), solver_(z3::tactic(ctx, "smt").mk_solver()) {
+namespace {
+
+z3::solver make_solver(z3::context &ctx, Core core) {
+    if (core == Core::Sat) return z3::solver(ctx, "QF_FD");
+    return z3::tactic(ctx, "smt").mk_solver();
+}
+
+}  // namespace
+
+Checker::Checker(z3::context &ctx, const SolveSettings &settings, std::string cell, Core core)
+    : ctx_(ctx), settings_(settings), cell_(std::move(cell)), core_(core), solver_(make_solver(ctx, core)) {
     z3::params p(ctx_);
     p.set("random_seed", settings_.seed);
     p.set("threads", 1u);
@@ -62,13 +71,14 @@ z3::check_result Checker::run(const std::string &stage, int width_sites, const z
     rec.stage = stage;
     rec.width_sites = width_sites;
     rec.status = r == z3::sat ? "sat" : r == z3::unsat ? "unsat" : "unknown";
+    rec.core = core_ == Core::Sat ? "sat" : "smt";
     rec.rlimit_used = used;
     rec.rlimit_limit = limit;
     rec.wall_seconds = seconds;
     records_.push_back(rec);
 
     std::ostringstream line;
-    line << "solve " << cell_ << " " << stage << " width=" << (width_sites < 0 ? std::string("open") : std::to_string(width_sites)) << " status=" << rec.status
+    line << "solve " << cell_ << " " << stage << " core=" << rec.core << " width=" << (width_sites < 0 ? std::string("open") : std::to_string(width_sites)) << " status=" << rec.status
          << " rlimit_used=" << used << " rlimit=" << limit << " wall_s=" << seconds;
     std::fprintf(stdout, "%s\n", line.str().c_str());
     std::fflush(stdout);

@@ -22,10 +22,14 @@ struct SolveSettings {
     unsigned long long search_rlimit = 0;       // for the whole search of one cell; 0 for no bound
 };
 
+// The z3 core that a model is solved on: the SMT core for the placement, whose spans are integers, and the SAT
+// core for finite domains (QF_FD) for the routing, which is Boolean with its counts as cardinality constraints.
+enum class Core { Smt, Sat };
+
 // One z3 solver with a fixed seed, one thread and a resource limit for each check.
 class Checker {
   public:
-    Checker(z3::context &ctx, const SolveSettings &settings, std::string cell);
+    Checker(z3::context &ctx, const SolveSettings &settings, std::string cell, Core core = Core::Smt);
 
     z3::solver &solver() { return solver_; }
 
@@ -40,6 +44,7 @@ class Checker {
     const std::string &cell() const { return cell_; }
     unsigned long long rlimit() const { return settings_.rlimit; }
     const SolveSettings &settings() const { return settings_; }
+    Core core() const { return core_; }
 
   private:
     unsigned long long resource_count();
@@ -49,6 +54,7 @@ class Checker {
     z3::context &ctx_;
     SolveSettings settings_;
     std::string cell_;
+    Core core_;
     z3::solver solver_;
     std::vector<SolveRecord> records_;
 };

@@ -54,7 +54,7 @@ def test_chosen_width_is_not_listed_as_narrower(routed):
     assert "5:" not in bench_generator.narrower_widths(routed)
 
 
-# weakest pin and largest check
+# weakest pin and resource units
 
 @pytest.mark.parametrize("hit_points, weakest", [({"A": 1, "B": 3}, "1 (A)"), ({"A": 3, "B": 1}, "1 (B)")])
 def test_weakest_pin(routed, hit_points, weakest):
@@ -62,10 +62,51 @@ def test_weakest_pin(routed, hit_points, weakest):
     assert bench_generator.weakest_pin(routed) == weakest
 
 
+def solve(stage, core, units):
+    return {"stage": stage, "core": core, "width_sites": 5, "status": "sat", "rlimit_used": units,
+            "rlimit_limit": 200000000, "wall_seconds": 0.5}
+
+
 @pytest.mark.parametrize("used", [[9000, 1200], [1200, 9000]])
-def test_largest_check(routed, used):
-    routed["solves"] = [dict(routed["solves"][0], rlimit_used=units) for units in used]
-    assert bench_generator.resource_units(routed) == (10200, 9000)
+def test_largest_routing_check(routed, used):
+    routed["solves"] = [solve("route", "sat", units) for units in used]
+    assert bench_generator.resource_units(routed) == (0, 10200, 9000)
+
+
+@pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
+def test_cores_are_summed_apart(routed, first, second):
+    records = [solve("placement/columns=3/solution=1", "smt", 50000),
+               solve("routing/columns=3/placement=1/x0=0", "sat", 700)]
+    routed["solves"] = [records[first], records[second]]
+    assert bench_generator.resource_units(routed) == (50000, 700, 700)
+
+    row = dict(zip(bench_generator.COLUMNS, bench_generator.circuit_row("bench_nand2", 4, routed, RUN)))
+    assert row["placement units (SMT)"] == "50,000"
+    assert row["routing units (SAT)"] == "700"
+    assert row["largest routing check"] == "700"
+
+
+def test_placement_only_has_no_largest_routing_check(routed):
+    routed["solves"] = [solve("placement/columns=3/solution=1", "smt", 4000),
+                        solve("placement/columns=3/solution=2", "smt", 6000)]
+    assert bench_generator.resource_units(routed) == (10000, 0, None)
+
+    row = dict(zip(bench_generator.COLUMNS, bench_generator.circuit_row("bench_nand2", 4, routed, RUN)))
+    assert row["placement units (SMT)"] == "10,000"
+    assert row["routing units (SAT)"] == "0"
+    assert row["largest routing check"] == ""
+
+
+def test_solve_without_core_fails(routed):
+    del routed["solves"][1]["core"]
+    with pytest.raises(BenchError, match="solve lacks 'core'"):
+        bench_generator.circuit_row("bench_nand2", 4, routed, RUN)
+
+
+def test_solve_on_unknown_core_fails(routed):
+    routed["solves"][1]["core"] = "gpu"
+    with pytest.raises(BenchError, match="'core' 'gpu'"):
+        bench_generator.circuit_row("bench_nand2", 4, routed, RUN)
 
 
 # reports that cannot be read
@@ -92,8 +133,9 @@ def test_routed_row(routed):
     row = dict(zip(bench_generator.COLUMNS, bench_generator.circuit_row("bench_nand2", 4, routed, RUN)))
     assert row["width (sites)"] == "5"
     assert row["kit width (sites)"] == "4"
-    assert row["resource units"] == "13,200"
-    assert row["largest check"] == "9,000"
+    assert row["placement units (SMT)"] == "0"
+    assert row["routing units (SAT)"] == "13,200"
+    assert row["largest routing check"] == "9,000"
     assert row["peak memory (MB)"] == "200"
     assert row["weakest pin hit points"] == "2 (A)"
     assert row["Metal2 tracks used"] == "2"

@@ -318,6 +318,21 @@ def test_search_budget_spent(run, pdk_root, tmp_path):
     assert not (out / "gds" / "beset_tgf_inv_1.gds").exists()
 
 
+def test_undecided_layout_after_a_routing_keeps_it(run, pdk_root, tmp_path):
+    # beset_guard2_1's first placement routes in about 3 million units, its mirror's first checks take about 6
+    out = tmp_path / "out"
+    result = run([GENERATOR, "--pdk-root", pdk_root, "--kit", KIT, "--template", "tech/template.toml",
+                  "--circuit", "cells/beset_guard2_1.sp", "--cell", "beset_guard2_1", "--out", out,
+                  "--rlimit", "4500000"])
+    assert result.returncode == 0, result.output
+    assert "a routing is in hand, so the search goes on" in result.output
+    report = json.loads((out / "beset" / "beset_guard2_1.json").read_text())
+    assert report["outcome"] == "routed"
+    (width,) = report["search"]["widths"]
+    assert width["routed"] >= 1 and width["undecided"] >= 1, width
+    assert (out / "gds" / "beset_guard2_1.gds").exists()
+
+
 @pytest.mark.parametrize("option, text", [
     ("--search-rlimit", "2e9"), ("--rlimit", "20M"), ("--step-rlimit", ""), ("--seed", "-1"),
     ("--seed", "4294967296"), ("--rlimit", "99999999999999999999"),

@@ -36,6 +36,9 @@ REPORTED_EXITS = (EXIT_ROUTED, EXIT_NO_ROUTE, EXIT_UNDECIDED)
 
 OUTCOMES = ("routed", "no route", "undecided", "search budget spent")
 
+# z3 cores: SMT for placement, SAT over finite domains for routing
+CORES = ("smt", "sat")
+
 COLUMNS = [
     "circuit",
     "devices",
@@ -44,8 +47,9 @@ COLUMNS = [
     "width (sites)",
     "kit width (sites)",
     "narrower widths",
-    "resource units",
-    "largest check",
+    "placement units (SMT)",
+    "routing units (SAT)",
+    "largest routing check",
     "wall time (s)",
     "peak memory (MB)",
     "weakest pin hit points",
@@ -221,12 +225,19 @@ def chosen_width(report):
 
 
 def resource_units(report):
-    """Sum of rlimit_used over every check, and the largest single check."""
+    """Units spent by placement on the SMT core, units spent by routing on the SAT core, and the
+    largest routing check, or None when there was none. The two cores count different units, so
+    their sums are never added together."""
     solves = field(report, "solves")
     if not isinstance(solves, list):
         raise BenchError("solves is not a list")
-    used = [field(solve, "rlimit_used", "solve") for solve in solves]
-    return sum(used), max(used, default=0)
+    used = {core: [] for core in CORES}
+    for solve in solves:
+        core = field(solve, "core", "solve")
+        if core not in CORES:
+            raise BenchError(f"solve has 'core' {core!r}, not one of {', '.join(map(repr, CORES))}")
+        used[core].append(field(solve, "rlimit_used", "solve"))
+    return sum(used["smt"]), sum(used["sat"]), max(used["sat"], default=None)
 
 
 def weakest_pin(report):
@@ -249,7 +260,7 @@ def metal2_tracks(report):
 def circuit_row(cell, kit_width, report, run):
     """Table cells of one circuit from its report and its measured run {wall_seconds, peak_kb}."""
     search = field(report, "search")
-    total, largest = resource_units(report)
+    placement_units, routing_units, largest_routing = resource_units(report)
     return [
         cell,
         str(field(report, "devices")),
@@ -258,8 +269,9 @@ def circuit_row(cell, kit_width, report, run):
         chosen_width(report),
         "" if kit_width is None else str(kit_width),
         narrower_widths(report),
-        f"{total:,}",
-        f"{largest:,}",
+        f"{placement_units:,}",
+        f"{routing_units:,}",
+        "" if largest_routing is None else f"{largest_routing:,}",
         f"{run['wall_seconds']:.1f}",
         f"{run['peak_kb'] / 1024:.0f}",
         weakest_pin(report),

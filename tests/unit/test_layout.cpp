@@ -1,14 +1,17 @@
 // Contact options of the layout, and a routed inverter and NAND2 held to the Metal1 rules by a raster of their shapes.
 #include <algorithm>
 #include <cstdlib>
+#include <functional>
 #include <map>
 #include <set>
 
+#include <gtest/gtest-spi.h>
 #include <gtest/gtest.h>
 
 #include "expect_error.h"
 #include "layout.h"
 #include "route.h"
+#include "route_model.h"
 #include "solve.h"
 
 using namespace beset;
@@ -48,6 +51,40 @@ MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 .ends
 )";
 
+// two inverters in parallel: one gate net on two columns, which a strap may join
+const char *inverter_pair = R"(
+.subckt inv_pair A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MP1 VDD A Y VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MN1 VSS A Y VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+.ends
+)";
+
+// three inverters in parallel: one gate net on three columns in a row
+const char *inverter_triple = R"(
+.subckt inv_triple A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MP1 VDD A Y VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MP2 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MN1 VSS A Y VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MN2 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+.ends
+)";
+
+// the same with one PMOS, so that one of the two columns holds an NMOS only
+const char *inverter_half = R"(
+.subckt inv_half A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MN1 VSS A Y VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+.ends
+)";
+
 const char *nand2 = R"(
 .subckt nand2 A B Y VDD VSS
 *.PININFO A:I B:I Y:O VDD:B VSS:B
@@ -65,7 +102,7 @@ DeviceLayout inverter_layout(const Fixture &f, Coord width) {
     p.nmos_at = {f.device("MN0")};
     p.pmos_at = {f.device("MP0")};
     p.flip = {false, false};
-    return build_devices(f.c, p, width, left_extent(f.z), f.z, f.t);
+    return build_devices(f.c, p, width, left_extent(f.z, f.t), f.z, f.t);
 }
 
 // B then A in both rows: VSS | B | n1 | A | Y below, VDD | B | Y | A | VDD above
@@ -77,6 +114,16 @@ DeviceLayout nand2_layout(const Fixture &f, Coord width, Coord x0) {
     p.flip.assign(4, false);
     p.flip[f.device("MP0")] = true;
     return build_devices(f.c, p, width, x0, f.z, f.t);
+}
+
+// VSS | A | Y | A | VSS below; the pair puts VDD | A | Y | A | VDD above, the half an empty column then VDD | A | Y
+DeviceLayout pair_layout(const Fixture &f, Coord width, bool half) {
+    Placement p;
+    p.columns = 2;
+    p.nmos_at = {f.device("MN0"), f.device("MN1")};
+    p.pmos_at = half ? std::vector<int>{-1, f.device("MP0")} : std::vector<int>{f.device("MP0"), f.device("MP1")};
+    p.flip.assign(f.c.devices.size(), false);  // every source on the left
+    return build_devices(f.c, p, width, f.t.m2_pitch, f.z, f.t);
 }
 
 std::map<int, std::vector<const StripOption *>> groups(const DeviceLayout &L) {
@@ -115,6 +162,29 @@ TEST(Layout, LowerContactFreesTheTrackAbove) {
     ASSERT_TRUE(lower && full);
     EXPECT_GE(track_bottom - lower->metal.y1, f.z.m1_space);
     EXPECT_LT(track_bottom - full->metal.y1, f.z.m1_space);
+}
+
+// A cell checked alone sees its pSD end a fixed overhang past its edge, so the PMOS diffusion keeps pSD.c
+// (0.18 um) less that overhang from both edges; one grid step closer breaks it.
+TEST(Layout, PmosDiffusionKeepsThePsdEnclosureAtBothEdges) {
+    Fixture f(inverter, "inv");
+    Placement p;
+    p.columns = 1;
+    p.nmos_at = {f.device("MN0")};
+    p.pmos_at = {f.device("MP0")};
+    p.flip = {false, false};
+    const Coord width = left_extent(f.z, f.t) + right_extent(f.c, p, f.z, f.t);
+    DeviceLayout L = build_devices(f.c, p, width, left_extent(f.z, f.t), f.z, f.t);
+    const Rect *pmos = nullptr;
+    for (const Shape &s : L.base)
+        if (s.layer == "Activ" && s.rect.y1 == f.t.pmos_activ_y1) pmos = &s.rect;
+    ASSERT_TRUE(pmos);
+    const Coord left = pmos->x0 + f.t.psd_overhang, right = width + f.t.psd_overhang - pmos->x1;
+    EXPECT_GE(left, f.z.psd_activ_enclosure);
+    EXPECT_GE(right, f.z.psd_activ_enclosure);
+    EXPECT_LT(left - f.z.grid, f.z.psd_activ_enclosure);
+    EXPECT_LT(right - f.z.grid, f.z.psd_activ_enclosure);
+    EXPECT_GE(pmos->x0 + f.t.nwell_overhang, f.z.nwell_activ_enclosure);
 }
 
 TEST(Layout, SupplyStripsReachTheirRail) {
@@ -172,6 +242,71 @@ TEST(Layout, ShiftedNarrowPadKeepsPolySpacing) {
     }
 }
 
+TEST(Layout, StrapsJoinNeighbouringColumnsOfOneNetOnly) {
+    Fixture pair(inverter_pair, "inv_pair");
+    DeviceLayout L = pair_layout(pair, 4 * pair.t.site_width, false);
+    ASSERT_EQ(L.gate_columns.size(), 2u);
+    // one a contact height, one below the NMOS and one above the PMOS diffusion
+    EXPECT_EQ(L.poly_straps.size(), L.pad_heights.size() + 2);
+    int below = 0, above = 0;
+    for (const PolyStrap &ps : L.poly_straps) {
+        EXPECT_EQ(ps.column_a, 0);
+        EXPECT_EQ(ps.column_b, 1);
+        EXPECT_EQ(ps.net, "A");
+        ASSERT_EQ(ps.poly.size(), 1u);  // both stems reach every bar, so the bar alone
+        EXPECT_EQ(ps.bar.x0, L.gate_columns[0].stem.x0);
+        EXPECT_EQ(ps.bar.x1, L.gate_columns[1].stem.x1);
+        EXPECT_EQ(ps.bar.height(), pair.z.gate_length);
+        if (ps.bar.y1 < pair.t.nmos_activ_y0) {
+            ++below;
+            EXPECT_EQ(pair.t.nmos_activ_y0 - ps.bar.y1, pair.z.poly_to_activ);  // at the rule
+            EXPECT_GE(ps.bar.y0 - pair.t.ptap_y1, pair.z.poly_to_activ);
+        }
+        if (ps.bar.y0 > pair.t.pmos_activ_y1) {
+            ++above;
+            EXPECT_EQ(ps.bar.y0 - pair.t.pmos_activ_y1, pair.z.poly_to_activ);
+            EXPECT_GE(pair.t.ntap_y0 - ps.bar.y1, pair.z.poly_to_activ);
+        }
+    }
+    EXPECT_EQ(below, 1);
+    EXPECT_EQ(above, 1);
+    // A and B: neighbours of two nets get none
+    Fixture f(nand2, "nand2");
+    EXPECT_TRUE(nand2_layout(f, 4 * f.t.site_width, f.t.m2_pitch).poly_straps.empty());
+}
+
+TEST(Layout, StrapCarriesTheStemOfAHalfColumn) {
+    Fixture f(inverter_half, "inv_half");
+    DeviceLayout L = pair_layout(f, 4 * f.t.site_width, true);
+    ASSERT_EQ(L.gate_columns.size(), 2u);
+    const Rect half = L.gate_columns[0].stem, full = L.gate_columns[1].stem;
+    ASSERT_LT(half.y1, full.y1);  // the NMOS-only column ends past the NMOS diffusion
+    int channel = 0, below = 0;
+    for (const PolyStrap &ps : L.poly_straps) {
+        EXPECT_LT(ps.bar.y0, f.t.pmos_activ_y1);  // no bar above the PMOS, which the half column lacks
+        if (ps.bar.y1 < f.t.nmos_activ_y0) {
+            ++below;
+            EXPECT_EQ(ps.poly.size(), 1u);
+            continue;
+        }
+        ++channel;
+        if (ps.bar.y0 <= half.y1) {  // the bar meets the stem's end itself
+            EXPECT_EQ(ps.poly.size(), 1u);
+            continue;
+        }
+        ASSERT_EQ(ps.poly.size(), 2u) << "bar at " << ps.bar.y0;
+        const Rect &carried = ps.poly[1];
+        EXPECT_EQ(carried.x0, half.x0);
+        EXPECT_EQ(carried.x1, half.x1);
+        EXPECT_EQ(carried.y0, half.y1);
+        EXPECT_EQ(carried.y1, ps.bar.y1);
+        // the carried stem keeps its distance from the PMOS diffusion
+        EXPECT_GE(f.t.pmos_activ_y1 - 1120 - carried.y1, f.z.poly_to_activ);
+    }
+    EXPECT_EQ(channel, static_cast<int>(L.pad_heights.size()));
+    EXPECT_EQ(below, 1);
+}
+
 namespace {
 
 // Metal1 of a routed cell on a 5 nm raster: each net's islands, and the gap between nets
@@ -181,11 +316,12 @@ struct Raster {
     std::vector<int> owner;  // net index + 1, 0 empty, -1 two nets
     std::vector<std::string> nets;
 
-    Raster(const std::vector<Shape> &shapes, Coord width, Coord height, Coord margin, Coord grid)
+    Raster(const std::vector<Shape> &shapes, Coord width, Coord height, Coord margin, Coord grid,
+           const std::string &layer = "Metal1")
         : x0(-margin), y0(-margin), step(grid), nx(static_cast<int>((width + 2 * margin) / grid)),
           ny(static_cast<int>((height + 2 * margin) / grid)), owner(static_cast<size_t>(nx) * ny, 0) {
         for (const Shape &s : shapes) {
-            if (s.layer != "Metal1" || s.purpose != "drawing") continue;
+            if (s.layer != layer || s.purpose != "drawing") continue;
             auto it = std::find(nets.begin(), nets.end(), s.net);
             int id = static_cast<int>(it - nets.begin()) + 1;
             if (it == nets.end()) nets.push_back(s.net);
@@ -201,7 +337,7 @@ struct Raster {
 std::vector<Shape> route_and_collect(const Fixture &f, const DeviceLayout &L, int sites) {
     z3::context ctx;
     SolveSettings settings;
-    Checker checker(ctx, settings, f.c.name);
+    Checker checker(ctx, settings, f.c.name, Core::Sat);
     RouteResult r = route_cell(ctx, checker, f.c, L, f.z, f.t, sites, "test");
     EXPECT_TRUE(r.routed);
     std::vector<Shape> shapes = L.base;
@@ -304,7 +440,7 @@ TEST(Routing, OneLayoutOneRoutingWhateverItsStage) {
         z3::context ctx;
         SolveSettings settings;
         settings.step_rlimit = 3000000;  // a short search: some improvements stay undecided, as in the builds
-        Checker checker(ctx, settings, f.c.name);
+        Checker checker(ctx, settings, f.c.name, Core::Sat);
         RouteResult r = route_cell(ctx, checker, f.c, L, f.z, f.t, 4, stage);
         ASSERT_TRUE(r.routed) << stage;
         runs.push_back(r.shapes);
@@ -315,6 +451,221 @@ TEST(Routing, OneLayoutOneRoutingWhateverItsStage) {
         EXPECT_EQ(runs[0][i].net, runs[1][i].net) << i;
         EXPECT_TRUE(runs[0][i].rect == runs[1][i].rect) << i;
     }
+}
+
+namespace {
+
+// every GatPoly island that holds a gate over diffusion holds a gate contact, and islands keep the poly spacing
+void expect_gates_contacted(const Fixture &f, const std::vector<Shape> &shapes, Coord width) {
+    Raster poly(shapes, width, f.t.height, 300, f.z.grid, "GatPoly");
+    Raster cont(shapes, width, f.t.height, 300, f.z.grid, "Cont");
+    Raster activ(shapes, width, f.t.height, 300, f.z.grid, "Activ");
+    std::vector<int> island(poly.owner.size(), -1);
+    int islands = 0, gates = 0;
+    for (size_t start = 0; start < poly.owner.size(); ++start) {
+        if (poly.owner[start] == 0 || island[start] >= 0) continue;
+        std::vector<size_t> stack{start};
+        island[start] = islands;
+        bool gate = false, contact = false;
+        while (!stack.empty()) {
+            size_t i = stack.back();
+            stack.pop_back();
+            gate = gate || activ.owner[i] != 0;
+            contact = contact || (cont.owner[i] != 0 && activ.owner[i] == 0);
+            int x = static_cast<int>(i % poly.nx), y = static_cast<int>(i / poly.nx);
+            for (auto [dx, dy] : {std::pair{1, 0}, {-1, 0}, {0, 1}, {0, -1}}) {
+                int xn = x + dx, yn = y + dy;
+                if (xn < 0 || yn < 0 || xn >= poly.nx || yn >= poly.ny) continue;
+                size_t j = static_cast<size_t>(yn) * poly.nx + xn;
+                if (poly.owner[j] != 0 && island[j] < 0) {
+                    island[j] = islands;
+                    stack.push_back(j);
+                }
+            }
+        }
+        if (gate) {
+            ++gates;
+            EXPECT_TRUE(contact) << "a poly island with a gate and no contact";
+        }
+        ++islands;
+    }
+    EXPECT_GT(gates, 0);
+    const int reach = static_cast<int>(f.z.poly_space / poly.step);
+    int close = 0;
+    for (int y = 0; y < poly.ny; ++y)
+        for (int x = 0; x < poly.nx; ++x) {
+            size_t i = static_cast<size_t>(y) * poly.nx + x;
+            if (poly.owner[i] == 0) continue;
+            for (auto [dx, dy] : {std::pair{1, 0}, {0, 1}}) {
+                for (int d = 1; d <= reach; ++d) {
+                    int xn = x + dx * d, yn = y + dy * d;
+                    if (xn >= poly.nx || yn >= poly.ny) break;
+                    size_t j = static_cast<size_t>(yn) * poly.nx + xn;
+                    if (island[j] == island[i]) break;
+                    if (poly.owner[j] != 0) {
+                        ++close;
+                        break;
+                    }
+                }
+            }
+        }
+    EXPECT_EQ(close, 0);
+}
+
+RouteResult route(const Fixture &f, const DeviceLayout &L, int sites) {
+    z3::context ctx;
+    SolveSettings settings;
+    settings.step_rlimit = 3000000;  // a short search of the objective: the test is about connection
+    Checker checker(ctx, settings, f.c.name, Core::Sat);
+    return route_cell(ctx, checker, f.c, L, f.z, f.t, sites, "test");
+}
+
+}  // namespace
+
+// A column whose contact options are all taken away routes only through a strap to its neighbour's contact.
+TEST(Routing, AColumnWithoutContactIsJoinedByAStrap) {
+    for (bool half : {false, true}) {
+        Fixture f(half ? inverter_half : inverter_pair, half ? "inv_half" : "inv_pair");
+        const Coord width = 4 * f.t.site_width;
+        DeviceLayout L = pair_layout(f, width, half);
+        std::vector<GateOption> kept;
+        for (const GateOption &o : L.gate_options)
+            if (o.column != 0) kept.push_back(o);
+        L.gate_options = kept;
+        RouteResult r = route(f, L, 4);
+        ASSERT_TRUE(r.routed) << (half ? "half" : "pair");
+        int straps = 0;
+        for (const Shape &s : r.shapes)
+            straps += s.layer == "GatPoly" && s.rect.height() == f.z.gate_length && s.rect.width() > f.z.gate_length;
+        EXPECT_EQ(straps, 1);
+        std::vector<Shape> shapes = L.base;
+        shapes.insert(shapes.end(), r.shapes.begin(), r.shapes.end());
+        expect_gates_contacted(f, shapes, width);
+        expect_metal1_rules(f, shapes, width);
+
+        // and without the straps it has no way to its net
+        L.poly_straps.clear();
+        EXPECT_FALSE(route(f, L, 4).routed);
+    }
+}
+
+namespace {
+
+// pieces of one net joined in metal: Metal1 and Metal2 shapes that overlap or touch, and Via1 between them
+int metal_pieces(const std::vector<Shape> &shapes, const std::string &net) {
+    std::vector<const Shape *> m;
+    for (const Shape &s : shapes)
+        if (s.net == net && s.purpose == "drawing" && (s.layer == "Metal1" || s.layer == "Metal2" || s.layer == "Via1"))
+            m.push_back(&s);
+    std::vector<int> parent(m.size());
+    for (size_t i = 0; i < m.size(); ++i) parent[i] = static_cast<int>(i);
+    std::function<int(int)> find = [&](int i) { return parent[i] == i ? i : parent[i] = find(parent[i]); };
+    auto meet = [](const Rect &a, const Rect &b) { return a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1; };
+    for (size_t i = 0; i < m.size(); ++i)
+        for (size_t j = i + 1; j < m.size(); ++j) {
+            const std::string &a = m[i]->layer, &b = m[j]->layer;
+            bool same = a == b && a != "Via1";
+            bool via = (a == "Via1") != (b == "Via1");
+            if ((same || via) && meet(m[i]->rect, m[j]->rect)) parent[find(static_cast<int>(i))] = find(static_cast<int>(j));
+        }
+    std::set<int> roots;
+    for (size_t i = 0; i < m.size(); ++i) roots.insert(find(static_cast<int>(i)));
+    return static_cast<int>(roots.size());
+}
+
+}  // namespace
+
+// A pin on two strapped columns keeps its metal in one piece: a pad on the second column with a hit point of its
+// own, joined to the rest through poly only, is not a routing.
+TEST(Routing, PolyJoinsNoMetal) {
+    Fixture f(inverter_pair, "inv_pair");
+    const Coord width = 4 * f.t.site_width;
+    DeviceLayout L = pair_layout(f, width, false);
+    RouteResult r = route(f, L, 4);
+    ASSERT_TRUE(r.routed);
+    std::vector<Shape> shapes = L.base;
+    shapes.insert(shapes.end(), r.shapes.begin(), r.shapes.end());
+    EXPECT_EQ(metal_pieces(shapes, "A"), 1);
+    EXPECT_EQ(metal_pieces(shapes, "Y"), 1);
+    expect_gates_contacted(f, shapes, width);
+}
+
+// Contacts on the outer two of three strapped columns, with no metal of their net beside them: the two pads
+// would meet only through the poly of the middle column, so the model has no such routing.
+TEST(Routing, TwoContactsJoinedOnlyThroughPolyAreNoRouting) {
+    Fixture f(inverter_triple, "inv_triple");
+    Placement p;
+    p.columns = 3;
+    p.nmos_at = {f.device("MN0"), f.device("MN1"), f.device("MN2")};
+    p.pmos_at = {f.device("MP0"), f.device("MP1"), f.device("MP2")};
+    p.flip.assign(f.c.devices.size(), false);  // Y and the rails alternate: VSS | A | Y | A | VSS | A | Y
+    const Coord width = 5 * f.t.site_width;
+    DeviceLayout L = build_devices(f.c, p, width, f.t.m2_pitch, f.z, f.t);
+
+    for (bool pin_alone : {true, false}) {
+        routing::Candidates k = routing::build_candidates(f.c, L, f.z, f.t);
+        z3::context ctx;
+        SolveSettings settings;
+        Checker checker(ctx, settings, f.c.name, Core::Sat);
+        routing::Model m(ctx, checker.solver(), k, L, f.z, f.t.m1_tracks, "test");
+        ASSERT_TRUE(m.add_choices());
+        m.add_conflicts();
+        m.add_connectivity();
+        m.add_area();
+        const int a = k.net_index("A");
+        std::set<int> padded;
+        for (size_t e = 0; e < k.elems.size(); ++e) {
+            const routing::Element &el = k.elems[e];
+            if (el.kind == routing::Kind::Gate) {
+                const GateOption &o = L.gate_options[el.option];
+                if (o.wide && o.column != 1 && !padded.count(o.column) && o.xc == L.slot_x[2 * o.column + 1]) {
+                    checker.solver().add(m.used[e]);
+                    padded.insert(o.column);
+                }
+            }
+            bool metal = el.kind == routing::Kind::Bar || el.kind == routing::Kind::Vertical ||
+                         el.kind == routing::Kind::Metal2 || el.kind == routing::Kind::Via;
+            if (pin_alone && metal && k.allowed[e][a]) checker.solver().add(!m.u[e][a]);
+        }
+        ASSERT_EQ(padded.size(), 2u);
+        // with metal allowed between them the two pads route, so the unsat answer above is about the join
+        EXPECT_EQ(checker.check(pin_alone ? "alone" : "joined", 5), pin_alone ? z3::unsat : z3::sat);
+    }
+}
+
+TEST(Routing, MetalPiecesCountsTwoIslandsAsTwo) {
+    std::vector<Shape> shapes{{"Metal1", "drawing", {0, 0, 160, 600}, "A"}, {"Metal1", "drawing", {500, 0, 660, 600}, "A"}};
+    EXPECT_EQ(metal_pieces(shapes, "A"), 2);
+    shapes.push_back({"Via1", "drawing", {0, 0, 190, 190}, "A"});
+    shapes.push_back({"Via1", "drawing", {500, 0, 690, 190}, "A"});
+    shapes.push_back({"Metal2", "drawing", {0, 0, 700, 200}, "A"});
+    EXPECT_EQ(metal_pieces(shapes, "A"), 1);
+}
+
+// The poly check's own limits: two islands one step under the spacing, and a gate without a contact.
+TEST(Routing, PolyCheckFindsAGapTooNarrowAndAGateWithoutContact) {
+    Fixture f(inverter, "inv");
+    std::vector<Shape> shapes{{"Activ", "drawing", {0, 0, 600, 400}, ""},
+                              {"GatPoly", "drawing", {100, -200, 230, 1000}, "A"},
+                              {"GatPoly", "drawing", {405, -200, 535, 1000}, "B"},
+                              {"Cont", "drawing", {85, 800, 245, 960}, "A"},
+                              {"Cont", "drawing", {390, 800, 550, 960}, "B"}};
+    ::testing::TestPartResultArray results;
+    {
+        ::testing::ScopedFakeTestPartResultReporter reporter(::testing::ScopedFakeTestPartResultReporter::INTERCEPT_ONLY_CURRENT_THREAD, &results);
+        expect_gates_contacted(f, shapes, 1000);  // 175 nm apart, the rule is 180
+    }
+    EXPECT_EQ(results.size(), 1);
+    shapes[2].rect = {410, -200, 540, 1000};
+    shapes[4].rect = {395, 800, 555, 960};
+    expect_gates_contacted(f, shapes, 1000);  // 180 nm
+    shapes.pop_back();
+    ::testing::TestPartResultArray missing;
+    {
+        ::testing::ScopedFakeTestPartResultReporter reporter(::testing::ScopedFakeTestPartResultReporter::INTERCEPT_ONLY_CURRENT_THREAD, &missing);
+        expect_gates_contacted(f, shapes, 1000);
+    }
+    EXPECT_EQ(missing.size(), 1);
 }
 
 // the raster's own limits: an island one step under the area, and two islands one step under the spacing

@@ -19,7 +19,7 @@ CellReport small_report() {
     r.metal2_segments = 1;
     r.row_order_nmos = {"MN0", "", "MN1"};
     r.row_order_pmos = {"MP0", "MP1"};
-    r.solves = {{"placement", 3, "sat", 1234, 100000, 0.25}, {"routing/min_pin_hits>=3", 3, "unsat", 99, 5000, 0.5}};
+    r.solves = {{"placement", 3, "sat", "smt", 1234, 100000, 0.25}, {"routing/min_pin_hits>=3", 3, "unsat", "sat", 99, 5000, 0.5}};
     r.stage_seconds = {{"routing", 0.5}, {"placement", 0.25}};
     return r;
 }
@@ -41,6 +41,8 @@ TEST(Report, KeysValuesAndOrder) {
     EXPECT_EQ(doc["row_order_nmos"][1], "");
     EXPECT_EQ(doc["solves"][1]["stage"], "routing/min_pin_hits>=3");
     EXPECT_EQ(doc["solves"][1]["status"], "unsat");
+    EXPECT_EQ(doc["solves"][0]["core"], "smt");
+    EXPECT_EQ(doc["solves"][1]["core"], "sat");
     EXPECT_EQ(doc["solves"][0]["rlimit_used"], 1234);
     EXPECT_EQ(doc["solves"][0]["rlimit_limit"], 100000);
     EXPECT_EQ(doc["stage_seconds"]["routing"], 0.5);
@@ -56,6 +58,7 @@ TEST(Report, SearchRecord) {
     r.outcome = "no route";
     r.message = "cell beset_test_1: no placement routes";
     r.undecided_steps = {"total_hits>=5"};
+    r.chosen_layout = "routing/columns=2/placement=1/x0=260";
     r.search.lower_bound_columns = 2;
     r.search.lower_bound_sites = 4;
     WidthRecord narrow, wide;
@@ -70,6 +73,7 @@ TEST(Report, SearchRecord) {
     const auto doc = nlohmann::json::parse(report_json(r));
     EXPECT_EQ(doc["outcome"], "no route");
     EXPECT_EQ(doc["undecided_steps"][0], "total_hits>=5");
+    EXPECT_EQ(doc["chosen_layout"], "routing/columns=2/placement=1/x0=260");
     EXPECT_EQ(doc["search"]["lower_bound_sites"], 4);
     EXPECT_EQ(doc["search"]["widths"][0]["sites"], 4);
     EXPECT_EQ(doc["search"]["widths"][0]["unroutable"], 6);

@@ -23,4 +23,8 @@ cell = "bench_xor2"
 kit = "sg13g2_xor2_1"
 
 [[circuit]]
+cell = "bench_xor2_aoi"
+kit = "sg13g2_xor2_1"
+
+[[circuit]]
 cell = "bench_gdmr_xor2"

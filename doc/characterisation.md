@@ -38,7 +38,7 @@ decks and one static deck. beset_tgf_inv_1 takes 7 decks and one static deck per
 | figure | how it is measured |
 |---|---|
 | delay and slew | per load copy, from the input's 50 % crossing |
-| three-state enable | as a delay, with the output first pulled to the other rail through 100 ohm for 1.5 ns and then left floating for 1 ns before the edge |
+| three-state enable | as a delay; before the edge the pin is held for 1 ns at its level after the edge, so that the output and the stack nodes inside are driven, then returns, and the floating output is pulled to the other rail through 100 ohm for 1.5 ns and left floating for 0.2 ns before the edge, as in the arcs check's own sequence |
 | three-state disable | the output is held by a source 10 % of the swing off its driven rail, and the delay ends where the current in that source falls below a tenth of its value before the edge; the current of a second copy held exactly at the rail is subtracted first, because the input edge couples into the output through the gate capacitance and would otherwise hold the current up until the ramp ends |
 | internal energy | VDD times the supply charge over the edge's window, less the leakage over the window, less C times VDD squared where the supply charges the load (a rising output) |
 | input energy | the same, on edges that switch no output or only disable it, as the input pin's own power with the side state as its condition |

@@ -80,7 +80,24 @@ its endcap along y, 0.16 x 0.26 um) on the gate or shifted 0.115 um to either si
 pad the poly spacing from the next gate. The contact and its poly pad move with the Metal1 pad, and the poly
 runs from the stem to it. A shifted narrow pad leaves the diffusion slot on its far side free for Metal1. An option whose poly comes too close
 to another column's fixed poly is dropped, and two columns' options whose poly comes too close exclude each
-other. Exactly one contact is drawn per column.
+other. At most one contact is drawn per column.
+
+Poly straps. Two neighbouring gate columns of one net can be joined by a GatPoly bar, so that one contact serves
+both (sg13g2_xor2_1 joins its gates with poly in the same way). Neighbours are two gate columns with no device
+between them; an empty column of a diffusion break may lie between. The bar is as wide as the gate length
+(0.13 um; every device of a cell has one gate length, and the generator refuses a cell otherwise), runs from the
+outer edge of one stem to the outer edge of the other, and is offered at each of the contact heights in the
+channel, and past both diffusion ends where both columns reach there: below the NMOS diffusion with its top at
+the Activ spacing (0.07 um) from it, at y = 0.39 to 0.52 um, and above the PMOS diffusion at y = 3.265 to
+3.395 um. A bar past the diffusion ends takes nothing from the channel. Where a column holds one row only, its
+stem is carried on to a bar in the channel, as it is to its own contacts. A bar is dropped where any of its poly comes within the poly
+spacing of fixed poly other than its two stems. In the routing model a strap keeps the poly spacing from every
+contact of another column and from every strap of another net. Against a contact on one of its own two columns
+it either overlaps the contact's poly or keeps the spacing from it, so that the two leave no notch. At most one
+strap is drawn between two columns, and only where one of them has no contact of its own, so no poly is drawn
+for nothing. Gates over the diffusion stay straight rectangles; a strap lies off the diffusion, and it is a
+routing candidate, not part of the placement. Below, "strap" alone means a poly strap; the Metal1 pieces that tie
+a held-on pair to its rail are tie straps.
 
 ## Routing
 
@@ -88,8 +105,10 @@ The routing model is built from candidate elements, each with a Boolean per net 
 
 | element | where |
 |---|---|
-| fixed Metal1 | the rails and the tie straps |
+| fixed Metal1 | the rails and the Metal1 tie straps |
 | contact options | as above, each on its own net |
+| gate columns | one per gate column (not a held-on pair's), always there, on its gate net |
+| poly straps | as above, each on its gate net |
 | Metal1 pieces | on the Metal1 tracks between neighbouring vertical lines, and on the vertical lines between neighbouring tracks; the vertical lines are the diffusion slots and the gates |
 | Via1 landings | at each crossing of a Metal1 track and a Metal2 track: the landing alone (0.29 um) and three landings long enough to meet the minimum area alone (0.43 um) |
 | Metal2 | on the 0.48 um tracks from one Metal1 track to another, with line ends on the fine grid carrying the minimum-area extension |
@@ -98,17 +117,26 @@ The routing model is built from candidate elements, each with a Boolean per net 
 A wire is a run of overlapping pieces. The rules between elements are pairwise. Two Metal1 shapes that overlap
 join only where one contains the other's extent in x or y (a clean union), and then carry one net; shapes that
 touch at an edge or corner, or lie closer than the spacing rule (the wide-metal spacing where it applies), are not
-both drawn, whatever their nets. Gate poly of two columns keeps the poly spacing, and Metal2 segments on one
-track keep the Metal2 spacing end to end. Elements that would meet a rail or a strap of another net are removed
-before the model is built.
+both drawn, except that two pieces of one net closer than the spacing may both be drawn where a third piece of the
+net, joined to both, covers the whole space between them. A wire along a track that turns onto a vertical line,
+for example, passes within 0.095 um of that line on its next piece, and the piece between covers that space.
+Before this page's commit (the one after 60a09f9) this exception was missing, so no wire could run more than one piece past a turn, and every
+routing that needed one was missing from the model. Gate poly of two columns keeps the poly spacing, and Metal2 segments on one
+track keep the Metal2 spacing end to end. Metal1 elements that would meet a rail or a tie strap of another net are
+removed before the model is built.
 
-Connectivity has three parts. A used element that is not its net's root touches another of its net, a piece of
-wire (not a landing) touches at least two, so that no wire ends in a stub, and every used element reaches the
-net's root through a unary reach encoding. Its bound is the number of vertical lines plus the number of tracks
-plus four, and at least 16, so a wire across the whole cell fits; a net that needs a longer path is not found,
-which makes the model's unroutable answers answers about the model, not about every layout. The root is the first contact group of the net, or its
-first gate column when it has no diffusion contact. A check whose answer still splits a net into pieces adds a cut
-and is asked again; with the reach encoding in place no cut has been needed.
+Connectivity has two layers. In metal (Metal1, Via1, Metal2 and the contacts), a used element that is not its
+net's root touches another of its net, a piece of wire (not a landing) touches at least two, so that no wire ends
+in a stub, and every used element reaches the net's root through a unary reach encoding. Its bound is the number
+of vertical lines plus the number of tracks plus four, and at least 16, so a wire across the whole cell fits; a
+net that needs a longer path is not found, which makes the model's unroutable answers answers about the model,
+not about every layout. The root is the first contact group of the net, or, for a net of gates only, one drawn
+gate contact that the solver picks. In poly, every gate column (always there) must reach a drawn contact of its
+net through its own contact or through straps, within two steps a column, so no gate is left floating. Poly never
+joins two pieces of metal: a pin whose Metal1 islands met only through a strap would show a router a pin shape
+that is not joined to the rest in metal, and a net whose drains met through poly would carry its current through
+it. A check whose answer still splits a net into pieces in metal adds a cut and is asked again; with the reach
+encoding in place no cut has been needed in the runs of this page.
 
 Minimum area is kept per Metal1 island. Every net holds at least one element that meets the area alone (a strip
 with enough contacts, a wide gate pad, a vertical piece, a long landing), and a landing too short to meet it must
@@ -120,19 +148,26 @@ A hit point is a crossing of a Metal2 track and a Metal1 track where a landing o
 gate pad counts where it contains the whole landing at the crossing) and no Metal2 of the cell lies within one
 Via1 landing on that track. The objective is
 lexicographic: the hit points of the weakest pin, then the total, then fewer Metal2 segments. It is sought by
-plain checks with tightening bounds. The first check at a layout (is there a routing with at least one hit point
-on every pin) must be decided within the check limit, and an undecided one stops the cell, as does an undecided
-placement check. Each improvement after it has its own limit; an
+plain checks with tightening bounds. The routing model is Boolean, so it is solved on z3's SAT core for finite
+domains (`QF_FD`), and each bound is a cardinality constraint (`z3::atleast` on each pin's hit points or on all of
+them, `z3::atmost` on the Metal2 segments) rather than a sum of integers. The placement, whose spans are
+integers, stays on the SMT core. A routing on the SMT core is refused, so a test cannot route on the wrong
+core by mistake. The first check at a layout (is there a routing with at least one hit point
+on every pin) must be decided within the check limit while no layout has routed yet, and an undecided one then
+stops the cell, as does an undecided placement check. Once a routing is in hand, an undecided first check at a
+later layout is counted as undecided at its width in the report and the search goes on, so a cell that has routed
+is never lost to a later layout (before this page's commit it was: the GDMR INV of the benchmark routed at two
+layouts and then stopped on the fourth). Each improvement after the first check has its own limit; an
 improvement left undecided there ends that part of the search with the best routing found, and the report lists
-it under `undecided_steps`, so the figures are those of a routing found, not a proved optimum. This departs from
-the architecture's rule that a spent limit is a failure, on purpose: the routing found is complete and legal, and
-only the claim of optimality is dropped.
+it under `undecided_steps`, so the figures are those of a routing found, not a proved optimum. Both depart from
+the architecture's rule that a spent limit is a failure, on purpose: the routing kept is complete and legal, and
+only the claim that it is the best is dropped.
 
 ## Search and report
 
 Among the layouts that route at the first column count where any does, the narrowest width wins, then the
-better objective. build/beset/CELL.json holds the chosen width, the hit points of each pin, the Metal2 tracks
-used, every check with its status and resource count, and the search: the lower bound in columns and in sites,
+better objective. build/beset/CELL.json holds the chosen width and layout (`chosen_layout`, its stage name), the hit points of each pin, the Metal2 tracks
+used, every check with its status, its core and its resource count, and the search: the lower bound in columns and in sites,
 the limits, and for each width tried the placements and origins tried, whether the placer ran out of placements
 there, whether every origin on the grid was tried, and how many layouts routed, were proved unroutable, or were
 left undecided. A width is proved unroutable only where every placement at every origin was proved so; the
@@ -153,85 +188,117 @@ the names of commit 68f95b0 it fails.
 
 The cell's edges: Metal2 tracks run at x = 0.48 k strictly inside the cell (the tracks on the two edges are the
 router's), Metal1 and poly keep half their spacing from the edge, and the leftmost diffusion slot is at least the
-larger of half the Activ spacing plus the Activ extension and half the poly spacing plus the poly pad from it.
+larger of two distances from it: the poly spacing's half plus the poly pad, and the Activ extension plus the
+largest of half the Activ spacing, the pSD enclosure of PMOS Activ (pSD.c, 0.18 um) less the pSD overhang past
+the edge (0.07 um), and the NWell enclosure (NW.c, 0.31 um) less the NWell overhang (0.24 um). A cell checked
+alone sees its implant end at the overhang; before this page's commit the PMOS diffusion could come 0.175 um
+from the pSD edge at the leftmost origin, which the kit's DRC flags as pSD.c (found on a benchmark cell; neither
+library cell had that origin). The right edge mirrors the left.
 
 | limit | default | option |
 |---|---|---|
-| one check | 100,000,000 (the largest first check in `make`'s builds took 21.6 million) | `--rlimit` |
+| one check | 100,000,000 (the largest first check in `make`'s build took 46.7 million, beset_tgf_inv_1 at 6 sites) | `--rlimit` |
 | one improvement of the objective | 20,000,000 (never above the check limit) | `--step-rlimit` |
 | one cell's whole search | none | `--search-rlimit` |
 
 The limits and `--seed` take whole numbers written in digits; `2e9` or `20M` is refused, not read as 2 or 20.
 
+A resource unit of the SAT core is not one of the SMT core, so the same limits cut the routing search at other
+points than before. We kept the numbers. In the `make all` of 2026-12-23 on the sources committed with this page,
+the first routing checks of the two library cells took at most 46.7 million units (beset_tgf_inv_1, unsat, at
+6 sites) and the planted fault's build at most 19.4 million, so the check limit has about 2.1 times headroom;
+the improvements run into the step limit of 20 million. The benchmark below gives the counts of the larger
+circuits. Setting the limits from those counts, with their headroom written down, belongs to the GDMR budgets
+(`budget:gdmr_solve`).
+
 ## Known limits
 
-Metal1 is the only layer that runs across the cell, and every gate contact sits in the channel, so a stretch of
-the cell offers few horizontal tracks to nets that pass it: y = 1.26 um over NMOS diffusion contacted at its lower
-end, y = 2.10 and 2.52 um over PMOS diffusion contacted at its upper end, y = 2.94 um over PMOS diffusion contacted
-at its lower end, and y = 1.68 um, which every gate contact of another net interrupts. This follows from the rule values above; it
-was not measured. Our XOR2 needs several nets across the middle of the cell and found no routing (below).
+Metal1 is the only layer that runs across the cell, and every gate contact in the channel sits on or near the
+track at y = 1.68 um, so a stretch of the cell offers few horizontal tracks to nets that pass it: y = 1.26 um over
+NMOS diffusion contacted at its lower end, y = 2.10 and 2.52 um over PMOS diffusion contacted at its upper end,
+y = 2.94 um over PMOS diffusion contacted at its lower end, and y = 1.68 um, which every gate contact of another
+net interrupts. A drain-to-drain crossing of the channel in Metal1 is a wall for all of them, so such crossings go
+to Metal2 where they can. This follows from the rule values above; it was not measured.
 
-With beset_guard2_1 the objective's order costs the output hit points: a routing with at least 2 hit points on A
-and B and 9 on Y is unsat at both of its placements and both origins tried at 4 sites (a probe that added those
-floors to the first check of commit dab2340's model), so the weakest pin's 3 hit points come with 3 or 4 on Y.
+With beset_guard2_1 the objective's order costs the output hit points. A routing with at least 2 hit points on A
+and B and 9 on Y is unsat at both of its placements and both origins at 4 sites, and sat at 5 sites (a probe that
+added those floors to the first check of this page's model, with the limit at 1,000,000,000 units). So the
+weakest pin's 3 hit points come with 3 or 4 on Y.
 
-Why our XOR2 finds no routing was probed with a modified build of this generator (not kept): its routing checks
-ran on z3's SAT solver for finite domains (`QF_FD`) instead of `smt`, on the ranked placements, and it could drop
-named rules from the first check. Results:
+### How our XOR2 was made to route
 
-- A transmission-gate XOR2 (inverters for A, for its inverse and for B, and two transmission gates switched by B
-  and its inverse; ten devices) is unsat at every layout tried: four placements at both origins at 8 sites
-  (6 columns, the least) and at 9 sites, four placements at the one origin tried at 10 sites, and the first
-  placement at 11 sites.
-- bench_xor2 is unsat at four placements at both origins at 9 sites, three at 10 sites and two each at 11 and 12
-  sites (one origin each at 10 to 12 sites).
-- At the transmission-gate XOR2's first placement at 8 sites, origin x0 = 480 nm, the first check turns sat when
-  no gate column has to have a contact. Freed for any one column, or for any two of its four inner columns, it
-  stays unsat.
-- bench_xor2 at 9 sites, with one column of each pair of neighbouring columns on one gate net freed of its contact
-  (as a poly strap between them would allow; no strap was drawn), stays unsat at the two placements with such a
-  pair, at both origins.
+Our twelve-transistor XOR2 (bench_xor2) found no routing in the earlier models, and neither did a
+transmission-gate XOR2 or an XOR2 of a NOR2 into an AOI21. Probes with modified builds of this generator (not
+kept) looked for what was short, in this order:
 
-So the gate contacts in the channel are what the XOR2 runs out of. A reason, from the rule values and not
-measured: at the column pitch of 0.48 um, a vertical Metal1 line on a diffusion slot (0.16 um wide) keeps the
-Metal1 spacing (0.18 um) from the narrow pads on the two gates beside it only when both pads are shifted 0.115 um
-away from it; a shifted pad covers the slot on its other side, and two neighbouring pads shifted towards each
-other come 0.09 um apart in x, while the three contact heights put two pads at most 0.045 um apart in y. Metal1
-therefore crosses the channel at most on every other slot, and every crossing fixes the pads beside it; the other
-crossings need Metal2, which lies on the slots only at the origins that put them there. The kit's sg13g2_xor2_1
-(read from the kit's GDS) joins the gates of A and of B with poly, by a run below the NMOS diffusion and by jogs
-in the channel, and needs four gate contacts for its ten devices. The change that follows is in the layout model:
-poly that joins gates of one net, so that fewer columns need a contact in the channel. It departs from the
-architecture's straight gate columns and is not built.
+1. With one gate contact per column in the channel, a transmission-gate XOR2 was unsat at every layout tried
+   from 8 to 11 sites, and turned sat at its first layout at 8 sites only when no gate column needed a contact.
+   That pointed at the contacts in the channel, and the poly straps (Layout options) followed.
+2. With the straps and the SAT core, the NOR2 into AOI21 XOR2 (10 devices, the topology of sg13g2_xor2_1) was
+   still unsat at all four placements at 8 sites. At its fourth placement, origin x0 = 480 nm, the plain
+   feasibility check was repeated with the connectivity of some nets left out. Any two of its five nets routed
+   together, and so did every three but A, B and the NOR2 output, which each join gates across the other two's
+   columns.
+3. A routing of those three was written down from the rule values (B on the track at y = 2.10 um, A on 1.26 um,
+   the NOR2 output on 2.52 um with Metal2 between its drains) and put to the model as assumptions, one literal for
+   each element. The unsat core held two elements of A: the vertical piece at x = 1.755 um from the track at
+   1.26 um up to its gate contact, and the second piece of the track wire beyond it. They lie 0.095 um apart,
+   within the Metal1 spacing, and the rule that two pieces closer than the spacing are never both drawn held even
+   for one net with the first piece covering the space between them. So no wire could run more than one piece
+   past a turn. The exception (Routing) removed that.
+4. After it, the first layout of the twelve-transistor XOR2 at 9 sites stayed unsat at both origins in a plain
+   feasibility check (854 and 903 million units), while the NOR2 into AOI21 XOR2 was sat at its first placement
+   at 8 sites, origin x0 = 480 nm (996 million units, no hit-point floor).
+
+We therefore take the NOR2 into AOI21 circuit as our XOR2 (beset_xor2_aoi in cells/common.sp, bench_xor2_aoi in
+the benchmark). It routes at 8 sites, the kit's width (Benchmark). The twelve-transistor XOR2 stays in the
+benchmark as the circuit it was, and its row says how far it got.
 
 ## Benchmark
 
 `make bench-generator` runs the generator over the circuits listed in tests/cases/generator/bench.toml, one at a
-time, with a check limit of 200,000,000 and a search budget of 2,000,000,000 units, and writes the table to
-build/bench/generator.md. The circuits are built from the blocks in cells/common.sp at the kit's sizes. It is a
-benchmark, not a test: `make test` does not run it.
+time unless `BENCH_JOBS` says otherwise, with a check limit and a search budget of 2,000,000,000 units each, and
+writes the table to build/bench/generator.md. The circuits are built from the blocks in cells/common.sp at the
+kit's sizes. It is a benchmark, not a test: `make test` does not run it. The check limit was 200,000,000 until
+this page's commit; the XOR2's first check at its routed layout took 308 million units, so it was raised.
 
-The table below is from `make bench-generator BENCH_JOBS=4` on this machine (8 cores) on 2026-12-22, run on the
-sources committed along with it (the second commit after 68f95b0). Wall times are with four circuits sharing the
-cores, and a `make all` beside them for part of the run. The kit widths come from the kit's LEF.
+The table below is from `make bench-generator BENCH_JOBS=4 BENCH_RLIMIT=2000000000` on this machine (8 cores) on
+2026-12-23, run on the sources committed along with it (the commit after 60a09f9), except the report's
+`chosen_layout` key and one comment, which were added after it ran and change no check. Wall times are with four
+circuits sharing the cores for most of the run, and a `make all` beside them for its last ten minutes. The kit
+widths come from the kit's LEF. Placement units are the SMT core's and routing units the SAT core's, which are
+not comparable, so they are kept apart.
 
-| circuit | devices | column lower bound | lower-bound sites | width (sites) | kit width (sites) | narrower widths | resource units | largest check | wall time (s) | peak memory (MB) | weakest pin hit points | Metal2 tracks used |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| bench_nand2 | 4 | 2 | 4 | 4 | 4 |  | 621,775,106 | 20,000,000 | 305.0 | 168 | 3 (A) | 1 |
-| bench_and2 | 6 | 3 | 5 | 5 | 5 |  | 349,555,034 | 35,312,576 | 208.6 | 269 | 1 (A) | 1 |
-| bench_nand2_pair | 8 | 4 | 6 | 6 |  |  | 570,449,471 | 40,112,723 | 349.2 | 396 | 1 (A) | 3 |
-| bench_gdmr_inv | 10 | 6 | 8 | undecided: cell bench_gdmr_inv: stage routing/columns=6/placement=2/x0=480/feasible at width 8 sites ended undecided (canceled) with rlimit 200000000 (widest tried 8 sites) |  | 8: 4 layouts of 2 placements: 2 routed, 1 unroutable, 1 undecided, further origins not tried | 604,696,338 | 200,000,000 | 405.1 | 718 |  |  |
-| bench_gdmr_nand2 | 14 | 8 | 10 | undecided: cell bench_gdmr_nand2: stage routing/columns=8/placement=2/x0=255/feasible at width 10 sites ended undecided (canceled) with rlimit 200000000 (widest tried 10 sites) |  | 10: 2 layouts of 2 placements: 1 unroutable, 1 undecided, further origins not tried | 356,596,881 | 200,000,000 | 212.6 | 1166 |  |  |
-| bench_xor2 | 12 | 6 | 8 | undecided: cell bench_xor2: stage routing/columns=8/placement=2/x0=255/feasible at width 10 sites ended undecided (canceled) with rlimit 200000000 (widest tried 10 sites) | 8 | 9: 8 layouts of 4 placements unroutable, further placements and origins not tried; 10: 2 layouts of 2 placements: 1 unroutable, 1 undecided, further origins not tried | 1,017,221,046 | 200,000,000 | 554.9 | 1195 |  |  |
-| bench_gdmr_xor2 | 30 | 17 | 20 | undecided: cell bench_gdmr_xor2: stage placement/columns=17/solution=1 ended undecided (canceled) with rlimit 200000000 (no width tried) |  |  | 200,000,000 | 200,000,000 | 12.5 | 62 |  |  |
+| circuit | devices | column lower bound | lower-bound sites | width (sites) | kit width (sites) | narrower widths | placement units (SMT) | routing units (SAT) | largest routing check | wall time (s) | peak memory (MB) | weakest pin hit points | Metal2 tracks used |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| bench_nand2 | 4 | 2 | 4 | 4 | 4 |  | 30,347 | 393,322,636 | 20,000,000 | 73.8 | 193 | 3 (A) | 1 |
+| bench_and2 | 6 | 3 | 5 | 5 | 5 |  | 91,930 | 299,487,917 | 20,000,000 | 78.8 | 312 | 2 (A) | 1 |
+| bench_nand2_pair | 8 | 4 | 6 | 6 |  |  | 649,510 | 734,032,663 | 101,495,580 | 210.5 | 472 | 2 (Z) | 2 |
+| bench_gdmr_inv | 10 | 6 | 8 | 8 |  |  | 2,290,395 | 2,078,935,204 | 748,245,655 | 1393.9 | 1043 | 2 (A) | 4 |
+| bench_gdmr_nand2 | 14 | 8 | 10 | 10 |  |  | 52,875,461 | 2,129,637,296 | 1,405,942,269 | 1787.4 | 1662 | 1 (B) | 3 |
+| bench_xor2 | 12 | 6 | 8 | undecided: cell bench_xor2: stage routing/columns=7/placement=1/x0=260/feasible at width 9 sites ended undecided (sat.canceled) with rlimit 2000000000 (widest tried 9 sites) | 8 | 9: 1 layout of 1 placement: 1 undecided, further origins not tried | 55,714,030 | 2,000,000,000 | 2,000,000,000 | 899.8 | 917 |  |  |
+| bench_xor2_aoi | 10 | 6 | 8 | 8 | 8 |  | 5,623,515 | 2,048,202,797 | 1,306,243,066 | 812.1 | 805 | 1 (A) | 6 |
+| bench_gdmr_xor2 | 30 | 17 | 20 | undecided: cell bench_gdmr_xor2: stage placement/columns=17/solution=1 ended undecided (canceled) with rlimit 2000000000 (no width tried) |  |  | 2,000,000,000 | 0 |  | 142.6 | 82 |  |  |
 
-The NAND2, the AND2 and the two NAND2 on shared inputs route at their lower bound in sites, so no narrower width
-exists in this placement model; the AND2 is as wide as sg13g2_and2_1. The hit points are those of the routing
-found: for each of these three, some improvements of the objective stayed undecided at the step limit. Our XOR2
-does not route: every layout tried at 9 sites is unroutable in the model, and at 10 sites the second layout left
-its first check undecided, which stops the search (Known limits gives what was probed beyond it). The GDMR INV
-now routes at both origins of its first placement at 8 sites, its lower bound, but the search stops at the fourth
-layout there, whose first check is undecided, so it writes no cell: an undecided first check stops the cell even
-where a routing is in hand. The GDMR NAND2 stops on an undecided first check at 10 sites, and the GDMR XOR2's
-placement check is undecided before any width is tried. These are listed in signoff/pending
-(`generator:xor2_route`, `budget:gdmr_solve`).
+Every circuit of the earlier tables but the twelve-transistor XOR2 and the GDMR XOR2 now routes, each at its
+lower bound in sites: the NAND2 and the AND2 as wide as the kit's cells, the two NAND2 on shared inputs at 6
+sites, the GDMR INV at 8 and the GDMR NAND2 at 10. Our XOR2 (bench_xor2_aoi, Known limits) routes at 8 sites,
+as wide as sg13g2_xor2_1, at its first placement's first origin; the other three layouts that the search budget
+left room for were unsat. Its pins have one hit point each and it uses six Metal2 tracks, because every
+improvement of the objective stayed undecided at the step limit of 20,000,000 units. The hit points of every row
+are those of the routing found, not proved maxima.
+
+The twelve-transistor XOR2 left its first check at 9 sites undecided at 2,000,000,000 units, which spent its
+search budget; at 8 sites the placer finds no placement. The GDMR XOR2, built from two of those, stops on its
+first placement check at 17 columns, undecided at 2,000,000,000 units on the SMT core. A GDMR XOR2 of our new
+XOR2 is not in the table yet.
+
+The GDMR cells are far outside the budgets of 60 s and 1.5 GB (GDMR NAND2) and 5 minutes and 3 GB (GDMR XOR2):
+the GDMR NAND2's first routing took 251 million units and 82 s, one of its later first checks 1.4 billion units
+and 1455 s, and it peaked at 1.66 GB. They are listed in signoff/pending as `budget:gdmr_solve`.
+
+The benchmark cells that route were checked with the kit's KLayout decks outside the benchmark, on the GDS and
+CDL that it wrote: bench_nand2, bench_and2, bench_nand2_pair and bench_xor2_aoi pass DRC (run_drc.py with
+`--no_density`), and bench_and2, bench_nand2_pair and bench_xor2_aoi pass LVS (run_lvs.py). bench_nand2_pair
+has a poly strap above its PMOS diffusion, and bench_xor2_aoi one in the channel. The GDMR cells were not checked
+this way.
