@@ -282,3 +282,40 @@ def test_corner_without_a_supply_fails(capsys):
                            "--limits", str(CASES / "limits_no_vdd.toml")])
     assert status == 1
     assert "a corner lacks or garbles" in capsys.readouterr().err
+
+
+def pin_level(deck, at):
+    """The input pin's level at a time, from the first PWL source of the deck (vin0)."""
+    line = next(text for text in deck.splitlines() if text.startswith("vin0 "))
+    values = [float(word) for word in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+    points = list(zip(values[0::2], values[1::2]))
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= at <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (at - t0) / (t1 - t0)
+    raise AssertionError(f"no level at {at}")
+
+
+@pytest.mark.parametrize("label", ["A_B1", "A_B0"])
+def test_enable_edge_starts_from_a_driven_output(label, pdk_root):
+    # the enable edge comes first with B = 1 (A rising) and second with B = 0 (A falling)
+    stimulus = next(s for s in characterise.stimuli(GUARD) if s.label == label)
+    slew, vdd = 0.0966e-9, 1.2
+    plan = characterise.timeline(stimulus, slew, 1e-9)
+    index = [edge.kind for edge in stimulus.edges].index("enable")
+    edge, start = stimulus.edges[index], plan.starts[index]
+    (up, to_after), (down, back) = plan.drives
+    assert to_after == edge.rising and back != edge.rising
+    (on, off, level), = plan.pulls
+    assert up < down < on < off < start
+    assert level == 1 - edge.after
+    assert start - off == pytest.approx(characterise.PULL_GAP)
+
+    grid = characterise.Grid([slew / 1e-9], [0.001])
+    deck, _, _ = characterise.stimulus_deck(stimulus, ["A", "B", "Y", "VDD", "VSS"], "cell.spice", TT, pdk_root,
+                                            grid, slew / 1e-9, 1e-9)
+    after, before = (vdd, 0.0) if edge.rising else (0.0, vdd)
+    ramp = characterise.ramp_time(slew)
+    assert pin_level(deck, down - 1e-12) == pytest.approx(after)    # driven at the level after the edge
+    assert pin_level(deck, on) == pytest.approx(before)             # back before the pull
+    assert pin_level(deck, start) == pytest.approx(before)
+    assert pin_level(deck, start + ramp) == pytest.approx(after)
