@@ -383,7 +383,7 @@ Findings while building the second generator
        run under another column; between the two stems that a bar joins there is room.
      - major
      - Bars below the NMOS and above the PMOS diffusion are offered for neighbouring columns that both reach
-       there, at the Activ spacing from the diffusion.
+       there, at the GatPoly-to-Activ spacing (Gat.d) from the diffusion.
      - tests/unit/test_layout.cpp::StrapsJoinNeighbouringColumnsOfOneNetOnly.
    * - G29
      - The same review: the notch rule compares whole rectangles, so a pad shifted away from the strap's side,

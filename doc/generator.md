@@ -88,7 +88,7 @@ between them; an empty column of a diffusion break may lie between. The bar is a
 (0.13 um; every device of a cell has one gate length, and the generator refuses a cell otherwise), runs from the
 outer edge of one stem to the outer edge of the other, and is offered at each of the contact heights in the
 channel, and past both diffusion ends where both columns reach there: below the NMOS diffusion with its top at
-the Activ spacing (0.07 um) from it, at y = 0.39 to 0.52 um, and above the PMOS diffusion at y = 3.265 to
+the GatPoly-to-Activ spacing (Gat.d, 0.07 um) from it, at y = 0.39 to 0.52 um, and above the PMOS diffusion at y = 3.265 to
 3.395 um. A bar past the diffusion ends takes nothing from the channel. Where a column holds one row only, its
 stem is carried on to a bar in the channel, as it is to its own contacts. A bar is dropped where any of its poly comes within the poly
 spacing of fixed poly other than its two stems. In the routing model a strap keeps the poly spacing from every
