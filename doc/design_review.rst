@@ -439,6 +439,14 @@ Findings while building the second generator
      - Before an enable edge the pin is first held at its level after the edge, so the output and the stack nodes
        are driven, then returns; the pull follows, and the gap before the edge is 0.2 ns.
      - The arcs check in ``signoff run``; tests/test_char.py for the timeline.
+   * - G36
+     - signoff/pending named neither library cell though both keep improvements of the objective left undecided
+       (beset_guard2_1: min_pin_hits>=4 and total_hits>=11; beset_tgf_inv_1: min_pin_hits>=5 and
+       total_hits>=11), so their hit points stood as if they were the most. Row 22 of the architecture's review
+       asks for such a row.
+     - major
+     - A row per cell, ``objective:CELL``, until every step of its chosen layout is decided.
+     - signoff/pending and the cell reports' ``undecided_steps``.
 
 Findings while building the characteriser
 -----------------------------------------

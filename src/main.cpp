@@ -221,26 +221,26 @@ int main(int argc, char **argv) {
                     Checker rcheck(rctx, opt.solve, opt.cell, Core::Sat);
                     RouteResult r;
                     bool undecided = false;
+                    std::string failure;
                     try {
                         r = route_cell(rctx, rcheck, circuit, L, z, tmpl, sites, stage);
                     } catch (const SolveFailure &e) {
-                        for (const SolveRecord &rec : rcheck.records()) report.solves.push_back(rec);
-                        width_record(report.search, sites).undecided++;
-                        width_record(report.search, sites).origins_tried++;
-                        if (!done) {
-                            for (const SolveRecord &rec : pcheck.records()) report.solves.push_back(rec);
-                            return stop("undecided", e.what(), 3);
-                        }
-                        // with a routing in hand, an undecided layout is counted and the search goes on
-                        std::printf("%s; a routing is in hand, so the search goes on\n", e.what());
                         undecided = true;
+                        failure = e.what();
                     }
                     route_seconds += since(t_route);
-                    if (!undecided) {
-                        for (const SolveRecord &rec : rcheck.records()) report.solves.push_back(rec);
-                        WidthRecord &after = width_record(report.search, sites);
-                        after.origins_tried++;
-                        (r.routed ? after.routed : after.unroutable)++;
+                    for (const SolveRecord &rec : rcheck.records()) report.solves.push_back(rec);
+                    WidthRecord &after = width_record(report.search, sites);
+                    after.origins_tried++;
+                    if (!undecided) (r.routed ? after.routed : after.unroutable)++;
+                    else {
+                        after.undecided++;
+                        if (!done) {
+                            for (const SolveRecord &rec : pcheck.records()) report.solves.push_back(rec);
+                            return stop("undecided", failure, 3);
+                        }
+                        // with a routing in hand, an undecided layout is counted and the search goes on
+                        std::printf("%s; a routing is in hand, so the search goes on\n", failure.c_str());
                     }
                     bool better = r.routed && (!done || better_layout(sites, r.objective, best_sites, best.objective));
                     if (better) {

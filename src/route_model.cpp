@@ -183,7 +183,8 @@ void Model::add_conflicts() {
         const Rect gap = gap_between(k.elems[a].rect, k.elems[b].rect);
         z3::expr_vector bridges(ctx);
         for (int c : adjacent[a])
-            if (std::find(adjacent[b].begin(), adjacent[b].end(), c) != adjacent[b].end() && rect_contains(k.elems[c].rect, gap))
+            if (is_metal1(k.elems[c].kind) && rect_contains(k.elems[c].rect, gap) &&
+                std::find(adjacent[b].begin(), adjacent[b].end(), c) != adjacent[b].end())
                 bridges.push_back(used[c]);
         s.add(!used[a] || !used[b] || (bridges.empty() ? ctx.bool_val(false) : z3::mk_or(bridges)));
     }

@@ -268,15 +268,15 @@ def test_bad_template_fails(run, klayout_python, tmp_path, text, message):
 
 # the generator's command line
 
-def generator_command(pdk_root, out, *extra):
+def generator_command(pdk_root, out, *extra, cell="beset_guard2_1"):
     assert GENERATOR.is_file(), f"no generator at {GENERATOR} (make generator builds it)"
     return [str(part) for part in
             (GENERATOR, "--pdk-root", pdk_root, "--kit", KIT, "--template", "tech/template.toml",
-             "--circuit", "cells/beset_guard2_1.sp", "--cell", "beset_guard2_1", "--out", out, *extra)]
+             "--circuit", f"cells/{cell}.sp", "--cell", cell, "--out", out, *extra)]
 
 
-def generate(run, pdk_root, out, *extra):
-    return run(generator_command(pdk_root, out, *extra))
+def generate(run, pdk_root, out, *extra, cell="beset_guard2_1"):
+    return run(generator_command(pdk_root, out, *extra, cell=cell))
 
 
 def test_determinism(pdk_root, tmp_path):
@@ -305,9 +305,7 @@ def test_tiny_rlimit(run, pdk_root, tmp_path):
 # the report still holds the placement checks of that column count
 def test_search_budget_spent(run, pdk_root, tmp_path):
     out = tmp_path / "out"
-    result = run([GENERATOR, "--pdk-root", pdk_root, "--kit", KIT, "--template", "tech/template.toml",
-                  "--circuit", "cells/beset_tgf_inv_1.sp", "--cell", "beset_tgf_inv_1", "--out", out,
-                  "--search-rlimit", "1"])
+    result = generate(run, pdk_root, out, "--search-rlimit", "1", cell="beset_tgf_inv_1")
     assert result.returncode == 1, result.output
     assert "spent its 1 resource units at width 5 sites (columns=2) without a routing" in result.output
     report = json.loads((out / "beset" / "beset_tgf_inv_1.json").read_text())
@@ -321,9 +319,7 @@ def test_search_budget_spent(run, pdk_root, tmp_path):
 def test_undecided_layout_after_a_routing_keeps_it(run, pdk_root, tmp_path):
     # beset_guard2_1's first placement routes in about 3 million units, its mirror's first checks take about 6
     out = tmp_path / "out"
-    result = run([GENERATOR, "--pdk-root", pdk_root, "--kit", KIT, "--template", "tech/template.toml",
-                  "--circuit", "cells/beset_guard2_1.sp", "--cell", "beset_guard2_1", "--out", out,
-                  "--rlimit", "4500000"])
+    result = generate(run, pdk_root, out, "--rlimit", "4500000")
     assert result.returncode == 0, result.output
     assert "a routing is in hand, so the search goes on" in result.output
     report = json.loads((out / "beset" / "beset_guard2_1.json").read_text())

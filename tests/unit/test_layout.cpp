@@ -116,14 +116,21 @@ DeviceLayout nand2_layout(const Fixture &f, Coord width, Coord x0) {
     return build_devices(f.c, p, width, x0, f.z, f.t);
 }
 
-// VSS | A | Y | A | VSS below; the pair puts VDD | A | Y | A | VDD above, the half an empty column then VDD | A | Y
-DeviceLayout pair_layout(const Fixture &f, Coord width, bool half) {
+// parallel inverters in a row, every source on the left, so that Y and the rails alternate: VSS | A | Y | A | VSS
+// below; an empty name leaves its column of that row empty
+DeviceLayout row_layout(const Fixture &f, Coord width, const std::vector<std::string> &nmos,
+                        const std::vector<std::string> &pmos) {
     Placement p;
-    p.columns = 2;
-    p.nmos_at = {f.device("MN0"), f.device("MN1")};
-    p.pmos_at = half ? std::vector<int>{-1, f.device("MP0")} : std::vector<int>{f.device("MP0"), f.device("MP1")};
-    p.flip.assign(f.c.devices.size(), false);  // every source on the left
+    p.columns = static_cast<int>(nmos.size());
+    for (const std::string &name : nmos) p.nmos_at.push_back(name.empty() ? -1 : f.device(name));
+    for (const std::string &name : pmos) p.pmos_at.push_back(name.empty() ? -1 : f.device(name));
+    p.flip.assign(f.c.devices.size(), false);
     return build_devices(f.c, p, width, f.t.m2_pitch, f.z, f.t);
+}
+
+// the pair puts VDD | A | Y | A | VDD above, the half an empty column then VDD | A | Y
+DeviceLayout pair_layout(const Fixture &f, Coord width, bool half) {
+    return row_layout(f, width, {"MN0", "MN1"}, half ? std::vector<std::string>{"", "MP0"} : std::vector<std::string>{"MP0", "MP1"});
 }
 
 std::map<int, std::vector<const StripOption *>> groups(const DeviceLayout &L) {
@@ -594,13 +601,8 @@ TEST(Routing, PolyJoinsNoMetal) {
 // would meet only through the poly of the middle column, so the model has no such routing.
 TEST(Routing, TwoContactsJoinedOnlyThroughPolyAreNoRouting) {
     Fixture f(inverter_triple, "inv_triple");
-    Placement p;
-    p.columns = 3;
-    p.nmos_at = {f.device("MN0"), f.device("MN1"), f.device("MN2")};
-    p.pmos_at = {f.device("MP0"), f.device("MP1"), f.device("MP2")};
-    p.flip.assign(f.c.devices.size(), false);  // Y and the rails alternate: VSS | A | Y | A | VSS | A | Y
     const Coord width = 5 * f.t.site_width;
-    DeviceLayout L = build_devices(f.c, p, width, f.t.m2_pitch, f.z, f.t);
+    DeviceLayout L = row_layout(f, width, {"MN0", "MN1", "MN2"}, {"MP0", "MP1", "MP2"});
 
     for (bool pin_alone : {true, false}) {
         routing::Candidates k = routing::build_candidates(f.c, L, f.z, f.t);
