@@ -167,6 +167,8 @@ test:
 	@$(STAGE); failed=""; \
 	stage build $(MAKE) --no-print-directory -k all || failed="$$failed build"; \
 	stage unit $(MAKE) --no-print-directory unit || failed="$$failed unit"; \
+	stage objective $(PYTHON) tools/check_objective_rows.py --pending signoff/pending --reports build/beset $(CELLS) \
+		|| failed="$$failed objective"; \
 	stage signoff $(MAKE) --no-print-directory signoff || failed="$$failed signoff"; \
 	echo; echo "Open items (signoff/pending):"; \
 	cat signoff/pending || failed="$$failed pending"; \

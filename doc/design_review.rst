@@ -120,7 +120,8 @@ Row 21 is the review's finding on the first generator, run at review on circuits
 G14 and G15 came from the benchmark and from probes while the second generator was built. Rows
 G1 to G13 come from one review of the second generator's design (doc/generator.md) against the architecture and
 the kit's rule values, by a reviewer who saw only those. Where the design already did what a finding asks, the
-row says which part of the document was unclear and how it now reads.
+row says which part of the document was unclear and how it now reads. Rows G16 onwards came from building the
+later changes and from probes of them; G39 came from reading the code.
 
 .. list-table::
    :header-rows: 1
@@ -199,8 +200,10 @@ row says which part of the document was unclear and how it now reads.
      - major
      - The first check at a layout asks for a hit point on every pin and must be decided; only later
        improvements may stay undecided, and they are listed in the report's ``undecided_steps``. An undecided
-       placement check now stops the cell with a report (exit 3). The document states the exit codes.
-     - The report of every cell; beset_guard2_1 lists two undecided improvements.
+       placement check now stops the cell with a report (exit 3). The document states the exit codes. A cell
+       with an undecided improvement needs an ``objective:CELL`` row in signoff/pending (G36).
+     - The report of every cell and the ``objective`` stage of ``make test`` (G36). Neither library cell lists
+       an undecided improvement since G37.
    * - G9
      - The architecture's budgets (GDMR NAND2 in 60 s and 1.5 GB, GDMR XOR2 in 5 minutes and 3 GB, parallel
        solves bounded by memory) are not enforced, and the default limits were not measured on the largest
@@ -445,8 +448,42 @@ Findings while building the second generator
        total_hits>=11), so their hit points stood as if they were the most. Row 22 of the architecture's review
        asks for such a row.
      - major
-     - A row per cell, ``objective:CELL``, until every step of its chosen layout is decided.
-     - signoff/pending and the cell reports' ``undecided_steps``.
+     - A row per cell, ``objective:CELL``, until every step of its chosen layout is decided. No check tied the
+       rows to the reports until the ``objective`` stage of ``make test`` (tools/check_objective_rows.py), which
+       fails where a report lists a step that no row names, where a row is left for a cell with none, and on a
+       missing or unreadable report. Both rows went when G37 decided every step.
+     - tests/test_objective_rows.py and the ``objective`` stage of ``make test``.
+   * - G37
+     - The reach encoding's bound was one number for every element of a net (18 steps for beset_guard2_1), with a
+       variable at every step, and the proofs that an objective step could not be met took most of each build.
+       beset_guard2_1 took 67 s and beset_tgf_inv_1 61 s, both over the architecture's 60 s for a cell, and each
+       left two steps undecided at the step limit of 20,000,000 units.
+     - major
+     - Each element's reach runs from its fewest steps from any possible root to its most plus a detour of 4,
+       chosen by probes on the first layout of both cells (doc/generator.md, Routing). The step limit equals
+       the check limit, 100,000,000. Both cells now decide every step, beset_guard2_1 in 23.7 s (A 3, B 3, Y 5)
+       and beset_tgf_inv_1 in 10.5 s (A 4, Y 6), and every benchmark circuit that routed keeps its width.
+     - ReachBands and BandedReach in tests/unit/test_route.cpp, the ``objective`` stage of ``make test``, and
+       the cells' reports.
+   * - G38
+     - The detour bound takes routings out of the model. Two gate pads of three inverters joined round the
+       output need a detour of 7 and are refused at 4. With beset_guard2_1, Y >= 9 with A and B >= 2 is now
+       unsat at the four placements tried at 5 sites, where the previous model found it sat. The
+       twelve-transistor XOR2 is unroutable in this model at every layout tried from 9 to 12 sites, which may
+       be the bound's doing.
+     - minor
+     - None yet: a larger detour costs more than the cell budget allows (64.7 s for beset_guard2_1 at 6). The
+       bound is an option (``--detour``), and doc/generator.md states what it takes out.
+     - Routing.TheDefaultDetourRefusesALongWayRound in tests/unit/test_layout.cpp, and
+       ``generator:guard2_hit_points`` in signoff/pending.
+   * - G39
+     - A connectivity cut spared a net's first piece found, not the piece that holds the net's root, so a stray
+       piece that came first would have put the cut on the piece joined to the root, which a connected routing
+       breaks. Found by reading the code; the reach encoding lets no split net through, so no run reached it.
+     - minor
+     - Every piece that does not hold the root gets the cut.
+     - No test: the cut is reached only when the reach encoding lets a split net through, and no run has
+       shown one.
 
 Findings while building the characteriser
 -----------------------------------------

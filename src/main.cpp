@@ -36,7 +36,8 @@ void usage() {
     std::fprintf(stderr,
                  "usage: beset --circuit cells/CELL.sp --cell CELL [--pdk-root DIR] [--kit ihp-sg13g2]\n"
                  "             [--template tech/template.toml] [--rule-supplement tech/rules_supplement.toml]\n"
-                 "             [--out build] [--seed N] [--rlimit N] [--step-rlimit N] [--search-rlimit N]\n");
+                 "             [--out build] [--seed N] [--rlimit N] [--step-rlimit N] [--search-rlimit N]\n"
+                 "             [--detour N]\n");
 }
 
 Options parse(int argc, char **argv) {
@@ -70,6 +71,11 @@ Options parse(int argc, char **argv) {
         else if (a == "--rlimit") o.solve.rlimit = count();
         else if (a == "--step-rlimit") o.solve.step_rlimit = count();
         else if (a == "--search-rlimit") o.solve.search_rlimit = count();
+        else if (a == "--detour") {
+            unsigned long long steps = count();
+            if (steps > 64) throw std::runtime_error("option --detour takes a number of steps up to 64");
+            o.solve.detour = static_cast<int>(steps);
+        }
         else throw std::runtime_error("unknown option " + a);
     }
     if (o.circuit.empty() || o.cell.empty()) throw std::runtime_error("--circuit and --cell are required");
@@ -155,6 +161,7 @@ int main(int argc, char **argv) {
         report.search.rlimit_per_check = opt.solve.rlimit;
         report.search.step_rlimit = opt.solve.step_rlimit;
         report.search.search_rlimit = opt.solve.search_rlimit;
+        report.search.detour = opt.solve.detour;
 
         // a report is written however the search ends
         auto stop = [&](const std::string &outcome, const std::string &message, int status) {

@@ -40,6 +40,7 @@ std::string report_json(const CellReport &r) {
                    {"rlimit_per_check", r.search.rlimit_per_check},
                    {"step_rlimit", r.search.step_rlimit},
                    {"search_rlimit", r.search.search_rlimit},
+                   {"detour", r.search.detour},
                    {"widths", widths}};
 
     json doc = {{"cell", r.cell},

@@ -32,6 +32,7 @@ struct WidthRecord {
 struct SearchRecord {
     int lower_bound_columns = 0, lower_bound_sites = 0;
     unsigned long long rlimit_per_check = 0, step_rlimit = 0, search_rlimit = 0;
+    int detour = 0;
     std::vector<WidthRecord> widths;  // ascending
 };
 

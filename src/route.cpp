@@ -16,6 +16,7 @@ RouteResult route_cell(z3::context &ctx, Checker &checker, const Circuit &c, con
                 k.nets.size());
 
     routing::Model m(ctx, checker.solver(), k, L, z, t.m1_tracks, stage);
+    m.detour = checker.settings().detour;
     if (!m.add_choices()) return RouteResult{};
     m.add_conflicts();
     m.add_connectivity();

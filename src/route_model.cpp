@@ -214,19 +214,20 @@ void Model::add_conflicts() {
 
 // Connectivity has two layers. In metal (Metal1, Via1, Metal2 and the contacts) every used element is joined to
 // its net's root: the first contact group of the net, or, for a net of gates only, one drawn gate contact that
-// the solver picks. In poly every gate column reaches a drawn contact of its net, through its own contact or
-// through straps. Poly never joins two pieces of metal, so a pin's Metal1 is one piece in metal and vias.
+// the solver picks. The way there may be at most the detour longer than the longest of its shortest ways through
+// the candidates from the elements that may be the root, which keeps the encoding small. In poly every gate
+// column reaches a drawn contact of its net, through its own contact or through straps. Poly never joins two
+// pieces of metal, so a pin's Metal1 is one piece in metal and vias.
 void Model::add_connectivity() {
     const size_t E = k.elems.size();
     const int N = static_cast<int>(k.nets.size());
     auto is_poly = [&](size_t e) { return k.elems[e].kind == Kind::Column || k.elems[e].kind == Kind::Poly; };
 
-    std::vector<int> root_group(N, -1);
+    root_group.assign(N, -1);
     for (const StripOption &o : L.strips) {
         int n = k.net_index(o.net);
         if (n >= 0 && root_group[n] < 0) root_group[n] = o.group;
     }
-    std::map<int, z3::expr> picked;  // gate contact -> picked as its net's root
     for (int n = 0; n < N; ++n) {
         if (root_group[n] >= 0) continue;
         z3::expr_vector picks(ctx);
@@ -240,13 +241,6 @@ void Model::add_connectivity() {
         if (picks.empty()) s.add(ctx.bool_val(false));
         else s.add(z3::atmost(picks, 1) && z3::atleast(picks, 1));
     }
-    auto root_of = [&](size_t e, int n) {
-        const Element &el = k.elems[e];
-        if (el.kind == Kind::Strip && L.strips[el.option].group == root_group[n]) return u[e][n];
-        auto it = picked.find(static_cast<int>(e));
-        return it == picked.end() ? ctx.bool_val(false) : it->second;
-    };
-
     // locally: a used metal element that is no root touches another of its net
     for (size_t e = 0; e < E; ++e) {
         if (k.elems[e].kind == Kind::Fixed || is_poly(e)) continue;
@@ -263,8 +257,7 @@ void Model::add_connectivity() {
         }
     }
 
-    // In full: reach says that e is joined to a root within so many steps. A wire across the cell takes a piece
-    // per vertical line and per track, so the bound grows with the cell.
+    // In poly, reach says that e is joined to a drawn contact within so many steps.
     auto reach = [&](int n, const std::vector<int> &members, const std::vector<std::vector<int>> &links,
                      const std::function<z3::expr(int)> &root, int depth, const std::string &name) {
         std::vector<z3::expr> prev;
@@ -287,7 +280,7 @@ void Model::add_connectivity() {
         }
         return prev;
     };
-    const int depth = std::max(16, static_cast<int>(k.vertical_x.size()) + tracks + 4);
+
     for (int n = 0; n < N; ++n) {
         std::vector<int> metal, poly;
         int columns = 0;
@@ -297,8 +290,12 @@ void Model::add_connectivity() {
             if (!is_poly(e)) metal.push_back(static_cast<int>(e));
             columns += k.elems[e].kind == Kind::Column;
         }
-        std::vector<z3::expr> joined = reach(n, metal, adjacent, [&](int e) { return root_of(e, n); }, depth, "route_r");
-        for (size_t i = 0; i < metal.size(); ++i) s.add(z3::implies(u[metal[i]][n], joined[i]));
+        std::vector<z3::expr> used_here, roots;
+        for (int e : metal) {
+            used_here.push_back(u[e][n]);
+            roots.push_back(root_of(e, n));
+        }
+        add_banded_reach(ctx, s, metal, adjacent, used_here, roots, detour, "route_r" + std::to_string(n));
 
         // every column, always there, reaches a drawn contact of its net; two steps a column are enough
         std::vector<z3::expr> gated = reach(
@@ -308,6 +305,82 @@ void Model::add_connectivity() {
         for (size_t i = 0; i < poly.size(); ++i)
             if (k.elems[poly[i]].kind == Kind::Column) s.add(gated[i]);
     }
+}
+
+std::vector<Band> reach_bands(const std::vector<int> &members, const std::vector<std::vector<int>> &links,
+                              const std::vector<bool> &may_be_root) {
+    const int M = static_cast<int>(members.size());
+    std::map<int, int> index;
+    for (int i = 0; i < M; ++i) index[members[i]] = i;
+    std::vector<Band> bands(M);
+    for (int root = 0; root < M; ++root) {
+        if (!may_be_root[root]) continue;
+        std::vector<int> steps(M, -1), queue{root};
+        steps[root] = 0;
+        for (size_t q = 0; q < queue.size(); ++q) {
+            int i = queue[q];
+            for (int f : links[members[i]]) {
+                auto it = index.find(f);
+                if (it == index.end() || steps[it->second] >= 0) continue;
+                steps[it->second] = steps[i] + 1;
+                queue.push_back(it->second);
+            }
+        }
+        for (int i = 0; i < M; ++i) {
+            if (steps[i] < 0) continue;
+            bands[i].lo = bands[i].lo < 0 ? steps[i] : std::min(bands[i].lo, steps[i]);
+            bands[i].hi = std::max(bands[i].hi, steps[i]);
+        }
+    }
+    return bands;
+}
+
+void add_banded_reach(z3::context &ctx, z3::solver &s, const std::vector<int> &members,
+                      const std::vector<std::vector<int>> &links, const std::vector<z3::expr> &used,
+                      const std::vector<z3::expr> &root, int detour, const std::string &name) {
+    const int M = static_cast<int>(members.size());
+    std::vector<bool> may_be_root(M);
+    for (int i = 0; i < M; ++i) may_be_root[i] = !root[i].is_false();
+    std::vector<Band> bands = reach_bands(members, links, may_be_root);
+    std::map<int, int> index;
+    for (int i = 0; i < M; ++i) index[members[i]] = i;
+
+    // Neighbours lie at most one step apart from any root, so a member's variables run from its band's lo to
+    // its hi plus the detour, and a neighbour never asks for one beyond that.
+    std::vector<std::map<int, z3::expr>> reached(M);
+    auto at = [&](int i, int step) {
+        if (bands[i].lo < 0 || step < bands[i].lo) return ctx.bool_val(false);
+        return reached[i].at(step);
+    };
+    int top = 0;
+    for (const Band &b : bands) top = std::max(top, b.hi + detour);
+    for (int step = 0; step <= top; ++step) {
+        for (int i = 0; i < M; ++i) {
+            if (bands[i].lo < 0 || step < bands[i].lo || step > bands[i].hi + detour) continue;
+            if (step == 0) {
+                reached[i].emplace(0, root[i]);
+                continue;
+            }
+            z3::expr r = ctx.bool_const((name + "_" + std::to_string(members[i]) + "_" + std::to_string(step)).c_str());
+            z3::expr_vector from(ctx);
+            from.push_back(at(i, step - 1));
+            for (int f : links[members[i]]) {
+                auto it = index.find(f);
+                if (it != index.end()) from.push_back(at(it->second, step - 1));
+            }
+            s.add(z3::implies(r, used[i] && z3::mk_or(from)));
+            reached[i].emplace(step, r);
+        }
+    }
+    for (int i = 0; i < M; ++i)
+        s.add(z3::implies(used[i], bands[i].lo < 0 ? ctx.bool_val(false) : at(i, bands[i].hi + detour)));
+}
+
+z3::expr Model::root_of(size_t e, int n) const {
+    const Element &el = k.elems[e];
+    if (el.kind == Kind::Strip && L.strips[el.option].group == root_group[n]) return u[e][n];
+    auto it = picked.find(static_cast<int>(e));
+    return it == picked.end() ? ctx.bool_val(false) : it->second;
 }
 
 void Model::add_area() {

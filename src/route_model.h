@@ -87,7 +87,26 @@ class Model {
     std::vector<z3::expr> used;
     std::vector<std::vector<int>> adjacent;       // joined in metal: Metal1, Via1, Metal2 and the contacts
     std::vector<std::vector<int>> poly_adjacent;  // joined in poly: a contact or a strap to its column
+    int detour = SolveSettings{}.detour;
+    std::vector<int> root_group;                  // net -> the contact group holding its root, or -1
+    std::map<int, z3::expr> picked;               // gate contact -> picked as its net's root
+    z3::expr root_of(size_t e, int n) const;      // e is its net's root (false where it never can be)
 };
+
+// Steps from a net's root to each member through the candidates: the least and the greatest over the members
+// that may be the root, or -1 and -1 where no such member reaches it. links hold element ids; members outside the
+// list are not crossed.
+struct Band {
+    int lo = -1, hi = -1;
+};
+std::vector<Band> reach_bands(const std::vector<int> &members, const std::vector<std::vector<int>> &links,
+                              const std::vector<bool> &may_be_root);
+
+// Every used member is joined to a root through used members, reached within the detour beyond its band's hi;
+// used and root are given per member, and a root that is false never is one.
+void add_banded_reach(z3::context &ctx, z3::solver &s, const std::vector<int> &members,
+                      const std::vector<std::vector<int>> &links, const std::vector<z3::expr> &used,
+                      const std::vector<z3::expr> &root, int detour, const std::string &name);
 
 // The objective and the search (route_search.cpp): hit points, the lexicographic search with its connectivity
 // cuts, and the shapes of the best solution.

@@ -71,9 +71,10 @@ struct Objective {
     }
 };
 
-// Each solution is split into its pieces, and every piece of a net but the first gets a cut (a wire must leave
-// it, or it must go); a net in several pieces makes each a proper part, so every cut holds for a connected
-// routing. The reach encoding makes every answer connected already, so a cut here means a fault in that encoding.
+// Each solution is split into its pieces, and every piece of a net that does not hold the net's root gets a cut
+// (a wire must leave it, or it must go). A connected routing joins such a piece to the root outside it, so every
+// cut holds for it. The reach encoding makes every answer connected already, so a cut here means a fault in that
+// encoding.
 class ConnectedCheck {
   public:
     ConnectedCheck(Model &m, Checker &checker, const Circuit &c, int width_sites)
@@ -138,7 +139,10 @@ class ConnectedCheck {
                 ++pieces;
             }
             if (members.size() <= 1) continue;
-            for (size_t i = 1; i < members.size(); ++i) {
+            for (size_t i = 0; i < members.size(); ++i) {
+                bool rooted = false;
+                for (int e : members[i]) rooted = rooted || model.eval(m_.root_of(e, n), true).is_true();
+                if (rooted) continue;
                 std::set<int> inside(members[i].begin(), members[i].end());
                 z3::expr_vector cut(m_.ctx);
                 for (int e : members[i]) {

@@ -17,9 +17,10 @@ struct SolveFailure : std::runtime_error {
 
 struct SolveSettings {
     unsigned seed = 1;
-    unsigned long long rlimit = 100000000;      // resource units for one check
-    unsigned long long step_rlimit = 20000000;  // for one improvement of the routing objective
-    unsigned long long search_rlimit = 0;       // for the whole search of one cell; 0 for no bound
+    unsigned long long rlimit = 100000000;       // resource units for one check
+    unsigned long long step_rlimit = 100000000;  // for one improvement of the routing objective
+    unsigned long long search_rlimit = 0;        // for the whole search of one cell; 0 for no bound
+    int detour = 4;  // routing: steps a piece may lie beyond its shortest way to its net's root
 };
 
 // The z3 core that a model is solved on: the SMT core for the placement, whose spans are integers, and the SAT

@@ -317,9 +317,10 @@ def test_search_budget_spent(run, pdk_root, tmp_path):
 
 
 def test_undecided_layout_after_a_routing_keeps_it(run, pdk_root, tmp_path):
-    # beset_guard2_1's first placement routes in about 3 million units, its mirror's first checks take about 6
+    # beset_guard2_1's first layout routes in 1.57 million units, and the first check of its second (the same
+    # placement at x0 = 480 nm) takes 1.70 million
     out = tmp_path / "out"
-    result = generate(run, pdk_root, out, "--rlimit", "4500000")
+    result = generate(run, pdk_root, out, "--rlimit", "1640000")
     assert result.returncode == 0, result.output
     assert "a routing is in hand, so the search goes on" in result.output
     report = json.loads((out / "beset" / "beset_guard2_1.json").read_text())
@@ -331,7 +332,8 @@ def test_undecided_layout_after_a_routing_keeps_it(run, pdk_root, tmp_path):
 
 @pytest.mark.parametrize("option, text", [
     ("--search-rlimit", "2e9"), ("--rlimit", "20M"), ("--step-rlimit", ""), ("--seed", "-1"),
-    ("--seed", "4294967296"), ("--rlimit", "99999999999999999999"),
+    ("--seed", "4294967296"), ("--rlimit", "99999999999999999999"), ("--detour", "65"), ("--detour", "4x"),
+    ("--detour", "-1"),
 ])
 def test_garbled_counts_fail(run, pdk_root, tmp_path, option, text):
     result = generate(run, pdk_root, tmp_path / "out", option, text)

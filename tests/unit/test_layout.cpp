@@ -599,40 +599,57 @@ TEST(Routing, PolyJoinsNoMetal) {
 
 // Contacts on the outer two of three strapped columns, with no metal of their net beside them: the two pads
 // would meet only through the poly of the middle column, so the model has no such routing.
+namespace {
+z3::check_result outer_pads(Fixture &f, const DeviceLayout &L, bool pin_alone, int detour) {
+    routing::Candidates k = routing::build_candidates(f.c, L, f.z, f.t);
+    z3::context ctx;
+    SolveSettings settings;
+    Checker checker(ctx, settings, f.c.name, Core::Sat);
+    routing::Model m(ctx, checker.solver(), k, L, f.z, f.t.m1_tracks, "test");
+    m.detour = detour;
+    EXPECT_TRUE(m.add_choices());
+    m.add_conflicts();
+    m.add_connectivity();
+    m.add_area();
+    const int a = k.net_index("A");
+    std::set<int> padded;
+    for (size_t e = 0; e < k.elems.size(); ++e) {
+        const routing::Element &el = k.elems[e];
+        if (el.kind == routing::Kind::Gate) {
+            const GateOption &o = L.gate_options[el.option];
+            if (o.wide && o.column != 1 && !padded.count(o.column) && o.xc == L.slot_x[2 * o.column + 1]) {
+                checker.solver().add(m.used[e]);
+                padded.insert(o.column);
+            }
+        }
+        bool metal = el.kind == routing::Kind::Bar || el.kind == routing::Kind::Vertical ||
+                     el.kind == routing::Kind::Metal2 || el.kind == routing::Kind::Via;
+        if (pin_alone && metal && k.allowed[e][a]) checker.solver().add(!m.u[e][a]);
+    }
+    EXPECT_EQ(padded.size(), 2u);
+    return checker.check(pin_alone ? "alone" : "joined", 5);
+}
+}  // namespace
+
 TEST(Routing, TwoContactsJoinedOnlyThroughPolyAreNoRouting) {
     Fixture f(inverter_triple, "inv_triple");
     const Coord width = 5 * f.t.site_width;
     DeviceLayout L = row_layout(f, width, {"MN0", "MN1", "MN2"}, {"MP0", "MP1", "MP2"});
+    EXPECT_EQ(outer_pads(f, L, true, 7), z3::unsat);
+    // with metal allowed between them the two pads route, so the unsat answer above is about the join
+    EXPECT_EQ(outer_pads(f, L, false, 7), z3::sat);
+}
 
-    for (bool pin_alone : {true, false}) {
-        routing::Candidates k = routing::build_candidates(f.c, L, f.z, f.t);
-        z3::context ctx;
-        SolveSettings settings;
-        Checker checker(ctx, settings, f.c.name, Core::Sat);
-        routing::Model m(ctx, checker.solver(), k, L, f.z, f.t.m1_tracks, "test");
-        ASSERT_TRUE(m.add_choices());
-        m.add_conflicts();
-        m.add_connectivity();
-        m.add_area();
-        const int a = k.net_index("A");
-        std::set<int> padded;
-        for (size_t e = 0; e < k.elems.size(); ++e) {
-            const routing::Element &el = k.elems[e];
-            if (el.kind == routing::Kind::Gate) {
-                const GateOption &o = L.gate_options[el.option];
-                if (o.wide && o.column != 1 && !padded.count(o.column) && o.xc == L.slot_x[2 * o.column + 1]) {
-                    checker.solver().add(m.used[e]);
-                    padded.insert(o.column);
-                }
-            }
-            bool metal = el.kind == routing::Kind::Bar || el.kind == routing::Kind::Vertical ||
-                         el.kind == routing::Kind::Metal2 || el.kind == routing::Kind::Via;
-            if (pin_alone && metal && k.allowed[e][a]) checker.solver().add(!m.u[e][a]);
-        }
-        ASSERT_EQ(padded.size(), 2u);
-        // with metal allowed between them the two pads route, so the unsat answer above is about the join
-        EXPECT_EQ(checker.check(pin_alone ? "alone" : "joined", 5), pin_alone ? z3::unsat : z3::sat);
-    }
+// The cost of the detour bound: the metal between the two pads takes a way round the output that is seven steps
+// longer than the shortest way through the candidates, so the default bound of 4 refuses that routing.
+TEST(Routing, TheDefaultDetourRefusesALongWayRound) {
+    Fixture f(inverter_triple, "inv_triple");
+    const Coord width = 5 * f.t.site_width;
+    DeviceLayout L = row_layout(f, width, {"MN0", "MN1", "MN2"}, {"MP0", "MP1", "MP2"});
+    EXPECT_EQ(SolveSettings{}.detour, 4);
+    EXPECT_EQ(outer_pads(f, L, false, 4), z3::unsat);
+    EXPECT_EQ(outer_pads(f, L, false, 6), z3::unsat);
+    EXPECT_EQ(outer_pads(f, L, false, 7), z3::sat);
 }
 
 TEST(Routing, MetalPiecesCountsTwoIslandsAsTwo) {

@@ -1,5 +1,7 @@
 // The routing objective's order: the weakest pin's hit points first, then the total, then fewer Metal2 segments;
 // and the space between two Metal1 pieces of one net.
+#include <algorithm>
+
 #include <gtest/gtest.h>
 
 #include "route.h"
@@ -69,4 +71,82 @@ TEST(GapBetween, CornerBoxWhereApartBothWays) {
     const Rect a{0, 0, 100, 100}, b{150, 160, 300, 300};
     EXPECT_TRUE(routing::gap_between(a, b) == (Rect{100, 100, 150, 160}));
     EXPECT_TRUE(routing::gap_between(b, a) == (Rect{100, 100, 150, 160}));
+}
+
+namespace {
+// links of a small graph given as edges between element ids
+std::vector<std::vector<int>> graph(int elements, const std::vector<std::pair<int, int>> &edges) {
+    std::vector<std::vector<int>> links(elements);
+    for (auto [a, b] : edges) {
+        links[a].push_back(b);
+        links[b].push_back(a);
+    }
+    return links;
+}
+}  // namespace
+
+// Two roots at unequal distances from a member: lo is the nearer, hi the farther, whichever root comes first.
+TEST(ReachBands, LeastAndGreatestStepsOverTheRootsInBothOrders) {
+    const auto links = graph(5, {{0, 1}, {1, 2}, {2, 3}, {3, 4}});
+    for (bool reversed : {false, true}) {
+        std::vector<int> members{0, 1, 2, 3, 4};
+        if (reversed) std::reverse(members.begin(), members.end());
+        std::vector<bool> root(5, false);
+        root[reversed ? 4 : 0] = true;  // element 0
+        root[reversed ? 3 : 1] = true;  // element 1
+        const std::vector<routing::Band> bands = routing::reach_bands(members, links, root);
+        const routing::Band &of4 = bands[reversed ? 0 : 4];
+        EXPECT_EQ(of4.lo, 3);
+        EXPECT_EQ(of4.hi, 4);
+        const routing::Band &of0 = bands[reversed ? 4 : 0];
+        EXPECT_EQ(of0.lo, 0);
+        EXPECT_EQ(of0.hi, 1);
+    }
+}
+
+// A member that no root reaches, and one reached only across an element outside the members, have no band.
+TEST(ReachBands, NoBandWithoutAWayThroughTheMembers) {
+    const auto links = graph(5, {{0, 1}, {1, 2}, {3, 4}});
+    const std::vector<routing::Band> bands = routing::reach_bands({0, 2, 3, 4}, links, {true, false, false, false});
+    EXPECT_EQ(bands[0].lo, 0);
+    for (int i : {1, 2, 3}) {
+        EXPECT_EQ(bands[i].lo, -1);
+        EXPECT_EQ(bands[i].hi, -1);
+    }
+}
+
+// A target two steps from the root on the short way and four on the long one. With the short way closed, the
+// target is reached at detour 2 and not at detour 1, one step short.
+TEST(BandedReach, TheDetourBoundsTheWayJustPastItsLimit) {
+    // 0 root, 1 the short way, 2 3 4 the long way, 5 the target
+    const auto links = graph(6, {{0, 1}, {1, 5}, {0, 2}, {2, 3}, {3, 4}, {4, 5}});
+    for (int detour : {1, 2}) {
+        z3::context ctx;
+        z3::solver s(ctx);
+        std::vector<int> members{0, 1, 2, 3, 4, 5};
+        std::vector<z3::expr> used, root;
+        for (int e : members) {
+            used.push_back(ctx.bool_const(("used" + std::to_string(e)).c_str()));
+            root.push_back(e == 0 ? used.back() : ctx.bool_val(false));
+        }
+        routing::add_banded_reach(ctx, s, members, links, used, root, detour, "r");
+        s.add(used[0] && !used[1] && used[5]);
+        EXPECT_EQ(s.check(), detour == 2 ? z3::sat : z3::unsat) << "detour " << detour;
+    }
+}
+
+// A used member with no way to a root is never reached, and a member off the way may stay unused.
+TEST(BandedReach, AMemberWithoutAWayMustStayUnused) {
+    const auto links = graph(3, {{0, 1}});
+    z3::context ctx;
+    z3::solver s(ctx);
+    std::vector<z3::expr> used{ctx.bool_const("u0"), ctx.bool_const("u1"), ctx.bool_const("u2")};
+    std::vector<z3::expr> root{used[0], ctx.bool_val(false), ctx.bool_val(false)};
+    routing::add_banded_reach(ctx, s, {0, 1, 2}, links, used, root, 4, "r");
+    s.push();
+    s.add(used[2]);
+    EXPECT_EQ(s.check(), z3::unsat);
+    s.pop();
+    s.add(used[0] && used[1] && !used[2]);
+    EXPECT_EQ(s.check(), z3::sat);
 }

@@ -19,14 +19,15 @@ KLayout, Magic, Netgen and ngspice must be on the PATH, and so must `signoff`, t
 
 ```sh
 make          # build, extract and characterise every cell listed in cells/LIST into build/
-make test     # unit tests, then signoff run signoff/beset.toml, then the open items in signoff/pending
+make test     # unit tests, the objective rows check, signoff run signoff/beset.toml, then signoff/pending
 make views    # copy the built CDL, LEF, Liberty and Verilog views into views/
 make bench-generator  # the generator's benchmark on tests/cases/generator (not part of make test)
 ```
 
 `make` builds the generator and the virtual environment first where needed. Cells are built one by one, so
-`make -k -j$(nproc)` carries on past a cell that fails to solve. CI runs `.ci/run`, which installs the packages
-and then calls `make test`.
+`make -k -j$(nproc)` carries on past a cell that fails to solve. A cell whose report lists an objective step that
+the generator left undecided must have a row `objective:CELL` in signoff/pending naming it, and `make test` fails
+otherwise. CI runs `.ci/run`, which installs the packages and then calls `make test`.
 
 ## Tree
 

@@ -1,9 +1,9 @@
 # Cells
 
-Figures from build/beset/CELL.json of the `make all` of 2026-12-23 on this machine (`make -k -j2 all`, then
-`make views`), with the sources committed along with these figures (the commit after 60a09f9). doc/generator.md
-describes the generator. The benchmark (`make bench-generator`) ran beside that build, and the wall times below
-were taken with it running.
+Figures from build/beset/CELL.json of the `make all` of 2026-12-23 on this machine (`make -k -j4 all`, then
+`make views`), with the sources committed along with these figures (the commit after e9011ca, which bounds the
+routing's reach per element, doc/generator.md, Routing). doc/generator.md describes the generator. The benchmark
+(`make bench-generator`) ran beside that build, and the wall times below were taken with it running.
 The generator's output is the same on every run: tests/test_gds_writers.py::test_determinism compares the bytes of
 two runs. The `signoff run` of signoff/beset.toml after that build passed lock, drc, abutment, lvs, pex, lef,
 original, liberty, arcs, logic, rebuilt and faults for both cells, and left routed open (signoff/pending).
@@ -11,14 +11,15 @@ original, liberty, arcs, logic, rebuilt and faults for both cells, and left rout
 A site is 0.48 um wide and the row is 3.78 um high, as in sg13g2_stdcell. Hit points are the Metal2 via
 positions on a pin's Metal1 that a router can reach on the 0.48 um x 0.42 um grid with no Metal2 of the cell
 within reach of the landing. The generator counts them and maximises the weakest pin's count first, then the
-total. An improvement that was left undecided at its limit is listed in the cell's report, so these counts are
-those of the routing found, not proved maxima.
+total. An improvement that was left undecided at its limit would be listed in the cell's report and in
+signoff/pending. In this build every improvement at both chosen layouts was decided, so these counts are the most
+that the routing model allows at those layouts.
 
 ## Layout
 
 | cell | devices | width (sites) | width (um) | Metal2 tracks used | hit points per pin |
 |---|---|---|---|---|---|
-| beset_guard2_1 | 4 | 4 | 1.92 | x = 1.44 um | A 3, B 4, Y 3 |
+| beset_guard2_1 | 4 | 4 | 1.92 | x = 1.44 um | A 3, B 3, Y 5 |
 | beset_tgf_inv_1 | 4 | 6 | 2.88 | none | A 4, Y 6 |
 | sg13g2_inv_1 (kit) | 2 | 3 | 1.44 | none | not counted |
 | sg13g2_nand2_1 (kit) | 4 | 4 | 1.92 | none | not counted |
@@ -29,11 +30,12 @@ checker, listed as `pinaccess` in signoff/pending).
 
 beset_guard2_1 is as wide as sg13g2_nand2_1, which has the same four devices. Its two stacks share their
 middle diffusion (NMOS order MX0_MN0, MX0_MN1, PMOS order MX0_MP0, MX0_MP1). The first generator gave it A 1,
-B 1 and Y 9 hit points. The present model puts the weakest pin first, and this build gives A 3, B 4 and Y 3 at the
-first placement, origin x0 = 260 nm. The report's `chosen_layout` names it
-(routing/columns=2/placement=1/x0=260, from a rerun of the generator on the same sources that wrote the same GDS). Y has 3 where it had 9, and that loss is still
-listed in signoff/pending (generator:guard2_hit_points). At this layout the checks for a weakest pin of 4 and for a
-total of 11 stayed undecided at their limit. This page gave A 4, B 3, Y 3 at commit 60a09f9.
+B 1 and Y 9 hit points. The present model puts the weakest pin first, and this build gives A 3, B 3 and Y 5 at the
+first placement, origin x0 = 260 nm (the report's `chosen_layout`, routing/columns=2/placement=1/x0=260). It is
+the only one of the four layouts with a total of 11. At this layout a weakest pin of 4 and a total of 12 were both
+decided unsat. Y has 5 where it had 9, and that loss is still listed in signoff/pending
+(generator:guard2_hit_points). This page gave A 3, B 4, Y 3 at commit e9011ca, with the checks for a weakest pin
+of 4 and a total of 11 left undecided.
 
 beset_tgf_inv_1 is twice as wide as sg13g2_inv_1. The transmission gate's gates are tied to the opposite rails
 (NMOS gate to VDD, PMOS gate to VSS). In the present layout model these ties leave through poly to contacts
@@ -46,24 +48,25 @@ points from A 1, Y 2 to A 4, Y 6.
 
 ## Solver effort
 
-A first check at each layout runs under an rlimit of 100,000,000 resource units and each improvement of the
-objective under 20,000,000, with random_seed 1 and one thread. The routing checks run on z3's SAT core for finite
+A first check at each layout and each improvement of the objective run under an rlimit of 100,000,000 resource
+units, with random_seed 1 and one thread. The routing checks run on z3's SAT core for finite
 domains (`QF_FD`) and the placement checks on the SMT core. A resource unit of the SAT core is not one of the SMT
 core, so the routing counts below cannot be set against those this page gave for earlier builds. The checks counted are every check in the
 cell's report, the placement checks included. In the run above:
 
 | cell | checks | largest count of one check | sum over checks | improvements left undecided | routing wall time |
 |---|---|---|---|---|---|
-| beset_guard2_1 | 34 | 20,000,000 | 243,514,292 | 8 (2 at the chosen layout) | 67.4 s |
-| beset_tgf_inv_1 | 38 | 46,717,926 | 226,804,776 | 6 (2 at the chosen layout) | 61.1 s |
+| beset_guard2_1 | 33 | 20,757,405 | 156,078,854 | none | 23.6 s |
+| beset_tgf_inv_1 | 40 | 6,419,993 | 62,181,841 | none | 10.3 s |
 
-Every first check was decided (sat or unsat), and neither report counts a layout as undecided. The largest first
-check of beset_guard2_1 is at its second placement, origin x0 = 480 nm, with 6.14 million units (sat). That of
-beset_tgf_inv_1 is 46.7 million (unsat, its fourth placement at 6 sites), and it is also that cell's largest
-check. The planted fault's beset_tgf_inv_1, which the `signoff run` above built, took at most 19.4 million units
-for a first check (unsat, its fourth placement at 6 sites, read from
-build/signoff/beset/faults/tgate_nmos_gate_low/build.log). The check limit has about 2.1 times headroom over the
-largest of them.
+Every check was decided (sat or unsat), and neither report counts a layout as undecided. The largest first
+check of beset_guard2_1 is at its first placement, origin x0 = 480 nm, with 1.70 million units (sat), and its
+largest check is an improvement, total_hits>=11 at its second placement, origin x0 = 480 nm (unsat). The largest
+first check of beset_tgf_inv_1 is 5.02 million units (unsat, its only layout at 5 sites), and its largest check
+is min_pin_hits>=5 at its chosen layout (unsat). The planted fault's beset_tgf_inv_1, which the `signoff run`
+above built, took at most 4.74 million units for a first check and 8.26 million for any check, and built in
+11.7 s (read from build/signoff/beset/faults/tgate_nmos_gate_low/build.log). The check limit has about 20 times
+headroom over the largest first check, and the step limit about 4.8 times over the largest improvement.
 
 ## Timing, capacitance and leakage
 
@@ -75,22 +78,22 @@ larger of the two inputs' arcs, figure by figure, and for beset_guard2_1 these a
 
 | corner | cell | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | input capacitance (fF) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| tt | beset_tgf_inv_1 | 166.3 | 141.8 | 197.2 | 134.5 | A 3.40 | 66.8 |
+| tt | beset_tgf_inv_1 | 166.6 | 142.0 | 197.7 | 134.7 | A 3.46 | 66.8 |
 | tt | sg13g2_inv_1 (kit) | 127.4 | 117.8 | 110.2 | 88.9 | A 2.87 | 63.0 |
-| tt | beset_guard2_1 | 197.6 | 154.1 | 207.6 | 140.2 | A 2.79, B 2.96 | 28.2 |
+| tt | beset_guard2_1 | 198.9 | 154.9 | 207.6 | 140.4 | A 2.65, B 2.98 | 28.2 |
 | tt | sg13g2_nand2_1 (kit) | 133.5 | 165.6 | 115.4 | 146.4 | A 2.89, B 2.98 | 81.2 |
-| ss | beset_tgf_inv_1 | 245.9 | 211.3 | 307.4 | 222.2 | A 3.28 | 428.0 |
+| ss | beset_tgf_inv_1 | 246.4 | 211.6 | 307.3 | 222.4 | A 3.34 | 428.0 |
 | ss | sg13g2_inv_1 (kit) | 172.2 | 162.2 | 159.3 | 131.6 | A 2.70 | 306.5 |
-| ss | beset_guard2_1 | 291.7 | 230.6 | 322.7 | 232.0 | A 2.68, B 2.88 | 132.3 |
+| ss | beset_guard2_1 | 293.6 | 232.0 | 323.1 | 231.7 | A 2.55, B 2.90 | 132.3 |
 | ss | sg13g2_nand2_1 (kit) | 180.7 | 246.0 | 167.5 | 232.1 | A 2.72, B 2.79 | 316.2 |
 
-The input capacitances are 0.3 to 0.5 fF above those of the first generator's layouts (as this page gave them at
-commit 4fd1c38), whose inputs carried far less Metal1. The Metal1 of the input pins in views/lef covers 0.38 um²
-against 0.11 um² then on beset_guard2_1's A, 0.55 against 0.09 um² on its B and 0.40 against 0.15 um² on
-beset_tgf_inv_1's A. Against this page at commit 60a09f9, beset_guard2_1's B rose by 0.28 fF and its Metal1 grew
-from 0.40 to 0.55 um², and beset_tgf_inv_1's A fell by 0.19 fF and its Metal1 shrank from 0.59 to 0.40 um². Metal1
-area alone does not explain these steps, because beset_guard2_1's A rose by 0.03 to 0.04 fF while its Metal1 shrank
-from 0.57 to 0.38 um², and their cause has not been looked into.
+The input capacitances are 0.2 to 0.5 fF above those of the first generator's layouts (as this page gave them at
+commit 4fd1c38), whose inputs carried far less Metal1. The Metal1 of the input pins in views/lef covers 0.35 um²
+against 0.11 um² then on beset_guard2_1's A, 0.54 against 0.09 um² on its B and 0.50 against 0.15 um² on
+beset_tgf_inv_1's A. Against this page at commit e9011ca, beset_guard2_1's A fell by 0.14 fF while its Metal1
+shrank from 0.38 to 0.35 um², its B rose by 0.02 fF with about the same Metal1 (0.55 against 0.54 um²), and
+beset_tgf_inv_1's A rose by 0.06 fF while its Metal1 grew from 0.40 to 0.50 um². Metal1 area alone does not
+explain steps of this size, and their cause has not been looked into.
 
 beset_tgf_inv_1 is about 20 to 43 % slower than sg13g2_inv_1 and its output edges are slower still, because the
 transmission gate puts its resistance in series with the inverter's drive. That resistance is what filters

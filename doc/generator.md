@@ -127,16 +127,43 @@ removed before the model is built.
 
 Connectivity has two layers. In metal (Metal1, Via1, Metal2 and the contacts), a used element that is not its
 net's root touches another of its net, a piece of wire (not a landing) touches at least two, so that no wire ends
-in a stub, and every used element reaches the net's root through a unary reach encoding. Its bound is the number
-of vertical lines plus the number of tracks plus four, and at least 16, so a wire across the whole cell fits; a
-net that needs a longer path is not found, which makes the model's unroutable answers answers about the model,
-not about every layout. The root is the first contact group of the net, or, for a net of gates only, one drawn
-gate contact that the solver picks. In poly, every gate column (always there) must reach a drawn contact of its
+in a stub, and every used element reaches the net's root through a unary reach encoding. The root is the first
+contact group of the net, or, for a net of gates only, one drawn gate contact that the solver picks. The reach
+is bounded per element (below). In poly, every gate column (always there) must reach a drawn contact of its
 net through its own contact or through straps, within two steps a column, so no gate is left floating. Poly never
 joins two pieces of metal: a pin whose Metal1 islands met only through a strap would show a router a pin shape
 that is not joined to the rest in metal, and a net whose drains met through poly would carry its current through
-it. A check whose answer still splits a net into pieces in metal adds a cut and is asked again; with the reach
-encoding in place no cut has been needed in the runs of this page.
+it. A check whose answer still splits a net into pieces in metal adds a cut to every piece that does not hold the
+net's root, and is asked again; with the reach encoding in place no cut has been needed in the runs of this page.
+
+Before the model is built, a breadth-first search through each net's candidates gives every element the fewest
+steps to it from each element that may be the net's root. The element's band runs from the least of these to the
+greatest plus the detour (`--detour`, 4 steps by default). A drawn element must be reached within its band, and
+its reach variables exist only there; neighbours lie at most one step apart from any root, so no element needs a
+neighbour's variable outside the neighbour's band. Until this page's commit the bound was one number for every
+element (the vertical lines plus the tracks plus four, at least 16, which is 18 for beset_guard2_1), with a
+variable for every element at every step, and the proofs that an objective step could not be met took most of
+each cell's build.
+
+The band is a restriction of the model, as that bound was. A routing that reaches some element only by a way
+more than the detour longer than the longest of its shortest ways is not in the model, so the model's unroutable
+answers and its hit-point maxima are answers about the model. tests/unit/test_layout.cpp holds one such routing:
+two gate pads of three inverters, joined by metal round the output, need a detour of 7 and are refused at the
+default. We chose the detour with probes on the first routable layout of each library cell (a modified build of
+this generator, not kept, with a switch for the bound that routed one layout only, every check and step limited
+to 100,000,000 units, four runs sharing the 8 cores):
+
+| bound | beset_guard2_1 weakest pin, total hit points | time (s) | beset_tgf_inv_1 weakest pin, total | time (s) |
+|---|---|---|---|---|
+| 18 for every element (the previous model) | 3, 11 | 39.8 | 4, 8 | 15.2 |
+| detour 2 | 3, 10 | 3.4 | 4, 8 | 2.2 |
+| detour 4 | 3, 11 | 6.6 | 4, 8 | 3.1 |
+| detour 6 | 3, 11 | 16.0 | 4, 8 | 3.9 |
+| detour 8 | 3, 11 | 16.4 | 4, 8 | 7.6 |
+
+Every step was decided in these runs. A detour of 4 is the least that gives both cells the optimum of the
+previous model at that layout. With the same probe build searching every layout, beset_guard2_1 took 64.7 s at a
+detour of 6, over the architecture's 60 s for a cell, and 28.6 s at 4.
 
 Minimum area is kept per Metal1 island. Every net holds at least one element that meets the area alone (a strip
 with enough contacts, a wide gate pad, a vertical piece, a long landing), and a landing too short to meet it must
@@ -157,11 +184,13 @@ on every pin) must be decided within the check limit while no layout has routed 
 stops the cell, as does an undecided placement check. Once a routing is in hand, an undecided first check at a
 later layout is counted as undecided at its width in the report and the search goes on, so a cell that has routed
 is never lost to a later layout (before this page's commit it was: the GDMR INV of the benchmark routed at two
-layouts and then stopped on the fourth). Each improvement after the first check has its own limit; an
+layouts and then stopped on the fourth). Each improvement after the first check has its own limit. An
 improvement left undecided there ends that part of the search with the best routing found, and the report lists
-it under `undecided_steps`, so the figures are those of a routing found, not a proved optimum. Both depart from
-the architecture's rule that a spent limit is a failure, on purpose: the routing kept is complete and legal, and
-only the claim that it is the best is dropped.
+it under `undecided_steps`. The routing kept is complete and legal, but its hit points are not shown to be the
+most, so such a cell must have a row `objective:CELL` in signoff/pending that names every undecided step.
+`make test` checks this in its `objective` stage (tools/check_objective_rows.py), which fails on a cell whose
+report lists a step that no row names, on a row left for a cell whose steps are all decided, and on a report that
+is missing or cannot be read. With the limits below, both library cells decide every step.
 
 ## Search and report
 
@@ -195,21 +224,21 @@ alone sees its implant end at the overhang; before this page's commit the PMOS d
 from the pSD edge at the leftmost origin, which the kit's DRC flags as pSD.c (found on a benchmark cell; neither
 library cell had that origin). The right edge mirrors the left.
 
-| limit | default | option |
-|---|---|---|
-| one check | 100,000,000 (the largest first check in `make`'s build took 46.7 million, beset_tgf_inv_1 at 6 sites) | `--rlimit` |
-| one improvement of the objective | 20,000,000 (never above the check limit) | `--step-rlimit` |
-| one cell's whole search | none | `--search-rlimit` |
+| limit | default | largest count in `make all` | headroom | option |
+|---|---|---|---|---|
+| one check | 100,000,000 | 5,016,845 (beset_tgf_inv_1's first check at 5 sites, unsat) | 19.9 times | `--rlimit` |
+| one improvement of the objective | 100,000,000 (never above the check limit) | 20,757,405 (beset_guard2_1, total_hits>=11 at its second placement, unsat) | 4.8 times | `--step-rlimit` |
+| one cell's whole search | none | 156,078,854 (beset_guard2_1, 33 checks) | | `--search-rlimit` |
+| the detour of the reach | 4 steps | | | `--detour` |
 
 The limits and `--seed` take whole numbers written in digits; `2e9` or `20M` is refused, not read as 2 or 20.
 
-A resource unit of the SAT core is not one of the SMT core, so the same limits cut the routing search at other
-points than before. We kept the numbers. In the `make all` of 2026-12-23 on the sources committed with this page,
-the first routing checks of the two library cells took at most 46.7 million units (beset_tgf_inv_1, unsat, at
-6 sites) and the planted fault's build at most 19.4 million, so the check limit has about 2.1 times headroom;
-the improvements run into the step limit of 20 million. The benchmark below gives the counts of the larger
-circuits. Setting the limits from those counts, with their headroom written down, belongs to the GDMR budgets
-(`budget:gdmr_solve`).
+The counts are from the `make all` of 2026-12-23 on the sources committed with this page. beset_guard2_1 built
+in 23.7 s and beset_tgf_inv_1 in 10.5 s there (the reports' `stage_seconds`, with the two cells and then the
+characterisation sharing the machine), and each alone on one core (`taskset`) in 24.9 s and 10.2 s. The step limit
+was 20,000,000 until this page's commit, when both cells left steps undecided at it; it now equals the check
+limit, so that the largest step seen has a headroom near 5. The GDMR cells of the benchmark need more
+(Benchmark), and the limits for them belong to the GDMR budgets (`budget:gdmr_solve`).
 
 ## Known limits
 
@@ -221,9 +250,10 @@ net interrupts. A drain-to-drain crossing of the channel in Metal1 is a wall for
 to Metal2 where they can. This follows from the rule values above; it was not measured.
 
 With beset_guard2_1 the objective's order costs the output hit points. A routing with at least 2 hit points on A
-and B and 9 on Y is unsat at both of its placements and both origins at 4 sites, and sat at 5 sites (a probe that
-added those floors to the first check of this page's model, with the limit at 1,000,000,000 units). So the
-weakest pin's 3 hit points come with 3 or 4 on Y.
+and B and 9 on Y is unsat at both of its placements and both origins at 4 sites, and at all four placements
+tried at 5 sites, and sat at 6 sites (a probe that added those floors to the first check of this page's model,
+with the limit at 1,000,000,000 units). The previous model, with one reach bound for every element, found it sat
+at 5 sites. So the weakest pin's 3 hit points come with 5 on Y.
 
 ### How our XOR2 was made to route
 
@@ -263,42 +293,45 @@ kit's sizes. It is a benchmark, not a test: `make test` does not run it. The che
 this page's commit; the XOR2's first check at its routed layout took 308 million units, so it was raised.
 
 The table below is from `make bench-generator BENCH_JOBS=4 BENCH_RLIMIT=2000000000` on this machine (8 cores) on
-2026-12-23, run on the sources committed along with it (the commit after 60a09f9), except the report's
-`chosen_layout` key and one comment, which were added after it ran and change no check. Wall times are with four
-circuits sharing the cores for most of the run, and a `make all` beside them for its last ten minutes. The kit
+2026-12-23, run on the sources committed along with it (the commit after e9011ca), with the step limit at its
+default of 100,000,000 units. Wall times are with four circuits sharing the cores, and with a `make all`, a
+`signoff run` and one probe of beset_guard2_1 beside them for about two of its seven and a half minutes. The kit
 widths come from the kit's LEF. Placement units are the SMT core's and routing units the SAT core's, which are
 not comparable, so they are kept apart.
 
 | circuit | devices | column lower bound | lower-bound sites | width (sites) | kit width (sites) | narrower widths | placement units (SMT) | routing units (SAT) | largest routing check | wall time (s) | peak memory (MB) | weakest pin hit points | Metal2 tracks used |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| bench_nand2 | 4 | 2 | 4 | 4 | 4 |  | 30,347 | 393,322,636 | 20,000,000 | 73.8 | 193 | 3 (A) | 1 |
-| bench_and2 | 6 | 3 | 5 | 5 | 5 |  | 91,930 | 299,487,917 | 20,000,000 | 78.8 | 312 | 2 (A) | 1 |
-| bench_nand2_pair | 8 | 4 | 6 | 6 |  |  | 649,510 | 734,032,663 | 101,495,580 | 210.5 | 472 | 2 (Z) | 2 |
-| bench_gdmr_inv | 10 | 6 | 8 | 8 |  |  | 2,290,395 | 2,078,935,204 | 748,245,655 | 1393.9 | 1043 | 2 (A) | 4 |
-| bench_gdmr_nand2 | 14 | 8 | 10 | 10 |  |  | 52,875,461 | 2,129,637,296 | 1,405,942,269 | 1787.4 | 1662 | 1 (B) | 3 |
-| bench_xor2 | 12 | 6 | 8 | undecided: cell bench_xor2: stage routing/columns=7/placement=1/x0=260/feasible at width 9 sites ended undecided (sat.canceled) with rlimit 2000000000 (widest tried 9 sites) | 8 | 9: 1 layout of 1 placement: 1 undecided, further origins not tried | 55,714,030 | 2,000,000,000 | 2,000,000,000 | 899.8 | 917 |  |  |
-| bench_xor2_aoi | 10 | 6 | 8 | 8 | 8 |  | 5,623,515 | 2,048,202,797 | 1,306,243,066 | 812.1 | 805 | 1 (A) | 6 |
-| bench_gdmr_xor2 | 30 | 17 | 20 | undecided: cell bench_gdmr_xor2: stage placement/columns=17/solution=1 ended undecided (canceled) with rlimit 2000000000 (no width tried) |  |  | 2,000,000,000 | 0 |  | 142.6 | 82 |  |  |
+| bench_nand2 | 4 | 2 | 4 | 4 | 4 |  | 30,347 | 181,569,254 | 13,584,038 | 25.5 | 131 | 3 (A) | 1 |
+| bench_and2 | 6 | 3 | 5 | 5 | 5 |  | 91,930 | 197,459,250 | 38,984,551 | 47.4 | 182 | 2 (A) | 1 |
+| bench_nand2_pair | 8 | 4 | 6 | 6 |  |  | 649,510 | 1,552,947,537 | 100,000,000 | 429.7 | 320 | 4 (A) | 1 |
+| bench_gdmr_inv | 10 | 6 | 8 | 8 |  |  | 2,693,606 | 978,631,008 | 100,000,000 | 274.5 | 347 | 4 (A) | 3 |
+| bench_gdmr_nand2 | 14 | 8 | 10 | 10 |  |  | 86,949,079 | 977,418,835 | 100,000,000 | 370.2 | 551 | 3 (A) | 3 |
+| bench_xor2 | 12 | 6 | 8 | no route: cell bench_xor2: no placement routes within 4 columns above the lower bound 6 (widest tried 12 sites) (widest tried 12 sites) | 8 | 9: 8 layouts of 4 placements unroutable, further placements and origins not tried; 10: 4 layouts of 4 placements unroutable, further placements and origins not tried; 11: 4 layouts of 4 placements unroutable, further placements and origins not tried; 12: 4 layouts of 4 placements unroutable, further placements and origins not tried | 842,166,021 | 871,883,554 | 71,084,539 | 279.3 | 510 |  |  |
+| bench_xor2_aoi | 10 | 6 | 8 | 8 | 8 |  | 7,195,552 | 433,486,864 | 64,558,749 | 110.9 | 453 | 1 (A) | 1 |
+| bench_gdmr_xor2 | 30 | 17 | 20 | undecided: cell bench_gdmr_xor2: stage placement/columns=17/solution=1 ended undecided (canceled) with rlimit 2000000000 (no width tried) |  |  | 2,000,000,000 | 0 |  | 120.4 | 82 |  |  |
 
-Every circuit of the earlier tables but the twelve-transistor XOR2 and the GDMR XOR2 now routes, each at its
-lower bound in sites: the NAND2 and the AND2 as wide as the kit's cells, the two NAND2 on shared inputs at 6
-sites, the GDMR INV at 8 and the GDMR NAND2 at 10. Our XOR2 (bench_xor2_aoi, Known limits) routes at 8 sites,
-as wide as sg13g2_xor2_1, at its first placement's first origin; the other three layouts that the search budget
-left room for were unsat. Its pins have one hit point each and it uses six Metal2 tracks, because every
-improvement of the objective stayed undecided at the step limit of 20,000,000 units. The hit points of every row
-are those of the routing found, not proved maxima.
+Every circuit that routed before routes at the same width, each at its lower bound in sites: the NAND2 and the
+AND2 as wide as the kit's cells, the two NAND2 on shared inputs at 6 sites, the GDMR INV at 8, the GDMR NAND2 at
+10, and our XOR2 (bench_xor2_aoi, Known limits) at 8, as wide as sg13g2_xor2_1. Against the run before it (e9011ca),
+every circuit used less memory, and every one but bench_nand2_pair took less time: the GDMR INV 274 s where it
+took 1394 s, the GDMR NAND2 370 s where it took 1787 s, and the XOR2 111 s where it took 812 s. bench_nand2_pair
+took 430 s where it took 211 s, because its improvements now run to a step limit five times higher. The chosen routings of all but
+bench_nand2_pair decided every step of the objective; bench_nand2_pair left min_pin_hits>=5 and
+total_hits>=17 undecided. A "largest routing check" of exactly 100,000,000 is an improvement that stopped at the
+step limit, at a layout that was not chosen unless the row says so. bench_xor2_aoi's pins A and Y have one hit
+point each and B twelve; min_pin_hits>=2 was decided unsat at that layout.
 
-The twelve-transistor XOR2 left its first check at 9 sites undecided at 2,000,000,000 units, which spent its
-search budget; at 8 sites the placer finds no placement. The GDMR XOR2, built from two of those, stops on its
-first placement check at 17 columns, undecided at 2,000,000,000 units on the SMT core. A GDMR XOR2 of our new
-XOR2 is not in the table yet.
+The twelve-transistor XOR2 is now proved unroutable in this model at every layout tried from 9 to 12 sites,
+where before its first check at 9 sites was undecided at 2,000,000,000 units. Four placements and at most two
+origins were tried at each width, so that is not a proof for the circuit, and the detour bound may be what
+refuses it. The GDMR XOR2, built from two of those, stops on its first placement check at 17 columns, undecided at
+2,000,000,000 units on the SMT core. A GDMR XOR2 of our new XOR2 is not in the table yet.
 
-The GDMR cells are far outside the budgets of 60 s and 1.5 GB (GDMR NAND2) and 5 minutes and 3 GB (GDMR XOR2):
-the GDMR NAND2's first routing took 251 million units and 82 s, one of its later first checks 1.4 billion units
-and 1455 s, and it peaked at 1.66 GB. They are listed in signoff/pending as `budget:gdmr_solve`.
+The GDMR cells are still outside the budgets of 60 s and 1.5 GB (GDMR INV and GDMR NAND2) and 5 minutes and 3 GB
+(GDMR XOR2) in time, though no longer in memory: the GDMR INV took 274 s and the GDMR NAND2 370 s, at most
+551 MB. The first routing checks at their chosen layouts took 6.6 million units (GDMR INV) and 26.8 million
+(GDMR NAND2). They stay in signoff/pending as `budget:gdmr_solve`.
 
 The benchmark cells that route were checked with the kit's KLayout decks outside the benchmark, on the GDS and
-CDL that it wrote: bench_nand2, bench_and2, bench_nand2_pair and bench_xor2_aoi pass DRC (run_drc.py with
-`--no_density`), and bench_and2, bench_nand2_pair and bench_xor2_aoi pass LVS (run_lvs.py). bench_nand2_pair
-has a poly strap above its PMOS diffusion, and bench_xor2_aoi one in the channel. The GDMR cells were not checked
-this way.
+CDL of this run: bench_nand2, bench_and2, bench_nand2_pair, bench_gdmr_inv, bench_gdmr_nand2 and bench_xor2_aoi
+pass DRC (run_drc.py with `--no_density`) and LVS (run_lvs.py).
