@@ -293,7 +293,8 @@ kit's sizes. It is a benchmark, not a test: `make test` does not run it. The che
 this page's commit; the XOR2's first check at its routed layout took 308 million units, so it was raised.
 
 The table below is from `make bench-generator BENCH_JOBS=4 BENCH_RLIMIT=2000000000` on this machine (8 cores) on
-2026-12-23, run on the sources committed along with it (the commit after e9011ca), with the step limit at its
+2026-12-23, run on the sources committed along with it (the commit after e9011ca) before their last edits, which
+changed comments and wrote the model's default detour as the settings' own, and with the step limit at its
 default of 100,000,000 units. Wall times are with four circuits sharing the cores, and with a `make all`, a
 `signoff run` and one probe of beset_guard2_1 beside them for about two of its seven and a half minutes. The kit
 widths come from the kit's LEF. Placement units are the SMT core's and routing units the SAT core's, which are
