@@ -461,8 +461,9 @@ Findings while building the second generator
      - major
      - Each element's reach runs from its fewest steps from any possible root to its most plus a detour of 4,
        chosen by probes on the first layout of both cells (doc/generator.md, Routing). The step limit equals
-       the check limit, 100,000,000. Both cells now decide every step, beset_guard2_1 in 23.7 s (A 3, B 3, Y 5)
-       and beset_tgf_inv_1 in 10.5 s (A 4, Y 6), and every benchmark circuit that routed keeps its width.
+       the check limit, 100,000,000. Both cells now decide every step, beset_guard2_1 in 25.7 s (A 3, B 3, Y 5)
+       and beset_tgf_inv_1 in 10.6 s (A 4, Y 6), and every benchmark circuit that routed keeps its width. The
+       gate columns' reach in poly uses the same bounded encoding with no detour, in place of a second one.
      - ReachBands and BandedReach in tests/unit/test_route.cpp, the ``objective`` stage of ``make test``, and
        the cells' reports.
    * - G38

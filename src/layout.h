@@ -59,9 +59,9 @@ struct GateColumn {
     Rect stem;
 };
 
-// GatPoly in the channel between the rows that joins the gates of two neighbouring columns of one net, so that
-// one contact serves both. Gates over diffusion stay straight; a strap lies off the diffusion only. The bar runs
-// from stem to stem at a contact height, and the stem of a column that holds one row only is carried on to it.
+// GatPoly off the diffusion that joins the gates of two neighbouring columns of one net, so that one contact
+// serves both. Gates over diffusion stay straight. The bar runs from stem to stem at a contact height in the
+// channel or past a diffusion end, and the stem of a column that holds one row only is carried on to it.
 struct PolyStrap {
     int column_a = -1, column_b = -1;  // column_a < column_b, with no device between them
     std::string net;

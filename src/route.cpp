@@ -15,8 +15,7 @@ RouteResult route_cell(z3::context &ctx, Checker &checker, const Circuit &c, con
     std::printf("route %s: %zu elements, %zu via sites, %zu nets\n", stage.c_str(), k.elems.size(), k.sites.size(),
                 k.nets.size());
 
-    routing::Model m(ctx, checker.solver(), k, L, z, t.m1_tracks, stage);
-    m.detour = checker.settings().detour;
+    routing::Model m(ctx, checker.solver(), k, L, z, checker.settings().detour, stage);
     if (!m.add_choices()) return RouteResult{};
     m.add_conflicts();
     m.add_connectivity();

@@ -11,6 +11,8 @@ bool contains_range(Coord a0, Coord a1, Coord b0, Coord b1) { return a0 <= b0 &&
 
 }  // namespace
 
+bool is_poly(Kind k) { return k == Kind::Column || k == Kind::Poly; }
+
 bool is_metal1(Kind k) {
     return k == Kind::Fixed || k == Kind::Strip || k == Kind::Bar || k == Kind::Vertical || k == Kind::Gate;
 }

@@ -1,5 +1,4 @@
 #include <algorithm>
-#include <functional>
 #include <set>
 
 #include "route_model.h"
@@ -7,8 +6,8 @@
 namespace beset::routing {
 
 Model::Model(z3::context &ctx_, z3::solver &s_, const Candidates &k_, const DeviceLayout &L_, const Sizes &z_,
-             int tracks_, const std::string &stage_)
-    : ctx(ctx_), s(s_), k(k_), L(L_), z(z_), tracks(tracks_), stage(stage_), u(k_.elems.size()), adjacent(k_.elems.size()),
+             int detour_, const std::string &stage_)
+    : ctx(ctx_), s(s_), k(k_), L(L_), z(z_), detour(detour_), stage(stage_), u(k_.elems.size()), adjacent(k_.elems.size()),
       poly_adjacent(k_.elems.size()) {
     const size_t E = k.elems.size();
     const int N = static_cast<int>(k.nets.size());
@@ -221,7 +220,6 @@ void Model::add_conflicts() {
 void Model::add_connectivity() {
     const size_t E = k.elems.size();
     const int N = static_cast<int>(k.nets.size());
-    auto is_poly = [&](size_t e) { return k.elems[e].kind == Kind::Column || k.elems[e].kind == Kind::Poly; };
 
     root_group.assign(N, -1);
     for (const StripOption &o : L.strips) {
@@ -243,7 +241,7 @@ void Model::add_connectivity() {
     }
     // locally: a used metal element that is no root touches another of its net
     for (size_t e = 0; e < E; ++e) {
-        if (k.elems[e].kind == Kind::Fixed || is_poly(e)) continue;
+        if (k.elems[e].kind == Kind::Fixed || is_poly(k.elems[e].kind)) continue;
         for (int n = 0; n < N; ++n) {
             if (!k.allowed[e][n]) continue;
             z3::expr_vector touch(ctx);
@@ -257,38 +255,12 @@ void Model::add_connectivity() {
         }
     }
 
-    // In poly, reach says that e is joined to a drawn contact within so many steps.
-    auto reach = [&](int n, const std::vector<int> &members, const std::vector<std::vector<int>> &links,
-                     const std::function<z3::expr(int)> &root, int depth, const std::string &name) {
-        std::vector<z3::expr> prev;
-        std::map<int, int> index;
-        for (size_t i = 0; i < members.size(); ++i) index[members[i]] = static_cast<int>(i);
-        for (int e : members) prev.push_back(root(e));
-        for (int step = 1; step <= depth; ++step) {
-            std::vector<z3::expr> next;
-            for (size_t i = 0; i < members.size(); ++i) {
-                int e = members[i];
-                z3::expr r = ctx.bool_const((name + std::to_string(n) + "_" + std::to_string(e) + "_" + std::to_string(step)).c_str());
-                z3::expr_vector from(ctx);
-                from.push_back(prev[i]);
-                for (int f : links[e])
-                    if (index.count(f)) from.push_back(prev[index[f]]);
-                s.add(z3::implies(r, u[e][n] && z3::mk_or(from)));
-                next.push_back(r);
-            }
-            prev = next;
-        }
-        return prev;
-    };
-
     for (int n = 0; n < N; ++n) {
         std::vector<int> metal, poly;
-        int columns = 0;
         for (size_t e = 0; e < E; ++e) {
             if (!k.allowed[e][n]) continue;
-            if (k.elems[e].kind == Kind::Gate || is_poly(e)) poly.push_back(static_cast<int>(e));
-            if (!is_poly(e)) metal.push_back(static_cast<int>(e));
-            columns += k.elems[e].kind == Kind::Column;
+            if (k.elems[e].kind == Kind::Gate || is_poly(k.elems[e].kind)) poly.push_back(static_cast<int>(e));
+            if (!is_poly(k.elems[e].kind)) metal.push_back(static_cast<int>(e));
         }
         std::vector<z3::expr> used_here, roots;
         for (int e : metal) {
@@ -297,13 +269,15 @@ void Model::add_connectivity() {
         }
         add_banded_reach(ctx, s, metal, adjacent, used_here, roots, detour, "route_r" + std::to_string(n));
 
-        // every column, always there, reaches a drawn contact of its net; two steps a column are enough
-        std::vector<z3::expr> gated = reach(
-            n, poly, poly_adjacent,
-            [&](int e) { return k.elems[e].kind == Kind::Gate ? u[e][n] : ctx.bool_val(false); }, 2 * columns + 1,
-            "route_g");
-        for (size_t i = 0; i < poly.size(); ++i)
-            if (k.elems[poly[i]].kind == Kind::Column) s.add(gated[i]);
+        // Every column, always there, reaches a drawn contact of its net. The columns and straps of a net form a
+        // chain with at most one strap a pair, so the shortest way is the only one and no detour is needed.
+        used_here.clear();
+        roots.clear();
+        for (int e : poly) {
+            used_here.push_back(u[e][n]);
+            roots.push_back(k.elems[e].kind == Kind::Gate ? u[e][n] : ctx.bool_val(false));
+        }
+        add_banded_reach(ctx, s, poly, poly_adjacent, used_here, roots, 0, "route_g" + std::to_string(n));
     }
 }
 

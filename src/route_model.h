@@ -24,6 +24,7 @@ struct Element {
 };
 
 bool is_metal1(Kind k);
+bool is_poly(Kind k);  // a gate column or a strap, which joins no metal
 
 struct Site {
     Coord x, y;
@@ -65,7 +66,7 @@ Candidates build_candidates(const Circuit &c, const DeviceLayout &L, const Sizes
 // is solved in a context of its own, and so one layout gets one routing whatever rank its placement has.
 class Model {
   public:
-    Model(z3::context &ctx, z3::solver &s, const Candidates &k, const DeviceLayout &L, const Sizes &z, int tracks,
+    Model(z3::context &ctx, z3::solver &s, const Candidates &k, const DeviceLayout &L, const Sizes &z, int detour,
           const std::string &stage);
 
     // exactly one contact option per contacted slot, at most one per gate column, at most one strap per pair of
@@ -81,13 +82,12 @@ class Model {
     const Candidates &k;
     const DeviceLayout &L;
     const Sizes &z;
-    int tracks;  // Metal1 tracks of the template
+    int detour;  // SolveSettings::detour
     std::string stage;
     std::vector<std::vector<z3::expr>> u;  // element x net
     std::vector<z3::expr> used;
     std::vector<std::vector<int>> adjacent;       // joined in metal: Metal1, Via1, Metal2 and the contacts
     std::vector<std::vector<int>> poly_adjacent;  // joined in poly: a contact or a strap to its column
-    int detour = SolveSettings{}.detour;
     std::vector<int> root_group;                  // net -> the contact group holding its root, or -1
     std::map<int, z3::expr> picked;               // gate contact -> picked as its net's root
     z3::expr root_of(size_t e, int n) const;      // e is its net's root (false where it never can be)

@@ -112,7 +112,7 @@ class ConnectedCheck {
         std::vector<int> net_of(E, -1);
         // pieces in metal; poly joins no metal (the model's connectivity)
         for (size_t e = 0; e < E; ++e) {
-            if (k.elems[e].kind == Kind::Column || k.elems[e].kind == Kind::Poly) continue;
+            if (is_poly(k.elems[e].kind)) continue;
             for (int n = 0; n < N; ++n)
                 if (k.allowed[e][n] && model.eval(m_.u[e][n], true).is_true()) net_of[e] = n;
         }

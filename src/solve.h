@@ -20,7 +20,7 @@ struct SolveSettings {
     unsigned long long rlimit = 100000000;       // resource units for one check
     unsigned long long step_rlimit = 100000000;  // for one improvement of the routing objective
     unsigned long long search_rlimit = 0;        // for the whole search of one cell; 0 for no bound
-    int detour = 4;  // routing: steps a piece may lie beyond its shortest way to its net's root
+    int detour = 4;  // routing: steps a piece's way to its net's root may run beyond its longest shortest way
 };
 
 // The z3 core that a model is solved on: the SMT core for the placement, whose spans are integers, and the SAT

@@ -317,10 +317,10 @@ def test_search_budget_spent(run, pdk_root, tmp_path):
 
 
 def test_undecided_layout_after_a_routing_keeps_it(run, pdk_root, tmp_path):
-    # beset_guard2_1's first layout routes in 1.57 million units, and the first check of its second (the same
-    # placement at x0 = 480 nm) takes 1.70 million
+    # beset_guard2_1's first checks take 1.55 and 1.57 million units at its first placement and 1.83 million at
+    # its second placement's first origin
     out = tmp_path / "out"
-    result = generate(run, pdk_root, out, "--rlimit", "1640000")
+    result = generate(run, pdk_root, out, "--rlimit", "1700000")
     assert result.returncode == 0, result.output
     assert "a routing is in hand, so the search goes on" in result.output
     report = json.loads((out / "beset" / "beset_guard2_1.json").read_text())

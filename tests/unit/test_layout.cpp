@@ -605,8 +605,7 @@ z3::check_result outer_pads(Fixture &f, const DeviceLayout &L, bool pin_alone, i
     z3::context ctx;
     SolveSettings settings;
     Checker checker(ctx, settings, f.c.name, Core::Sat);
-    routing::Model m(ctx, checker.solver(), k, L, f.z, f.t.m1_tracks, "test");
-    m.detour = detour;
+    routing::Model m(ctx, checker.solver(), k, L, f.z, detour, "test");
     EXPECT_TRUE(m.add_choices());
     m.add_conflicts();
     m.add_connectivity();

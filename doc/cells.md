@@ -1,8 +1,9 @@
 # Cells
 
 Figures from build/beset/CELL.json of the `make all` of 2026-12-23 on this machine (`make -k -j4 all`, then
-`make views`), with the sources committed along with these figures (the commit after e9011ca, which bounds the
-routing's reach per element, doc/generator.md, Routing). doc/generator.md describes the generator. The benchmark
+`make views`), with the sources committed along with these figures (the routing's reach bounded per element
+since a4c1db2, and the gate columns' poly reach in the same encoding since the commit after 276ca8f;
+doc/generator.md, Routing). doc/generator.md describes the generator. The benchmark
 (`make bench-generator`) ran beside that build, and the wall times below were taken with it running.
 The generator's output is the same on every run: tests/test_gds_writers.py::test_determinism compares the bytes of
 two runs. The `signoff run` of signoff/beset.toml after that build passed lock, drc, abutment, lvs, pex, lef,
@@ -19,7 +20,7 @@ that the routing model allows at those layouts.
 
 | cell | devices | width (sites) | width (um) | Metal2 tracks used | hit points per pin |
 |---|---|---|---|---|---|
-| beset_guard2_1 | 4 | 4 | 1.92 | x = 1.44 um | A 3, B 3, Y 5 |
+| beset_guard2_1 | 4 | 4 | 1.92 | x = 0.96 um | A 3, B 3, Y 5 |
 | beset_tgf_inv_1 | 4 | 6 | 2.88 | none | A 4, Y 6 |
 | sg13g2_inv_1 (kit) | 2 | 3 | 1.44 | none | not counted |
 | sg13g2_nand2_1 (kit) | 4 | 4 | 1.92 | none | not counted |
@@ -56,17 +57,17 @@ cell's report, the placement checks included. In the run above:
 
 | cell | checks | largest count of one check | sum over checks | improvements left undecided | routing wall time |
 |---|---|---|---|---|---|
-| beset_guard2_1 | 33 | 20,757,405 | 156,078,854 | none | 23.6 s |
-| beset_tgf_inv_1 | 40 | 6,419,993 | 62,181,841 | none | 10.3 s |
+| beset_guard2_1 | 32 | 22,138,787 | 145,436,849 | none | 25.5 s |
+| beset_tgf_inv_1 | 40 | 6,803,053 | 55,890,845 | none | 10.4 s |
 
 Every check was decided (sat or unsat), and neither report counts a layout as undecided. The largest first
-check of beset_guard2_1 is at its first placement, origin x0 = 480 nm, with 1.70 million units (sat), and its
+check of beset_guard2_1 is at its second placement, origin x0 = 260 nm, with 1.83 million units (sat), and its
 largest check is an improvement, total_hits>=11 at its second placement, origin x0 = 480 nm (unsat). The largest
-first check of beset_tgf_inv_1 is 5.02 million units (unsat, its only layout at 5 sites), and its largest check
-is min_pin_hits>=5 at its chosen layout (unsat). The planted fault's beset_tgf_inv_1, which the `signoff run`
-above built, took at most 4.74 million units for a first check and 8.26 million for any check, and built in
-11.7 s (read from build/signoff/beset/faults/tgate_nmos_gate_low/build.log). The check limit has about 20 times
-headroom over the largest first check, and the step limit about 4.8 times over the largest improvement.
+first check of beset_tgf_inv_1 is 4.82 million units (unsat, its fourth placement at 6 sites), and its largest
+check is min_pin_hits>=5 at its chosen layout (unsat). The planted fault's beset_tgf_inv_1, which the `signoff
+run` above built, took at most 5.29 million units for a first check and 5.58 million for any check, and built in
+13.3 s (read from build/signoff/beset/faults/tgate_nmos_gate_low/build.log). The check limit has about 19 times
+headroom over the largest first check, and the step limit about 4.5 times over the largest improvement.
 
 ## Timing, capacitance and leakage
 
@@ -78,21 +79,21 @@ larger of the two inputs' arcs, figure by figure, and for beset_guard2_1 these a
 
 | corner | cell | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | input capacitance (fF) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
-| tt | beset_tgf_inv_1 | 166.6 | 142.0 | 197.7 | 134.7 | A 3.46 | 66.8 |
+| tt | beset_tgf_inv_1 | 166.7 | 142.1 | 197.8 | 134.7 | A 3.49 | 66.8 |
 | tt | sg13g2_inv_1 (kit) | 127.4 | 117.8 | 110.2 | 88.9 | A 2.87 | 63.0 |
-| tt | beset_guard2_1 | 198.9 | 154.9 | 207.6 | 140.4 | A 2.65, B 2.98 | 28.2 |
+| tt | beset_guard2_1 | 198.8 | 154.9 | 207.8 | 140.5 | A 2.60, B 2.91 | 28.2 |
 | tt | sg13g2_nand2_1 (kit) | 133.5 | 165.6 | 115.4 | 146.4 | A 2.89, B 2.98 | 81.2 |
-| ss | beset_tgf_inv_1 | 246.4 | 211.6 | 307.3 | 222.4 | A 3.34 | 428.0 |
+| ss | beset_tgf_inv_1 | 246.6 | 211.8 | 307.3 | 222.9 | A 3.37 | 428.0 |
 | ss | sg13g2_inv_1 (kit) | 172.2 | 162.2 | 159.3 | 131.6 | A 2.70 | 306.5 |
-| ss | beset_guard2_1 | 293.6 | 232.0 | 323.1 | 231.7 | A 2.55, B 2.90 | 132.3 |
+| ss | beset_guard2_1 | 293.6 | 232.0 | 323.2 | 232.0 | A 2.49, B 2.83 | 132.3 |
 | ss | sg13g2_nand2_1 (kit) | 180.7 | 246.0 | 167.5 | 232.1 | A 2.72, B 2.79 | 316.2 |
 
-The input capacitances are 0.2 to 0.5 fF above those of the first generator's layouts (as this page gave them at
-commit 4fd1c38), whose inputs carried far less Metal1. The Metal1 of the input pins in views/lef covers 0.35 um²
-against 0.11 um² then on beset_guard2_1's A, 0.54 against 0.09 um² on its B and 0.50 against 0.15 um² on
-beset_tgf_inv_1's A. Against this page at commit e9011ca, beset_guard2_1's A fell by 0.14 fF while its Metal1
-shrank from 0.38 to 0.35 um², its B rose by 0.02 fF with about the same Metal1 (0.55 against 0.54 um²), and
-beset_tgf_inv_1's A rose by 0.06 fF while its Metal1 grew from 0.40 to 0.50 um². Metal1 area alone does not
+The input capacitances are 0.1 to 0.5 fF above those of the first generator's layouts (as this page gave them at
+commit 4fd1c38), whose inputs carried far less Metal1. The Metal1 of the input pins in views/lef covers 0.34 um²
+against 0.11 um² then on beset_guard2_1's A, 0.48 against 0.09 um² on its B and 0.54 against 0.15 um² on
+beset_tgf_inv_1's A. Against this page at commit e9011ca, beset_guard2_1's A fell by 0.19 fF while its Metal1
+shrank from 0.38 to 0.34 um², its B fell by 0.05 fF while its Metal1 shrank from 0.55 to 0.48 um², and
+beset_tgf_inv_1's A rose by 0.09 fF while its Metal1 grew from 0.40 to 0.54 um². Metal1 area alone does not
 explain steps of this size, and their cause has not been looked into.
 
 beset_tgf_inv_1 is about 20 to 43 % slower than sg13g2_inv_1 and its output edges are slower still, because the

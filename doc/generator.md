@@ -130,7 +130,9 @@ net's root touches another of its net, a piece of wire (not a landing) touches a
 in a stub, and every used element reaches the net's root through a unary reach encoding. The root is the first
 contact group of the net, or, for a net of gates only, one drawn gate contact that the solver picks. The reach
 is bounded per element (below). In poly, every gate column (always there) must reach a drawn contact of its
-net through its own contact or through straps, within two steps a column, so no gate is left floating. Poly never
+net through its own contact or through straps, so no gate is left floating. The same bounded reach serves there
+with no detour: a net's columns and straps form a chain with at most one strap between two columns, so the
+shortest way is the only one. Poly never
 joins two pieces of metal: a pin whose Metal1 islands met only through a strap would show a router a pin shape
 that is not joined to the rest in metal, and a net whose drains met through poly would carry its current through
 it. A check whose answer still splits a net into pieces in metal adds a cut to every piece that does not hold the
@@ -226,18 +228,18 @@ library cell had that origin). The right edge mirrors the left.
 
 | limit | default | largest count in `make all` | headroom | option |
 |---|---|---|---|---|
-| one check | 100,000,000 | 5,016,845 (beset_tgf_inv_1's first check at 5 sites, unsat) | 19.9 times | `--rlimit` |
-| one improvement of the objective | 100,000,000 (never above the check limit) | 20,757,405 (beset_guard2_1, total_hits>=11 at its second placement, unsat) | 4.8 times | `--step-rlimit` |
-| one cell's whole search | none | 156,078,854 (beset_guard2_1, 33 checks) | | `--search-rlimit` |
+| one check | 100,000,000 | 4,817,794 (beset_tgf_inv_1's first check at its fourth placement at 6 sites, unsat) | 20.8 times | `--rlimit` |
+| one improvement of the objective | 100,000,000 (never above the check limit) | 22,138,787 (beset_guard2_1, total_hits>=11 at its second placement, unsat) | 4.5 times | `--step-rlimit` |
+| one cell's whole search | none | 145,436,849 (beset_guard2_1, 32 checks) | | `--search-rlimit` |
 | the detour of the reach | 4 steps | | | `--detour` |
 
 The limits and `--seed` take whole numbers written in digits; `2e9` or `20M` is refused, not read as 2 or 20.
 
 The counts are from the `make all` of 2026-12-23 on the sources committed with this page. beset_guard2_1 built
-in 23.7 s and beset_tgf_inv_1 in 10.5 s there (the reports' `stage_seconds`, with the two cells and then the
-characterisation sharing the machine), and each alone on one core (`taskset`) in 24.9 s and 10.2 s. The step limit
+in 25.7 s and beset_tgf_inv_1 in 10.6 s there (the reports' `stage_seconds`, with the two cells and then the
+characterisation sharing the machine), and each alone on one core (`taskset`) in 29.5 s and 10.3 s. The step limit
 was 20,000,000 until this page's commit, when both cells left steps undecided at it; it now equals the check
-limit, so that the largest step seen has a headroom near 5. The GDMR cells of the benchmark need more
+limit, so that the largest step seen has a headroom of about 4.5. The GDMR cells of the benchmark need more
 (Benchmark), and the limits for them belong to the GDMR budgets (`budget:gdmr_solve`).
 
 ## Known limits
@@ -293,34 +295,36 @@ kit's sizes. It is a benchmark, not a test: `make test` does not run it. The che
 this page's commit; the XOR2's first check at its routed layout took 308 million units, so it was raised.
 
 The table below is from `make bench-generator BENCH_JOBS=4 BENCH_RLIMIT=2000000000` on this machine (8 cores) on
-2026-12-23, run on the sources committed along with it (the commit after e9011ca) before their last edits, which
-changed comments and wrote the model's default detour as the settings' own, and with the step limit at its
-default of 100,000,000 units. Wall times are with four circuits sharing the cores, and with a `make all`, a
-`signoff run` and one probe of beset_guard2_1 beside them for about two of its seven and a half minutes. The kit
-widths come from the kit's LEF. Placement units are the SMT core's and routing units the SAT core's, which are
+2026-12-23, run on the sources committed along with it (the commit after 276ca8f), with the step limit at its
+default of 100,000,000 units and nothing else running. Wall times are with four circuits sharing the cores. The
+kit widths come from the kit's LEF. Placement units are the SMT core's and routing units the SAT core's, which are
 not comparable, so they are kept apart.
 
 | circuit | devices | column lower bound | lower-bound sites | width (sites) | kit width (sites) | narrower widths | placement units (SMT) | routing units (SAT) | largest routing check | wall time (s) | peak memory (MB) | weakest pin hit points | Metal2 tracks used |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| bench_nand2 | 4 | 2 | 4 | 4 | 4 |  | 30,347 | 181,569,254 | 13,584,038 | 25.5 | 131 | 3 (A) | 1 |
-| bench_and2 | 6 | 3 | 5 | 5 | 5 |  | 91,930 | 197,459,250 | 38,984,551 | 47.4 | 182 | 2 (A) | 1 |
-| bench_nand2_pair | 8 | 4 | 6 | 6 |  |  | 649,510 | 1,552,947,537 | 100,000,000 | 429.7 | 320 | 4 (A) | 1 |
-| bench_gdmr_inv | 10 | 6 | 8 | 8 |  |  | 2,693,606 | 978,631,008 | 100,000,000 | 274.5 | 347 | 4 (A) | 3 |
-| bench_gdmr_nand2 | 14 | 8 | 10 | 10 |  |  | 86,949,079 | 977,418,835 | 100,000,000 | 370.2 | 551 | 3 (A) | 3 |
-| bench_xor2 | 12 | 6 | 8 | no route: cell bench_xor2: no placement routes within 4 columns above the lower bound 6 (widest tried 12 sites) (widest tried 12 sites) | 8 | 9: 8 layouts of 4 placements unroutable, further placements and origins not tried; 10: 4 layouts of 4 placements unroutable, further placements and origins not tried; 11: 4 layouts of 4 placements unroutable, further placements and origins not tried; 12: 4 layouts of 4 placements unroutable, further placements and origins not tried | 842,166,021 | 871,883,554 | 71,084,539 | 279.3 | 510 |  |  |
-| bench_xor2_aoi | 10 | 6 | 8 | 8 | 8 |  | 7,195,552 | 433,486,864 | 64,558,749 | 110.9 | 453 | 1 (A) | 1 |
-| bench_gdmr_xor2 | 30 | 17 | 20 | undecided: cell bench_gdmr_xor2: stage placement/columns=17/solution=1 ended undecided (canceled) with rlimit 2000000000 (no width tried) |  |  | 2,000,000,000 | 0 |  | 120.4 | 82 |  |  |
+| bench_nand2 | 4 | 2 | 4 | 4 | 4 |  | 30,347 | 166,855,427 | 12,803,980 | 29.6 | 120 | 3 (A) | 1 |
+| bench_and2 | 6 | 3 | 5 | 5 | 5 |  | 91,930 | 186,130,148 | 26,567,806 | 41.7 | 178 | 2 (A) | 1 |
+| bench_nand2_pair | 8 | 4 | 6 | 6 |  |  | 649,510 | 1,887,083,600 | 100,000,000 | 692.9 | 311 | 4 (A) | 1 |
+| bench_gdmr_inv | 10 | 6 | 8 | 8 |  |  | 2,693,606 | 871,034,625 | 75,367,175 | 274.4 | 372 | 4 (A) | 3 |
+| bench_gdmr_nand2 | 14 | 8 | 10 | 10 |  |  | 86,949,079 | 951,395,199 | 100,000,000 | 392.9 | 501 | 3 (A) | 3 |
+| bench_xor2 | 12 | 6 | 8 | no route: cell bench_xor2: no placement routes within 4 columns above the lower bound 6 (widest tried 12 sites) (widest tried 12 sites) | 8 | 9: 8 layouts of 4 placements unroutable, further placements and origins not tried; 10: 4 layouts of 4 placements unroutable, further placements and origins not tried; 11: 4 layouts of 4 placements unroutable, further placements and origins not tried; 12: 4 layouts of 4 placements unroutable, further placements and origins not tried | 842,166,021 | 893,953,505 | 90,652,797 | 355.2 | 517 |  |  |
+| bench_xor2_aoi | 10 | 6 | 8 | 8 | 8 |  | 7,195,552 | 428,786,830 | 76,737,843 | 119.7 | 448 | 1 (A) | 1 |
+| bench_gdmr_xor2 | 30 | 17 | 20 | undecided: cell bench_gdmr_xor2: stage placement/columns=17/solution=1 ended undecided (canceled) with rlimit 2000000000 (no width tried) |  |  | 2,000,000,000 | 0 |  | 151.9 | 82 |  |  |
 
 Every circuit that routed before routes at the same width, each at its lower bound in sites: the NAND2 and the
 AND2 as wide as the kit's cells, the two NAND2 on shared inputs at 6 sites, the GDMR INV at 8, the GDMR NAND2 at
-10, and our XOR2 (bench_xor2_aoi, Known limits) at 8, as wide as sg13g2_xor2_1. Against the run before it (e9011ca),
-every circuit used less memory, and every one but bench_nand2_pair took less time: the GDMR INV 274 s where it
-took 1394 s, the GDMR NAND2 370 s where it took 1787 s, and the XOR2 111 s where it took 812 s. bench_nand2_pair
-took 430 s where it took 211 s, because its improvements now run to a step limit five times higher. The chosen routings of all but
-bench_nand2_pair decided every step of the objective; bench_nand2_pair left min_pin_hits>=5 and
-total_hits>=17 undecided. A "largest routing check" of exactly 100,000,000 is an improvement that stopped at the
-step limit, at a layout that was not chosen unless the row says so. bench_xor2_aoi's pins A and Y have one hit
-point each and B twelve; min_pin_hits>=2 was decided unsat at that layout.
+10, and our XOR2 (bench_xor2_aoi, Known limits) at 8, as wide as sg13g2_xor2_1. Against the run at e9011ca, every
+circuit that reached routing used less memory, and every one of those but bench_nand2_pair took less time: the GDMR INV 274 s where it took
+1394 s, the GDMR NAND2 393 s where it took 1787 s, and the XOR2 120 s where it took 812 s. bench_nand2_pair took
+693 s where it took 211 s, because its improvements now run to a step limit five times higher. The chosen
+routings of all but bench_nand2_pair decided every step of the objective; bench_nand2_pair left min_pin_hits>=5
+and total_hits>=17 undecided. A "largest routing check" of exactly 100,000,000 is an improvement that stopped at
+the step limit, at a layout that was not chosen unless the row says so. bench_xor2_aoi's pins A and Y have one
+hit point each and B twelve; min_pin_hits>=2 was decided unsat at that layout.
+
+An earlier run of the benchmark on a4c1db2, whose poly reach was still the layered encoding of one bound, gave
+the same widths and weakest pins. Its routing units were within 13 % of these for every circuit but
+bench_nand2_pair (1.55 billion there, 1.89 billion here), and bench_nand2_pair took 430 s.
 
 The twelve-transistor XOR2 is now proved unroutable in this model at every layout tried from 9 to 12 sites,
 where before its first check at 9 sites was undecided at 2,000,000,000 units. Four placements and at most two
@@ -329,8 +333,8 @@ refuses it. The GDMR XOR2, built from two of those, stops on its first placement
 2,000,000,000 units on the SMT core. A GDMR XOR2 of our new XOR2 is not in the table yet.
 
 The GDMR cells are still outside the budgets of 60 s and 1.5 GB (GDMR INV and GDMR NAND2) and 5 minutes and 3 GB
-(GDMR XOR2) in time, though no longer in memory: the GDMR INV took 274 s and the GDMR NAND2 370 s, at most
-551 MB. The first routing checks at their chosen layouts took 6.6 million units (GDMR INV) and 26.8 million
+(GDMR XOR2) in time, though no longer in memory: the GDMR INV took 274 s and the GDMR NAND2 393 s, at most
+501 MB. The first routing checks at their chosen layouts took 12.4 million units (GDMR INV) and 25.4 million
 (GDMR NAND2). They stay in signoff/pending as `budget:gdmr_solve`.
 
 The benchmark cells that route were checked with the kit's KLayout decks outside the benchmark, on the GDS and
