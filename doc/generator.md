@@ -152,8 +152,8 @@ more than the detour longer than the longest of its shortest ways is not in the 
 answers and its hit-point maxima are answers about the model. tests/unit/test_layout.cpp holds one such routing:
 two gate pads of three inverters, joined by metal round the output, need a detour of 7 and are refused at the
 default. We chose the detour with probes on the first routable layout of each library cell (a modified build of
-the generator of a4c1db2, whose poly reach was still layered, not kept, with a switch for the bound that routed
-one layout only, every check and step limited
+the generator of e9011ca, not kept, with the bounded reach behind a switch, a layered poly reach as before, and
+a switch that routed one layout only, every check and step limited
 to 100,000,000 units, four runs sharing the 8 cores):
 
 | bound | beset_guard2_1 weakest pin, total hit points | time (s) | beset_tgf_inv_1 weakest pin, total | time (s) |
@@ -255,7 +255,7 @@ to Metal2 where they can. This follows from the rule values above; it was not me
 With beset_guard2_1 the objective's order costs the output hit points. A routing with at least 2 hit points on A
 and B and 9 on Y is unsat at both of its placements and both origins at 4 sites, and at all four placements
 tried at 5 sites, and sat at 6 sites (a probe that added those floors to the first check of the model of a4c1db2,
-before the poly reach took the bounded encoding, with the limit at 1,000,000,000 units). The previous model, with one reach bound for every element, found it sat
+whose poly reach was still layered, with the limit at 1,000,000,000 units). The previous model, with one reach bound for every element, found it sat
 at 5 sites. So the weakest pin's 3 hit points come with 5 on Y.
 
 ### How our XOR2 was made to route
