@@ -7,6 +7,34 @@ PYTHON = .venv/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python
 NPROC := $(shell nproc)
 
+# solves at once
+
+# A GDMR XOR2, the largest cell, solves within 3 GB.
+SOLVE_MEMORY_MB ?= 3000
+MEMINFO ?= /proc/meminfo
+
+ifeq ($(origin SOLVE_JOBS),command line)
+SOLVE_REASON := SOLVE_JOBS set on the command line
+else
+MEMORY_AVAILABLE_MB := $(shell awk '$$1 == "MemAvailable:" { print int($$2 / 1024) }' $(MEMINFO) 2>/dev/null)
+ifneq ($(.SHELLSTATUS),0)
+$(error cannot read $(MEMINFO), so the number of solves at once is unknown (set SOLVE_JOBS=N to choose))
+endif
+ifeq ($(MEMORY_AVAILABLE_MB),)
+$(error $(MEMINFO) has no MemAvailable line, so the number of solves at once is unknown (set SOLVE_JOBS=N to choose))
+endif
+SOLVE_JOBS := $(shell jobs=$$(( $(MEMORY_AVAILABLE_MB) / $(SOLVE_MEMORY_MB) )); \
+	echo $$(( jobs < 1 ? 1 : jobs > $(NPROC) ? $(NPROC) : jobs )))
+SOLVE_REASON := MemAvailable $(MEMORY_AVAILABLE_MB) MB / $(SOLVE_MEMORY_MB) MB a solve, $(NPROC) cores
+endif
+
+# an empty -j would lift the limit altogether
+ifeq ($(shell [[ '$(SOLVE_JOBS)' =~ ^[1-9][0-9]*$$ ]] && echo number),)
+$(error SOLVE_JOBS is '$(SOLVE_JOBS)', not a count of solves)
+endif
+
+SOLVE_PLAN = $(SOLVE_JOBS) $(if $(filter 1,$(SOLVE_JOBS)),solve,solves) at once ($(SOLVE_REASON))
+
 CELLS := $(strip $(file <cells/LIST))
 
 GENERATOR = build/cmake/beset
@@ -21,10 +49,12 @@ KLAYOUT_PYTHON = $(if $(wildcard $(PYTHON_EXE)),$(PYTHON_EXE),$(PYTHON))
 .PHONY: all cells fragments libraries venv generator views unit signoff test bench-generator clean cell-list FORCE $(CELLS)
 
 # Three stages, each carried on past a cell that fails: layouts, then extraction and characterisation, then the
-# library files from every cell that got that far.
+# library files from every cell that got that far. The layouts get their own job slots, SOLVE_JOBS of them, because
+# each solve can take gigabytes. Under a parallel make, that sub-make warns that it resets the jobserver mode.
 all: cell-list
-	@status=0; \
-	$(MAKE) --no-print-directory -k cells || status=1; \
+	@echo "make: $(SOLVE_PLAN)"; \
+	status=0; \
+	$(MAKE) --no-print-directory -j$(SOLVE_JOBS) -k cells || status=1; \
 	$(MAKE) --no-print-directory -k fragments || status=1; \
 	$(MAKE) --no-print-directory libraries || status=1; \
 	exit $$status
@@ -131,6 +161,9 @@ views: cell-list
 
 # checks
 
+print-%:
+	@echo '$($*)'
+
 unit: generator
 	cd build/cmake && ctest --output-on-failure --no-tests=error -j$(NPROC)
 	$(PYTHON) -m pytest -q tests
@@ -144,8 +177,8 @@ signoff:
 # benchmark
 
 # The circuits run one after another unless BENCH_JOBS says otherwise, because each can take gigabytes. Not part
-# of make test.
-BENCH_RLIMIT ?= 2000000000
+# of make test. The check limit is the generator's own default.
+BENCH_RLIMIT ?= 250000000
 BENCH_SEARCH_RLIMIT ?= 2000000000
 BENCH_JOBS ?= 1
 

@@ -121,7 +121,8 @@ G14 and G15 came from the benchmark and from probes while the second generator w
 G1 to G13 come from one review of the second generator's design (doc/generator.md) against the architecture and
 the kit's rule values, by a reviewer who saw only those. Where the design already did what a finding asks, the
 row says which part of the document was unclear and how it now reads. Rows G16 onwards came from building the
-later changes and from probes of them; G39 came from reading the code.
+later changes and from probes of them; G39 came from reading the code. Rows G40 to G53 come from one review of
+the change for the GDMR budgets, by a reviewer who saw only the architecture and doc/generator.md.
 
 .. list-table::
    :header-rows: 1
@@ -209,9 +210,13 @@ later changes and from probes of them; G39 came from reading the code.
        solves bounded by memory) are not enforced, and the default limits were not measured on the largest
        cell.
      - major
-     - Not fixed here: that is the next step. The benchmark records each circuit's resource units, wall time
-       and peak memory.
-     - ``budget:gdmr_solve`` in signoff/pending, and the benchmark table.
+     - In part. The layouts are ranked before routing, the first routed layout gets the whole objective search
+       and the others are compared with it within a budget, replicas repeat or mirror, and an inner net's wire
+       keeps a window (doc/generator.md). The GDMR INV and GDMR NAND2 now route at 8 and 10 sites in 52.9 s and
+       45.6 s alone on one core, at most 434 MB, and ``make`` runs at most SOLVE_JOBS solves at once, from the
+       memory available. The limits are set from the benchmark's counts. The GDMR XOR2 still finds no routing
+       (G47).
+     - ``budget:gdmr_solve`` in signoff/pending, the benchmark table, and tests/test_make.py.
    * - G10
      - A PMOS wider than the kit's (1.5 um) next to an NMOS-only column leaves no gate-contact height, or a
        contact beside its diffusion.
@@ -485,6 +490,126 @@ Findings while building the second generator
      - Every piece that does not hold the root gets the cut.
      - No test: the cut is reached only when the reach encoding lets a split net through, and no run has
        shown one.
+   * - G40
+     - Placed by span with the repeat or mirror rule, a GDMR cell's two replica output drains can face each
+       other across one diffusion break or a mirror axis, before any rule keeps them apart, while the plan's
+       picture is the replica placed twice at the drain distance.
+     - major
+     - None in this change: the distance is chosen with the split-strike case of the critical-charge bench,
+       which is not built, and no library cell has a replica pair yet. The benchmark's GDMR cells are not library
+       cells. The rule comes with beset_gdmr_nand2_1.
+     - ``set:replica_drain_distance`` in signoff/pending.
+   * - G41
+     - The repeat or mirror rule removes more than symmetric solutions (the GDMR INV has 40 placements at 6
+       columns where it had 48), so it can lose the only routable or the narrowest placement, and nothing in
+       the report said which pairs were found or how they were placed.
+     - major
+     - The report lists each pair and whether the chosen placement repeats or mirrors it (``replicas``). The
+       offset is a free integer, so either copy may come first, and doc/generator.md says the rule is a
+       restriction. The benchmark now fails a circuit that comes out wider than bench.toml's ``width`` or does
+       not route; every benchmark circuit with a pair kept its width in the run of this change.
+     - The width check of ``make bench-generator`` (tests/test_bench_generator.py), and
+       Placer.RepeatsOrMirrorsTheReplicas in tests/unit/test_place.cpp.
+   * - G42
+     - The limit of two unroutable layouts a column count counted layouts, and the ranking put one placement's
+       two origins next to each other, so a column count could give up after one placement. A probe run of the
+       GDMR XOR2 did exactly that at every column count.
+     - major
+     - The ranking puts the first origin of every placement before the second origin of any, so the two
+       layouts are two placements. The limit can still cost a width where only a third layout routes; the
+       report counts the layouts left (``untried``).
+     - RankLayouts.EveryPlacementsFirstOriginBeforeAnySecond in tests/unit/test_search.cpp.
+   * - G43
+     - The default limits were not set from counts of the largest cell, the new options (comparison budget,
+       window, unroutable limit) had no measured basis in the limits table, and the placement's bound checks
+       share the routing's step limit although the two cores' units differ.
+     - major
+     - The limits table in doc/generator.md lists every limit and option with the largest count of the
+       benchmark run and its headroom, and says which core each count is from. No GDMR XOR2 routes yet, so no
+       count of it sets a limit (``budget:gdmr_solve``). The bound checks keep the step limit: an undecided one
+       only stops the ranking, and the table gives their largest decided count.
+     - The benchmark table and the limits table; ``budget:gdmr_solve`` in signoff/pending.
+   * - G44
+     - The placer's ranking stop held for one column count, so a cell whose bound checks are hard paid one
+       undecided check of 100,000,000 units at every count (at 17, 18 and 19 columns in a benchmark run of the
+       GDMR XOR2 of our XOR2 before this fix).
+     - minor
+     - Once a bound check is left undecided, the later column counts' placers start with the ranking off.
+     - Placer.AsksNoBoundAfterOneIsLeftUndecided and Placer.AStoppedRankingAsksNoBound in
+       tests/unit/test_place.cpp.
+   * - G45
+     - A comparison left for the budget was counted together with a layout skipped for being wider, so the
+       report could not say whether a better routing may have been missed, and such a cell leaves no row in
+       signoff/pending.
+     - major
+     - The two are counted apart (``not_compared`` and ``wider``), and the benchmark table prints what came of
+       every layout at the chosen width. No pending row: the search never drew every placement of a width (four
+       of many), so a layout left uncompared is of the same kind as a placement never drawn, and the objective
+       is claimed the most at the chosen layout only, as doc/generator.md says. An undecided step of the chosen
+       layout still needs its row.
+     - The report's width records and the benchmark's "layouts at the chosen width" column
+       (tests/test_bench_generator.py).
+   * - G46
+     - The time and memory budgets were not measured as the plan states them (one core, default limits), the
+       report held no peak memory, and how ``make`` bounds its solves by memory was not described.
+     - major
+     - The report records the generator's peak resident memory (``peak_memory_kb``). The GDMR INV and GDMR
+       NAND2 were timed alone on one core at the default limits (doc/generator.md, Benchmark). ``make`` runs the
+       cells' solves with at most SOLVE_JOBS at once, the memory available divided by 3000 MB, and the README says
+       so. The generator itself enforces no time or memory bound, by design: every limit is a count.
+     - tests/test_make.py (the number of solves at once from a given meminfo, and the failures without one);
+       ``budget:gdmr_solve`` while a target is not met.
+   * - G47
+     - The change showed no path to the GDMR XOR2 target: the benchmark had no GDMR cell of our XOR2, and its
+       flat placement spent its limits on undecided checks.
+     - major
+     - bench_gdmr_xor2_aoi is in the benchmark, and the replica rule and the ranking stop cut its placement
+       cost. It still finds no routing within four columns above its bound (Benchmark); a replica solved once and
+       placed twice, with only the nets between the parts routed, is the next step.
+     - ``budget:gdmr_solve`` in signoff/pending, and the benchmark's row.
+   * - G48
+     - The placer draws its four placements by span alone, so track density only reorders them, and a placement
+       of lower density and slightly larger span is never drawn.
+     - minor
+     - None: drawing by density would need a second bound in the placement model, and the runs of this change
+       show no case where that placement was needed. doc/generator.md states it.
+     - No test.
+   * - G49
+     - The inner-net window's case rests on one layout of each of two cells, and on the GDMR INV's layout it made
+       the solve dearer (125 million units at 480 nm against 102 million without it). It is a restriction of the
+       model, like the detour.
+     - minor
+     - doc/generator.md gives both probes as they came out, says which elements the window holds (Metal1 pieces,
+       landings and Metal2; vias follow their landings), and records the window in the report. The benchmark's
+       width check would catch a circuit that the window makes wider.
+     - Routing.AnInnerNetStaysWithinItsWindow in tests/unit/test_layout.cpp.
+   * - G50
+     - The no-route message read "1 layout of 1 placement routed (0 routed, ...)" and "further origins not
+       tried" without a reason.
+     - minor
+     - It now reads "1 layout of 1 placement tried: 0 routed, 1 unroutable, 0 undecided, other origins on the
+       grid not tried", and doc/generator.md explains the origins.
+     - tests/test_generator_search.py and SearchSummary in tests/unit/test_search.cpp.
+   * - G51
+     - doc/generator.md gave two accounts of a later layout's undecided first check, and described a narrower
+       layout after a routing, which the ranking never brings up.
+     - minor
+     - One rule: a later layout's first check is the comparison's ``beats`` check, and an undecided one, at the
+       budget or the step limit, counts the layout as not compared. The document says that narrower layouts come
+       first.
+     - The report's ``not_compared``; no separate test.
+   * - G52
+     - Claims in doc/generator.md rested on runs of other builds (the GDMR INV's first layout, "the first or
+       second layout routes").
+     - minor
+     - The claims now quote the reports of the benchmark run of this change and name their layouts.
+     - The benchmark table.
+   * - G53
+     - Nothing failed when a cell came out wider.
+     - minor
+     - ``make bench-generator`` fails a circuit that is wider than bench.toml's ``width`` or does not route. For
+       the library cells, signoff's rebuilt check compares the committed LEF (with its SIZE) with the built one.
+     - tests/test_bench_generator.py, and the rebuilt check of ``signoff run``.
 
 Findings while building the characteriser
 -----------------------------------------

@@ -434,10 +434,17 @@ class Flattener {
     void expand(const Subckt &def, const std::string &prefix, const std::map<std::string, std::string> &ports,
                 Circuit &out) {
         stack_.push_back(def.name);
+        const bool top = stack_.size() == 1;
 
         for (const Element &e : def.elements) {
             if (!e.is_call) {
                 Mos m = e.mos;
+                if (!top) {
+                    const std::string inner = prefix.substr(call_.size() + 1);
+                    m.call = call_;
+                    m.call_subckt = call_subckt_;
+                    m.inner_name = inner.empty() ? m.name : "M" + inner + m.name;
+                }
                 m.name = prefix.empty() ? m.name : "M" + prefix + m.name;
                 if (!devices_.insert(m.name).second)
                     fail(e.at, "flat device name " + m.name + " clashes with another device");
@@ -454,6 +461,20 @@ class Flattener {
             std::map<std::string, std::string> child_ports;
             for (size_t i = 0; i < child.ports.size(); ++i)
                 child_ports[child.ports[i]] = flat_net(e.at, prefix, ports, e.call.nets[i]);
+
+            if (top) {
+                CallInfo call;
+                call.name = e.call.name;
+                call.subckt = child.name;
+                for (const std::string &port : child.ports) {
+                    auto direction = child.directions.find(port);
+                    call.nets.push_back(child_ports.at(port));
+                    call.ports.push_back({port, direction == child.directions.end() ? '?' : direction->second});
+                }
+                out.calls.push_back(std::move(call));
+                call_ = e.call.name;
+                call_subckt_ = child.name;
+            }
             expand(child, prefix + e.call.name + "_", child_ports, out);
         }
         stack_.pop_back();
@@ -483,6 +504,7 @@ class Flattener {
 
     const std::map<std::string, Subckt> &defs_;
     std::vector<std::string> stack_;
+    std::string call_, call_subckt_;  // the top-level call being expanded
     std::set<std::string> devices_;
     std::map<std::string, std::string> origin_;  // flat net -> scope and local name
     std::map<std::string, std::string> spelling_;  // lower case -> flat net

@@ -21,6 +21,11 @@ struct Mos {
     long long w_nm = 0;  // width of one finger times ng, as written
     long long l_nm = 0;
     int ng = 1;
+
+    // the top-level call the device came from; all three are empty for a device of the top cell itself
+    std::string call;         // e.g. X1
+    std::string call_subckt;  // e.g. beset_nand2
+    std::string inner_name;   // its flat name inside that call, e.g. MP0, or MX0_MP0 one level further down
 };
 
 struct PortInfo {
@@ -28,10 +33,20 @@ struct PortInfo {
     char direction = 'I';  // I, O, B as in *.PININFO
 };
 
+// a subcircuit call in the top cell
+struct CallInfo {
+    std::string name;  // e.g. X0
+    std::string subckt;
+    std::vector<std::string> nets;  // in the subcircuit's port order
+    // The subcircuit's ports with their *.PININFO directions; '?' where its *.PININFO gives none.
+    std::vector<PortInfo> ports;
+};
+
 struct Circuit {
     std::string name;
     std::vector<PortInfo> ports;  // in .subckt order
     std::vector<Mos> devices;     // flat
+    std::vector<CallInfo> calls;  // the top cell's own calls, in file order
     std::vector<std::string> nets() const;  // every net, ports first, then inner nets by first use
 };
 

@@ -9,6 +9,8 @@
 #include <set>
 #include <string>
 
+#include <sys/resource.h>
+
 #include "cdl.h"
 #include "gds.h"
 #include "layout.h"
@@ -17,6 +19,7 @@
 #include "report.h"
 #include "route.h"
 #include "rules.h"
+#include "search.h"
 #include "solve.h"
 #include "tmpl.h"
 
@@ -30,6 +33,7 @@ struct Options {
     SolveSettings solve;
     int max_extra_columns = 4;
     int placements_per_width = 4;
+    int unroutable_per_columns = 2;  // layouts proved unroutable at one column count before the next is tried
 };
 
 void usage() {
@@ -37,7 +41,8 @@ void usage() {
                  "usage: beset --circuit cells/CELL.sp --cell CELL [--pdk-root DIR] [--kit ihp-sg13g2]\n"
                  "             [--template tech/template.toml] [--rule-supplement tech/rules_supplement.toml]\n"
                  "             [--out build] [--seed N] [--rlimit N] [--step-rlimit N] [--search-rlimit N]\n"
-                 "             [--detour N]\n");
+                 "             [--compare-rlimit N] [--detour N] [--net-window NM] [--max-extra-columns N]\n"
+                 "             [--unroutable-per-columns N]\n");
 }
 
 Options parse(int argc, char **argv) {
@@ -68,9 +73,29 @@ Options parse(int argc, char **argv) {
             if (seed > 0xffffffffULL) throw std::runtime_error("option --seed takes a number below 2^32");
             o.solve.seed = static_cast<unsigned>(seed);
         }
-        else if (a == "--rlimit") o.solve.rlimit = count();
-        else if (a == "--step-rlimit") o.solve.step_rlimit = count();
+        // z3 reads an rlimit of 0 as no limit at all
+        else if (a == "--rlimit" || a == "--step-rlimit") {
+            unsigned long long units = count();
+            if (units == 0) throw std::runtime_error("option " + a + " takes a limit above 0");
+            (a == "--rlimit" ? o.solve.rlimit : o.solve.step_rlimit) = units;
+        }
         else if (a == "--search-rlimit") o.solve.search_rlimit = count();
+        else if (a == "--compare-rlimit") o.solve.compare_rlimit = count();
+        else if (a == "--net-window") {
+            unsigned long long nm = count();
+            if (nm > 100000) throw std::runtime_error("option --net-window takes a distance in nm up to 100000");
+            o.solve.net_window = static_cast<long long>(nm);
+        }
+        else if (a == "--unroutable-per-columns") {
+            unsigned long long layouts = count();
+            if (layouts < 1 || layouts > 64) throw std::runtime_error("option --unroutable-per-columns takes a number from 1 to 64");
+            o.unroutable_per_columns = static_cast<int>(layouts);
+        }
+        else if (a == "--max-extra-columns") {
+            unsigned long long extra = count();
+            if (extra > 16) throw std::runtime_error("option --max-extra-columns takes a number up to 16");
+            o.max_extra_columns = static_cast<int>(extra);
+        }
         else if (a == "--detour") {
             unsigned long long steps = count();
             if (steps > 64) throw std::runtime_error("option --detour takes a number of steps up to 64");
@@ -113,6 +138,13 @@ WidthRecord &width_record(SearchRecord &search, int sites) {
     w.sites = sites;
     auto at = std::find_if(search.widths.begin(), search.widths.end(), [&](const WidthRecord &o) { return o.sites > sites; });
     return *search.widths.insert(at, w);
+}
+
+// the largest resident size of this process so far
+long peak_memory_kb() {
+    struct rusage usage;
+    if (getrusage(RUSAGE_SELF, &usage) != 0) throw std::runtime_error("getrusage failed");
+    return usage.ru_maxrss;
 }
 
 unsigned long long units_spent(const CellReport &r) {
@@ -161,10 +193,14 @@ int main(int argc, char **argv) {
         report.search.rlimit_per_check = opt.solve.rlimit;
         report.search.step_rlimit = opt.solve.step_rlimit;
         report.search.search_rlimit = opt.solve.search_rlimit;
+        report.search.compare_rlimit = opt.solve.compare_rlimit;
+        report.search.net_window = opt.solve.net_window;
+        report.search.unroutable_per_columns = opt.unroutable_per_columns;
         report.search.detour = opt.solve.detour;
 
         // a report is written however the search ends
         auto stop = [&](const std::string &outcome, const std::string &message, int status) {
+            report.peak_memory_kb = peak_memory_kb();
             report.outcome = outcome;
             report.message = message;
             report.stage_seconds["total"] = since(t_start);
@@ -188,17 +224,18 @@ int main(int argc, char **argv) {
         DeviceLayout best_layout;
         Placement best_place;
         int best_sites = 0;
+        unsigned long long compared = 0;  // units of the layouts routed as comparisons
+        bool rank_placements = true;
         for (int columns = lower; columns <= lower + opt.max_extra_columns && !done; ++columns) {
             z3::context pctx;
             Checker pcheck(pctx, opt.solve, opt.cell);
             // the placement fixes the column order, not the width, which follows from it
             Placer placer(pctx, pcheck, circuit, columns, -1);
-            Placement p;
-            std::set<int> widths_here;
-            int k = 0;
+            if (!rank_placements) placer.stop_ranking();
+            std::vector<Placement> placements;
             bool exhausted = false;
-            while (true) {
-                if (k == opt.placements_per_width) break;
+            while (static_cast<int>(placements.size()) < opt.placements_per_width) {
+                Placement p;
                 bool found;
                 try {
                     found = placer.next(p);
@@ -210,6 +247,22 @@ int main(int argc, char **argv) {
                     exhausted = true;
                     break;
                 }
+                placements.push_back(p);
+            }
+            // a bound check left undecided here would most likely be left undecided at the next count too
+            rank_placements = placer.ranking();
+
+            // every layout of these placements, ranked before any routing model is built
+            struct Layout {
+                int placement;
+                Coord x0, width;
+                int sites;
+            };
+            std::vector<Layout> layouts;
+            std::vector<LayoutEstimate> estimates;
+            std::set<int> widths_here;
+            for (size_t k = 0; k < placements.size(); ++k) {
+                const Placement &p = placements[k];
                 Coord need = left_extent(z, tmpl) + right_extent(circuit, p, z, tmpl);
                 Coord width = snap_up(need, tmpl.site_width);
                 int sites = static_cast<int>(width / tmpl.site_width);
@@ -219,62 +272,102 @@ int main(int argc, char **argv) {
                 WidthRecord &record = width_record(report.search, sites);
                 record.placements_tried++;
                 if (origins.size() < origin_count(lo, hi, z)) record.all_origins_tried = false;
-                for (Coord x0 : origins) {
-                    DeviceLayout L = build_devices(circuit, p, width, x0, z, tmpl);
-                    auto t_route = Clock::now();
-                    std::string stage = "routing/columns=" + std::to_string(columns) + "/placement=" +
-                                        std::to_string(k + 1) + "/x0=" + std::to_string(x0);
-                    z3::context rctx;
-                    Checker rcheck(rctx, opt.solve, opt.cell, Core::Sat);
-                    RouteResult r;
-                    bool undecided = false;
-                    std::string failure;
-                    try {
-                        r = route_cell(rctx, rcheck, circuit, L, z, tmpl, sites, stage);
-                    } catch (const SolveFailure &e) {
-                        undecided = true;
-                        failure = e.what();
-                    }
-                    route_seconds += since(t_route);
-                    for (const SolveRecord &rec : rcheck.records()) report.solves.push_back(rec);
-                    WidthRecord &after = width_record(report.search, sites);
-                    after.origins_tried++;
-                    if (!undecided) (r.routed ? after.routed : after.unroutable)++;
-                    else {
-                        after.undecided++;
-                        if (!done) {
-                            for (const SolveRecord &rec : pcheck.records()) report.solves.push_back(rec);
-                            return stop("undecided", failure, 3);
-                        }
-                        // with a routing in hand, an undecided layout is counted and the search goes on
-                        std::printf("%s; a routing is in hand, so the search goes on\n", failure.c_str());
-                    }
-                    bool better = r.routed && (!done || better_layout(sites, r.objective, best_sites, best.objective));
-                    if (better) {
-                        best = r;
-                        best_layout = L;
-                        best_place = p;
-                        best_sites = sites;
-                        report.chosen_layout = stage;
-                        done = true;
-                    }
-                    if (budget_spent(&pcheck)) {
-                        if (!done) {
-                            for (const SolveRecord &rec : pcheck.records()) report.solves.push_back(rec);
-                            return stop("search budget spent",
-                                        "cell " + opt.cell + ": the search spent its " + std::to_string(opt.solve.search_rlimit) +
-                                            " resource units at width " + std::to_string(sites) + " sites (columns=" +
-                                            std::to_string(columns) + ") without a routing",
-                                        1);
-                        }
-                        break;
-                    }
+                int density = placement_density(circuit, p), span = placement_span(circuit, p);
+                for (size_t o = 0; o < origins.size(); ++o) {
+                    layouts.push_back({static_cast<int>(k), origins[o], width, sites});
+                    estimates.push_back({sites, density, span, static_cast<int>(o)});
                 }
-                ++k;
-                if (budget_spent(&pcheck)) break;
             }
             if (!exhausted)
                 for (int sites : widths_here) width_record(report.search, sites).all_placements_tried = false;
+
+            int unroutable_here = 0;
+            for (size_t index : rank_layouts(estimates)) {
+                const Layout &at = layouts[index];
+                const Placement &p = placements[at.placement];
+                const int sites = at.sites;
+                // proofs of unroutability are dear, so a column count gives up after a few of them
+                if (!done && unroutable_here >= opt.unroutable_per_columns) {
+                    width_record(report.search, sites).untried++;
+                    continue;
+                }
+                // A wider layout can't win, and one as wide as the routing in hand is compared with it while the
+                // comparison's units last. The ranking puts narrower layouts first, so none comes up after a routing;
+                // one would be routed in full, since any routing there wins.
+                bool compare = done && sites == best_sites;
+                if (done && sites > best_sites) {
+                    width_record(report.search, sites).wider++;
+                    continue;
+                }
+                if (compare && compared >= opt.solve.compare_rlimit) {
+                    width_record(report.search, sites).not_compared++;
+                    continue;
+                }
+                Comparison against{best.objective, compare ? opt.solve.compare_rlimit - compared : 0};
+
+                DeviceLayout L = build_devices(circuit, p, at.width, at.x0, z, tmpl);
+                auto t_route = Clock::now();
+                std::string stage = "routing/columns=" + std::to_string(columns) + "/placement=" +
+                                    std::to_string(at.placement + 1) + "/x0=" + std::to_string(at.x0);
+                z3::context rctx;
+                Checker rcheck(rctx, opt.solve, opt.cell, Core::Sat);
+                RouteResult r;
+                bool undecided = false;
+                std::string failure;
+                try {
+                    r = route_cell(rctx, rcheck, circuit, L, z, tmpl, sites, stage, compare ? &against : nullptr);
+                } catch (const SolveFailure &e) {
+                    undecided = true;
+                    failure = e.what();
+                }
+                route_seconds += since(t_route);
+                for (const SolveRecord &rec : rcheck.records()) {
+                    report.solves.push_back(rec);
+                    if (compare) compared += rec.rlimit_used;
+                }
+                WidthRecord &after = width_record(report.search, sites);
+                after.origins_tried++;
+                if (undecided) {
+                    after.undecided++;
+                    if (!done) {
+                        for (const SolveRecord &rec : pcheck.records()) report.solves.push_back(rec);
+                        return stop("undecided", failure, 3);
+                    }
+                    // with a routing in hand, an undecided layout is counted and the search goes on
+                    std::printf("%s; a routing is in hand, so the search goes on\n", failure.c_str());
+                } else if (r.outcome == RouteOutcome::Routed) {
+                    after.routed++;
+                } else if (r.outcome == RouteOutcome::Unroutable) {
+                    after.unroutable++;
+                    ++unroutable_here;
+                } else if (r.outcome == RouteOutcome::NotBetter) {
+                    after.not_better++;
+                } else {
+                    after.not_compared++;
+                    std::printf("%s: the comparison's units ran out at %s; the routing in hand is kept\n", stage.c_str(),
+                                r.undecided_steps.empty() ? "its first check" : r.undecided_steps.back().c_str());
+                }
+                bool better = r.routed && (!done || better_layout(sites, r.objective, best_sites, best.objective));
+                if (better) {
+                    best = r;
+                    best_layout = L;
+                    best_place = p;
+                    best_sites = sites;
+                    report.chosen_layout = stage;
+                    done = true;
+                }
+                if (budget_spent(&pcheck)) {
+                    if (!done) {
+                        for (const SolveRecord &rec : pcheck.records()) report.solves.push_back(rec);
+                        return stop("search budget spent",
+                                    "cell " + opt.cell + ": the search spent its " + std::to_string(opt.solve.search_rlimit) +
+                                        " resource units at width " + std::to_string(sites) + " sites (columns=" +
+                                        std::to_string(columns) + ") without a routing; " + search_summary(report.search),
+                                    1);
+                    }
+                    break;
+                }
+            }
             for (const SolveRecord &rec : pcheck.records()) report.solves.push_back(rec);
             if (budget_spent(nullptr)) break;
         }
@@ -284,7 +377,7 @@ int main(int argc, char **argv) {
             int widest = report.search.widths.empty() ? 0 : report.search.widths.back().sites;
             return stop("no route", "cell " + opt.cell + ": no placement routes within " + std::to_string(opt.max_extra_columns) +
                                         " columns above the lower bound " + std::to_string(lower) + " (widest tried " +
-                                        std::to_string(widest) + " sites)",
+                                        std::to_string(widest) + " sites); " + search_summary(report.search),
                         1);
         }
         report.outcome = "routed";
@@ -361,7 +454,12 @@ int main(int argc, char **argv) {
             report.row_order_nmos.push_back(n >= 0 ? circuit.devices[n].name : "");
             report.row_order_pmos.push_back(q >= 0 ? circuit.devices[q].name : "");
         }
+        for (const ReplicaPair &pair : replica_pairs(circuit)) {
+            const auto &[a, b] = pair.devices.front();
+            report.replicas.push_back({pair.first, pair.second, best_place.flip[a] == best_place.flip[b] ? "repeat" : "mirror"});
+        }
         report.stage_seconds["total"] = since(t_start);
+        report.peak_memory_kb = peak_memory_kb();
         write_text(opt.out + "/beset/" + opt.cell + ".json", report_json(report));
 
         std::printf("cell %s: %d sites (%.3f um), min pin hit points %d, total %d, Metal2 segments %d\n",

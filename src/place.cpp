@@ -44,6 +44,46 @@ int row_trails(const std::vector<const Mos *> &row) {
 
 }  // namespace
 
+std::vector<ReplicaPair> replica_pairs(const Circuit &c) {
+    std::vector<ReplicaPair> pairs;
+    std::vector<bool> paired(c.calls.size(), false);
+    for (size_t i = 0; i < c.calls.size(); ++i)
+        for (size_t j = i + 1; j < c.calls.size() && !paired[i]; ++j) {
+            const CallInfo &a = c.calls[i], &b = c.calls[j];
+            if (paired[j] || a.subckt != b.subckt || a.nets.size() != b.nets.size() || a.ports.size() != a.nets.size())
+                continue;
+
+            // a port without a direction must match, so a subcircuit without *.PININFO gives no pair
+            bool same_inputs = true, other_output = false;
+            for (size_t k = 0; k < a.nets.size(); ++k) {
+                if (a.ports[k].direction == 'O')
+                    other_output = other_output || a.nets[k] != b.nets[k];
+                else
+                    same_inputs = same_inputs && a.nets[k] == b.nets[k];
+            }
+            if (!same_inputs || !other_output)
+                continue;
+
+            ReplicaPair pair{a.name, b.name, {}};
+            std::map<std::string, int> second;
+            for (size_t d = 0; d < c.devices.size(); ++d)
+                if (c.devices[d].call == b.name)
+                    second[c.devices[d].inner_name] = static_cast<int>(d);
+            for (size_t d = 0; d < c.devices.size(); ++d) {
+                if (c.devices[d].call != a.name)
+                    continue;
+                auto match = second.find(c.devices[d].inner_name);
+                if (match == second.end())
+                    continue;
+                pair.devices.emplace_back(static_cast<int>(d), match->second);
+                second.erase(match);
+            }
+            pairs.push_back(std::move(pair));
+            paired[i] = paired[j] = true;
+        }
+    return pairs;
+}
+
 int column_lower_bound(const Circuit &c) {
     std::vector<const Mos *> nrow, prow;
     for (const Mos &m : c.devices) (m.type == MosType::Nmos ? nrow : prow).push_back(&m);
@@ -152,6 +192,18 @@ Placer::Placer(z3::context &ctx, Checker &checker, const Circuit &c, int columns
         for (const z3::expr &pos : positions) s.add(lo <= pos && pos <= hi);
         span_ = span_ + (hi - lo);
     }
+
+    // the second replica repeats the first at an offset, or mirrors it about one
+    for (const ReplicaPair &pair : replica_pairs(circuit_)) {
+        if (pair.devices.empty()) continue;
+        const std::string tag = pair.first + "_" + pair.second;
+        z3::expr mirror = ctx_.bool_const(("replica_mirror_" + tag).c_str());
+        z3::expr offset = ctx_.int_const(("replica_offset_" + tag).c_str());
+        for (const auto &[d1, d2] : pair.devices) {
+            s.add(z3::implies(!mirror, column_[d2] == column_[d1] + offset && flip_[d2] == flip_[d1]));
+            s.add(z3::implies(mirror, column_[d2] == offset - column_[d1] && flip_[d2] == !flip_[d1]));
+        }
+    }
 }
 
 Placement Placer::read(const z3::model &model) {
@@ -196,9 +248,13 @@ bool Placer::next(Placement &out) {
     };
 
     bool have = false;
-    if (bound_ >= 0 && bounded(bound_) == z3::sat) {
-        out = read(s.get_model());
-        have = true;
+    if (bound_ >= 0 && ranking_) {
+        z3::check_result r = bounded(bound_);
+        if (r == z3::sat) {
+            out = read(s.get_model());
+            have = true;
+        }
+        if (r == z3::unknown) ranking_ = false;
     }
     if (!have) {
         // none left within the bound (or none shown): any placement, under the check limit, then bisect the span
@@ -206,10 +262,13 @@ bool Placer::next(Placement &out) {
         if (checker_.check(stage, width_sites_) != z3::sat) return false;
         out = read(s.get_model());
         int lo = bound_ + 1, hi = placement_span(circuit_, out);
-        while (lo < hi) {
+        while (ranking_ && lo < hi) {
             int mid = lo + (hi - lo) / 2;
             z3::check_result r = bounded(mid);
-            if (r == z3::unknown) break;
+            if (r == z3::unknown) {
+                ranking_ = false;
+                break;
+            }
             if (r == z3::unsat) {
                 lo = mid + 1;
                 continue;

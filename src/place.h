@@ -3,6 +3,7 @@
 
 #include <map>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "cdl.h"
@@ -24,6 +25,17 @@ bool is_supply(const std::string &net);
 // a transistor whose gate is a supply net (one half of a transmission gate held on)
 bool is_tie(const Mos &m);
 
+// Two top-level calls of one subcircuit that hold the same logic: every port but the subcircuit's outputs (O in
+// its *.PININFO) is on the same net, and at least one output is not. devices pairs the first call's devices with
+// the second's by their names inside the call, as indices into the circuit's devices.
+struct ReplicaPair {
+    std::string first, second;  // call names, in file order
+    std::vector<std::pair<int, int>> devices;
+};
+
+// Each call joins one pair at most, so three equal calls give the first two as a pair.
+std::vector<ReplicaPair> replica_pairs(const Circuit &c);
+
 // Columns needed by the wider row: devices plus the diffusion breaks that the diffusion graph forces.
 int column_lower_bound(const Circuit &c);
 
@@ -33,10 +45,11 @@ int column_lower_bound(const Circuit &c);
 int placement_span(const Circuit &c, const Placement &p);
 
 // Placements in order of placement_span, least first: every placement of the least span, then of the next, and
-// so on. The bounds on the span are checked under the step limit, and one left undecided ends that search with
-// the least span found so far, so the order is least first only where every such check was decided. A placement
+// so on. The bounds on the span are checked under the step limit, and one left undecided ends the ranking at this
+// column count: the placement found so far is given, and the rest come in the solver's order, so the order is
+// least first only where every such check was decided. A placement
 // whose mirror image is a placement too is given along with it, since the two sit differently against the
-// Metal2 tracks.
+// Metal2 tracks. The second call of every replica pair repeats its first call's placement, shifted, or mirrors it.
 class Placer {
   public:
     Placer(z3::context &ctx, Checker &checker, const Circuit &c, int columns, int width_sites);
@@ -44,6 +57,9 @@ class Placer {
     bool next(Placement &out);
     // the span bound of the last placement given
     int span_bound() const { return bound_; }
+    // whether placements still come ranked; a search stops the ranking of its later column counts once one stopped
+    bool ranking() const { return ranking_; }
+    void stop_ranking() { ranking_ = false; }
 
   private:
     z3::context &ctx_;
@@ -53,6 +69,9 @@ class Placer {
     int width_sites_;
     int found_ = 0;
     int bound_ = -1;     // placements of span up to this are being given; -1 before the first
+    // false once a bound check was left undecided: the rest come in the solver's order, since each further bound
+    // check would likely spend the step limit again
+    bool ranking_ = true;
     std::vector<z3::expr> column_, flip_;
     z3::expr span_;
     std::map<int, z3::expr> span_at_most_;  // one assumption literal per bound tried

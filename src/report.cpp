@@ -34,14 +34,25 @@ std::string report_json(const CellReport &r) {
                           {"all_origins_tried", w.all_origins_tried},
                           {"routed", w.routed},
                           {"unroutable", w.unroutable},
-                          {"undecided", w.undecided}});
+                          {"undecided", w.undecided},
+                          {"not_better", w.not_better},
+                          {"not_compared", w.not_compared},
+                          {"wider", w.wider},
+                          {"untried", w.untried}});
     json search = {{"lower_bound_columns", r.search.lower_bound_columns},
                    {"lower_bound_sites", r.search.lower_bound_sites},
                    {"rlimit_per_check", r.search.rlimit_per_check},
                    {"step_rlimit", r.search.step_rlimit},
                    {"search_rlimit", r.search.search_rlimit},
+                   {"compare_rlimit", r.search.compare_rlimit},
                    {"detour", r.search.detour},
+                   {"net_window", r.search.net_window},
+                   {"unroutable_per_columns", r.search.unroutable_per_columns},
                    {"widths", widths}};
+
+    json replicas = json::array();
+    for (const CellReport::Replica &x : r.replicas)
+        replicas.push_back({{"first", x.first}, {"second", x.second}, {"placed", x.placed}});
 
     json doc = {{"cell", r.cell},
                 {"devices", r.devices},
@@ -59,6 +70,8 @@ std::string report_json(const CellReport &r) {
                 {"row_order_nmos", json(r.row_order_nmos)},
                 {"row_order_pmos", json(r.row_order_pmos)},
                 {"solves", solves},
+                {"replicas", replicas},
+                {"peak_memory_kb", r.peak_memory_kb},
                 {"stage_seconds", json(r.stage_seconds)}};
     return doc.dump(2) + "\n";
 }

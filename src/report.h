@@ -27,12 +27,18 @@ struct WidthRecord {
     int origins_tried = 0;             // layouts routed, over every placement
     bool all_origins_tried = true;     // every origin of every placement tried was routed
     int routed = 0, unroutable = 0, undecided = 0;
+    // with a routing in hand: layouts shown unable to beat it, layouts not compared with it because the
+    // comparisons' units ran out there or before it began, and layouts not routed because they were wider
+    int not_better = 0, not_compared = 0, wider = 0;
+    int untried = 0;  // layouts left once the column count's unroutable layouts reached their limit
 };
 
 struct SearchRecord {
     int lower_bound_columns = 0, lower_bound_sites = 0;
-    unsigned long long rlimit_per_check = 0, step_rlimit = 0, search_rlimit = 0;
+    unsigned long long rlimit_per_check = 0, step_rlimit = 0, search_rlimit = 0, compare_rlimit = 0;
     int detour = 0;
+    Coord net_window = 0;  // nm
+    int unroutable_per_columns = 0;
     std::vector<WidthRecord> widths;  // ascending
 };
 
@@ -52,6 +58,11 @@ struct CellReport {
     int metal2_segments = 0;
     std::vector<std::string> row_order_nmos, row_order_pmos;  // device names left to right ("" for a gap)
     std::vector<SolveRecord> solves;
+    struct Replica {
+        std::string first, second, placed;  // the two calls, and how the chosen placement put the second: repeat or mirror
+    };
+    std::vector<Replica> replicas;
+    long peak_memory_kb = 0;  // the generator's largest resident size, informational like the seconds
     std::map<std::string, double> stage_seconds;  // informational wall time per stage
 };
 

@@ -30,7 +30,20 @@ inline bool better_layout(int sites, const RouteObjective &objective, int other_
     return objective.better_than(other);
 }
 
+// A layout tried after a routing is in hand is compared with that routing: its first check asks for a routing
+// that beats it, and every check of the layout runs under the step limit and within the units left.
+struct Comparison {
+    RouteObjective incumbent;
+    unsigned long long units = 0;  // resource units that this layout's checks may spend together
+};
+
+// routed: a routing and its objective, every step decided or listed (in a comparison, one that beats the
+// incumbent); unroutable: no routing at all; not_better: none that beats the incumbent; undecided: the first
+// check of a comparison spent its units
+enum class RouteOutcome { Routed, Unroutable, NotBetter, Undecided };
+
 struct RouteResult {
+    RouteOutcome outcome = RouteOutcome::Unroutable;
     bool routed = false;
     RouteObjective objective;
     std::vector<Shape> shapes;  // routed Metal1, Via1, Metal2 and the chosen gate contacts
@@ -39,8 +52,10 @@ struct RouteResult {
     std::vector<std::string> undecided_steps;  // improvements of the objective left unproved at the step limit
 };
 
-// Routes every signal net of the cell on the fixed layout; routed is false when no routing exists.
+// Routes every signal net of the cell on the fixed layout; routed is false when no routing exists, or, with a
+// comparison, when none beats the incumbent or the comparison's units ran out first.
 RouteResult route_cell(z3::context &ctx, Checker &checker, const Circuit &c, const DeviceLayout &L,
-                       const Sizes &z, const Template &t, int width_sites, const std::string &stage);
+                       const Sizes &z, const Template &t, int width_sites, const std::string &stage,
+                       const Comparison *against = nullptr);
 
 }  // namespace beset

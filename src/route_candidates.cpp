@@ -1,4 +1,5 @@
 #include <algorithm>
+#include <limits>
 #include <set>
 
 #include "route_model.h"
@@ -185,8 +186,9 @@ void add_metal(Candidates &k, const DeviceLayout &L, const Sizes &z, const Templ
     k.end_metal2 = elems.size();
 }
 
-// allowed nets of each element, pruned against the fixed Metal1; an element that can't stand is dropped
-void prune(Candidates &k, const DeviceLayout &L, const Sizes &z) {
+// allowed nets of each element, pruned against the fixed Metal1 and the inner nets' windows; an element that
+// can't stand is dropped
+void prune(Candidates &k, const DeviceLayout &L, const Sizes &z, Coord window) {
     std::vector<Element> &elems = k.elems;
     const int N = static_cast<int>(k.nets.size());
     const size_t E0 = elems.size();
@@ -222,6 +224,27 @@ void prune(Candidates &k, const DeviceLayout &L, const Sizes &z) {
                 else
                     for (int i = 0; i < N; ++i) allowed[e][i] = allowed[e][i] && i == n;
             }
+        }
+        if (std::none_of(allowed[e].begin(), allowed[e].end(), [](bool b) { return b; })) dropped[e] = true;
+    }
+
+    // An inner net's wire stays within the window beyond its terminals' extent in x; pins may run anywhere, to
+    // reach more Metal2 tracks.
+    std::vector<Coord> lo(N, std::numeric_limits<Coord>::max()), hi(N, std::numeric_limits<Coord>::min());
+    auto extend = [&](const std::string &net, const Rect &r) {
+        int n = k.net_index(net);
+        if (n < 0) return;
+        lo[n] = std::min(lo[n], r.x0);
+        hi[n] = std::max(hi[n], r.x1);
+    };
+    for (const StripOption &o : L.strips) extend(o.net, o.metal);
+    for (const GateColumn &g : L.gate_columns) extend(g.net, g.stem);
+    for (size_t e = 0; e < E0; ++e) {
+        Kind kind = elems[e].kind;
+        if (kind != Kind::Bar && kind != Kind::Vertical && kind != Kind::Metal2) continue;
+        for (int n = 0; n < N; ++n) {
+            if (std::find(k.pins.begin(), k.pins.end(), k.nets[n]) != k.pins.end() || lo[n] > hi[n]) continue;
+            if (elems[e].rect.x1 < lo[n] - window || elems[e].rect.x0 > hi[n] + window) allowed[e][n] = false;
         }
         if (std::none_of(allowed[e].begin(), allowed[e].end(), [](bool b) { return b; })) dropped[e] = true;
     }
@@ -277,11 +300,11 @@ void add_vias(Candidates &k, const Sizes &z, const Template &t) {
 
 }  // namespace
 
-Candidates build_candidates(const Circuit &c, const DeviceLayout &L, const Sizes &z, const Template &t) {
+Candidates build_candidates(const Circuit &c, const DeviceLayout &L, const Sizes &z, const Template &t, Coord window) {
     Candidates k;
     collect_nets(k, c, L);
     add_metal(k, L, z, t);
-    prune(k, L, z);
+    prune(k, L, z, window);
     add_vias(k, z, t);
     return k;
 }

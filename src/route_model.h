@@ -59,7 +59,8 @@ struct Candidates {
     int net_index(const std::string &n) const;
 };
 
-Candidates build_candidates(const Circuit &c, const DeviceLayout &L, const Sizes &z, const Template &t);
+// window: how far in x an inner net's wire may run beyond its terminals (pins are not held)
+Candidates build_candidates(const Circuit &c, const DeviceLayout &L, const Sizes &z, const Template &t, Coord window);
 
 // The model (route_model.cpp): one variable per element and net, the conflicts between elements, and the
 // connectivity of every net. Variable names leave out the stage (which holds the placement's rank): every layout
@@ -110,6 +111,7 @@ void add_banded_reach(z3::context &ctx, z3::solver &s, const std::vector<int> &m
 
 // The objective and the search (route_search.cpp): hit points, the lexicographic search with its connectivity
 // cuts, and the shapes of the best solution.
-RouteResult search_routing(Model &m, Checker &checker, const Circuit &c, int width_sites);
+RouteResult search_routing(Model &m, Checker &checker, const Circuit &c, int width_sites,
+                           const Comparison *against = nullptr);
 
 }  // namespace beset::routing

@@ -77,16 +77,24 @@ struct Objective {
 // encoding.
 class ConnectedCheck {
   public:
-    ConnectedCheck(Model &m, Checker &checker, const Circuit &c, int width_sites)
-        : m_(m), checker_(checker), circuit_(c), width_sites_(width_sites) {}
+    ConnectedCheck(Model &m, Checker &checker, const Circuit &c, int width_sites, const Comparison *against)
+        : m_(m), checker_(checker), circuit_(c), width_sites_(width_sites), against_(against),
+          first_record_(checker.records().size()) {}
 
     // A check whose sat answer is connected; cuts stay, since every connected routing satisfies them. An
-    // improvement runs under the step limit, and a spent limit there is remembered, not thrown.
+    // improvement runs under the step limit, and a spent limit there is remembered, not thrown. In a comparison
+    // every check is an improvement, within the units that the layout has left.
     bool operator()(const std::string &step, const z3::expr_vector &assume, z3::model *out, bool improvement = false) {
         while (true) {
             std::string stage = m_.stage + "/" + step;
-            z3::check_result r = improvement ? checker_.check_step(stage, width_sites_, assume)
-                                             : checker_.check(stage, width_sites_, assume);
+            z3::check_result r;
+            if (against_) {
+                unsigned long long left = units_left();
+                r = left == 0 ? z3::unknown : checker_.check_step(stage, width_sites_, assume, left);
+            } else {
+                r = improvement ? checker_.check_step(stage, width_sites_, assume)
+                                : checker_.check(stage, width_sites_, assume);
+            }
             if (r == z3::unknown) undecided.push_back(step);
             if (r != z3::sat) return false;
             z3::model model = m_.s.get_model();
@@ -104,6 +112,13 @@ class ConnectedCheck {
     std::vector<std::string> undecided;  // improvements whose check spent the step limit
 
   private:
+    unsigned long long units_left() const {
+        unsigned long long used = 0;
+        const std::vector<SolveRecord> &records = checker_.records();
+        for (size_t i = first_record_; i < records.size(); ++i) used += records[i].rlimit_used;
+        return used >= against_->units ? 0 : against_->units - used;
+    }
+
     int add_cuts(const z3::model &model) {
         const Candidates &k = m_.k;
         const size_t E = k.elems.size();
@@ -162,6 +177,8 @@ class ConnectedCheck {
     Checker &checker_;
     const Circuit &circuit_;
     int width_sites_;
+    const Comparison *against_;
+    size_t first_record_;
     int rounds_ = 0;
 };
 
@@ -236,9 +253,9 @@ RouteResult shapes_of(const Model &m, const z3::model &best, const RouteObjectiv
 
 }  // namespace
 
-RouteResult search_routing(Model &m, Checker &checker, const Circuit &c, int width_sites) {
+RouteResult search_routing(Model &m, Checker &checker, const Circuit &c, int width_sites, const Comparison *against) {
     Objective objective(m);
-    ConnectedCheck connected_check(m, checker, c, width_sites);
+    ConnectedCheck connected_check(m, checker, c, width_sites, against);
     int guard_id = 0;
     auto guarded = [&](const z3::expr &bound) {
         z3::expr g = m.ctx.bool_const(("route_bound" + std::to_string(guard_id++)).c_str());
@@ -248,9 +265,26 @@ RouteResult search_routing(Model &m, Checker &checker, const Circuit &c, int wid
         return a;
     };
 
-    // lexicographic search by plain checks with tightening bounds
+    // lexicographic search by plain checks with tightening bounds, from any routing or from one that beats the
+    // incumbent
     z3::model best(m.ctx);
-    if (!connected_check("feasible", guarded(objective.every_pin_at_least(1)), &best)) return RouteResult{};
+    RouteResult none;
+    if (!against) {
+        if (!connected_check("feasible", guarded(objective.every_pin_at_least(1)), &best)) return none;
+    } else {
+        const RouteObjective &in = against->incumbent;
+        z3::expr beats = objective.every_pin_at_least(in.min_pin_hits + 1) ||
+                         (objective.every_pin_at_least(in.min_pin_hits) &&
+                          (objective.at_least(objective.all_hits, in.total_hits + 1) ||
+                           (objective.at_least(objective.all_hits, in.total_hits) &&
+                            objective.at_most(objective.metal2_used, in.metal2_segments - 1))));
+        std::string step = "beats(min_pin_hits=" + std::to_string(in.min_pin_hits) + ",total_hits=" +
+                           std::to_string(in.total_hits) + ",metal2_segments=" + std::to_string(in.metal2_segments) + ")";
+        if (!connected_check(step, guarded(beats), &best)) {
+            none.outcome = connected_check.undecided.empty() ? RouteOutcome::NotBetter : RouteOutcome::Undecided;
+            return none;
+        }
+    }
     RouteObjective obj = objective.value(best);
 
     // the weakest pin
@@ -286,6 +320,7 @@ RouteResult search_routing(Model &m, Checker &checker, const Circuit &c, int wid
     }
 
     RouteResult result = shapes_of(m, best, obj);
+    result.outcome = RouteOutcome::Routed;
     result.undecided_steps = connected_check.undecided;
     return result;
 }

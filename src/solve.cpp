@@ -50,8 +50,10 @@ z3::check_result Checker::check(const std::string &stage, int width_sites, const
     return r;
 }
 
-z3::check_result Checker::check_step(const std::string &stage, int width_sites, const z3::expr_vector &assumptions) {
-    return run(stage, width_sites, assumptions, std::min(settings_.step_rlimit, settings_.rlimit));
+z3::check_result Checker::check_step(const std::string &stage, int width_sites, const z3::expr_vector &assumptions,
+                                     unsigned long long cap) {
+    if (cap == 0) throw std::logic_error("check_step: a cap of 0 units would run " + stage + " without a limit");
+    return run(stage, width_sites, assumptions, std::min({settings_.step_rlimit, settings_.rlimit, cap}));
 }
 
 z3::check_result Checker::run(const std::string &stage, int width_sites, const z3::expr_vector &assumptions,

@@ -17,10 +17,13 @@ struct SolveFailure : std::runtime_error {
 
 struct SolveSettings {
     unsigned seed = 1;
-    unsigned long long rlimit = 100000000;       // resource units for one check
-    unsigned long long step_rlimit = 100000000;  // for one improvement of the routing objective
+    unsigned long long rlimit = 250000000;       // resource units for one check
+    unsigned long long step_rlimit = 150000000;  // for one improvement of the routing objective
     unsigned long long search_rlimit = 0;        // for the whole search of one cell; 0 for no bound
+    // for the layouts routed after the first routing is in hand, together; 0 compares none
+    unsigned long long compare_rlimit = 40000000;
     int detour = 4;  // routing: steps a piece's way to its net's root may run beyond its longest shortest way
+    long long net_window = 480;  // routing: nm that an inner net's wire may run in x beyond its terminals
 };
 
 // The z3 core that a model is solved on: the SMT core for the placement, whose spans are integers, and the SAT
@@ -39,7 +42,9 @@ class Checker {
     z3::check_result check(const std::string &stage, int width_sites);
     z3::check_result check(const std::string &stage, int width_sites, const z3::expr_vector &assumptions);
     // A check of an improvement under its own limit, where unknown is an answer: the improvement was not found.
-    z3::check_result check_step(const std::string &stage, int width_sites, const z3::expr_vector &assumptions);
+    // cap, where given, lowers the limit further; a cap of 0 is refused, since z3 reads an rlimit of 0 as none.
+    z3::check_result check_step(const std::string &stage, int width_sites, const z3::expr_vector &assumptions,
+                                unsigned long long cap = ~0ULL);
 
     const std::vector<SolveRecord> &records() const { return records_; }
     const std::string &cell() const { return cell_; }

@@ -139,6 +139,20 @@ def test_routed_row(routed):
     assert row["peak memory (MB)"] == "200"
     assert row["weakest pin hit points"] == "2 (A)"
     assert row["Metal2 tracks used"] == "2"
+    assert row["layouts at the chosen width"] == "1 routed, 2 not better, 1 not compared"
+    assert row["undecided steps"] == "1"
+
+
+def test_a_chosen_width_without_its_comparison_counts_fails(routed):
+    del width_at(routed, 5)["not_compared"]
+    with pytest.raises(BenchError, match="lacks 'not_compared'"):
+        bench_generator.circuit_row("bench_nand2", 4, routed, RUN)
+
+
+def test_a_routed_report_without_undecided_steps_fails(routed):
+    del routed["undecided_steps"]
+    with pytest.raises(BenchError, match="lacks 'undecided_steps'"):
+        bench_generator.circuit_row("bench_nand2", 4, routed, RUN)
 
 
 def test_no_route_prints_how_far_it_went():
@@ -149,6 +163,7 @@ def test_no_route_prints_how_far_it_went():
     assert row["narrower widths"] == ("13: proved unroutable; 14: 3 layouts of 4 placements unroutable, "
                                       "further placements and origins not tried")
     assert row["kit width (sites)"] == row["weakest pin hit points"] == row["Metal2 tracks used"] == ""
+    assert row["layouts at the chosen width"] == row["undecided steps"] == ""
 
 
 def test_table_escapes_pipes():
@@ -172,5 +187,49 @@ def test_unknown_kit_cell_fails():
 
 def test_bench_list_reads():
     circuits = bench_generator.load_circuits(CASES / "bench.toml")
-    assert circuits[0] == ("bench_nand2", "sg13g2_nand2_1")
-    assert all((CASES / f"{cell}.sp").is_file() for cell, _ in circuits)
+    assert circuits[0] == ("bench_nand2", "sg13g2_nand2_1", 4)
+    assert all((CASES / f"{cell}.sp").is_file() for cell, _, _ in circuits)
+
+
+# width routed at before
+
+def width_row(report, previous):
+    return dict(zip(bench_generator.COLUMNS, bench_generator.circuit_row("bench_nand2", 4, report, RUN, previous)))
+
+
+def test_one_site_wider_fails(routed):
+    assert width_row(routed, 4)["width (sites)"] == "5 (wider than 4)"
+    assert bench_generator.regression("bench_nand2", routed, 4) == "bench_nand2 routed at 5 sites, wider than 4"
+
+
+def test_one_site_narrower_passes_and_is_marked(routed):
+    assert width_row(routed, 6)["width (sites)"] == "5 (narrower than 6)"
+    assert bench_generator.regression("bench_nand2", routed, 6) is None
+
+
+def test_same_width_passes_unmarked(routed):
+    assert width_row(routed, 5)["width (sites)"] == "5"
+    assert bench_generator.regression("bench_nand2", routed, 5) is None
+
+
+def test_no_route_after_routing_fails():
+    report = load("no_route.json")
+    row = dict(zip(bench_generator.COLUMNS, bench_generator.circuit_row("bench_gdmr_xor2", None, report, RUN, 8)))
+    assert row["width (sites)"].startswith("no route: bench_gdmr_xor2: no routing found")
+    assert row["width (sites)"].endswith("(widest tried 14 sites) (routed at 8 before)")
+    assert (bench_generator.regression("bench_gdmr_xor2", report, 8)
+            == "bench_gdmr_xor2 did not route (no route), routed at 8 sites before")
+
+
+def test_without_a_width_nothing_is_a_regression(routed):
+    assert width_row(routed, None)["width (sites)"] == "5"
+    assert bench_generator.regression("bench_nand2", routed, None) is None
+    assert bench_generator.regression("bench_gdmr_xor2", load("no_route.json"), None) is None
+
+
+@pytest.mark.parametrize("width", ["0", "-1", '"8"', "8.5"])
+def test_garbled_width_fails_at_reading(tmp_path, width):
+    bench = tmp_path / "bench.toml"
+    bench.write_text(f'[[circuit]]\ncell = "bench_nand2"\nwidth = {width}\n')
+    with pytest.raises(BenchError, match="bench_nand2 has width .*, not a positive whole number of sites"):
+        bench_generator.load_circuits(bench)

@@ -316,17 +316,18 @@ def test_search_budget_spent(run, pdk_root, tmp_path):
     assert not (out / "gds" / "beset_tgf_inv_1.gds").exists()
 
 
-def test_undecided_layout_after_a_routing_keeps_it(run, pdk_root, tmp_path):
-    # beset_guard2_1's first checks take 1.55 and 1.57 million units at its first placement and 1.83 million at
-    # its second placement's first origin
+def test_undecided_comparison_after_a_routing_keeps_it(run, pdk_root, tmp_path):
+    # beset_guard2_1's first check takes 1.55 million units at its first layout, and the comparison of its next
+    # layout 10.5 million, so a comparison budget of 1,000,000 runs out at the first comparison's check
     out = tmp_path / "out"
-    result = generate(run, pdk_root, out, "--rlimit", "1700000")
+    result = generate(run, pdk_root, out, "--rlimit", "1700000", "--compare-rlimit", "1000000")
     assert result.returncode == 0, result.output
-    assert "a routing is in hand, so the search goes on" in result.output
+    assert "the comparison's units ran out at its first check; the routing in hand is kept" in result.output
     report = json.loads((out / "beset" / "beset_guard2_1.json").read_text())
     assert report["outcome"] == "routed"
+    assert report["chosen_layout"] == "routing/columns=2/placement=1/x0=260"
     (width,) = report["search"]["widths"]
-    assert width["routed"] >= 1 and width["undecided"] >= 1, width
+    assert width["routed"] == 1 and width["not_compared"] == 3 and width["not_better"] == 0, width
     assert (out / "gds" / "beset_guard2_1.gds").exists()
 
 

@@ -25,7 +25,7 @@ DEFAULT_OUT = ROOT / "build" / "bench"
 KIT = "ihp-sg13g2"
 LEF_IN_KIT = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
-DEFAULT_RLIMIT = 200_000_000
+DEFAULT_RLIMIT = 250_000_000
 DEFAULT_SEARCH_RLIMIT = 2_000_000_000
 
 # exit codes after which the generator has written its report
@@ -47,6 +47,8 @@ COLUMNS = [
     "width (sites)",
     "kit width (sites)",
     "narrower widths",
+    "layouts at the chosen width",
+    "undecided steps",
     "placement units (SMT)",
     "routing units (SAT)",
     "largest routing check",
@@ -74,7 +76,7 @@ def load_toml(path):
 
 
 def load_circuits(path):
-    """Return [(cell, kit or None)] in the order of the list."""
+    """Return [(cell, kit or None, width or None)] in the order of the list."""
     circuits = load_toml(path).get("circuit")
     if not isinstance(circuits, list) or not circuits:
         raise BenchError(f"{path} lists no [[circuit]]")
@@ -87,10 +89,13 @@ def load_circuits(path):
             raise BenchError(f"{path}: circuit {number} has no cell name")
         if kit is not None and (not isinstance(kit, str) or not kit):
             raise BenchError(f"{path}: circuit {cell} has a kit that is not a cell name")
-        unknown = set(entry) - {"cell", "kit"}
+        width = entry.get("width")
+        if width is not None and (type(width) is not int or width < 1):
+            raise BenchError(f"{path}: circuit {cell} has width {width!r}, not a positive whole number of sites")
+        unknown = set(entry) - {"cell", "kit", "width"}
         if unknown:
             raise BenchError(f"{path}: circuit {cell} has unknown keys {', '.join(sorted(unknown))}")
-        listed.append((cell, kit))
+        listed.append((cell, kit, width))
     return listed
 
 
@@ -215,13 +220,58 @@ def narrower_widths(report):
     return "; ".join(f"{width['sites']}: {width_note(width)}" for width in widths)
 
 
-def chosen_width(report):
+def chosen_width(report, previous=None):
+    """The width routed at, or how the search ended, marked against the width routed at before if any."""
     if routed(report):
-        return str(field(report, "width_sites"))
+        sites = field(report, "width_sites")
+        if previous is None or sites == previous:
+            return str(sites)
+        return f"{sites} ({'wider' if sites > previous else 'narrower'} than {previous})"
+
     widths = tried_widths(report)
     reach = f"widest tried {plural(widths[-1]['sites'], 'site')}" if widths else "no width tried"
     message = field(report, "message")
-    return f"{report['outcome']}: {message} ({reach})" if message else f"{report['outcome']} ({reach})"
+    text = f"{report['outcome']}: {message} ({reach})" if message else f"{report['outcome']} ({reach})"
+    return text if previous is None else f"{text} (routed at {previous} before)"
+
+
+def regression(cell, report, previous):
+    """A line saying how the circuit fell behind the width routed at before, or None."""
+    if previous is None:
+        return None
+    if not routed(report):
+        return f"{cell} did not route ({report['outcome']}), routed at {plural(previous, 'site')} before"
+    sites = field(report, "width_sites")
+    if sites > previous:
+        return f"{cell} routed at {plural(sites, 'site')}, wider than {previous}"
+    return None
+
+
+def chosen_width_layouts(report):
+    """What came of the layouts at the chosen width: routed (the first routing and any that beat it), unroutable,
+    undecided, shown unable to beat the routing in hand, not compared with it for the budget, wider, and left
+    untried after the unroutable limit; blank if not routed."""
+    if not routed(report):
+        return ""
+    chosen = field(report, "width_sites")
+    widths = [width for width in tried_widths(report) if width["sites"] == chosen]
+    if not widths:
+        raise BenchError(f"search.widths has no record of the chosen width {chosen}")
+    names = (("routed", "routed"), ("unroutable", "unroutable"), ("undecided", "undecided"),
+             ("not_better", "not better"), ("not_compared", "not compared"), ("wider", "wider"),
+             ("untried", "untried"))
+    counts = [(field(widths[0], key, "width"), text) for key, text in names]
+    return ", ".join(f"{count} {text}" for count, text in counts if count)
+
+
+def undecided_steps(report):
+    """How many improvements of the chosen routing were left undecided; blank if not routed."""
+    if not routed(report):
+        return ""
+    steps = field(report, "undecided_steps")
+    if not isinstance(steps, list):
+        raise BenchError("undecided_steps is not a list")
+    return str(len(steps))
 
 
 def resource_units(report):
@@ -257,8 +307,9 @@ def metal2_tracks(report):
     return str(len(field(report, "metal2_tracks_used")))
 
 
-def circuit_row(cell, kit_width, report, run):
-    """Table cells of one circuit from its report and its measured run {wall_seconds, peak_kb}."""
+def circuit_row(cell, kit_width, report, run, previous=None):
+    """Table cells of one circuit from its report and its measured run {wall_seconds, peak_kb}, with the width
+    marked against the one it routed at before."""
     search = field(report, "search")
     placement_units, routing_units, largest_routing = resource_units(report)
     return [
@@ -266,9 +317,11 @@ def circuit_row(cell, kit_width, report, run):
         str(field(report, "devices")),
         str(field(search, "lower_bound_columns", "search")),
         str(field(search, "lower_bound_sites", "search")),
-        chosen_width(report),
+        chosen_width(report, previous),
         "" if kit_width is None else str(kit_width),
         narrower_widths(report),
+        chosen_width_layouts(report),
+        undecided_steps(report),
         f"{placement_units:,}",
         f"{routing_units:,}",
         "" if largest_routing is None else f"{largest_routing:,}",
@@ -345,8 +398,8 @@ def run_generator(command, log_path):
     return process.returncode, {"wall_seconds": wall, "peak_kb": usage.ru_maxrss}
 
 
-def bench_circuit(arguments, cell, kit_width):
-    """One table row, and whether the circuit's run and report held up."""
+def bench_circuit(arguments, cell, kit_width, previous):
+    """One table row, whether the circuit's run and report held up, and its regression line or None."""
     out = arguments.out / cell
     shutil.rmtree(out, ignore_errors=True)
     out.mkdir(parents=True)
@@ -361,24 +414,25 @@ def bench_circuit(arguments, cell, kit_width):
     try:
         code, run = run_generator(command, log_path)
     except OSError as error:
-        return error_row(cell, f"cannot run {arguments.generator}: {error.strerror}"), False
+        return error_row(cell, f"cannot run {arguments.generator}: {error.strerror}"), False, None
 
     if code not in REPORTED_EXITS:
         message = last_error(log_path)
         said = f" ({message})" if message else ""
-        return error_row(cell, f"generator {exit_text(code)}{said}, see {log_path}", run), False
+        return error_row(cell, f"generator {exit_text(code)}{said}, see {log_path}", run), False, None
     try:
         report = read_report(out / "beset" / f"{cell}.json")
-        row = circuit_row(cell, kit_width, report, run)
+        row = circuit_row(cell, kit_width, report, run, previous)
         if field(report, "cell") != cell:
             raise BenchError(f"the report is of cell {report['cell']!r}")
         if (code == EXIT_ROUTED) != routed(report):
             raise BenchError(f"generator {exit_text(code)} but the report says {report['outcome']!r}")
+        fallen = regression(cell, report, previous)
     except BenchError as error:
-        return error_row(cell, f"{error}, see {log_path}", run), False
+        return error_row(cell, f"{error}, see {log_path}", run), False, None
     except (TypeError, ValueError, AttributeError) as error:
-        return error_row(cell, f"report has a value of the wrong type ({error}), see {log_path}", run), False
-    return row, True
+        return error_row(cell, f"report has a value of the wrong type ({error}), see {log_path}", run), False, None
+    return row, True, fallen
 
 
 def parse_arguments():
@@ -410,8 +464,8 @@ def main():
         circuits = load_circuits(arguments.bench)
         site = site_width(arguments.template)
         lef = arguments.pdk_root / KIT / LEF_IN_KIT
-        kit_widths = {cell: None if kit is None else kit_sites(lef, kit, site) for cell, kit in circuits}
-        for cell, _ in circuits:
+        kit_widths = {cell: None if kit is None else kit_sites(lef, kit, site) for cell, kit, _ in circuits}
+        for cell, _, _ in circuits:
             if not (CASES / f"{cell}.sp").is_file():
                 raise BenchError(f"no circuit {CASES / cell}.sp")
         commit = generator_commit()
@@ -421,9 +475,11 @@ def main():
 
     # the rows keep the list's order whatever order the runs end in
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        results = list(pool.map(lambda entry: bench_circuit(arguments, entry[0], kit_widths[entry[0]]), circuits))
-    rows = [row for row, _ in results]
-    failed = [cell for (cell, _), (_, good) in zip(circuits, results) if not good]
+        results = list(pool.map(lambda entry: bench_circuit(arguments, entry[0], kit_widths[entry[0]], entry[2]),
+                                circuits))
+    rows = [row for row, _, _ in results]
+    failed = [cell for (cell, _, _), (_, good, _) in zip(circuits, results) if not good]
+    regressions = [line for _, _, line in results if line]
 
     text = heading(arguments.rlimit, arguments.search_rlimit, commit, datetime.date.today().isoformat())
     text += f"Circuits run {arguments.jobs} at a time, each generator on one core.\n" 
@@ -433,10 +489,11 @@ def main():
     report_path = arguments.out / "generator.md"
     report_path.write_text(text)
     print(f"bench_generator: wrote {report_path}", file=sys.stderr)
+    for line in regressions:
+        print(f"bench_generator: regression: {line}", file=sys.stderr)
     if failed:
         print(f"bench_generator: failed: {' '.join(failed)}", file=sys.stderr)
-        return 1
-    return 0
+    return 1 if failed or regressions else 0
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 #include "cdl.h"
 #include "expect_error.h"
 
+using beset::CallInfo;
 using beset::CdlError;
 using beset::Circuit;
 using beset::Mos;
@@ -89,6 +90,54 @@ TEST(Cdl, FlattensTwoLevels) {
 
     const std::vector<std::string> nets = {"A", "B", "Y", "VDD", "VSS", "X2_n1", "X2_X1_n1"};
     EXPECT_EQ(c.nets(), nets);
+}
+
+TEST(Cdl, KeepsTheTopLevelCalls) {
+    const Circuit c = read_cdl(cases() + "/two_level.sp", "top");
+    ASSERT_EQ(c.calls.size(), 1u);
+    const CallInfo &call = c.calls[0];
+    EXPECT_EQ(call.name, "X2");
+    EXPECT_EQ(call.subckt, "and2");
+    const std::vector<std::string> nets = {"A", "B", "Y", "VDD", "VSS"};
+    EXPECT_EQ(call.nets, nets);
+    ASSERT_EQ(call.ports.size(), 5u);
+    std::string directions;
+    for (const auto &port : call.ports) directions += port.direction;
+    EXPECT_EQ(directions, "IIOBB");
+    EXPECT_EQ(call.ports[2].name, "Y");
+
+    // the name inside the call is the flat name the device would have with and2 as the top cell
+    for (const Mos &m : c.devices) {
+        EXPECT_EQ(m.call, "X2") << m.name;
+        EXPECT_EQ(m.call_subckt, "and2") << m.name;
+    }
+    EXPECT_EQ(device(c, "MX2_X1_MN1").inner_name, "MX1_MN1");
+    EXPECT_EQ(device(c, "MX2_MP0").inner_name, "MP0");
+}
+
+TEST(Cdl, CallsOfTheTopCellOnly) {
+    const std::string text = ".include two_level_lib.sp\n.subckt top A B Y Z VDD VSS\n"
+                             "*.PININFO A:I B:I Y:O Z:O VDD:B VSS:B\n"
+                             "MP9 Z A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1\n"
+                             "X0 A B n Y VDD VSS lone\nX1 A B Z VDD VSS nand2\n.ends\n"
+                             ".subckt lone A B n Y VDD VSS\nX5 A B Y VDD VSS nand2\n.ends\n";
+    const Circuit c = read_cdl_text(text, cases() + "/inline.sp", "top");
+    ASSERT_EQ(c.calls.size(), 2u);
+    EXPECT_EQ(c.calls[0].name, "X0");
+    EXPECT_EQ(c.calls[1].name, "X1");
+
+    // a port of the inner net and one without *.PININFO
+    const std::vector<std::string> nets = {"A", "B", "n", "Y", "VDD", "VSS"};
+    EXPECT_EQ(c.calls[0].nets, nets);
+    for (const auto &port : c.calls[0].ports) EXPECT_EQ(port.direction, '?') << port.name;
+
+    const Mos &top = device(c, "MP9");
+    EXPECT_EQ(top.call, "");
+    EXPECT_EQ(top.call_subckt, "");
+    EXPECT_EQ(top.inner_name, "");
+    EXPECT_EQ(device(c, "MX0_X5_MN0").call_subckt, "lone");
+    EXPECT_EQ(device(c, "MX0_X5_MN0").inner_name, "MX5_MN0");
+    EXPECT_EQ(device(c, "MX1_MN0").inner_name, "MN0");
 }
 
 TEST(Cdl, IncludeWithoutQuotesIsRelativeToTheSource) {

@@ -1,5 +1,6 @@
 // Contact options of the layout, and a routed inverter and NAND2 held to the Metal1 rules by a raster of their shapes.
 #include <algorithm>
+#include <limits>
 #include <cstdlib>
 #include <functional>
 #include <map>
@@ -601,7 +602,7 @@ TEST(Routing, PolyJoinsNoMetal) {
 // would meet only through the poly of the middle column, so the model has no such routing.
 namespace {
 z3::check_result outer_pads(Fixture &f, const DeviceLayout &L, bool pin_alone, int detour) {
-    routing::Candidates k = routing::build_candidates(f.c, L, f.z, f.t);
+    routing::Candidates k = routing::build_candidates(f.c, L, f.z, f.t, SolveSettings{}.net_window);
     z3::context ctx;
     SolveSettings settings;
     Checker checker(ctx, settings, f.c.name, Core::Sat);
@@ -701,4 +702,53 @@ TEST(Routing, RasterFindsAGapTooNarrow) {
     EXPECT_GT(metal1_findings(f, close, 1000).close, 0);
     std::vector<Shape> apart{{"Metal1", "drawing", {0, 0, 160, 600}, "A"}, {"Metal1", "drawing", {340, 0, 500, 600}, "Y"}};
     expect_metal1_rules(f, apart, 1000);
+}
+
+// two inverters in a chain, so that n1 is an inner net between the first's drains and the second's gate
+const char *inverter_chain = R"(
+.subckt inv_chain A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MP0 n1 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MN0 n1 A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MP1 Y n1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MN1 Y n1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+.ends
+)";
+
+// An inner net's Metal1 and Metal2 stay within the window beyond its terminals in x, while the pins may run over
+// the whole cell.
+TEST(Routing, AnInnerNetStaysWithinItsWindow) {
+    Fixture f(inverter_chain, "inv_chain");
+    DeviceLayout L = row_layout(f, 8 * f.t.site_width, {"MN0", "MN1"}, {"MP0", "MP1"});
+    Coord lo = std::numeric_limits<Coord>::max(), hi = std::numeric_limits<Coord>::min();
+    for (const StripOption &o : L.strips)
+        if (o.net == "n1") lo = std::min(lo, o.metal.x0), hi = std::max(hi, o.metal.x1);
+    for (const GateColumn &g : L.gate_columns)
+        if (g.net == "n1") lo = std::min(lo, g.stem.x0), hi = std::max(hi, g.stem.x1);
+    ASSERT_LT(lo, hi);
+
+    auto wires = [](const routing::Candidates &k, const std::string &net) {
+        std::vector<Rect> out;
+        int n = k.net_index(net);
+        for (size_t e = 0; e < k.elems.size(); ++e) {
+            routing::Kind kind = k.elems[e].kind;
+            bool wire = kind == routing::Kind::Bar || kind == routing::Kind::Vertical || kind == routing::Kind::Metal2;
+            if (wire && k.allowed[e][n]) out.push_back(k.elems[e].rect);
+        }
+        return out;
+    };
+    routing::Candidates open = routing::build_candidates(f.c, L, f.z, f.t, 100000);
+    for (Coord window : {Coord{0}, Coord{480}}) {
+        routing::Candidates k = routing::build_candidates(f.c, L, f.z, f.t, window);
+        std::vector<Rect> inner = wires(k, "n1");
+        ASSERT_FALSE(inner.empty());
+        for (const Rect &r : inner) {
+            EXPECT_GE(r.x1, lo - window) << "window " << window;
+            EXPECT_LE(r.x0, hi + window) << "window " << window;
+        }
+        // the cell reaches past the window on the right, so the window takes some wires from n1
+        EXPECT_LT(inner.size(), wires(open, "n1").size()) << "window " << window;
+        for (const char *pin : {"A", "Y"}) EXPECT_EQ(wires(k, pin).size(), wires(open, pin).size()) << pin;
+    }
+    EXPECT_EQ(SolveSettings{}.net_window, 480);
 }

@@ -1,6 +1,7 @@
 // The placer's ranking: placements come least span first, none twice, and the span of a known placement
-// matches a hand calculation.
+// matches a hand calculation. Replicated logic is placed once and repeated or mirrored.
 #include <algorithm>
+#include <map>
 #include <set>
 #include <tuple>
 #include <stdexcept>
@@ -77,7 +78,82 @@ std::vector<Placement> all_placements(const Circuit &c, int columns, std::vector
     return out;
 }
 
+std::string generator_case(const std::string &name) { return source_dir() + "/tests/cases/generator/" + name + ".sp"; }
+
+// a top cell of calls to beset_nand2 (ports A B Y VDD VSS, Y the output) or to a copy without *.PININFO
+Circuit nand2_calls(const std::vector<std::string> &calls) {
+    std::string text = ".include \"" + source_dir() + "/cells/common.sp\"\n"
+                       ".subckt bare A B Y VDD VSS\n"
+                       "MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1\n"
+                       "MN0 Y A n1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1\n"
+                       "MN1 n1 B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1\n.ends\n"
+                       ".subckt top A B C Y VDD VSS\n*.PININFO A:I B:I C:I Y:O VDD:B VSS:B\n";
+    for (const std::string &call : calls) text += call + "\n";
+    return read_cdl_text(text + ".ends\n", "deck.sp", "top");
+}
+
+// The second replica's devices sit at the first's columns shifted, with the same flips, or at the first's
+// columns mirrored, with the flips inverted.
+bool repeats_or_mirrors(const Placement &p, const ReplicaPair &pair) {
+    std::map<int, int> column;
+    for (const auto *row : {&p.nmos_at, &p.pmos_at})
+        for (int col = 0; col < p.columns; ++col)
+            if ((*row)[col] >= 0) column[(*row)[col]] = col;
+
+    const auto &[a0, b0] = pair.devices.front();
+    const bool mirror = p.flip[a0] != p.flip[b0];
+    const int offset = mirror ? column[b0] + column[a0] : column[b0] - column[a0];
+    for (const auto &[a, b] : pair.devices) {
+        if ((p.flip[a] != p.flip[b]) != mirror) return false;
+        if (column[b] != (mirror ? offset - column[a] : column[a] + offset)) return false;
+    }
+    return true;
+}
+
 }  // namespace
+
+TEST(PlaceReplicaPairs, FindsTheGdmrNand2Replicas) {
+    const Circuit c = read_cdl(generator_case("bench_gdmr_nand2"), "bench_gdmr_nand2");
+    const std::vector<ReplicaPair> pairs = replica_pairs(c);
+    ASSERT_EQ(pairs.size(), 1u);
+    EXPECT_EQ(pairs[0].first, "X0");
+    EXPECT_EQ(pairs[0].second, "X1");
+    ASSERT_EQ(pairs[0].devices.size(), 4u);
+    std::set<std::string> inner;
+    for (const auto &[a, b] : pairs[0].devices) {
+        const Mos &first = c.devices[a], &second = c.devices[b];
+        EXPECT_EQ(first.call, "X0");
+        EXPECT_EQ(second.call, "X1");
+        EXPECT_EQ(first.inner_name, second.inner_name);
+        EXPECT_EQ(second.name, "MX1_" + second.inner_name);
+        inner.insert(first.inner_name);
+    }
+    EXPECT_EQ(inner, (std::set<std::string>{"MP0", "MP1", "MN0", "MN1"}));
+}
+
+TEST(PlaceReplicaPairs, NeedSameInputsAndAnotherOutput) {
+    EXPECT_TRUE(replica_pairs(nand2_calls({"X0 A B n1 VDD VSS beset_nand2", "X1 A C n2 VDD VSS beset_nand2"})).empty());
+    EXPECT_TRUE(replica_pairs(nand2_calls({"X0 A B n1 VDD VSS beset_nand2", "X1 B A n2 VDD VSS beset_nand2"})).empty());
+    EXPECT_TRUE(replica_pairs(nand2_calls({"X0 A B n1 VDD VSS beset_nand2", "X1 A B n1 VDD VSS beset_nand2"})).empty());
+    EXPECT_TRUE(replica_pairs(nand2_calls({"X0 A B n1 VDD VSS beset_nand2", "X1 A B n2 VDD VSS beset_guard"})).empty());
+    EXPECT_EQ(replica_pairs(nand2_calls({"X0 A B n1 VDD VSS beset_nand2", "X1 A B n2 VDD VSS beset_nand2"})).size(), 1u);
+}
+
+TEST(PlaceReplicaPairs, ThreeEqualCallsGiveOnePair) {
+    const Circuit c = nand2_calls({"X0 A B n1 VDD VSS beset_nand2", "X5 A C n5 VDD VSS beset_nand2",
+                                   "X1 A B n2 VDD VSS beset_nand2", "X2 A B n3 VDD VSS beset_nand2"});
+    const std::vector<ReplicaPair> pairs = replica_pairs(c);
+    ASSERT_EQ(pairs.size(), 1u);
+    EXPECT_EQ(pairs[0].first, "X0");
+    EXPECT_EQ(pairs[0].second, "X1");
+    EXPECT_EQ(pairs[0].devices.size(), 4u);
+}
+
+TEST(PlaceReplicaPairs, NoneWithoutPininfo) {
+    const Circuit c = nand2_calls({"X0 A B n1 VDD VSS bare", "X1 A B n2 VDD VSS bare"});
+    EXPECT_EQ(c.devices.size(), 6u);
+    EXPECT_TRUE(replica_pairs(c).empty());
+}
 
 TEST(PlacementSpan, MatchesTheHandCount) {
     const Circuit c = read_cdl_text(chain(false), "test", "inv4");
@@ -165,4 +241,91 @@ TEST(Placer, AnUndecidedBoundEndsTheRankingNotTheCell) {
     EXPECT_EQ(unranked.size(), ranked.size());
     EXPECT_EQ(b.size(), unranked.size());
     EXPECT_TRUE(a == b);
+}
+
+// after the first bound check left undecided, the placer asks no other: each would spend the step limit again
+TEST(Placer, AsksNoBoundAfterOneIsLeftUndecided) {
+    const Circuit c = read_cdl_text(chain(false), "test", "inv4");
+    SolveSettings starved;
+    starved.step_rlimit = 1;
+    z3::context ctx;
+    Checker checker(ctx, starved, c.name);
+    Placer placer(ctx, checker, c, 5, -1);
+    Placement p;
+    int given = 0;
+    while (given < 6 && placer.next(p)) ++given;
+    EXPECT_EQ(given, 6);
+    int bound_checks = 0, unbounded = 0;
+    for (const SolveRecord &rec : checker.records()) {
+        bool bound = rec.stage.find("/span<=") != std::string::npos;
+        bound_checks += bound ? 1 : 0;
+        unbounded += bound ? 0 : 1;
+        if (bound) EXPECT_EQ(rec.status, "unknown") << rec.stage;
+    }
+    EXPECT_EQ(bound_checks, 1);
+    EXPECT_EQ(unbounded, 6);
+}
+
+// a search whose earlier column count stopped ranking stops it here from the start
+TEST(Placer, AStoppedRankingAsksNoBound) {
+    const Circuit c = read_cdl_text(chain(false), "test", "inv4");
+    z3::context ctx;
+    Checker checker(ctx, SolveSettings{}, c.name);
+    Placer placer(ctx, checker, c, 5, -1);
+    EXPECT_TRUE(placer.ranking());
+    placer.stop_ranking();
+    Placement p;
+    for (int given = 0; given < 3; ++given) ASSERT_TRUE(placer.next(p));
+    EXPECT_FALSE(placer.ranking());
+    ASSERT_EQ(checker.records().size(), 3u);
+    for (const SolveRecord &rec : checker.records()) EXPECT_EQ(rec.stage.find("/span<="), std::string::npos) << rec.stage;
+}
+
+TEST(Placer, RepeatsOrMirrorsTheReplicas) {
+    for (const char *cell : {"bench_gdmr_inv", "bench_gdmr_nand2"}) {
+        const Circuit c = read_cdl(generator_case(cell), cell);
+        const std::vector<ReplicaPair> pairs = replica_pairs(c);
+        ASSERT_EQ(pairs.size(), 1u) << cell;
+
+        z3::context ctx;
+        Checker checker(ctx, SolveSettings{}, c.name);
+        Placer placer(ctx, checker, c, column_lower_bound(c), -1);
+        Placement p;
+        int given = 0;
+        while (given < 4 && placer.next(p)) {
+            ++given;
+            EXPECT_TRUE(repeats_or_mirrors(p, pairs[0])) << cell << " placement " << given;
+        }
+        EXPECT_EQ(given, 4) << cell;
+
+        // one flip of the second replica turned breaks the pattern
+        const int second = pairs[0].devices.back().second;
+        p.flip[second] = !p.flip[second];
+        EXPECT_FALSE(repeats_or_mirrors(p, pairs[0])) << cell;
+    }
+}
+
+// The first placement of the current placer for a cell without replicas, read before the replicas were added.
+TEST(Placer, KeepsThePlacementOfACellWithoutReplicas) {
+    const Circuit c = read_cdl(generator_case("bench_xor2_aoi"), "bench_xor2_aoi");
+    EXPECT_TRUE(replica_pairs(c).empty());
+    z3::context ctx;
+    Checker checker(ctx, SolveSettings{}, c.name);
+    Placer placer(ctx, checker, c, 6, -1);
+    Placement p;
+    ASSERT_TRUE(placer.next(p));
+
+    std::vector<int> nmos, pmos;
+    for (const char *name : {"MX0_MN1", "MX0_MN0", "MX0_MN4", "MX0_MN3", "MX0_MN2"}) nmos.push_back(device(c, name));
+    nmos.push_back(-1);
+    for (const char *name : {"MX0_MP1", "MX0_MP0", "MX0_MP2"}) pmos.push_back(device(c, name));
+    pmos.push_back(-1);
+    for (const char *name : {"MX0_MP4", "MX0_MP3"}) pmos.push_back(device(c, name));
+    EXPECT_EQ(p.nmos_at, nmos);
+    EXPECT_EQ(p.pmos_at, pmos);
+
+    std::vector<bool> flip(c.devices.size(), false);
+    for (const char *name : {"MX0_MP0", "MX0_MP1", "MX0_MN0", "MX0_MP3", "MX0_MP4", "MX0_MN2"}) flip[device(c, name)] = true;
+    EXPECT_EQ(p.flip, flip);
+    EXPECT_EQ(placement_span(c, p), 25);
 }

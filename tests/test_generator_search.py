@@ -1,0 +1,60 @@
+import json
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+GENERATOR = ROOT / "build" / "cmake" / "beset"
+
+
+def generate(tmp_path, *options):
+    assert GENERATOR.is_file(), f"no generator at {GENERATOR} (make generator)"
+    command = [str(GENERATOR), "--pdk-root", "/opt/pdk", "--template", str(ROOT / "tech" / "template.toml"),
+               "--rule-supplement", str(ROOT / "tech" / "rules_supplement.toml"), "--out", str(tmp_path), *options]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+
+def test_a_cell_that_routes_at_no_width_tried_names_itself_and_how_far_it_went(tmp_path):
+    """beset_tgf_inv_1 has one placement at its lower bound of 2 columns, and it does not route."""
+    run = generate(tmp_path, "--circuit", "cells/beset_tgf_inv_1.sp", "--cell", "beset_tgf_inv_1",
+                   "--max-extra-columns", "0")
+    assert run.returncode == 1, run.stderr
+    assert run.stderr.strip().splitlines()[-1] == (
+        "beset: cell beset_tgf_inv_1: no placement routes within 0 columns above the lower bound 2 (widest tried "
+        "5 sites); widths tried: 5 sites, 1 layout of 1 placement tried: 0 routed, 1 unroutable, 0 undecided, "
+        "other origins on the grid not tried")
+    assert not (tmp_path / "gds" / "beset_tgf_inv_1.gds").exists()
+    assert (tmp_path / "beset" / "beset_tgf_inv_1.json").is_file()
+
+
+@pytest.mark.parametrize("option, value, message", [
+    ("--max-extra-columns", "17", "takes a number up to 16"),
+    ("--max-extra-columns", "2e1", "takes a whole number"),
+    ("--compare-rlimit", "", "takes a whole number"),
+    ("--rlimit", "0", "takes a limit above 0"),
+    ("--step-rlimit", "0", "takes a limit above 0"),
+    ("--net-window", "100001", "takes a distance in nm up to 100000"),
+    ("--net-window", "-1", "takes a whole number"),
+    ("--unroutable-per-columns", "0", "takes a number from 1 to 64"),
+    ("--unroutable-per-columns", "65", "takes a number from 1 to 64"),
+])
+def test_search_options_refuse_values_past_their_limits(tmp_path, option, value, message):
+    run = generate(tmp_path, "--circuit", "cells/beset_tgf_inv_1.sp", "--cell", "beset_tgf_inv_1", option, value)
+    assert run.returncode == 2
+    assert message in run.stderr
+
+
+def test_the_reported_peak_memory_matches_the_operating_systems_account(tmp_path):
+    """The report's peak_memory_kb against GNU time's maximum resident size of the same process."""
+    time_out = tmp_path / "time.txt"
+    command = ["/usr/bin/time", "-f", "%M", "-o", str(time_out), str(GENERATOR), "--pdk-root", "/opt/pdk",
+               "--template", str(ROOT / "tech" / "template.toml"),
+               "--rule-supplement", str(ROOT / "tech" / "rules_supplement.toml"), "--out", str(tmp_path),
+               "--circuit", "cells/beset_tgf_inv_1.sp", "--cell", "beset_tgf_inv_1", "--max-extra-columns", "0"]
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 1, run.stderr
+    measured = int(time_out.read_text().split()[-1])
+    report = json.loads((tmp_path / "beset" / "beset_tgf_inv_1.json").read_text())
+    assert measured > 0
+    assert abs(report["peak_memory_kb"] - measured) <= 0.1 * measured, (report["peak_memory_kb"], measured)

@@ -9,7 +9,7 @@ The library views we commit (CDL, LEF, Liberty and Verilog) are copies of the bu
 ## Requirements
 
 The build needs g++ with C++17, CMake, Python 3 with venv, and the Debian packages nlohmann-json3-dev,
-libtomlplusplus-dev and libgtest-dev. z3, pytest and the klayout module come from PyPI into `.venv/`
+libtomlplusplus-dev and libgtest-dev; the tests also use GNU time (the Debian package time). z3, pytest and the klayout module come from PyPI into `.venv/`
 (see `requirements.txt`). The kit must be installed under `$PDK_ROOT` (default `/opt/pdk`) as `ihp-sg13g2`.
 
 KLayout, Magic, Netgen and ngspice must be on the PATH, and so must `signoff`, the project's sign-off tool. We need
@@ -25,7 +25,10 @@ make bench-generator  # the generator's benchmark on tests/cases/generator (not 
 ```
 
 `make` builds the generator and the virtual environment first where needed. Cells are built one by one, so
-`make -k -j$(nproc)` carries on past a cell that fails to solve. A cell whose report lists an objective step that
+`make -k -j$(nproc)` carries on past a cell that fails to solve. The cells' solves run at most SOLVE_JOBS at once:
+the memory available (MemAvailable in /proc/meminfo) divided by 3000 MB, the largest cell's budget, and no more
+than the cores. make says how many it runs and why; `make SOLVE_JOBS=N` overrides the count, and make stops if
+it cannot read the memory available. A cell whose report lists an objective step that
 the generator left undecided must have a row `objective:CELL` in signoff/pending naming it, and `make test` fails
 otherwise. CI runs `.ci/run`, which installs the packages and then calls `make test`.
 

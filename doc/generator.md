@@ -16,8 +16,9 @@ take each to the opposite rail. These contacts are fixed shapes, not options.
 
 The column count starts from a lower bound computed outside z3 from Euler trails of the NMOS and PMOS diffusion
 graphs, and goes up by one until some placement routes, at most four columns above the bound. At each column
-count the placer gives up to four placements, and each is routed at up to three origins (x of the leftmost
-diffusion slot): the leftmost, and the first positions that put a slot on a Metal2 track.
+count the placer gives up to four placements, and each has up to three origins (x of the leftmost diffusion
+slot): the leftmost, and the first positions that put a slot on a Metal2 track. A placement at one origin is a
+layout. All the layouts of a column count are ranked before any routing model is built (Search and report).
 
 The placements come ranked by their span, least first. A net's span is the distance, in half columns, between its
 leftmost and rightmost terminal (a gate at its column's centre, a source or drain at its diffusion slot). VDD and
@@ -30,9 +31,12 @@ bound shown unsat and the least sum found so far, with a bound check under the s
 later call first asks for a placement within the current bound and, when none is shown, starts over in the same
 way above it. A found placement is ruled out once given, and the column loop takes up to four. The checks are
 recorded as `placement/columns=C/solution=K` (no bound) and `placement/columns=C/solution=K/span<=B`. A bound
-check left undecided ends that bisection with the least span found so far, so the order is least first only where
-every bound check was decided, and only the unbounded check can say that the placements are all given (a unit
-test starves every bound check and gets the same placements). For the
+check left undecided ends the ranking: the placement found so far is given, and the rest, at this column count
+and every later one, come in the solver's order with no bound check, because each further one would most likely
+spend the step limit again (the GDMR XOR2 of the benchmark spent 100,000,000 units on each of five undecided bound checks before this
+rule). So the order is least first only where every bound check was decided, and only the unbounded check can
+say that the placements are all given (a unit test starves every bound check and gets the same placements, and
+another counts one bound check in all). For the
 inverter chain of tests/unit/test_place.cpp at 5 columns the 24 placements cost 47 checks in all (30 sat,
 17 unsat), none above 850,000 units.
 
@@ -51,10 +55,26 @@ four inverters in a chain at 5 columns had a span of 17 (one net crossed 9 of th
 least is 9. tests/unit/test_place.cpp holds the span of a least placement to a hand calculation and checks the
 order.
 
-Rule to add with the GDMR cells (not built yet, listed as `set:replica_drain_distance` in signoff/pending): the
-second replica repeats or mirrors the first, and matching output drains of the two replicas must lie at least a
-minimum distance apart, so that one particle cannot reach both. The distance is chosen with the split-strike case
-of the critical-charge bench (doc/set_study.md).
+Replicated logic is placed once. Two top-level calls of one subcircuit whose nets agree on every port but the
+subcircuit's outputs (O in its `*.PININFO`), and differ on at least one output, are a replica pair, and their
+devices are matched by their names inside the call. The second call's devices repeat the first's, shifted by
+one offset with equal flips, or mirror them about one axis with inverted flips; a Boolean per pair chooses
+which. A call joins one pair at most, and a subcircuit without `*.PININFO` gives none. The two halves of every
+GDMR cell of the benchmark are such a pair, and so are the two NAND2 of bench_nand2_pair. The offset is a free
+integer, so either copy may lie left of the other. A circuit without a pair gets the same placement model as
+before, and beset_guard2_1 and beset_tgf_inv_1 have none. The report lists each pair and whether the chosen
+placement repeats or mirrors it (`replicas`).
+
+The rule is a restriction of the placement model, not only a removal of symmetric solutions: the GDMR INV has
+40 placements at 6 columns where it had 48, and the first placement of the
+GDMR XOR2 of our XOR2 (bench_gdmr_xor2_aoi) at 16 columns has a span of 117 where it had 158 (a placement-only
+program built against both sources, not kept). The lower bound does not know the rule, so a count near the
+bound can hold no placement under it; the placer then says so with an unsat check. The benchmark holds each
+routed circuit to its previous width (Benchmark).
+
+Still to add (listed as `set:replica_drain_distance` in signoff/pending): matching output drains of the two
+replicas must lie at least a minimum distance apart, so that one particle cannot reach both. The distance is
+chosen with the split-strike case of the critical-charge bench (doc/set_study.md).
 
 ## Layout options
 
@@ -168,6 +188,24 @@ Every step was decided in these runs. A detour of 4 is the least that gives both
 previous model at that layout. With the same probe build searching every layout, beset_guard2_1 took 64.7 s at a
 detour of 6, over the architecture's 60 s for a cell, and 28.6 s at 4.
 
+An inner net (one that is not a pin) may carry Metal1 pieces and Metal2 segments only within a window beyond
+its terminals' extent in x (its contact strips and gate stems): 480 nm, one Metal2 pitch, on either side
+(`--net-window`). Pins are not held, because their Metal1 runs along the tracks to reach more Metal2 tracks. The
+window is a restriction of the model like the detour. We chose it with probes on the layouts that the
+benchmark of da10577 chose for the GDMR INV (placement 4 at x0 = 260 nm) and the GDMR NAND2 (placement 1 at
+x0 = 260 nm), with a modified build of da10577 that had the window behind a switch (not kept):
+
+| inner nets' window | GDMR INV weakest, total, units of the layout | GDMR NAND2 weakest, total, units of the layout |
+|---|---|---|
+| none | 4, 8, 102 million | 3, 10, 166 million |
+| 0 | 4, 8, 93 million | 3, 10, 100 million |
+| 480 nm | 4, 8, 125 million | 3, 10, 102 million |
+
+A window of 0 gained nothing over 480 nm at the NAND2 and would keep an inner net from stepping past its
+outermost terminal, so we keep one pitch of room. Holding the pins too (480 nm on every net) cost hit points:
+the GDMR INV's weakest pin fell to 3 at that layout. Both library cells keep their widths and hit points with
+the window.
+
 Minimum area is kept per Metal1 island. Every net holds at least one element that meets the area alone (a strip
 with enough contacts, a wide gate pad, a vertical piece, a long landing), and a landing too short to meet it must
 touch such an element of its net directly. A Metal1 island that reaches the rest of its net through Metal2 holds
@@ -184,10 +222,10 @@ them, `z3::atmost` on the Metal2 segments) rather than a sum of integers. The pl
 integers, stays on the SMT core. A routing on the SMT core is refused, so a test cannot route on the wrong
 core by mistake. The first check at a layout (is there a routing with at least one hit point
 on every pin) must be decided within the check limit while no layout has routed yet, and an undecided one then
-stops the cell, as does an undecided placement check. Once a routing is in hand, an undecided first check at a
-later layout is counted as undecided at its width in the report and the search goes on, so a cell that has routed
-is never lost to a later layout (before this page's commit it was: the GDMR INV of the benchmark routed at two
-layouts and then stopped on the fourth). Each improvement after the first check has its own limit. An
+stops the cell, as does an undecided placement check. Once a routing is in hand, a later layout's first check
+is the comparison's `beats` check (Search and report), and one left undecided counts the layout as not compared;
+the search goes on, so a cell that has routed is never lost to a later layout. Each improvement after the first
+check has its own limit. An
 improvement left undecided there ends that part of the search with the best routing found, and the report lists
 it under `undecided_steps`. The routing kept is complete and legal, but its hit points are not shown to be the
 most, so such a cell must have a row `objective:CELL` in signoff/pending that names every undecided step.
@@ -197,18 +235,67 @@ is missing or cannot be read. With the limits below, both library cells decide e
 
 ## Search and report
 
-Among the layouts that route at the first column count where any does, the narrowest width wins, then the
-better objective. build/beset/CELL.json holds the chosen width and layout (`chosen_layout`, its stage name), the hit points of each pin, the Metal2 tracks
-used, every check with its status, its core and its resource count, and the search: the lower bound in columns and in sites,
-the limits, and for each width tried the placements and origins tried, whether the placer ran out of placements
-there, whether every origin on the grid was tried, and how many layouts routed, were proved unroutable, or were
-left undecided. A width is proved unroutable only where every placement at every origin was proved so; the
-generator tries four placements and three origins, so in practice a narrower width is reported as not fully
-tried. The report is written however the search ends: routed (exit 0), no route within four columns above the
-bound, naming the widest width tried (exit 1), undecided (exit 3), or the search's own resource budget spent
-(`--search-rlimit`, off by default; exit 1). The search budget is compared after each layout with the units of
-every check so far, placement checks included, so a routing in hand is kept and a search without one stops there.
-GDS, LEF and CDL are written only for a routed cell.
+At each column count the layouts are ranked before any routing model is built: the narrower first, then the
+layout whose origin comes earlier among its placement's origins (so that the first origin of every placement
+comes before the second of any), then the placement with the lower track density (the most signal nets that
+cross one gap between neighbouring terminal positions, counted as the span counts), then the lower span. Equal estimates keep the placer's
+order. The density only reorders the four placements that the placer gives by span; a placement of lower
+density and a larger span is not drawn. The first layout in that order that routes gets the whole objective search
+(Routing), each step under the step limit. Every later layout as wide as it is compared with the routing in
+hand: its first check asks for a routing that beats it (more hit points on the weakest pin, or as many and more
+in total, or as many of both and fewer Metal2 segments), recorded as
+`beats(min_pin_hits=M,total_hits=T,metal2_segments=S)`. Unsat means the layout cannot beat it. Sat starts the
+objective search there from the routing found, and the layout's routing takes the place of the one in hand. A
+wider layout is not routed at all, since it cannot win. The ranking puts narrower layouts first, so no layout
+narrower than the routing in hand comes up at that column count, and the search ends with it.
+
+The comparisons of a cell share one budget of resource units (`--compare-rlimit`, 40,000,000 by default), and
+every check of a compared layout runs within what is left of it as well as under the step limit. A comparison
+whose first check runs out, whether at the budget or at the step limit, is counted as not compared and the
+routing in hand is kept. One that runs out later
+has already beaten the routing in hand, so its routing is kept with the steps left undecided listed in
+`undecided_steps`, as for any undecided improvement. Once the budget is spent the remaining layouts are not
+routed. The budget is why the search no longer proves every layout's optimum: a routing proof is spent only
+where it can pay. In the benchmark run of this page the GDMR INV and GDMR NAND2 chose the first layout in rank
+order, with the row order, weakest pin and total that the generator of da10577 found by searching every layout
+in full (Benchmark). Both library cells keep their widths and hit points (doc/cells.md); beset_tgf_inv_1's
+routing changed, because its chosen layout's search now starts from the routing that beat its first layout.
+
+Before a routing is in hand, proofs that a layout cannot route are the dear ones (the GDMR XOR2 of the benchmark run
+of this page spent 44 to 96 million units on each). So a column count gives up after two layouts proved unroutable
+(`--unroutable-per-columns`), counts the rest as untried, and the search goes on at the next column count. With
+the origins interleaved, the two are the first origins of two placements. The limit can cost a narrower width
+where only a third layout routes; the benchmark's width check would show that for its circuits.
+
+The layout chosen is the narrowest routed, then the one with the better objective, and of equals the first.
+build/beset/CELL.json holds the chosen width and layout (`chosen_layout`, its stage name), the hit points of
+each pin, the Metal2 tracks used, every check with its status, its core and its resource count, and the search:
+the lower bound in columns and in sites, the limits, the window and the unroutable limit, and for each width tried
+the placements and origins tried, whether the placer ran out of placements there, whether every origin on the
+grid was tried, and how many layouts routed, were proved unroutable, were left undecided, could not beat the
+routing in hand (`not_better`), were not compared with it because the budget ran out (`not_compared`), were not
+routed because they were wider (`wider`), or were left untried after the unroutable limit (`untried`). It also
+holds the replica pairs and the generator's peak resident memory (`peak_memory_kb`, read from the operating
+system at the end, informational like the seconds).
+
+A layout left uncompared for the budget is of the same kind as a placement the search never drew (it tries four
+of many at each width): the objective is proved the most at the chosen layout only, and the report says how
+many layouts were not compared. So an uncompared layout needs no row in signoff/pending, while an undecided
+step of the chosen layout does. A width is proved unroutable only where every
+placement at every origin was proved so; the generator tries four placements, three origins and two unroutable
+layouts a column count, so in practice a narrower width is reported as not fully tried.
+
+The report is written however the search ends: routed (exit 0); no route within four columns above the bound
+(`--max-extra-columns`), exit 1, with a message that names the cell, the widest width tried, and for each width
+the layouts tried and what came of them; undecided (exit 3); or the search's own resource budget spent
+(`--search-rlimit`, off by default; exit 1, with the same account of the widths). The search budget is compared
+after each layout with the units of every check so far, placement checks included, so a routing in hand is kept
+and a search without one stops there. GDS, LEF and CDL are written only for a routed cell. For example,
+beset_tgf_inv_1 held to its lower bound (`--max-extra-columns 0`) ends with "no placement routes within 0
+columns above the lower bound 2 (widest tried 5 sites); widths tried: 5 sites, 1 layout of 1 placement tried: 0
+routed, 1 unroutable, 0 undecided, other origins on the grid not tried" (tests/test_generator_search.py). The
+placer has one placement there, and the other origins are the grid positions that the three origin choices
+leave out.
 
 Each layout is solved in a z3 context of its own, and the names of the routing model's variables do not carry
 the stage name; they are built from element and net indices only. Until this change they did. The stage name
@@ -227,21 +314,39 @@ alone sees its implant end at the overhang; before this page's commit the PMOS d
 from the pSD edge at the leftmost origin, which the kit's DRC flags as pSD.c (found on a benchmark cell; neither
 library cell had that origin). The right edge mirrors the left.
 
-| limit | default | largest count in `make all` | headroom | option |
+The limits are set from the largest decided counts of the benchmark run below (Benchmark), all circuits
+together, and of the library cells' `make all`:
+
+| limit | default | largest decided count | headroom | option |
 |---|---|---|---|---|
-| one check | 100,000,000 | 4,817,794 (beset_tgf_inv_1's first check at its fourth placement at 6 sites, unsat) | 20.8 times | `--rlimit` |
-| one improvement of the objective | 100,000,000 (never above the check limit) | 22,138,787 (beset_guard2_1, total_hits>=11 at its second placement, unsat) | 4.5 times | `--step-rlimit` |
-| one cell's whole search | none | 145,436,849 (beset_guard2_1, 32 checks) | | `--search-rlimit` |
+| one check (first checks on the SAT core, unbounded placement checks on the SMT core) | 250,000,000 | 96,253,052 (SAT: bench_gdmr_xor2_aoi's first check at 19 columns, unsat); 44,937,116 (SMT: its placement at 19 columns, sat) | 2.6 times | `--rlimit` |
+| one improvement of the objective, and one bound check of the placer (SMT) | 150,000,000 (never above the check limit) | 128,680,930 (bench_nand2_pair, an improvement at its first layout); 74,787,729 (bench_xor2_aoi, min_pin_hits>=2, unsat); 73,993,894 (SMT: bench_xor2's span<=39 at 8 columns, unsat) | 1.2 times over the first, 2.0 over the next | `--step-rlimit` |
+| the comparisons of one cell, together | 40,000,000 | spent in full by bench_gdmr_inv, bench_gdmr_nand2, bench_nand2_pair and bench_xor2_aoi; 36,428,400 by bench_and2 | set for the 60 s budget (below) | `--compare-rlimit` |
+| one cell's whole search | none | 962,769,479 (bench_gdmr_xor2_aoi, no routing) | | `--search-rlimit` |
+| layouts proved unroutable at one column count before the next | 2 | | | `--unroutable-per-columns` |
 | the detour of the reach | 4 steps | | | `--detour` |
+| the inner nets' window | 480 nm | | | `--net-window` |
 
 The limits and `--seed` take whole numbers written in digits; `2e9` or `20M` is refused, not read as 2 or 20.
 
-The counts are from the `make all` of 2026-12-23 on the sources committed with this page. beset_guard2_1 built
-in 25.7 s and beset_tgf_inv_1 in 10.6 s there (the reports' `stage_seconds`, with the two cells and then the
-characterisation sharing the machine), and each alone on one core (`taskset`) in 29.5 s and 10.3 s. The step limit
-was 20,000,000 until this page's commit, when both cells left steps undecided at it; it now equals the check
-limit, so that the largest step seen has a headroom of about 4.5. The GDMR cells of the benchmark need more
-(Benchmark), and the limits for them belong to the GDMR budgets (`budget:gdmr_solve`).
+The check limit was 100,000,000 until this page's commit, below the GDMR XOR2's first checks. The step limit
+was 100,000,000 too, and bench_nand2_pair left one improvement undecided at it; at 150,000,000 it decides it,
+with little headroom. The one undecided count of 2,000,000,000 units in the benchmark's history, the GDMR XOR2
+of the twelve-transistor XOR2's placement at 18 columns, is not one that a limit can serve: at 17 columns its
+placement was proved to have none at 1.91 billion units. The comparisons' budget is set for the GDMR NAND2's 60 s: its
+placement and first layout spend about 144 million units, and with 40 million more for comparisons its slowest
+run on one core took 53.5 s (Benchmark). At that budget the library cells spend 35 million (beset_guard2_1) and
+25 million (beset_tgf_inv_1) on comparing all but one of their layouts, and keep their routings
+(doc/cells.md). beset_guard2_1 built in 16.9 s and beset_tgf_inv_1 in 11.3 s in the `make
+all` of this page (the reports' `stage_seconds`, the two cells side by side). The GDMR XOR2 has no routing yet,
+so no count of its objective sets a limit (`budget:gdmr_solve`).
+
+Every limit is a count, so the generator itself bounds neither time nor memory; the report records both
+(`stage_seconds`, `peak_memory_kb`). `make` bounds how many cells solve at once instead: the cells stage runs with
+SOLVE_JOBS job slots of its own, the memory available (MemAvailable in /proc/meminfo) divided by 3000 MB (the
+architecture's budget for the largest cell, a GDMR XOR2) and at most the cores, and it says how many and why. On
+this machine that is 7 (about 23,700 MB available, 8 cores); `make SOLVE_JOBS=N` overrides it, and make stops if
+the memory available cannot be read (tests/test_make.py).
 
 ## Known limits
 
@@ -290,54 +395,67 @@ benchmark as the circuit it was, and its row says how far it got.
 ## Benchmark
 
 `make bench-generator` runs the generator over the circuits listed in tests/cases/generator/bench.toml, one at a
-time unless `BENCH_JOBS` says otherwise, with a check limit and a search budget of 2,000,000,000 units each, and
-writes the table to build/bench/generator.md. The circuits are built from the blocks in cells/common.sp at the
-kit's sizes. It is a benchmark, not a test: `make test` does not run it. The check limit was 200,000,000 until
-this page's commit; the XOR2's first check at its routed layout took 308 million units, so it was raised.
+time unless `BENCH_JOBS` says otherwise, at the generator's check limit and with a search budget of
+2,000,000,000 units, and writes the table to build/bench/generator.md. The circuits are built from the blocks in
+cells/common.sp at the kit's sizes. A circuit with a `width` in bench.toml (the width at which it routed in the
+last committed run) fails the run when it comes out wider or does not route. It is a benchmark, not a test:
+`make test` does not run it.
 
-The table below is from `make bench-generator BENCH_JOBS=4 BENCH_RLIMIT=2000000000` on this machine (8 cores) on
-2026-12-23, run on the sources committed along with it (the commit after 276ca8f), with the step limit at its
-default of 100,000,000 units and nothing else running. Wall times are with four circuits sharing the cores. The
-kit widths come from the kit's LEF. Placement units are the SMT core's and routing units the SAT core's, which are
-not comparable, so they are kept apart.
+The table below is from `make bench-generator BENCH_JOBS=4` on this machine (8 cores) on 2026-12-23, run on the
+sources committed along with it, at the default limits (check 250,000,000, step 150,000,000, comparisons
+40,000,000 units). Wall times are with four circuits sharing the cores and two timing runs of the GDMR INV and
+GDMR NAND2 beside them, so they are longer than alone (below). The kit widths come from the kit's LEF. Placement
+units are the SMT core's and routing units the SAT core's, which are not comparable, so they are kept apart. A
+"largest routing check" of exactly 40,000,000 is the comparisons' budget running out.
 
-| circuit | devices | column lower bound | lower-bound sites | width (sites) | kit width (sites) | narrower widths | placement units (SMT) | routing units (SAT) | largest routing check | wall time (s) | peak memory (MB) | weakest pin hit points | Metal2 tracks used |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| bench_nand2 | 4 | 2 | 4 | 4 | 4 |  | 30,347 | 166,855,427 | 12,803,980 | 29.6 | 120 | 3 (A) | 1 |
-| bench_and2 | 6 | 3 | 5 | 5 | 5 |  | 91,930 | 186,130,148 | 26,567,806 | 41.7 | 178 | 2 (A) | 1 |
-| bench_nand2_pair | 8 | 4 | 6 | 6 |  |  | 649,510 | 1,887,083,600 | 100,000,000 | 692.9 | 311 | 4 (A) | 1 |
-| bench_gdmr_inv | 10 | 6 | 8 | 8 |  |  | 2,693,606 | 871,034,625 | 75,367,175 | 274.4 | 372 | 4 (A) | 3 |
-| bench_gdmr_nand2 | 14 | 8 | 10 | 10 |  |  | 86,949,079 | 951,395,199 | 100,000,000 | 392.9 | 501 | 3 (A) | 3 |
-| bench_xor2 | 12 | 6 | 8 | no route: cell bench_xor2: no placement routes within 4 columns above the lower bound 6 (widest tried 12 sites) (widest tried 12 sites) | 8 | 9: 8 layouts of 4 placements unroutable, further placements and origins not tried; 10: 4 layouts of 4 placements unroutable, further placements and origins not tried; 11: 4 layouts of 4 placements unroutable, further placements and origins not tried; 12: 4 layouts of 4 placements unroutable, further placements and origins not tried | 842,166,021 | 893,953,505 | 90,652,797 | 355.2 | 517 |  |  |
-| bench_xor2_aoi | 10 | 6 | 8 | 8 | 8 |  | 7,195,552 | 428,786,830 | 76,737,843 | 119.7 | 448 | 1 (A) | 1 |
-| bench_gdmr_xor2 | 30 | 17 | 20 | undecided: cell bench_gdmr_xor2: stage placement/columns=17/solution=1 ended undecided (canceled) with rlimit 2000000000 (no width tried) |  |  | 2,000,000,000 | 0 |  | 151.9 | 82 |  |  |
+| circuit | devices | column lower bound | lower-bound sites | width (sites) | kit width (sites) | narrower widths | layouts at the chosen width | undecided steps | placement units (SMT) | routing units (SAT) | largest routing check | wall time (s) | peak memory (MB) | weakest pin hit points | Metal2 tracks used |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| bench_nand2 | 4 | 2 | 4 | 4 | 4 |  | 3 routed, 1 not better, 4 not compared | 0 | 30,347 | 53,796,770 | 8,468,623 | 15.2 | 116 | 3 (A) | 1 |
+| bench_and2 | 6 | 3 | 5 | 5 | 5 |  | 2 routed, 2 not compared | 0 | 91,930 | 81,927,432 | 27,523,190 | 24.9 | 173 | 2 (A) | 1 |
+| bench_nand2_pair | 8 | 4 | 6 | 6 |  |  | 1 routed, 7 not compared | 0 | 1,438,799 | 271,124,890 | 128,680,930 | 123.4 | 284 | 3 (Z) | 1 |
+| bench_gdmr_inv | 10 | 6 | 8 | 8 |  |  | 1 routed, 7 not compared | 0 | 4,316,619 | 165,317,056 | 40,000,000 | 73.2 | 302 | 4 (A) | 3 |
+| bench_gdmr_nand2 | 14 | 8 | 10 | 10 |  |  | 1 routed, 3 not compared | 0 | 41,532,583 | 142,109,940 | 40,000,000 | 67.1 | 434 | 3 (B) | 3 |
+| bench_xor2 | 12 | 6 | 8 | no route: cell bench_xor2: no placement routes within 4 columns above the lower bound 6 (widest tried 12 sites); widths tried: 9 sites, 2 layouts of 4 placements tried: 0 routed, 2 unroutable, 0 undecided, 6 layouts left untried, further placements not tried, other origins on the grid not tried; 10 sites, 2 layouts of 4 placements tried: 0 routed, 2 unroutable, 0 undecided, 2 layouts left untried, further placements not tried, other origins on the grid not tried; 11 sites, 2 layouts of 4 placements tried: 0 routed, 2 unroutable, 0 undecided, 2 layouts left untried, further placements not tried, other origins on the grid not tried; 12 sites, 2 layouts of 4 placements tried: 0 routed, 2 unroutable, 0 undecided, 2 layouts left untried, further placements not tried, other origins on the grid not tried (widest tried 12 sites) | 8 | 9: 2 layouts of 4 placements unroutable, further placements and origins not tried; 10: 2 layouts of 4 placements unroutable, further placements and origins not tried; 11: 2 layouts of 4 placements unroutable, further placements and origins not tried; 12: 2 layouts of 4 placements unroutable, further placements and origins not tried |  |  | 528,937,092 | 322,500,602 | 65,481,033 | 151.4 | 664 |  |  |
+| bench_xor2_aoi | 10 | 6 | 8 | 8 | 8 |  | 1 routed, 1 not better, 6 not compared | 0 | 7,195,552 | 213,199,001 | 74,787,729 | 85.3 | 341 | 1 (A) | 1 |
+| bench_gdmr_xor2 | 30 | 17 | 20 | undecided: cell bench_gdmr_xor2: stage placement/columns=17/solution=1 ended undecided (canceled) with rlimit 250000000 (no width tried) |  |  |  |  | 250,000,000 | 0 |  | 16.8 | 61 |  |  |
+| bench_gdmr_xor2_aoi | 26 | 16 | 19 | no route: cell bench_gdmr_xor2_aoi: no placement routes within 4 columns above the lower bound 16 (widest tried 23 sites); widths tried: 19 sites, 2 layouts of 4 placements tried: 0 routed, 2 unroutable, 0 undecided, 6 layouts left untried, further placements not tried, other origins on the grid not tried; 20 sites, 2 layouts of 4 placements tried: 0 routed, 2 unroutable, 0 undecided, 6 layouts left untried, further placements not tried, other origins on the grid not tried; 21 sites, 2 layouts of 4 placements tried: 0 routed, 2 unroutable, 0 undecided, 6 layouts left untried, further placements not tried, other origins on the grid not tried; 22 sites, 2 layouts of 4 placements tried: 0 routed, 2 unroutable, 0 undecided, 6 layouts left untried, further placements not tried, other origins on the grid not tried; 23 sites, 2 layouts of 4 placements tried: 0 routed, 2 unroutable, 0 undecided, 6 layouts left untried, further placements not tried, other origins on the grid not tried (widest tried 23 sites) |  | 19: 2 layouts of 4 placements unroutable, further placements and origins not tried; 20: 2 layouts of 4 placements unroutable, further placements and origins not tried; 21: 2 layouts of 4 placements unroutable, further placements and origins not tried; 22: 2 layouts of 4 placements unroutable, further placements and origins not tried; 23: 2 layouts of 4 placements unroutable, further placements and origins not tried |  |  | 421,470,776 | 591,298,703 | 96,253,052 | 340.2 | 1621 |  |  |
 
-Every circuit that routed before routes at the same width, each at its lower bound in sites: the NAND2 and the
-AND2 as wide as the kit's cells, the two NAND2 on shared inputs at 6 sites, the GDMR INV at 8, the GDMR NAND2 at
-10, and our XOR2 (bench_xor2_aoi, Known limits) at 8, as wide as sg13g2_xor2_1. Against the run at e9011ca, every
-circuit that reached routing used less memory, and every one of those but bench_nand2_pair took less time: the GDMR INV 274 s where it took
-1394 s, the GDMR NAND2 393 s where it took 1787 s, and the XOR2 120 s where it took 812 s. bench_nand2_pair took
-693 s where it took 211 s, because its improvements now run to a step limit five times higher. The chosen
-routings of all but bench_nand2_pair decided every step of the objective; bench_nand2_pair left min_pin_hits>=5
-and total_hits>=17 undecided. A "largest routing check" of exactly 100,000,000 is an improvement that stopped at
-the step limit, at a layout that was not chosen unless the row says so. bench_xor2_aoi's pins A and Y have one
-hit point each and B twelve; min_pin_hits>=2 was decided unsat at that layout.
+Every circuit that routed before routes at the same width, with the same weakest pin as in the run of da10577
+for all but bench_nand2_pair, whose weakest pin has 3 hit points where it had 4 (its comparisons ran out after its
+first layout; its two NAND2 are now a replica pair). The run exited 0: no circuit came out wider.
 
-An earlier run of the benchmark on a4c1db2, whose poly reach was still the layered encoding of one bound, gave
-the same widths and weakest pins. Its routing units were within 13 % of these for every circuit but
-bench_nand2_pair (1.55 billion there, 1.89 billion here), and bench_nand2_pair took 430 s.
+The GDMR budgets of the architecture, with each cell timed as a whole process pinned to one core (three runs,
+the two cells side by side on two cores and nothing else running, at the default limits, on the sources
+committed with this page):
 
-The twelve-transistor XOR2 is now proved unroutable in this model at every layout tried from 9 to 12 sites,
-where before its first check at 9 sites was undecided at 2,000,000,000 units. Four placements and at most two
-origins were tried at each width, so that is not a proof for the circuit, and the detour bound may be what
-refuses it. The GDMR XOR2, built from two of those, stops on its first placement check at 17 columns, undecided at
-2,000,000,000 units on the SMT core. A GDMR XOR2 of our new XOR2 is not in the table yet.
+| circuit | target | width (sites) | wall time, median (min to max) | peak memory | weakest pin, total | before this change |
+|---|---|---|---|---|---|---|
+| bench_gdmr_inv | 12 sites, 60 s, 1.5 GB | 8 | 52.9 s (42.9 to 53.8 s) | 299 MB | 4, 8 | 8 sites, 244.5 s, 352 MB, 4, 8 |
+| bench_gdmr_nand2 | 12 sites, 60 s, 1.5 GB | 10 | 45.6 s (45.3 to 53.5 s) | 434 MB | 3, 10 | 10 sites, 315.8 s, 501 MB, 3, 10 |
+| bench_gdmr_xor2_aoi | 24 sites (three times our XOR2's 8), 5 minutes, 3 GB | no routing up to 23 sites | 340.2 s in the run above | 1,621 MB | | |
 
-The GDMR cells are still outside the budgets of 60 s and 1.5 GB (GDMR INV and GDMR NAND2) and 5 minutes and 3 GB
-(GDMR XOR2) in time, though no longer in memory: the GDMR INV took 274 s and the GDMR NAND2 393 s, at most
-501 MB. The first routing checks at their chosen layouts took 12.4 million units (GDMR INV) and 25.4 million
-(GDMR NAND2). They stay in signoff/pending as `budget:gdmr_solve`.
+The figures before the change are the medians of two runs of the generator of da10577, paired run by run with
+two of the new one on the same core, at its default limits (check and step 100,000,000 units), with the new
+generator at 44.4 s (GDMR INV) and 43.2 s (GDMR NAND2) in those pairs. The spread between the runs of one
+binary is the machine's: every run of a cell spends the same units.
+
+The GDMR INV and GDMR NAND2 meet their targets in time, memory and width. Each chose the first layout in rank
+order (placement 1, x0 = 260 nm), and each has the row order of the layout that the generator of da10577 chose
+after searching every layout in full, with the same weakest pin and total (GDMR INV 4 and 8, GDMR NAND2 3 and
+10; the GDMR NAND2's hit points now fall A 4, B 3 where they fell A 3, B 4). The first comparison of each ran
+out of the budget, so the other layouts were not compared.
+
+The GDMR XOR2 of our XOR2 does not meet its target: it finds no routing within four columns above its bound of 16
+(19 to 23 sites), where the first two layouts of each column count were unroutable at 44 to 96 million units a
+check, and the run took 340 s under the load above. Its placement comes unranked after the first bound check, so
+its layouts are in the solver's order. A probe that held both replicas to the order of the replica's own first
+placement (ranked, span 99 at 16 columns) was unroutable at the first two layouts of 16 to 19 columns as well
+(71 to 112 million units a check; a modified build of this page's generator, not kept). The architecture's
+fallback, the replica solved once and placed twice with only the nets between the parts left to the routing
+model, is not built. The GDMR XOR2 of the twelve-transistor XOR2 (bench_gdmr_xor2) stops on its first placement
+check at 17 columns, undecided at the check limit; at 2,000,000,000 units that check was unsat (1.91 billion
+units), and the next count's was undecided. Both stay in signoff/pending as `budget:gdmr_solve`.
 
 The benchmark cells that route were checked with the kit's KLayout decks outside the benchmark, on the GDS and
-CDL of this run: bench_nand2, bench_and2, bench_nand2_pair, bench_gdmr_inv, bench_gdmr_nand2 and bench_xor2_aoi
-pass DRC (run_drc.py with `--no_density`) and LVS (run_lvs.py).
+CDL of the run above: bench_nand2, bench_and2, bench_nand2_pair, bench_gdmr_inv, bench_gdmr_nand2 and
+bench_xor2_aoi pass DRC (run_drc.py with `--no_density`) and LVS (run_lvs.py).
