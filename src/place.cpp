@@ -96,7 +96,7 @@ int column_lower_bound(const Circuit &c) {
     return best;
 }
 
-int placement_span(const Circuit &c, const Placement &p) {
+std::map<std::string, std::pair<int, int>> net_extents(const Circuit &c, const Placement &p) {
     const int devices = static_cast<int>(c.devices.size());
     if (static_cast<int>(p.flip.size()) != devices || static_cast<int>(p.nmos_at.size()) != p.columns ||
         static_cast<int>(p.pmos_at.size()) != p.columns)
@@ -130,8 +130,12 @@ int placement_span(const Circuit &c, const Placement &p) {
             at(left_net(m, p.flip[d]), 2 * col);
             at(right_net(m, p.flip[d]), 2 * col + 2);
         }
+    return extent;
+}
+
+int placement_span(const Circuit &c, const Placement &p) {
     int total = 0;
-    for (auto &[net, lohi] : extent) total += lohi.second - lohi.first;
+    for (auto &[net, lohi] : net_extents(c, p)) total += lohi.second - lohi.first;
     return total;
 }
 

@@ -43,6 +43,9 @@ int column_lower_bound(const Circuit &c);
 // columns between its leftmost and rightmost terminal, a gate counting at its column's centre and a source or
 // drain at its diffusion slot; summed over the nets.
 int placement_span(const Circuit &c, const Placement &p);
+// each signal net's least and greatest terminal position in half columns, as placement_span counts them; both
+// refuse a placement that does not hold every device once
+std::map<std::string, std::pair<int, int>> net_extents(const Circuit &c, const Placement &p);
 
 // Placements in order of placement_span, least first: every placement of the least span, then of the next, and
 // so on. The bounds on the span are checked under the step limit, and one left undecided ends the ranking at this

@@ -8,24 +8,7 @@
 namespace beset {
 
 int placement_density(const Circuit &c, const Placement &p) {
-    placement_span(c, p);  // refuses a placement that does not hold every device once
-
-    std::map<std::string, std::pair<int, int>> extent;
-    auto at = [&](const std::string &net, int pos) {
-        if (is_supply(net)) return;
-        auto it = extent.find(net);
-        if (it == extent.end()) extent[net] = {pos, pos};
-        else it->second = {std::min(it->second.first, pos), std::max(it->second.second, pos)};
-    };
-    for (const auto *row : {&p.nmos_at, &p.pmos_at})
-        for (int col = 0; col < static_cast<int>(row->size()); ++col) {
-            int d = (*row)[col];
-            if (d < 0) continue;
-            const Mos &m = c.devices[d];
-            at(m.gate, 2 * col + 1);
-            at(left_net(m, p.flip[d]), 2 * col);
-            at(right_net(m, p.flip[d]), 2 * col + 2);
-        }
+    const std::map<std::string, std::pair<int, int>> extent = net_extents(c, p);
 
     // the gap after position g lies between g and g + 1
     int most = 0;
