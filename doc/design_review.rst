@@ -213,9 +213,9 @@ the change for the GDMR budgets, by a reviewer who saw only the architecture and
      - In part. The layouts are ranked before routing, the first routed layout gets the whole objective search
        and the others are compared with it within a budget, replicas repeat or mirror, and an inner net's wire
        keeps a window (doc/generator.md). The GDMR INV and GDMR NAND2 now route at 8 and 10 sites in 52.9 s and
-       45.6 s alone on one core, at most 434 MB, and ``make`` runs at most SOLVE_JOBS solves at once, from the
-       memory available. The limits are set from the benchmark's counts. The GDMR XOR2 still finds no routing
-       (G47).
+       45.6 s, each pinned to one core, at most 434 MB, and ``make`` runs at most SOLVE_JOBS solves at once,
+       from the memory available. The limits are set from the benchmark's counts. The GDMR XOR2 still finds no
+       routing (G47).
      - ``budget:gdmr_solve`` in signoff/pending, the benchmark table, and tests/test_make.py.
    * - G10
      - A PMOS wider than the kit's (1.5 um) next to an NMOS-only column leaves no gate-contact height, or a
@@ -554,9 +554,10 @@ Findings while building the second generator
        report held no peak memory, and how ``make`` bounds its solves by memory was not described.
      - major
      - The report records the generator's peak resident memory (``peak_memory_kb``). The GDMR INV and GDMR
-       NAND2 were timed alone on one core at the default limits (doc/generator.md, Benchmark). ``make`` runs the
-       cells' solves with at most SOLVE_JOBS at once, the memory available divided by 3000 MB, and the README says
-       so. The generator itself enforces no time or memory bound, by design: every limit is a count.
+       NAND2 were timed pinned to one core each, at the default limits (doc/generator.md, Benchmark). ``make``
+       runs the cells' solves with at most SOLVE_JOBS at once, the memory available divided by 3000 MB, and the
+       README and doc/generator.md say so. The generator itself enforces no time or memory bound, by design:
+       every limit is a count.
      - tests/test_make.py (the number of solves at once from a given meminfo, and the failures without one);
        ``budget:gdmr_solve`` while a target is not met.
    * - G47
