@@ -292,6 +292,14 @@ def test_determinism(pdk_root, tmp_path):
     assert gds[0], "the generator wrote an empty GDS"
     assert gds[0] == gds[1], "two runs on beset_guard2_1 gave different GDS bytes"
 
+    # at the default limits the first layout routes and two of the three others are shown unable to beat it,
+    # before the comparisons' budget runs out at the last
+    report = json.loads((tmp_path / "first" / "beset" / "beset_guard2_1.json").read_text())
+    assert report["chosen_layout"] == "routing/columns=2/placement=1/x0=260"
+    (width,) = report["search"]["widths"]
+    assert (width["routed"], width["not_better"], width["not_compared"]) == (1, 2, 1), width
+    assert report["undecided_steps"] == []
+
 
 def test_tiny_rlimit(run, pdk_root, tmp_path):
     result = generate(run, pdk_root, tmp_path / "out", "--rlimit", "1")
