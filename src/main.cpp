@@ -347,7 +347,7 @@ int main(int argc, char **argv) {
                     std::printf("%s: the comparison's units ran out at %s; the routing in hand is kept\n", stage.c_str(),
                                 r.undecided_steps.empty() ? "its first check" : r.undecided_steps.back().c_str());
                 }
-                bool better = r.routed && (!done || better_layout(sites, r.objective, best_sites, best.objective));
+                bool better = r.routed() && (!done || better_layout(sites, r.objective, best_sites, best.objective));
                 if (better) {
                     best = r;
                     best_layout = L;

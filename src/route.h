@@ -44,7 +44,7 @@ enum class RouteOutcome { Routed, Unroutable, NotBetter, Undecided };
 
 struct RouteResult {
     RouteOutcome outcome = RouteOutcome::Unroutable;
-    bool routed = false;
+    bool routed() const { return outcome == RouteOutcome::Routed; }
     RouteObjective objective;
     std::vector<Shape> shapes;  // routed Metal1, Via1, Metal2 and the chosen gate contacts
     std::map<std::string, std::vector<std::pair<Coord, Coord>>> hit_points;

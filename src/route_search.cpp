@@ -186,7 +186,7 @@ RouteResult shapes_of(const Model &m, const z3::model &best, const RouteObjectiv
     const Candidates &k = m.k;
     const int N = static_cast<int>(k.nets.size());
     RouteResult result;
-    result.routed = true;
+    result.outcome = RouteOutcome::Routed;
     result.objective = obj;
     std::set<Coord> tracks;
     for (size_t e = 0; e < k.elems.size(); ++e) {
@@ -320,7 +320,6 @@ RouteResult search_routing(Model &m, Checker &checker, const Circuit &c, int wid
     }
 
     RouteResult result = shapes_of(m, best, obj);
-    result.outcome = RouteOutcome::Routed;
     result.undecided_steps = connected_check.undecided;
     return result;
 }

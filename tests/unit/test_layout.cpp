@@ -347,7 +347,7 @@ std::vector<Shape> route_and_collect(const Fixture &f, const DeviceLayout &L, in
     SolveSettings settings;
     Checker checker(ctx, settings, f.c.name, Core::Sat);
     RouteResult r = route_cell(ctx, checker, f.c, L, f.z, f.t, sites, "test");
-    EXPECT_TRUE(r.routed);
+    EXPECT_TRUE(r.routed());
     std::vector<Shape> shapes = L.base;
     shapes.insert(shapes.end(), r.shapes.begin(), r.shapes.end());
     return shapes;
@@ -450,7 +450,7 @@ TEST(Routing, OneLayoutOneRoutingWhateverItsStage) {
         settings.step_rlimit = 3000000;  // a short search: some improvements stay undecided, as in the builds
         Checker checker(ctx, settings, f.c.name, Core::Sat);
         RouteResult r = route_cell(ctx, checker, f.c, L, f.z, f.t, 4, stage);
-        ASSERT_TRUE(r.routed) << stage;
+        ASSERT_TRUE(r.routed()) << stage;
         runs.push_back(r.shapes);
     }
     ASSERT_EQ(runs[0].size(), runs[1].size());
@@ -541,7 +541,7 @@ TEST(Routing, AColumnWithoutContactIsJoinedByAStrap) {
             if (o.column != 0) kept.push_back(o);
         L.gate_options = kept;
         RouteResult r = route(f, L, 4);
-        ASSERT_TRUE(r.routed) << (half ? "half" : "pair");
+        ASSERT_TRUE(r.routed()) << (half ? "half" : "pair");
         int straps = 0;
         for (const Shape &s : r.shapes)
             straps += s.layer == "GatPoly" && s.rect.height() == f.z.gate_length && s.rect.width() > f.z.gate_length;
@@ -553,7 +553,7 @@ TEST(Routing, AColumnWithoutContactIsJoinedByAStrap) {
 
         // and without the straps it has no way to its net
         L.poly_straps.clear();
-        EXPECT_FALSE(route(f, L, 4).routed);
+        EXPECT_FALSE(route(f, L, 4).routed());
     }
 }
 
@@ -590,7 +590,7 @@ TEST(Routing, PolyJoinsNoMetal) {
     const Coord width = 4 * f.t.site_width;
     DeviceLayout L = pair_layout(f, width, false);
     RouteResult r = route(f, L, 4);
-    ASSERT_TRUE(r.routed);
+    ASSERT_TRUE(r.routed());
     std::vector<Shape> shapes = L.base;
     shapes.insert(shapes.end(), r.shapes.begin(), r.shapes.end());
     EXPECT_EQ(metal_pieces(shapes, "A"), 1);
