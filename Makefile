@@ -97,12 +97,16 @@ CELL_OUTPUTS = build/cdl/$*.cdl build/gds/$*.gds build/lef/$*.lef build/beset/$*
 .NOTINTERMEDIATE: build/beset/%.json build/beset/%.shapes.json build/gds/%.gds build/lef/%.lef build/cdl/%.cdl \
 	build/extracted/%.spice build/char/%.json
 
+# A library cell is compared and optimised to the end at every layout that its search draws, so that its report
+# holds no undecided check; the default budgets (the benchmark's) leave comparisons and steps open.
+LIBRARY_SEARCH = --compare-rlimit 1000000000 --objective-rlimit 0
+
 build/beset/%.json build/beset/%.shapes.json build/gds/%.gds build/lef/%.lef build/cdl/%.cdl: \
 		cells/%.sp $(SHARED_CIRCUITS) $(TEMPLATE) $(RULE_SUPPLEMENT) $(GENERATOR)
 	@mkdir -p build/beset
 	@rm -f $(CELL_OUTPUTS)
 	$(GENERATOR) --pdk-root $(PDK_ROOT) --kit $(KIT) --template $(TEMPLATE) --rule-supplement $(RULE_SUPPLEMENT) --circuit cells/$*.sp \
-		--cell $* --out build 2>&1 | tee build/beset/$*.log \
+		--cell $* --out build $(LIBRARY_SEARCH) 2>&1 | tee build/beset/$*.log \
 		|| { rm -f $(CELL_OUTPUTS); echo "make: $* failed, see build/beset/$*.log" >&2; exit 1; }
 
 build/gds_klayout/%.gds: build/beset/%.shapes.json tools/gds_klayout.py | $(VENV_STAMP)

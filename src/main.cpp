@@ -31,9 +31,7 @@ struct Options {
     std::string pdk_root, kit = "ihp-sg13g2", template_path = "tech/template.toml", circuit, cell, out = "build";
     std::string supplement_path = "tech/rules_supplement.toml";
     SolveSettings solve;
-    int max_extra_columns = 4;
-    int placements_per_width = 4;
-    int unroutable_per_columns = 2;  // layouts proved unroutable at one column count before the next is tried
+    SearchOptions search;
 };
 
 void usage() {
@@ -41,8 +39,9 @@ void usage() {
                  "usage: beset --circuit cells/CELL.sp --cell CELL [--pdk-root DIR] [--kit ihp-sg13g2]\n"
                  "             [--template tech/template.toml] [--rule-supplement tech/rules_supplement.toml]\n"
                  "             [--out build] [--seed N] [--rlimit N] [--step-rlimit N] [--search-rlimit N]\n"
-                 "             [--compare-rlimit N] [--detour N] [--net-window NM] [--max-extra-columns N]\n"
-                 "             [--unroutable-per-columns N]\n");
+                 "             [--compare-rlimit N] [--objective-rlimit N] [--probe-rlimit N] [--screen-rlimit N] [--detour N] [--net-window NM]\n"
+                 "             [--max-extra-columns N] [--placements-per-columns N] [--layouts-per-columns N]\n"
+                 "             [--origins-per-placement N]\n");
 }
 
 Options parse(int argc, char **argv) {
@@ -81,20 +80,29 @@ Options parse(int argc, char **argv) {
         }
         else if (a == "--search-rlimit") o.solve.search_rlimit = count();
         else if (a == "--compare-rlimit") o.solve.compare_rlimit = count();
+        else if (a == "--objective-rlimit") o.solve.objective_rlimit = count();
         else if (a == "--net-window") {
             unsigned long long nm = count();
             if (nm > 100000) throw std::runtime_error("option --net-window takes a distance in nm up to 100000");
             o.solve.net_window = static_cast<long long>(nm);
         }
-        else if (a == "--unroutable-per-columns") {
-            unsigned long long layouts = count();
-            if (layouts < 1 || layouts > 64) throw std::runtime_error("option --unroutable-per-columns takes a number from 1 to 64");
-            o.unroutable_per_columns = static_cast<int>(layouts);
+        else if (a == "--probe-rlimit") o.search.probe_rlimit = count();
+        else if (a == "--screen-rlimit") o.search.screen_rlimit = count();
+        else if (a == "--placements-per-columns" || a == "--layouts-per-columns") {
+            unsigned long long n = count();
+            if (n < 1 || n > 4096) throw std::runtime_error("option " + a + " takes a number from 1 to 4096");
+            (a == "--placements-per-columns" ? o.search.placements_per_columns : o.search.layouts_per_columns) =
+                static_cast<int>(n);
+        }
+        else if (a == "--origins-per-placement") {
+            unsigned long long n = count();
+            if (n > 4096) throw std::runtime_error("option --origins-per-placement takes a number up to 4096 (0 for all)");
+            o.search.origins_per_placement = static_cast<int>(n);
         }
         else if (a == "--max-extra-columns") {
             unsigned long long extra = count();
             if (extra > 16) throw std::runtime_error("option --max-extra-columns takes a number up to 16");
-            o.max_extra_columns = static_cast<int>(extra);
+            o.search.max_extra_columns = static_cast<int>(extra);
         }
         else if (a == "--detour") {
             unsigned long long steps = count();
@@ -118,39 +126,11 @@ void write_text(const std::string &path, const std::string &text) {
 using Clock = std::chrono::steady_clock;
 double since(Clock::time_point t0) { return std::chrono::duration<double>(Clock::now() - t0).count(); }
 
-// x0 choices for the leftmost diffusion slot: the extremes, and positions that put a slot on a Metal2 track
-std::vector<Coord> origin_choices(Coord lo, Coord hi, const Sizes &z, const Template &t) {
-    std::set<Coord> picks{lo};
-    for (Coord x = lo; x <= hi; x += z.grid) {
-        if (x % t.m2_pitch == 0 || (x + z.half_pitch) % t.m2_pitch == 0) picks.insert(x);
-        if (picks.size() >= 3) break;
-    }
-    return {picks.begin(), picks.end()};
-}
-
-// every origin on the grid between lo and hi
-size_t origin_count(Coord lo, Coord hi, const Sizes &z) { return hi < lo ? 0 : static_cast<size_t>((hi - lo) / z.grid) + 1; }
-
-WidthRecord &width_record(SearchRecord &search, int sites) {
-    for (WidthRecord &w : search.widths)
-        if (w.sites == sites) return w;
-    WidthRecord w;
-    w.sites = sites;
-    auto at = std::find_if(search.widths.begin(), search.widths.end(), [&](const WidthRecord &o) { return o.sites > sites; });
-    return *search.widths.insert(at, w);
-}
-
 // the largest resident size of this process so far
 long peak_memory_kb() {
     struct rusage usage;
     if (getrusage(RUSAGE_SELF, &usage) != 0) throw std::runtime_error("getrusage failed");
     return usage.ru_maxrss;
-}
-
-unsigned long long units_spent(const CellReport &r) {
-    unsigned long long sum = 0;
-    for (const SolveRecord &s : r.solves) sum += s.rlimit_used;
-    return sum;
 }
 
 }  // namespace
@@ -181,207 +161,20 @@ int main(int argc, char **argv) {
         if (lengths.size() != 1) throw std::runtime_error("cell " + opt.cell + ": every device must have one gate length");
         Sizes z = Sizes::from(rules, *lengths.begin());
 
-        z3::context ctx;
-        Checker checker(ctx, opt.solve, opt.cell);
-
-        int lower = column_lower_bound(circuit);
-        std::printf("cell %s: %zu devices, column lower bound %d\n", opt.cell.c_str(), circuit.devices.size(), lower);
-        report.devices = static_cast<int>(circuit.devices.size());
-        report.search.lower_bound_columns = lower;
-        report.search.lower_bound_sites =
-            static_cast<int>(snap_up(2 * left_extent(z, tmpl) + 2 * lower * z.half_pitch, tmpl.site_width) / tmpl.site_width);
-        report.search.rlimit_per_check = opt.solve.rlimit;
-        report.search.step_rlimit = opt.solve.step_rlimit;
-        report.search.search_rlimit = opt.solve.search_rlimit;
-        report.search.compare_rlimit = opt.solve.compare_rlimit;
-        report.search.net_window = opt.solve.net_window;
-        report.search.unroutable_per_columns = opt.unroutable_per_columns;
-        report.search.detour = opt.solve.detour;
-
-        // a report is written however the search ends
-        auto stop = [&](const std::string &outcome, const std::string &message, int status) {
+        auto t_place = Clock::now();
+        SearchResult found = search_cell(circuit, z, tmpl, opt.solve, opt.search, report);
+        report.stage_seconds["place_and_route"] = since(t_place);
+        if (found.status != 0) {
             report.peak_memory_kb = peak_memory_kb();
-            report.outcome = outcome;
-            report.message = message;
             report.stage_seconds["total"] = since(t_start);
             write_text(opt.out + "/beset/" + opt.cell + ".json", report_json(report));
-            std::fprintf(stderr, "beset: %s\n", message.c_str());
-            return status;
-        };
-
-        // the checks so far, with those of the column count under way, whose records join the report at its end
-        auto budget_spent = [&](const Checker *placing) {
-            unsigned long long spent = units_spent(report);
-            if (placing)
-                for (const SolveRecord &rec : placing->records()) spent += rec.rlimit_used;
-            return opt.solve.search_rlimit > 0 && spent > opt.solve.search_rlimit;
-        };
-
-        auto t_place = Clock::now();
-        double route_seconds = 0;
-        bool done = false;
-        RouteResult best;
-        DeviceLayout best_layout;
-        Placement best_place;
-        int best_sites = 0;
-        unsigned long long compared = 0;  // units of the layouts routed as comparisons
-        bool rank_placements = true;
-        for (int columns = lower; columns <= lower + opt.max_extra_columns && !done; ++columns) {
-            z3::context pctx;
-            Checker pcheck(pctx, opt.solve, opt.cell);
-            // the placement fixes the column order, not the width, which follows from it
-            Placer placer(pctx, pcheck, circuit, columns, -1);
-            if (!rank_placements) placer.stop_ranking();
-            std::vector<Placement> placements;
-            bool exhausted = false;
-            while (static_cast<int>(placements.size()) < opt.placements_per_width) {
-                Placement p;
-                bool found;
-                try {
-                    found = placer.next(p);
-                } catch (const SolveFailure &e) {
-                    for (const SolveRecord &rec : pcheck.records()) report.solves.push_back(rec);
-                    return stop("undecided", e.what(), 3);
-                }
-                if (!found) {
-                    exhausted = true;
-                    break;
-                }
-                placements.push_back(p);
-            }
-            // a bound check left undecided here would most likely be left undecided at the next count too
-            rank_placements = placer.ranking();
-
-            // every layout of these placements, ranked before any routing model is built
-            struct Layout {
-                int placement;
-                Coord x0, width;
-                int sites;
-            };
-            std::vector<Layout> layouts;
-            std::vector<LayoutEstimate> estimates;
-            std::set<int> widths_here;
-            for (size_t k = 0; k < placements.size(); ++k) {
-                const Placement &p = placements[k];
-                Coord need = left_extent(z, tmpl) + right_extent(circuit, p, z, tmpl);
-                Coord width = snap_up(need, tmpl.site_width);
-                int sites = static_cast<int>(width / tmpl.site_width);
-                widths_here.insert(sites);
-                Coord lo = left_extent(z, tmpl), hi = width - right_extent(circuit, p, z, tmpl);
-                std::vector<Coord> origins = origin_choices(lo, hi, z, tmpl);
-                WidthRecord &record = width_record(report.search, sites);
-                record.placements_tried++;
-                if (origins.size() < origin_count(lo, hi, z)) record.all_origins_tried = false;
-                int density = placement_density(circuit, p), span = placement_span(circuit, p);
-                for (size_t o = 0; o < origins.size(); ++o) {
-                    layouts.push_back({static_cast<int>(k), origins[o], width, sites});
-                    estimates.push_back({sites, density, span, static_cast<int>(o)});
-                }
-            }
-            if (!exhausted)
-                for (int sites : widths_here) width_record(report.search, sites).all_placements_tried = false;
-
-            int unroutable_here = 0;
-            for (size_t index : rank_layouts(estimates)) {
-                const Layout &at = layouts[index];
-                const Placement &p = placements[at.placement];
-                const int sites = at.sites;
-                // proofs of unroutability are dear, so a column count gives up after a few of them
-                if (!done && unroutable_here >= opt.unroutable_per_columns) {
-                    width_record(report.search, sites).untried++;
-                    continue;
-                }
-                // A wider layout can't win, and one as wide as the routing in hand is compared with it while the
-                // comparison's units last. The ranking puts narrower layouts first, so none comes up after a routing;
-                // one would be routed in full, since any routing there wins.
-                bool compare = done && sites == best_sites;
-                if (done && sites > best_sites) {
-                    width_record(report.search, sites).wider++;
-                    continue;
-                }
-                if (compare && compared >= opt.solve.compare_rlimit) {
-                    width_record(report.search, sites).not_compared++;
-                    continue;
-                }
-                Comparison against{best.objective, compare ? opt.solve.compare_rlimit - compared : 0};
-
-                DeviceLayout L = build_devices(circuit, p, at.width, at.x0, z, tmpl);
-                auto t_route = Clock::now();
-                std::string stage = "routing/columns=" + std::to_string(columns) + "/placement=" +
-                                    std::to_string(at.placement + 1) + "/x0=" + std::to_string(at.x0);
-                z3::context rctx;
-                Checker rcheck(rctx, opt.solve, opt.cell, Core::Sat);
-                RouteResult r;
-                bool undecided = false;
-                std::string failure;
-                try {
-                    r = route_cell(rctx, rcheck, circuit, L, z, tmpl, sites, stage, compare ? &against : nullptr);
-                } catch (const SolveFailure &e) {
-                    undecided = true;
-                    failure = e.what();
-                }
-                route_seconds += since(t_route);
-                for (const SolveRecord &rec : rcheck.records()) {
-                    report.solves.push_back(rec);
-                    if (compare) compared += rec.rlimit_used;
-                }
-                WidthRecord &after = width_record(report.search, sites);
-                after.origins_tried++;
-                if (undecided) {
-                    after.undecided++;
-                    if (!done) {
-                        for (const SolveRecord &rec : pcheck.records()) report.solves.push_back(rec);
-                        return stop("undecided", failure, 3);
-                    }
-                    // with a routing in hand, an undecided layout is counted and the search goes on
-                    std::printf("%s; a routing is in hand, so the search goes on\n", failure.c_str());
-                } else if (r.outcome == RouteOutcome::Routed) {
-                    after.routed++;
-                } else if (r.outcome == RouteOutcome::Unroutable) {
-                    after.unroutable++;
-                    ++unroutable_here;
-                } else if (r.outcome == RouteOutcome::NotBetter) {
-                    after.not_better++;
-                } else {
-                    after.not_compared++;
-                    std::printf("%s: the comparison's units ran out at %s; the routing in hand is kept\n", stage.c_str(),
-                                r.undecided_steps.empty() ? "its first check" : r.undecided_steps.back().c_str());
-                }
-                bool better = r.routed() && (!done || better_layout(sites, r.objective, best_sites, best.objective));
-                if (better) {
-                    best = r;
-                    best_layout = L;
-                    best_place = p;
-                    best_sites = sites;
-                    report.chosen_layout = stage;
-                    done = true;
-                }
-                if (budget_spent(&pcheck)) {
-                    if (!done) {
-                        for (const SolveRecord &rec : pcheck.records()) report.solves.push_back(rec);
-                        return stop("search budget spent",
-                                    "cell " + opt.cell + ": the search spent its " + std::to_string(opt.solve.search_rlimit) +
-                                        " resource units at width " + std::to_string(sites) + " sites (columns=" +
-                                        std::to_string(columns) + ") without a routing; " + search_summary(report.search),
-                                    1);
-                    }
-                    break;
-                }
-            }
-            for (const SolveRecord &rec : pcheck.records()) report.solves.push_back(rec);
-            if (budget_spent(nullptr)) break;
+            std::fprintf(stderr, "beset: %s\n", found.message.c_str());
+            return found.status;
         }
-        report.stage_seconds["place_and_route"] = since(t_place);
-        report.stage_seconds["routing"] = route_seconds;
-        if (!done) {
-            int widest = report.search.widths.empty() ? 0 : report.search.widths.back().sites;
-            return stop("no route", "cell " + opt.cell + ": no placement routes within " + std::to_string(opt.max_extra_columns) +
-                                        " columns above the lower bound " + std::to_string(lower) + " (widest tried " +
-                                        std::to_string(widest) + " sites); " + search_summary(report.search),
-                        1);
-        }
-        report.outcome = "routed";
-        report.undecided_steps = best.undecided_steps;
+        const RouteResult &best = found.best;
+        const DeviceLayout &best_layout = found.layout;
+        const Placement &best_place = found.placement;
+        const int best_sites = found.sites;
 
         // the cell's shapes
         auto t_write = Clock::now();
@@ -444,8 +237,9 @@ int main(int argc, char **argv) {
         report.width_sites = best_sites;
         for (const std::string &p : pin_names) {
             if (is_supply(p)) continue;
-            report.hit_points[p] = static_cast<int>(best.hit_points[p].size());
-            report.hit_point_xy[p] = best.hit_points[p];
+            auto hits = best.hit_points.find(p);
+            report.hit_points[p] = hits == best.hit_points.end() ? 0 : static_cast<int>(hits->second.size());
+            report.hit_point_xy[p] = hits == best.hit_points.end() ? std::vector<std::pair<Coord, Coord>>{} : hits->second;
         }
         report.metal2_tracks_used = best.metal2_tracks;
         report.metal2_segments = best.objective.metal2_segments;

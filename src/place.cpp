@@ -84,6 +84,54 @@ std::vector<ReplicaPair> replica_pairs(const Circuit &c) {
     return pairs;
 }
 
+std::vector<std::pair<int, int>> interchangeable_devices(const Circuit &c) {
+    // A device of a replica pair's call is exchanged only with one of the same first call, whose partners in the
+    // second call then exchange too; any other exchange would move one copy without the other.
+    std::set<std::string> first_copies, replica_calls;
+    for (const ReplicaPair &pair : replica_pairs(c)) {
+        first_copies.insert(pair.first);
+        replica_calls.insert(pair.first);
+        replica_calls.insert(pair.second);
+    }
+    auto may_exchange = [&](const Mos &x, const Mos &y) {
+        bool x_in = !x.call.empty() && replica_calls.count(x.call), y_in = !y.call.empty() && replica_calls.count(y.call);
+        if (!x_in && !y_in) return true;
+        return x_in && y_in && x.call == y.call && first_copies.count(x.call);
+    };
+
+    std::vector<std::pair<int, int>> pairs;
+    const int n = static_cast<int>(c.devices.size());
+    for (int a = 0; a < n; ++a)
+        for (int b = a + 1; b < n; ++b) {
+            const Mos &x = c.devices[a], &y = c.devices[b];
+            if (!may_exchange(x, y)) continue;
+            bool same_terminals = (x.drain == y.drain && x.source == y.source) || (x.drain == y.source && x.source == y.drain);
+            if (x.type == y.type && x.gate == y.gate && x.w_nm == y.w_nm && x.l_nm == y.l_nm && x.ng == y.ng &&
+                same_terminals)
+                pairs.emplace_back(a, b);
+        }
+
+    // whole calls on the same nets, device by device
+    for (size_t i = 0; i < c.calls.size(); ++i)
+        for (size_t j = i + 1; j < c.calls.size(); ++j) {
+            const CallInfo &first = c.calls[i], &second = c.calls[j];
+            if (first.subckt != second.subckt || first.nets != second.nets) continue;
+            if (replica_calls.count(first.name) || replica_calls.count(second.name)) continue;
+            std::map<std::string, int> inner;
+            for (int d = 0; d < n; ++d)
+                if (c.devices[d].call == second.name) inner[c.devices[d].inner_name] = d;
+            for (int d = 0; d < n; ++d) {
+                if (c.devices[d].call != first.name) continue;
+                auto match = inner.find(c.devices[d].inner_name);
+                if (match == inner.end()) continue;
+                std::pair<int, int> p{d, match->second};
+                if (std::find(pairs.begin(), pairs.end(), p) == pairs.end()) pairs.push_back(p);
+                break;  // one device orders the two calls
+            }
+        }
+    return pairs;
+}
+
 int column_lower_bound(const Circuit &c) {
     std::vector<const Mos *> nrow, prow;
     for (const Mos &m : c.devices) (m.type == MosType::Nmos ? nrow : prow).push_back(&m);
@@ -196,6 +244,9 @@ Placer::Placer(z3::context &ctx, Checker &checker, const Circuit &c, int columns
         for (const z3::expr &pos : positions) s.add(lo <= pos && pos <= hi);
         span_ = span_ + (hi - lo);
     }
+
+    // of two devices (or calls) whose exchange changes nothing, the first lies left of the second
+    for (const auto &[a, b] : interchangeable_devices(circuit_)) s.add(column_[a] < column_[b]);
 
     // the second replica repeats the first at an offset, or mirrors it about one
     for (const ReplicaPair &pair : replica_pairs(circuit_)) {

@@ -38,7 +38,8 @@ std::string report_json(const CellReport &r) {
                           {"not_better", w.not_better},
                           {"not_compared", w.not_compared},
                           {"wider", w.wider},
-                          {"untried", w.untried}});
+                          {"untried", w.untried},
+                          {"screened", w.screened}});
     json search = {{"lower_bound_columns", r.search.lower_bound_columns},
                    {"lower_bound_sites", r.search.lower_bound_sites},
                    {"rlimit_per_check", r.search.rlimit_per_check},
@@ -47,7 +48,12 @@ std::string report_json(const CellReport &r) {
                    {"compare_rlimit", r.search.compare_rlimit},
                    {"detour", r.search.detour},
                    {"net_window", r.search.net_window},
-                   {"unroutable_per_columns", r.search.unroutable_per_columns},
+                   {"objective_rlimit", r.search.objective_rlimit},
+                   {"probe_rlimit", r.search.probe_rlimit},
+                   {"screen_rlimit", r.search.screen_rlimit},
+                   {"placements_per_columns", r.search.placements_per_columns},
+                   {"layouts_per_columns", r.search.layouts_per_columns},
+                   {"origins_per_placement", r.search.origins_per_placement},
                    {"widths", widths}};
 
     json replicas = json::array();

@@ -30,15 +30,17 @@ struct WidthRecord {
     // with a routing in hand: layouts shown unable to beat it, layouts not compared with it because the
     // comparisons' units ran out there or before it began, and layouts not routed because they were wider
     int not_better = 0, not_compared = 0, wider = 0;
-    int untried = 0;  // layouts left once the column count's unroutable layouts reached their limit
+    int untried = 0;  // layouts left once the column count's first checks reached their limit
+    int screened = 0;  // of the unroutable layouts, those that the screen showed so
 };
 
 struct SearchRecord {
     int lower_bound_columns = 0, lower_bound_sites = 0;
-    unsigned long long rlimit_per_check = 0, step_rlimit = 0, search_rlimit = 0, compare_rlimit = 0;
+    unsigned long long rlimit_per_check = 0, step_rlimit = 0, search_rlimit = 0, compare_rlimit = 0, objective_rlimit = 0,
+                       probe_rlimit = 0, screen_rlimit = 0;
     int detour = 0;
     Coord net_window = 0;  // nm
-    int unroutable_per_columns = 0;
+    int placements_per_columns = 0, layouts_per_columns = 0, origins_per_placement = 0;
     std::vector<WidthRecord> widths;  // ascending
 };
 

@@ -217,7 +217,7 @@ void Model::add_conflicts() {
 // the candidates from the elements that may be the root, which keeps the encoding small. In poly every gate
 // column reaches a drawn contact of its net, through its own contact or through straps. Poly never joins two
 // pieces of metal, so a pin's Metal1 is one piece in metal and vias.
-void Model::add_connectivity() {
+void Model::add_connectivity(bool reach) {
     const size_t E = k.elems.size();
     const int N = static_cast<int>(k.nets.size());
 
@@ -267,7 +267,7 @@ void Model::add_connectivity() {
             used_here.push_back(u[e][n]);
             roots.push_back(root_of(e, n));
         }
-        add_banded_reach(ctx, s, metal, adjacent, used_here, roots, detour, "route_r" + std::to_string(n));
+        if (reach) add_banded_reach(ctx, s, metal, adjacent, used_here, roots, detour, "route_r" + std::to_string(n));
 
         // Every column, always there, reaches a drawn contact of its net. The columns and straps of a net form a
         // chain with at most one strap a pair, so the shortest way is the only one and no detour is needed.
@@ -279,6 +279,26 @@ void Model::add_connectivity() {
         }
         add_banded_reach(ctx, s, poly, poly_adjacent, used_here, roots, 0, "route_g" + std::to_string(n));
     }
+}
+
+void Model::add_crossings() {
+    // the vertical lines, and the middle between each two neighbours
+    std::set<Coord> lines(k.vertical_x.begin(), k.vertical_x.end());
+    std::vector<Coord> sorted(lines.begin(), lines.end());
+    for (size_t i = 0; i + 1 < sorted.size(); ++i) lines.insert((sorted[i] + sorted[i + 1]) / 2);
+
+    for (size_t n = 0; n < k.nets.size(); ++n)
+        for (Coord x : lines) {
+            z3::expr_vector left(ctx), right(ctx), meets(ctx);
+            for (size_t e = 0; e < k.elems.size(); ++e) {
+                const Element &el = k.elems[e];
+                if (is_poly(el.kind) || !k.allowed[e][n]) continue;
+                // a shape that only touches the line from one side meets it, so no join is missed
+                (el.rect.x1 < x ? left : el.rect.x0 > x ? right : meets).push_back(u[e][n]);
+            }
+            if (left.empty() || right.empty()) continue;
+            s.add(z3::implies(z3::mk_or(left) && z3::mk_or(right), meets.empty() ? ctx.bool_val(false) : z3::mk_or(meets)));
+        }
 }
 
 std::vector<Band> reach_bands(const std::vector<int> &members, const std::vector<std::vector<int>> &links,

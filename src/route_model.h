@@ -74,7 +74,13 @@ class Model {
     // columns; false when a column has neither a contact option nor a strap
     bool add_choices();
     void add_conflicts();
-    void add_connectivity();
+    // With reach false, only what holds locally: every used metal element that is not its net's root touches
+    // another of its net, and wires do not dangle; poly still reaches a contact. That alone allows islands.
+    void add_connectivity(bool reach = true);
+    // Wherever a net has used metal on both sides of a vertical line, some used metal of the net meets the line.
+    // Every connected routing keeps this, so it removes no routing; it lets the solver see a congested stretch at
+    // once, where the reach alone shows it only element by element, and it is what a screen keeps of the reach.
+    void add_crossings();
     // every net holds Metal1 that meets the minimum area alone
     void add_area();
 
@@ -111,7 +117,10 @@ void add_banded_reach(z3::context &ctx, z3::solver &s, const std::vector<int> &m
 
 // The objective and the search (route_search.cpp): hit points, the lexicographic search with its connectivity
 // cuts, and the shapes of the best solution.
+// Without a comparison, probe above 0 caps the first check, and a first check that spends it is Undecided.
 RouteResult search_routing(Model &m, Checker &checker, const Circuit &c, int width_sites,
-                           const Comparison *against = nullptr);
+                           const Comparison *against = nullptr, unsigned long long probe = 0);
+// the first check's question (a hit point on every pin) put to a screen's model, within cap units
+z3::check_result screen_check(Model &m, Checker &checker, int width_sites, unsigned long long cap);
 
 }  // namespace beset::routing

@@ -77,8 +77,9 @@ struct Objective {
 // encoding.
 class ConnectedCheck {
   public:
-    ConnectedCheck(Model &m, Checker &checker, const Circuit &c, int width_sites, const Comparison *against)
-        : m_(m), checker_(checker), circuit_(c), width_sites_(width_sites), against_(against),
+    ConnectedCheck(Model &m, Checker &checker, const Circuit &c, int width_sites, const Comparison *against,
+                   unsigned long long probe)
+        : m_(m), checker_(checker), circuit_(c), width_sites_(width_sites), against_(against), probe_(probe),
           first_record_(checker.records().size()) {}
 
     // A check whose sat answer is connected; cuts stay, since every connected routing satisfies them. An
@@ -91,9 +92,22 @@ class ConnectedCheck {
             if (against_) {
                 unsigned long long left = units_left();
                 r = left == 0 ? z3::unknown : checker_.check_step(stage, width_sites_, assume, left);
+            } else if (improvement) {
+                // the improvements of one layout share the objective's units
+                unsigned long long budget = checker_.settings().objective_rlimit;
+                if (budget == 0) {
+                    r = checker_.check_step(stage, width_sites_, assume);
+                } else if (improving_ >= budget) {
+                    r = z3::unknown;
+                } else {
+                    r = checker_.check_step(stage, width_sites_, assume, budget - improving_);
+                    improving_ += checker_.records().back().rlimit_used;
+                }
+            } else if (probe_ > 0) {
+                // a first check under the probe's cap: unknown is an answer, the layout is left undecided
+                r = checker_.check_step(stage, width_sites_, assume, std::min(probe_, checker_.rlimit()));
             } else {
-                r = improvement ? checker_.check_step(stage, width_sites_, assume)
-                                : checker_.check(stage, width_sites_, assume);
+                r = checker_.check(stage, width_sites_, assume);
             }
             if (r == z3::unknown) undecided.push_back(step);
             if (r != z3::sat) return false;
@@ -178,6 +192,8 @@ class ConnectedCheck {
     const Circuit &circuit_;
     int width_sites_;
     const Comparison *against_;
+    unsigned long long probe_;
+    unsigned long long improving_ = 0;  // units of the improvements so far
     size_t first_record_;
     int rounds_ = 0;
 };
@@ -253,9 +269,17 @@ RouteResult shapes_of(const Model &m, const z3::model &best, const RouteObjectiv
 
 }  // namespace
 
-RouteResult search_routing(Model &m, Checker &checker, const Circuit &c, int width_sites, const Comparison *against) {
+z3::check_result screen_check(Model &m, Checker &checker, int width_sites, unsigned long long cap) {
     Objective objective(m);
-    ConnectedCheck connected_check(m, checker, c, width_sites, against);
+    z3::expr_vector none(m.ctx);
+    m.s.add(objective.every_pin_at_least(1));
+    return checker.check_step(m.stage + "/screen", width_sites, none, std::min(cap, checker.rlimit()));
+}
+
+RouteResult search_routing(Model &m, Checker &checker, const Circuit &c, int width_sites, const Comparison *against,
+                           unsigned long long probe) {
+    Objective objective(m);
+    ConnectedCheck connected_check(m, checker, c, width_sites, against, probe);
     int guard_id = 0;
     auto guarded = [&](const z3::expr &bound) {
         z3::expr g = m.ctx.bool_const(("route_bound" + std::to_string(guard_id++)).c_str());
@@ -270,7 +294,10 @@ RouteResult search_routing(Model &m, Checker &checker, const Circuit &c, int wid
     z3::model best(m.ctx);
     RouteResult none;
     if (!against) {
-        if (!connected_check("feasible", guarded(objective.every_pin_at_least(1)), &best)) return none;
+        if (!connected_check("feasible", guarded(objective.every_pin_at_least(1)), &best)) {
+            if (!connected_check.undecided.empty()) none.outcome = RouteOutcome::Undecided;
+            return none;
+        }
     } else {
         const RouteObjective &in = against->incumbent;
         z3::expr beats = objective.every_pin_at_least(in.min_pin_hits + 1) ||

@@ -6,20 +6,32 @@
 #include <vector>
 
 #include "cdl.h"
+#include "layout.h"
 #include "place.h"
 #include "report.h"
+#include "route.h"
+#include "solve.h"
+#include "tmpl.h"
 
 namespace beset {
 
-// The most signal nets (not VDD or VSS) that cross one gap between neighbouring terminal positions, in half
-// columns as placement_span counts them: the Metal1 tracks that the busiest stretch of the cell must find.
-int placement_density(const Circuit &c, const Placement &p);
+// Gate islands: for each gate net (not VDD or VSS), its gate columns from left to right, where two in a row are
+// one island when no device lies in a column between them, so that a poly strap can join them. Summed over the
+// nets. Each island past the first of its net is a gate join that the routing must make in metal, and those joins
+// are what crowds the channel: on the benchmark XOR2s every placement that routes has the fewest.
+int placement_islands(const Circuit &c, const Placement &p);
 
-// What a layout is ranked by, least first in this order: its width, the rank of its origin among its placement's
-// (so that every placement's first origin comes before any second one), the placement's density, and its span.
+// Diffusion slots whose strip can take a Via1 straight off it: a Metal2 track strictly inside the cell lies
+// close enough that the landing there holds the strip's width (within the landing's half width less the strip's).
+int slots_near_tracks(const DeviceLayout &L, const Sizes &z, const Template &t);
+
+// What a layout is ranked by, in this order: its width (narrower first), its placement's gate islands (fewer
+// first), its slots near Metal2 tracks (more first), its placement's span (less first), and the rank of its origin
+// among its placement's.
 struct LayoutEstimate {
     int sites = 0;
-    int density = 0;
+    int islands = 0;
+    int near_tracks = 0;
     int span = 0;
     int origin = 0;
 };
@@ -30,5 +42,39 @@ std::vector<size_t> rank_layouts(const std::vector<LayoutEstimate> &estimates);
 // How far a search went, for the message of a cell that did not route: the widths tried, and at each the layouts
 // tried and what came of them.
 std::string search_summary(const SearchRecord &search);
+
+// The counts that bound the search, beside the solver's limits in SolveSettings.
+struct SearchOptions {
+    int max_extra_columns = 4;
+    int placements_per_columns = 16;  // placements drawn at one column count
+    int layouts_per_columns = 16;     // layouts checked at one column count while no routing is in hand
+    // units of a layout's first check while no routing is in hand; 0 runs it at the check limit, where unknown
+    // stops the cell
+    unsigned long long probe_rlimit = 25000000;
+    // units of the screen (screen_layout) before a first check while no routing is in hand; 0 for no screen
+    unsigned long long screen_rlimit = 25000000;
+    int origins_per_placement = 5;  // 0 for every origin on the grid
+};
+
+// Up to count positions of the leftmost diffusion slot between lo and hi, in the order they are tried: lo, the first
+// positions that put a slot and then a gate on a Metal2 track, and then points spread evenly over the range (hi,
+// the middle, the quarters and so on). Every origin on the grid where count is 0 or not below their number.
+std::vector<Coord> origin_choices(Coord lo, Coord hi, int count, const Sizes &z, const Template &t);
+// every origin on the grid between lo and hi
+std::vector<Coord> grid_origins(Coord lo, Coord hi, const Sizes &z);
+
+struct SearchResult {
+    int status = 1;  // the generator's exit status: 0 routed, 1 no route or the search budget spent, 3 undecided
+    std::string message;
+    RouteResult best;
+    DeviceLayout layout;
+    Placement placement;
+    int sites = 0;
+};
+
+// Places and routes the cell, narrowest width first, and records every check and the search's counts in the
+// report (solves, search, chosen_layout, outcome and message).
+SearchResult search_cell(const Circuit &circuit, const Sizes &z, const Template &tmpl, const SolveSettings &solve,
+                         const SearchOptions &options, CellReport &report);
 
 }  // namespace beset

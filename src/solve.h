@@ -22,6 +22,8 @@ struct SolveSettings {
     unsigned long long search_rlimit = 0;        // for the whole search of one cell; 0 for no bound
     // for the layouts routed after the first routing is in hand, together; 0 compares none
     unsigned long long compare_rlimit = 40000000;
+    // for the improvements of one layout's objective, together, each also under the step limit; 0 for no bound
+    unsigned long long objective_rlimit = 60000000;
     int detour = 4;  // routing: steps a piece's way to its net's root may run beyond its longest shortest way
     long long net_window = 480;  // routing: nm that an inner net's wire may run in x beyond its terminals
 };

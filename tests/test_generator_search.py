@@ -16,9 +16,10 @@ def generate(tmp_path, *options):
 
 
 def test_a_cell_that_routes_at_no_width_tried_names_itself_and_how_far_it_went(tmp_path):
-    """beset_tgf_inv_1 has one placement at its lower bound of 2 columns, and it does not route."""
+    """beset_tgf_inv_1 has one placement at its lower bound of 2 columns, which routes only at origins right of
+    x0 = 340 nm, so held to its leftmost origin it does not route."""
     run = generate(tmp_path, "--circuit", "cells/beset_tgf_inv_1.sp", "--cell", "beset_tgf_inv_1",
-                   "--max-extra-columns", "0")
+                   "--max-extra-columns", "0", "--origins-per-placement", "1")
     assert run.returncode == 1, run.stderr
     assert run.stderr.strip().splitlines()[-1] == (
         "beset: cell beset_tgf_inv_1: no placement routes within 0 columns above the lower bound 2 (widest tried "
@@ -36,8 +37,12 @@ def test_a_cell_that_routes_at_no_width_tried_names_itself_and_how_far_it_went(t
     ("--step-rlimit", "0", "takes a limit above 0"),
     ("--net-window", "100001", "takes a distance in nm up to 100000"),
     ("--net-window", "-1", "takes a whole number"),
-    ("--unroutable-per-columns", "0", "takes a number from 1 to 64"),
-    ("--unroutable-per-columns", "65", "takes a number from 1 to 64"),
+    ("--placements-per-columns", "0", "takes a number from 1 to 4096"),
+    ("--placements-per-columns", "4097", "takes a number from 1 to 4096"),
+    ("--layouts-per-columns", "0", "takes a number from 1 to 4096"),
+    ("--layouts-per-columns", "4097", "takes a number from 1 to 4096"),
+    ("--probe-rlimit", "20M", "takes a whole number"),
+    ("--origins-per-placement", "4097", "takes a number up to 4096"),
 ])
 def test_search_options_refuse_values_past_their_limits(tmp_path, option, value, message):
     run = generate(tmp_path, "--circuit", "cells/beset_tgf_inv_1.sp", "--cell", "beset_tgf_inv_1", option, value)
@@ -51,7 +56,8 @@ def test_the_reported_peak_memory_matches_the_operating_systems_account(tmp_path
     command = ["/usr/bin/time", "-f", "%M", "-o", str(time_out), str(GENERATOR), "--pdk-root", "/opt/pdk",
                "--template", str(ROOT / "tech" / "template.toml"),
                "--rule-supplement", str(ROOT / "tech" / "rules_supplement.toml"), "--out", str(tmp_path),
-               "--circuit", "cells/beset_tgf_inv_1.sp", "--cell", "beset_tgf_inv_1", "--max-extra-columns", "0"]
+               "--circuit", "cells/beset_tgf_inv_1.sp", "--cell", "beset_tgf_inv_1", "--max-extra-columns", "0",
+               "--origins-per-placement", "1"]
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 1, run.stderr
     measured = int(time_out.read_text().split()[-1])

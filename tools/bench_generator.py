@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Run the generator over the benchmark circuits, one at a time, and tabulate width, effort and memory."""
+"""Run the generator over the benchmark circuits and their reordered copies, one at a time, and tabulate width,
+effort and memory."""
 
 import argparse
 import concurrent.futures
+import dataclasses
 import datetime
 import json
 import os
@@ -14,6 +16,8 @@ import sys
 import time
 import tomllib
 from pathlib import Path
+
+import reorder_circuit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "generator"
@@ -27,6 +31,11 @@ LEF_IN_KIT = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 DEFAULT_RLIMIT = 250_000_000
 DEFAULT_SEARCH_RLIMIT = 2_000_000_000
+
+# budgets of a circuit of up to BUDGET_DEVICES devices, reported but not enforced
+BUDGET_DEVICES = 14
+BUDGET_SECONDS = 60
+BUDGET_MB = 1536
 
 # exit codes after which the generator has written its report
 EXIT_ROUTED = 0
@@ -46,6 +55,7 @@ COLUMNS = [
     "lower-bound sites",
     "width (sites)",
     "kit width (sites)",
+    "target (sites)",
     "narrower widths",
     "layouts at the chosen width",
     "undecided steps",
@@ -76,7 +86,7 @@ def load_toml(path):
 
 
 def load_circuits(path):
-    """Return [(cell, kit or None, width or None)] in the order of the list."""
+    """Return [(cell, kit or None, width or None, target or None)] in the order of the list."""
     circuits = load_toml(path).get("circuit")
     if not isinstance(circuits, list) or not circuits:
         raise BenchError(f"{path} lists no [[circuit]]")
@@ -89,13 +99,15 @@ def load_circuits(path):
             raise BenchError(f"{path}: circuit {number} has no cell name")
         if kit is not None and (not isinstance(kit, str) or not kit):
             raise BenchError(f"{path}: circuit {cell} has a kit that is not a cell name")
-        width = entry.get("width")
-        if width is not None and (type(width) is not int or width < 1):
-            raise BenchError(f"{path}: circuit {cell} has width {width!r}, not a positive whole number of sites")
-        unknown = set(entry) - {"cell", "kit", "width"}
+        sites = {}
+        for key in ("width", "target"):
+            value = sites[key] = entry.get(key)
+            if value is not None and (type(value) is not int or value < 1):
+                raise BenchError(f"{path}: circuit {cell} has {key} {value!r}, not a positive whole number of sites")
+        unknown = set(entry) - {"cell", "kit", "width", "target"}
         if unknown:
             raise BenchError(f"{path}: circuit {cell} has unknown keys {', '.join(sorted(unknown))}")
-        listed.append((cell, kit, width))
+        listed.append((cell, kit, sites["width"], sites["target"]))
     return listed
 
 
@@ -220,8 +232,9 @@ def narrower_widths(report):
     return "; ".join(f"{width['sites']}: {width_note(width)}" for width in widths)
 
 
-def chosen_width(report, previous=None):
-    """The width routed at, or how the search ended, marked against the width routed at before if any."""
+def chosen_width(report, previous=None, original=None):
+    """The width routed at, or how the search ended, marked against the width routed at before if any, or for a
+    copy against the width its original routed at."""
     if routed(report):
         sites = field(report, "width_sites")
         if previous is None or sites == previous:
@@ -232,7 +245,9 @@ def chosen_width(report, previous=None):
     reach = f"widest tried {plural(widths[-1]['sites'], 'site')}" if widths else "no width tried"
     message = field(report, "message")
     text = f"{report['outcome']}: {message} ({reach})" if message else f"{report['outcome']} ({reach})"
-    return text if previous is None else f"{text} (routed at {previous} before)"
+    if previous is None:
+        return text
+    return f"{text} ({original} routed at {previous})" if original else f"{text} (routed at {previous} before)"
 
 
 def regression(cell, report, previous):
@@ -245,6 +260,43 @@ def regression(cell, report, previous):
     if sites > previous:
         return f"{cell} routed at {plural(sites, 'site')}, wider than {previous}"
     return None
+
+
+def copy_fault(copy, report, original, original_sites):
+    """A line saying how a reordered copy fell behind its original, or None. A copy may come out one site wider,
+    and nothing is asked of it when its original did not route (original_sites is None)."""
+    if original_sites is None:
+        return None
+    if not routed(report):
+        return (f"{copy} did not route ({report['outcome']}), where {original} routed at "
+                f"{plural(original_sites, 'site')}")
+    sites = field(report, "width_sites")
+    if sites > original_sites + 1:
+        return f"{copy} routed at {plural(sites, 'site')}, {sites - original_sites} wider than {original}"
+    return None
+
+
+def target_missed(cell, report, target):
+    """A line for the targets missed when the circuit is wider than its target or did not route, or None."""
+    if target is None:
+        return None
+    if not routed(report):
+        return f"{cell}: {report['outcome']}, target {plural(target, 'site')}"
+    sites = field(report, "width_sites")
+    if sites > target:
+        return f"{cell}: {plural(sites, 'site')}, target {target}"
+    return None
+
+
+def budget_missed(cell, report, run):
+    """A line for the budgets missed when a circuit small enough to have a budget ran too long or too large."""
+    devices = field(report, "devices")
+    if type(devices) is not int:
+        raise BenchError(f"devices is {devices!r}, not a whole number")
+    seconds, megabytes = run["wall_seconds"], run["peak_kb"] / 1024
+    if devices > BUDGET_DEVICES or (seconds <= BUDGET_SECONDS and megabytes <= BUDGET_MB):
+        return None
+    return f"{cell} ({plural(devices, 'device')}): {seconds:.1f} s, {megabytes:.0f} MB"
 
 
 def chosen_width_layouts(report):
@@ -307,9 +359,9 @@ def metal2_tracks(report):
     return str(len(field(report, "metal2_tracks_used")))
 
 
-def circuit_row(cell, kit_width, report, run, previous=None):
+def circuit_row(cell, kit_width, report, run, previous=None, target=None, original=None):
     """Table cells of one circuit from its report and its measured run {wall_seconds, peak_kb}, with the width
-    marked against the one it routed at before."""
+    marked against the one it routed at before, or for a copy against its original's."""
     search = field(report, "search")
     placement_units, routing_units, largest_routing = resource_units(report)
     return [
@@ -317,8 +369,9 @@ def circuit_row(cell, kit_width, report, run, previous=None):
         str(field(report, "devices")),
         str(field(search, "lower_bound_columns", "search")),
         str(field(search, "lower_bound_sites", "search")),
-        chosen_width(report, previous),
+        chosen_width(report, previous, original),
         "" if kit_width is None else str(kit_width),
+        "" if target is None else str(target),
         narrower_widths(report),
         chosen_width_layouts(report),
         undecided_steps(report),
@@ -344,11 +397,22 @@ def table_cell(text):
     return " ".join(text.split()).replace("|", "\\|")
 
 
+def listing(title, lines):
+    if not lines:
+        return f"{title}: none.\n"
+    return f"{title}:\n\n" + "".join(f"- {line}\n" for line in lines)
+
+
 def markdown_table(rows):
     lines = ["| " + " | ".join(COLUMNS) + " |", "|" + "---|" * len(COLUMNS)]
     for row in rows:
         lines.append("| " + " | ".join(table_cell(text) for text in row) + " |")
     return "\n".join(lines) + "\n"
+
+
+COPIES_NOTE = ("Below each circuit are its copies from tools/reorder_circuit.py, CELL_rs with every series stack "
+               "reversed and CELL_rl with the device lines reversed. A copy may come out one site wider than its "
+               "original.\n")
 
 
 def heading(rlimit, search_rlimit, commit, day):
@@ -398,41 +462,118 @@ def run_generator(command, log_path):
     return process.returncode, {"wall_seconds": wall, "peak_kb": usage.ru_maxrss}
 
 
-def bench_circuit(arguments, cell, kit_width, previous):
-    """One table row, whether the circuit's run and report held up, and its regression line or None."""
+@dataclasses.dataclass
+class Entry:
+    cell: str
+    circuit: Path
+    kit_width: int | None
+    target: int | None
+    width: int | None  # routed at in the last committed run; None for a copy
+    original: str | None = None  # a copy's
+
+
+@dataclasses.dataclass
+class Run:
+    """One generator run, with its report if it ended with one that held up, else what went wrong."""
+    cell: str
+    log: Path
+    measured: dict | None = None  # wall_seconds, peak_kb
+    report: dict | None = None
+    error: str | None = None
+
+
+@dataclasses.dataclass
+class Assessment:
+    row: list
+    good: bool  # the run and its report held up
+    sites: int | None = None  # routed at
+    fault: str | None = None  # why the benchmark fails
+    target: str | None = None
+    budget: str | None = None
+
+
+def bench_circuit(arguments, cell, circuit):
+    """Run the generator on one circuit file and read its report."""
     out = arguments.out / cell
     shutil.rmtree(out, ignore_errors=True)
     out.mkdir(parents=True)
     command = [
         str(arguments.generator), "--pdk-root", str(arguments.pdk_root), "--kit", KIT,
         "--template", str(arguments.template), "--rule-supplement", str(arguments.rule_supplement),
-        "--circuit", str(CASES / f"{cell}.sp"), "--cell", cell, "--out", str(out),
+        "--circuit", str(circuit), "--cell", cell, "--out", str(out),
         "--rlimit", str(arguments.rlimit), "--search-rlimit", str(arguments.search_rlimit),
     ]
     log_path = out / "run.log"
     print(f"bench_generator: {cell}", file=sys.stderr, flush=True)
     try:
-        code, run = run_generator(command, log_path)
+        code, measured = run_generator(command, log_path)
     except OSError as error:
-        return error_row(cell, f"cannot run {arguments.generator}: {error.strerror}"), False, None
+        return Run(cell, log_path, error=f"cannot run {arguments.generator}: {error.strerror}")
 
     if code not in REPORTED_EXITS:
         message = last_error(log_path)
         said = f" ({message})" if message else ""
-        return error_row(cell, f"generator {exit_text(code)}{said}, see {log_path}", run), False, None
+        return Run(cell, log_path, measured, error=f"generator {exit_text(code)}{said}, see {log_path}")
     try:
         report = read_report(out / "beset" / f"{cell}.json")
-        row = circuit_row(cell, kit_width, report, run, previous)
         if field(report, "cell") != cell:
             raise BenchError(f"the report is of cell {report['cell']!r}")
         if (code == EXIT_ROUTED) != routed(report):
             raise BenchError(f"generator {exit_text(code)} but the report says {report['outcome']!r}")
-        fallen = regression(cell, report, previous)
     except BenchError as error:
-        return error_row(cell, f"{error}, see {log_path}", run), False, None
+        return Run(cell, log_path, measured, error=f"{error}, see {log_path}")
     except (TypeError, ValueError, AttributeError) as error:
-        return error_row(cell, f"report has a value of the wrong type ({error}), see {log_path}", run), False, None
-    return row, True, fallen
+        return Run(cell, log_path, measured, error=f"report has a value of the wrong type ({error}), see {log_path}")
+    return Run(cell, log_path, measured, report)
+
+
+def assess(entry, run, original_sites=None):
+    """Row and verdict of one run. A circuit is held to the width of its last committed run, a copy to the width
+    its original routed at (original_sites, None if it did not)."""
+    if run.error is not None:
+        return Assessment(error_row(entry.cell, run.error, run.measured), False)
+    report = run.report
+    try:
+        previous = entry.width if entry.original is None else original_sites
+        row = circuit_row(entry.cell, entry.kit_width, report, run.measured, previous, entry.target, entry.original)
+        if entry.original is None:
+            fault = regression(entry.cell, report, previous)
+        else:
+            fault = copy_fault(entry.cell, report, entry.original, previous)
+        return Assessment(row, True, field(report, "width_sites") if routed(report) else None, fault,
+                          target_missed(entry.cell, report, entry.target),
+                          budget_missed(entry.cell, report, run.measured))
+    except BenchError as error:
+        return Assessment(error_row(entry.cell, f"{error}, see {run.log}", run.measured), False)
+    except (TypeError, ValueError, AttributeError) as error:
+        message = f"report has a value of the wrong type ({error}), see {run.log}"
+        return Assessment(error_row(entry.cell, message, run.measured), False)
+
+
+def assess_all(entries, runs):
+    """Assessments in the order of the entries, where each copy follows its original."""
+    assessments, sites = [], {}
+    for entry, run in zip(entries, runs):
+        assessment = assess(entry, run, sites.get(entry.original))
+        if entry.original is None:
+            sites[entry.cell] = assessment.sites
+        assessments.append(assessment)
+    return assessments
+
+
+def write_copies(circuits, cases):
+    """Entries of the circuits, each followed by its reordered copies, which are written into cases."""
+    shutil.rmtree(cases, ignore_errors=True)
+    entries = []
+    for cell, kit_width, width, target in circuits:
+        circuit = CASES / f"{cell}.sp"
+        entries.append(Entry(cell, circuit, kit_width, target, width))
+        try:
+            copies = reorder_circuit.write_copies(circuit, cell, cases)
+        except reorder_circuit.ReorderError as error:
+            raise BenchError(f"cannot write the reordered copies of {cell}: {error}") from None
+        entries += [Entry(copy, path, kit_width, target, None, cell) for copy, path in copies]
+    return entries
 
 
 def parse_arguments():
@@ -459,15 +600,17 @@ def parse_arguments():
 def main():
     arguments = parse_arguments()
 
-    # every input is checked before the first run, which may take hours
+    # every input is checked and every copy written before the first run, which may take hours
     try:
         circuits = load_circuits(arguments.bench)
         site = site_width(arguments.template)
         lef = arguments.pdk_root / KIT / LEF_IN_KIT
-        kit_widths = {cell: None if kit is None else kit_sites(lef, kit, site) for cell, kit, _ in circuits}
-        for cell, _, _ in circuits:
+        kit_widths = {cell: None if kit is None else kit_sites(lef, kit, site) for cell, kit, _, _ in circuits}
+        for cell, _, _, _ in circuits:
             if not (CASES / f"{cell}.sp").is_file():
                 raise BenchError(f"no circuit {CASES / cell}.sp")
+        entries = write_copies([(cell, kit_widths[cell], width, target) for cell, _, width, target in circuits],
+                               arguments.out / "cases")
         commit = generator_commit()
     except BenchError as error:
         print(f"bench_generator: {error}", file=sys.stderr)
@@ -475,25 +618,28 @@ def main():
 
     # the rows keep the list's order whatever order the runs end in
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        results = list(pool.map(lambda entry: bench_circuit(arguments, entry[0], kit_widths[entry[0]], entry[2]),
-                                circuits))
-    rows = [row for row, _, _ in results]
-    failed = [cell for (cell, _, _), (_, good, _) in zip(circuits, results) if not good]
-    regressions = [line for _, _, line in results if line]
+        runs = list(pool.map(lambda entry: bench_circuit(arguments, entry.cell, entry.circuit), entries))
+    assessments = assess_all(entries, runs)
+    failed = [entry.cell for entry, assessment in zip(entries, assessments) if not assessment.good]
+    faults = [assessment.fault for assessment in assessments if assessment.fault]
 
     text = heading(arguments.rlimit, arguments.search_rlimit, commit, datetime.date.today().isoformat())
-    text += f"Circuits run {arguments.jobs} at a time, each generator on one core.\n" 
-    text += "\n" + markdown_table(rows)
+    text += f"Circuits run {arguments.jobs} at a time, each generator on one core.\n"
+    text += COPIES_NOTE
+    text += "\n" + markdown_table([assessment.row for assessment in assessments])
+    text += "\n" + listing("Targets missed", [assessment.target for assessment in assessments if assessment.target])
+    text += "\n" + listing(f"Budgets missed (circuits of up to {BUDGET_DEVICES} devices, {BUDGET_SECONDS} s and "
+                           f"{BUDGET_MB} MB)", [assessment.budget for assessment in assessments if assessment.budget])
     print(text, end="")
     arguments.out.mkdir(parents=True, exist_ok=True)
     report_path = arguments.out / "generator.md"
     report_path.write_text(text)
     print(f"bench_generator: wrote {report_path}", file=sys.stderr)
-    for line in regressions:
+    for line in faults:
         print(f"bench_generator: regression: {line}", file=sys.stderr)
     if failed:
         print(f"bench_generator: failed: {' '.join(failed)}", file=sys.stderr)
-    return 1 if failed or regressions else 0
+    return 1 if failed or faults else 0
 
 
 if __name__ == "__main__":

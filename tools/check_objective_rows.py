@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Check that every undecided objective step in a cell's generator report is named by its signoff/pending row."""
+"""Check that each undecided objective step and open end of a cell's search is named by its pending row."""
 
 import argparse
 import json
@@ -8,6 +8,12 @@ import sys
 from pathlib import Path
 
 PROGRAM = "check_objective_rows"
+
+COUNTS = ("sites", "placements_tried", "origins_tried", "routed", "unroutable", "undecided", "not_better",
+          "not_compared", "wider", "untried")
+FLAGS = ("all_placements_tried", "all_origins_tried")
+OPEN_COUNTS = ("undecided", "not_compared", "untried")
+OPEN_FLAGS = (("all_placements_tried", "placements"), ("all_origins_tried", "origins"))
 
 
 class CheckError(Exception):
@@ -40,8 +46,53 @@ def read_pending(path):
     return rows, problems
 
 
+def is_count(value):
+    return isinstance(value, int) and not isinstance(value, bool) and value >= 0
+
+
+def read_widths(path, report):
+    """Return the search's width entries, checked for every key and in ascending sites."""
+    if "search" not in report:
+        raise CheckError(f"report {path} has no search")
+    search = report["search"]
+    if not isinstance(search, dict):
+        raise CheckError(f"report {path} has a search that is not a JSON object")
+    if "widths" not in search:
+        raise CheckError(f"report {path} has no search.widths")
+    widths = search["widths"]
+    if not isinstance(widths, list):
+        raise CheckError(f"report {path} has search.widths that is not a list")
+
+    previous = None
+    for index, width in enumerate(widths):
+        where = f"search.widths[{index}]"
+        if not isinstance(width, dict):
+            raise CheckError(f"report {path} has {where} that is not a JSON object")
+        for key in COUNTS + FLAGS:
+            if key not in width:
+                raise CheckError(f"report {path} has no {key} in {where}")
+        for key in COUNTS:
+            if not is_count(width[key]):
+                raise CheckError(f"report {path} has {where}.{key} = {json.dumps(width[key])}, not a count")
+        for key in FLAGS:
+            if not isinstance(width[key], bool):
+                raise CheckError(f"report {path} has {where}.{key} = {json.dumps(width[key])}, not true or false")
+        if previous is not None and width["sites"] <= previous:
+            raise CheckError(f"report {path} has search.widths not in ascending sites "
+                             f"({previous} then {width['sites']})")
+        previous = width["sites"]
+    return widths
+
+
+def open_ends(width):
+    sites = width["sites"]
+    ends = [f"{key}@{sites}" for key in OPEN_COUNTS if width[key] > 0]
+    ends += [f"{name}@{sites}" for flag, name in OPEN_FLAGS if not width[flag]]
+    return ends
+
+
 def read_report(path):
-    """Return the report's undecided steps, or raise CheckError saying what is wrong with it."""
+    """Return the undecided steps, chosen width and open ends, or raise CheckError saying what is wrong."""
     try:
         raw = Path(path).read_bytes()
     except FileNotFoundError:
@@ -66,7 +117,18 @@ def read_report(path):
     steps = report["undecided_steps"]
     if not isinstance(steps, list) or not all(isinstance(step, str) for step in steps):
         raise CheckError(f"report {path} has undecided_steps that is not a list of strings")
-    return steps
+
+    if "width_sites" not in report:
+        raise CheckError(f"report {path} has no width_sites")
+    chosen = report["width_sites"]
+    if not is_count(chosen):
+        raise CheckError(f"report {path} has width_sites = {json.dumps(chosen)}, not a count")
+
+    widths = read_widths(path, report)
+    if not any(width["sites"] == chosen for width in widths):
+        raise CheckError(f"report {path} has no search.widths entry at its width of {chosen} sites")
+    ends = [end for width in widths if width["sites"] <= chosen for end in open_ends(width)]
+    return steps, chosen, ends
 
 
 def names_step(reason, step):
@@ -76,26 +138,37 @@ def names_step(reason, step):
     return re.search(pattern, reason) is not None
 
 
+def describe(steps, ends):
+    parts = []
+    if steps:
+        parts.append(f"undecided steps {', '.join(steps)}")
+    if ends:
+        parts.append(f"open ends {', '.join(ends)}")
+    return " and ".join(parts)
+
+
 def check_cell(cell, reports, rows):
     """Return the success line for one cell, or raise CheckError naming what fails."""
-    steps = read_report(Path(reports) / f"{cell}.json")
+    steps, chosen, ends = read_report(Path(reports) / f"{cell}.json")
     key = row_key(cell)
     reasons = rows.get(key, [])
 
     if len(reasons) > 1:
         raise CheckError(f"the pending file has {len(reasons)} rows keyed {key}, so the one to judge is unclear")
 
-    if not steps:
+    if not steps and not ends:
+        decided = f"every objective step and every open end at or below {chosen} sites"
         if reasons:
-            raise CheckError(f"every objective step is decided, but the row {key} is still pending")
-        return f"{cell}: every objective step decided"
+            raise CheckError(f"{decided} is decided, but the row {key} is still pending")
+        return f"{cell}: {decided} decided"
 
     if not reasons:
-        raise CheckError(f"undecided steps {', '.join(steps)} and no row keyed {key}")
-    unnamed = [step for step in steps if not names_step(reasons[0], step)]
-    if unnamed:
-        raise CheckError(f"undecided steps {', '.join(unnamed)} are not named by the row {key}")
-    return f"{cell}: undecided steps {', '.join(steps)} named by {key}"
+        raise CheckError(f"{describe(steps, ends)} have no row keyed {key}")
+    unnamed_steps = [step for step in steps if not names_step(reasons[0], step)]
+    unnamed_ends = [end for end in ends if not names_step(reasons[0], end)]
+    if unnamed_steps or unnamed_ends:
+        raise CheckError(f"{describe(unnamed_steps, unnamed_ends)} are not named by the row {key}")
+    return f"{cell}: {describe(steps, ends)} named by {key}"
 
 
 def parse_arguments(argv):

@@ -13,6 +13,7 @@
 #include "layout.h"
 #include "route.h"
 #include "route_model.h"
+#include "search.h"
 #include "solve.h"
 
 using namespace beset;
@@ -751,4 +752,17 @@ TEST(Routing, AnInnerNetStaysWithinItsWindow) {
         for (const char *pin : {"A", "Y"}) EXPECT_EQ(wires(k, pin).size(), wires(open, pin).size()) << pin;
     }
     EXPECT_EQ(SolveSettings{}.net_window, 480);
+}
+
+// A NAND2 at 4 sites has its slots 510 nm apart against the 480 nm tracks, and a strip takes a via straight off it
+// within 65 nm of a track (the 145 nm half landing less the 80 nm half strip): at x0 = 480 the slots at 480, 990
+// and 1500 lie 0, 30 and 60 nm from the tracks at 480, 960 and 1440; at 260 none lies within 160 nm of one.
+TEST(SlotsNearTracks, MatchTheHandCount) {
+    Fixture f(nand2, "nand2");
+    const Coord width = 4 * f.t.site_width;
+    EXPECT_EQ(slots_near_tracks(nand2_layout(f, width, 480), f.z, f.t), 3);
+    EXPECT_EQ(slots_near_tracks(nand2_layout(f, width, 260), f.z, f.t), 0);
+    // just inside and just past the reach: the first slot 65 and then 70 nm right of the track at 480
+    EXPECT_EQ(slots_near_tracks(nand2_layout(f, width, 545), f.z, f.t), 1);
+    EXPECT_EQ(slots_near_tracks(nand2_layout(f, width, 550), f.z, f.t), 0);
 }

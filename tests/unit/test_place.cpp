@@ -329,3 +329,54 @@ TEST(Placer, KeepsThePlacementOfACellWithoutReplicas) {
     EXPECT_EQ(p.flip, flip);
     EXPECT_EQ(placement_span(c, p), 25);
 }
+
+// A layout's set of (type, column, gate, left net, right net), which two placements share when they differ only
+// by an exchange of interchangeable devices.
+std::set<std::tuple<int, int, std::string, std::string, std::string>> drawn(const Circuit &c, const Placement &p) {
+    std::set<std::tuple<int, int, std::string, std::string, std::string>> out;
+    for (int row = 0; row < 2; ++row)
+        for (int col = 0; col < p.columns; ++col) {
+            int d = (row ? p.pmos_at : p.nmos_at)[col];
+            if (d >= 0) out.insert({row, col, c.devices[d].gate, left_net(c.devices[d], p.flip[d]), right_net(c.devices[d], p.flip[d])});
+        }
+    return out;
+}
+
+TEST(PlaceInterchangeable, RepeatedLinesAndCallsPairUp) {
+    const Circuit lines = read_cdl(generator_case("bench_guard_x2"), "bench_guard_x2");
+    const auto pairs = interchangeable_devices(lines);
+    ASSERT_EQ(pairs.size(), 4u);
+    for (const auto &[a, b] : pairs) {
+        EXPECT_LT(a, b);
+        EXPECT_EQ(lines.devices[a].name + "b", lines.devices[b].name);
+    }
+
+    // two NAND2 calls on the same nets exchange whole; the PMOS are interchangeable one by one as well
+    const Circuit calls = nand2_calls({"X0 A B Y VDD VSS beset_nand2", "X1 A B Y VDD VSS beset_nand2"});
+    std::set<std::pair<std::string, std::string>> named;
+    for (const auto &[a, b] : interchangeable_devices(calls)) named.insert({calls.devices[a].name, calls.devices[b].name});
+    EXPECT_EQ(named, (std::set<std::pair<std::string, std::string>>{{"MX0_MP0", "MX1_MP0"}, {"MX0_MP1", "MX1_MP1"}}));
+}
+
+TEST(PlaceInterchangeable, NoneAcrossAReplicaPairOrBetweenUnequalDevices) {
+    EXPECT_TRUE(interchangeable_devices(read_cdl(generator_case("bench_gdmr_nand2"), "bench_gdmr_nand2")).empty());
+    EXPECT_TRUE(interchangeable_devices(read_cdl(generator_case("bench_xor2_aoi"), "bench_xor2_aoi")).empty());
+    // one width apart, in both orders
+    for (const char *widths : {"w=1.12u w=1.5u", "w=1.5u w=1.12u"}) {
+        std::string w = widths;
+        std::string text = ".subckt two A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n"
+                           "MP0 Y A VDD VDD sg13_lv_pmos " + w.substr(0, w.find(' ')) + " l=0.13u ng=1\n"
+                           "MP1 Y A VDD VDD sg13_lv_pmos " + w.substr(w.find(' ') + 1) + " l=0.13u ng=1\n"
+                           "MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1\n.ends\n";
+        EXPECT_TRUE(interchangeable_devices(read_cdl_text(text, "test", "two")).empty()) << widths;
+    }
+}
+
+// Each layout comes once: without the rule the doubled guard gate gives every layout twice or more.
+TEST(Placer, GivesEachLayoutOfRepeatedDevicesOnce) {
+    const Circuit c = read_cdl(generator_case("bench_guard_x2"), "bench_guard_x2");
+    std::vector<Placement> all = all_placements(c, column_lower_bound(c), nullptr);
+    ASSERT_FALSE(all.empty());
+    std::set<std::set<std::tuple<int, int, std::string, std::string, std::string>>> layouts;
+    for (const Placement &p : all) EXPECT_TRUE(layouts.insert(drawn(c, p)).second);
+}

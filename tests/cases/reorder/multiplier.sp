@@ -1,0 +1,6 @@
+* reorder test: a device line with m=
+.subckt reorder_multiplier A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=2
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+.ends
