@@ -187,8 +187,51 @@ int placement_span(const Circuit &c, const Placement &p) {
     return total;
 }
 
+int placement_islands(const Circuit &c, const Placement &p) {
+    net_extents(c, p);  // refuses a garbled placement
+    std::vector<bool> holds(p.columns, false);
+    std::map<std::string, std::set<int>> columns;
+    for (const auto *row : {&p.nmos_at, &p.pmos_at})
+        for (int col = 0; col < p.columns; ++col) {
+            int d = (*row)[col];
+            if (d < 0) continue;
+            holds[col] = true;
+            if (!is_supply(c.devices[d].gate)) columns[c.devices[d].gate].insert(col);
+        }
+
+    int islands = 0;
+    for (const auto &[net, cols] : columns) {
+        int previous = -1;
+        for (int col : cols) {
+            bool apart = previous < 0;
+            for (int between = previous + 1; previous >= 0 && between < col; ++between) apart = apart || holds[between];
+            islands += apart ? 1 : 0;
+            previous = col;
+        }
+    }
+    return islands;
+}
+
+namespace {
+
+// above any span of the placement's column count: every signal net spans at most 2 x columns half columns
+int island_weight(const Circuit &c, int columns) {
+    std::set<std::string> nets;
+    for (const Mos &m : c.devices)
+        for (const std::string &n : {m.gate, m.drain, m.source})
+            if (!is_supply(n)) nets.insert(n);
+    return 2 * columns * static_cast<int>(nets.size()) + 1;
+}
+
+}  // namespace
+
+int placement_rank(const Circuit &c, const Placement &p) {
+    return island_weight(c, p.columns) * placement_islands(c, p) + placement_span(c, p);
+}
+
 Placer::Placer(z3::context &ctx, Checker &checker, const Circuit &c, int columns, int width_sites)
-    : ctx_(ctx), checker_(checker), circuit_(c), columns_(columns), width_sites_(width_sites), span_(ctx.int_val(0)) {
+    : ctx_(ctx), checker_(checker), circuit_(c), columns_(columns), width_sites_(width_sites), span_(ctx.int_val(0)),
+      rank_(ctx.int_val(0)) {
     z3::solver &s = checker_.solver();
     const auto &devs = circuit_.devices;
     for (size_t d = 0; d < devs.size(); ++d) {
@@ -248,6 +291,30 @@ Placer::Placer(z3::context &ctx, Checker &checker, const Circuit &c, int columns
     // of two devices (or calls) whose exchange changes nothing, the first lies left of the second
     for (const auto &[a, b] : interchangeable_devices(circuit_)) s.add(column_[a] < column_[b]);
 
+    // The gate islands: a gate column of a net starts one unless the nearest column on its left that holds a
+    // device holds that net's gate too. rank_ weighs them above the span.
+    std::map<std::string, std::vector<int>> gated;
+    for (size_t d = 0; d < devs.size(); ++d)
+        if (!is_supply(devs[d].gate)) gated[devs[d].gate].push_back(static_cast<int>(d));
+    std::vector<z3::expr> occupied;
+    for (int col = 0; col < columns_; ++col) {
+        z3::expr_vector here(ctx_);
+        for (size_t d = 0; d < devs.size(); ++d) here.push_back(column_[d] == col);
+        occupied.push_back(z3::mk_or(here));
+    }
+    z3::expr islands = ctx_.int_val(0);
+    for (const auto &[net, gates] : gated) {
+        z3::expr before = ctx_.bool_val(false);  // the nearest occupied column on the left holds this gate
+        for (int col = 0; col < columns_; ++col) {
+            z3::expr_vector here(ctx_);
+            for (int d : gates) here.push_back(column_[d] == col);
+            z3::expr has = z3::mk_or(here);
+            islands = islands + z3::ite(has && !before, ctx_.int_val(1), ctx_.int_val(0));
+            before = z3::ite(occupied[col], has, before);
+        }
+    }
+    rank_ = island_weight(circuit_, columns_) * islands + span_;
+
     // the second replica repeats the first at an offset, or mirrors it about one
     for (const ReplicaPair &pair : replica_pairs(circuit_)) {
         if (pair.devices.empty()) continue;
@@ -295,11 +362,11 @@ bool Placer::next(Placement &out) {
         auto it = span_at_most_.find(bound);
         if (it == span_at_most_.end()) {
             it = span_at_most_.emplace(bound, ctx_.bool_const(("span_at_most_" + std::to_string(bound)).c_str())).first;
-            s.add(z3::implies(it->second, span_ <= bound));
+            s.add(z3::implies(it->second, rank_ <= bound));
         }
         z3::expr_vector a(ctx_);
         a.push_back(it->second);
-        return checker_.check_step(stage + "/span<=" + std::to_string(bound), width_sites_, a);
+        return checker_.check_step(stage + "/rank<=" + std::to_string(bound), width_sites_, a);
     };
 
     bool have = false;
@@ -316,7 +383,7 @@ bool Placer::next(Placement &out) {
         // between one above the greatest bound shown unsat and the least sum found
         if (checker_.check(stage, width_sites_) != z3::sat) return false;
         out = read(s.get_model());
-        int lo = bound_ + 1, hi = placement_span(circuit_, out);
+        int lo = bound_ + 1, hi = placement_rank(circuit_, out);
         while (ranking_ && lo < hi) {
             int mid = lo + (hi - lo) / 2;
             z3::check_result r = bounded(mid);
@@ -329,7 +396,7 @@ bool Placer::next(Placement &out) {
                 continue;
             }
             out = read(s.get_model());
-            hi = placement_span(circuit_, out);
+            hi = placement_rank(circuit_, out);
         }
         bound_ = std::max(bound_, hi);
     }

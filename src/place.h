@@ -53,7 +53,17 @@ int placement_span(const Circuit &c, const Placement &p);
 // refuse a placement that does not hold every device once
 std::map<std::string, std::pair<int, int>> net_extents(const Circuit &c, const Placement &p);
 
-// Placements in order of placement_span, least first: every placement of the least span, then of the next, and
+// Gate islands: for each gate net (not VDD or VSS), its gate columns from left to right, where two in a row are
+// one island when no device lies in a column between them, so that a poly strap can join them. Summed over the
+// nets. Each island past the first of its net is a gate join that the routing must make in metal, and those joins
+// are what crowds the channel: on the benchmark XOR2s every placement that routes has the fewest.
+int placement_islands(const Circuit &c, const Placement &p);
+
+// What the placer ranks by: the gate islands first and the span second, as islands times a factor above any
+// span at that column count, plus the span.
+int placement_rank(const Circuit &c, const Placement &p);
+
+// Placements in order of placement_rank, least first: every placement of the least span, then of the next, and
 // so on. The bounds on the span are checked under the step limit, and one left undecided ends the ranking at this
 // column count: the placement found so far is given, and the rest come in the solver's order, so the order is
 // least first only where every such check was decided. A placement
@@ -64,7 +74,7 @@ class Placer {
     Placer(z3::context &ctx, Checker &checker, const Circuit &c, int columns, int width_sites);
     // the next placement at this width; false once every placement has been given
     bool next(Placement &out);
-    // the span bound of the last placement given
+    // the bound on placement_rank of the last placement given
     int span_bound() const { return bound_; }
     // whether placements still come ranked; a search stops the ranking of its later column counts once one stopped
     bool ranking() const { return ranking_; }
@@ -82,8 +92,8 @@ class Placer {
     // check would likely spend the step limit again
     bool ranking_ = true;
     std::vector<z3::expr> column_, flip_;
-    z3::expr span_;
-    std::map<int, z3::expr> span_at_most_;  // one assumption literal per bound tried
+    z3::expr span_, rank_;
+    std::map<int, z3::expr> span_at_most_;  // one assumption literal per bound on the rank tried
 
     Placement read(const z3::model &model);
     void block(const Placement &p);

@@ -10,31 +10,6 @@
 
 namespace beset {
 
-int placement_islands(const Circuit &c, const Placement &p) {
-    net_extents(c, p);  // refuses a garbled placement
-    std::vector<bool> holds(p.columns, false);
-    std::map<std::string, std::set<int>> columns;
-    for (const auto *row : {&p.nmos_at, &p.pmos_at})
-        for (int col = 0; col < p.columns; ++col) {
-            int d = (*row)[col];
-            if (d < 0) continue;
-            holds[col] = true;
-            if (!is_supply(c.devices[d].gate)) columns[c.devices[d].gate].insert(col);
-        }
-
-    int islands = 0;
-    for (const auto &[net, cols] : columns) {
-        int previous = -1;
-        for (int col : cols) {
-            bool apart = previous < 0;
-            for (int between = previous + 1; previous >= 0 && between < col; ++between) apart = apart || holds[between];
-            islands += apart ? 1 : 0;
-            previous = col;
-        }
-    }
-    return islands;
-}
-
 int slots_near_tracks(const DeviceLayout &L, const Sizes &z, const Template &t) {
     const Coord reach = z.via_pad_half_x - z.m1_width / 2;
     int near = 0;

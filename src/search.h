@@ -15,12 +15,6 @@
 
 namespace beset {
 
-// Gate islands: for each gate net (not VDD or VSS), its gate columns from left to right, where two in a row are
-// one island when no device lies in a column between them, so that a poly strap can join them. Summed over the
-// nets. Each island past the first of its net is a gate join that the routing must make in metal, and those joins
-// are what crowds the channel: on the benchmark XOR2s every placement that routes has the fewest.
-int placement_islands(const Circuit &c, const Placement &p);
-
 // Diffusion slots whose strip can take a Via1 straight off it: a Metal2 track strictly inside the cell lies
 // close enough that the landing there holds the strip's width (within the landing's half width less the strip's).
 int slots_near_tracks(const DeviceLayout &L, const Sizes &z, const Template &t);

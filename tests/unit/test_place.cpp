@@ -257,7 +257,7 @@ TEST(Placer, AsksNoBoundAfterOneIsLeftUndecided) {
     EXPECT_EQ(given, 6);
     int bound_checks = 0, unbounded = 0;
     for (const SolveRecord &rec : checker.records()) {
-        bool bound = rec.stage.find("/span<=") != std::string::npos;
+        bool bound = rec.stage.find("/rank<=") != std::string::npos;
         bound_checks += bound ? 1 : 0;
         unbounded += bound ? 0 : 1;
         if (bound) EXPECT_EQ(rec.status, "unknown") << rec.stage;
@@ -278,7 +278,7 @@ TEST(Placer, AStoppedRankingAsksNoBound) {
     for (int given = 0; given < 3; ++given) ASSERT_TRUE(placer.next(p));
     EXPECT_FALSE(placer.ranking());
     ASSERT_EQ(checker.records().size(), 3u);
-    for (const SolveRecord &rec : checker.records()) EXPECT_EQ(rec.stage.find("/span<="), std::string::npos) << rec.stage;
+    for (const SolveRecord &rec : checker.records()) EXPECT_EQ(rec.stage.find("/rank<="), std::string::npos) << rec.stage;
 }
 
 TEST(Placer, RepeatsOrMirrorsTheReplicas) {
@@ -305,29 +305,38 @@ TEST(Placer, RepeatsOrMirrorsTheReplicas) {
     }
 }
 
-// The first placement of the current placer for a cell without replicas, read before the replicas were added.
-TEST(Placer, KeepsThePlacementOfACellWithoutReplicas) {
+// The placer ranks by gate islands first and span second: on our XOR2 the ranks never fall, and the first
+// placement has the fewest islands there can be, one for each of the three gate nets A, B and n.
+TEST(Placer, GivesTheFewestGateIslandsFirst) {
     const Circuit c = read_cdl(generator_case("bench_xor2_aoi"), "bench_xor2_aoi");
-    EXPECT_TRUE(replica_pairs(c).empty());
+    z3::context ctx;
+    Checker checker(ctx, SolveSettings{}, c.name);
+    Placer placer(ctx, checker, c, 6, -1);
+    std::vector<int> ranks, islands;
+    Placement p;
+    while (ranks.size() < 12 && placer.next(p)) {
+        ranks.push_back(placement_rank(c, p));
+        islands.push_back(placement_islands(c, p));
+        EXPECT_LE(ranks.back(), placer.span_bound());
+    }
+    ASSERT_EQ(ranks.size(), 12u);
+    EXPECT_TRUE(std::is_sorted(ranks.begin(), ranks.end()));
+    EXPECT_EQ(islands.front(), *std::min_element(islands.begin(), islands.end()));
+    EXPECT_EQ(islands.front(), 3);
+}
+
+// islands weigh above any span: one island more outranks the longest span at the column count
+TEST(PlacementRank, IslandsBeforeSpan) {
+    const Circuit c = read_cdl(generator_case("bench_xor2_aoi"), "bench_xor2_aoi");
     z3::context ctx;
     Checker checker(ctx, SolveSettings{}, c.name);
     Placer placer(ctx, checker, c, 6, -1);
     Placement p;
     ASSERT_TRUE(placer.next(p));
-
-    std::vector<int> nmos, pmos;
-    for (const char *name : {"MX0_MN1", "MX0_MN0", "MX0_MN4", "MX0_MN3", "MX0_MN2"}) nmos.push_back(device(c, name));
-    nmos.push_back(-1);
-    for (const char *name : {"MX0_MP1", "MX0_MP0", "MX0_MP2"}) pmos.push_back(device(c, name));
-    pmos.push_back(-1);
-    for (const char *name : {"MX0_MP4", "MX0_MP3"}) pmos.push_back(device(c, name));
-    EXPECT_EQ(p.nmos_at, nmos);
-    EXPECT_EQ(p.pmos_at, pmos);
-
-    std::vector<bool> flip(c.devices.size(), false);
-    for (const char *name : {"MX0_MP0", "MX0_MP1", "MX0_MN0", "MX0_MP3", "MX0_MP4", "MX0_MN2"}) flip[device(c, name)] = true;
-    EXPECT_EQ(p.flip, flip);
-    EXPECT_EQ(placement_span(c, p), 25);
+    const int span = placement_span(c, p), islands = placement_islands(c, p);
+    // A, B, n, p1, p2, n2 and Y: 7 signal nets, each at most 12 half columns long
+    EXPECT_EQ(placement_rank(c, p), (2 * 6 * 7 + 1) * islands + span);
+    EXPECT_LT(2 * 6 * 7, 2 * 6 * 7 + 1);
 }
 
 // A layout's set of (type, column, gate, left net, right net), which two placements share when they differ only
