@@ -65,3 +65,12 @@ MN2 Y n VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 MN3 Y B n2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 MN4 n2 A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 .ends
+
+* two-input NOR, sized as sg13g2_nor2_1
+.subckt beset_nor2 A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+MP0 p1 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MP1 Y B p1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MN1 Y B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+.ends

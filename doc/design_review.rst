@@ -122,7 +122,9 @@ G1 to G13 come from one review of the second generator's design (doc/generator.m
 the kit's rule values, by a reviewer who saw only those. Where the design already did what a finding asks, the
 row says which part of the document was unclear and how it now reads. Rows G16 onwards came from building the
 later changes and from probes of them; G39 came from reading the code. Rows G40 to G53 come from one review of
-the change for the GDMR budgets, by a reviewer who saw only the architecture and doc/generator.md.
+the change for the GDMR budgets, by a reviewer who saw only the architecture and doc/generator.md. Rows 27 to 31
+are the architecture review's findings on commit cd9f81b, and rows G54 onwards come from one review of the change
+that answered them, by a reviewer who saw only the architecture, doc/generator.md and the built program.
 
 .. list-table::
    :header-rows: 1
@@ -611,6 +613,50 @@ Findings while building the second generator
      - ``make bench-generator`` fails a circuit that is wider than bench.toml's ``width`` or does not route. For
        the library cells, signoff's rebuilt check compares the committed LEF (with its SIZE) with the built one.
      - tests/test_bench_generator.py, and the rebuilt check of ``signoff run``.
+   * - 27
+     - Our XOR2 routed at 8 sites, but a copy with one series stack written the other way found no routing from 8
+       to 12 sites. The search tried two layouts of the first four placements in span order at each column count,
+       and the span does not say which placement routes.
+     - blocker
+     - Placements are ranked and drawn by gate islands first, then span, and the layouts by slots near a Metal2
+       track; crossing constraints let the routing model decide first checks at a fraction of the units, and a
+       screen proves most unroutable layouts cheaply. The copy now routes at 8 sites at its first layout.
+     - The benchmark's reordered rows (``_rs`` and ``_rl``, written by tools/reorder_circuit.py), which fail the
+       run when a copy comes out two or more sites wider; tests/test_reorder_circuit.py.
+   * - 28
+     - A guard gate and a NAND2 with every device line repeated found no routing at sg13g2_nand2_2's 6 sites.
+       Exchanging two identical devices gave the same layout up to 16 times, and the leftmost origin, where no
+       slot can take a via, was tried first for every placement.
+     - blocker
+     - Interchangeable devices and repeated calls are placed once; five origins spread over the range, ranked by
+       slots near a track. Both now route at 6 sites.
+     - The benchmark's rows bench_guard_x2 and bench_nand2_x2 with their target of 6 sites;
+       tests/unit/test_place.cpp (each layout of the doubled guard gate comes once).
+   * - 29
+     - A 12-device mirror majority gate with its output inverter found no routing at 8 to 12 sites.
+     - blocker
+     - Not fixed. It does not route within the search's counts; with 64 placements and 200 layouts a column count
+       it routed at 9 sites at the 45th placement in span order (433 s). The gap stays in signoff/pending.
+     - The benchmark's row bench_maj3 with its target of 10 sites, and ``budget:bench_14_devices`` in
+       signoff/pending.
+   * - 30
+     - Each library cell left one comparison undecided when the shared budget ran out, and beset_tgf_inv_1's 5-site
+       width was tried at one origin, while the objective stage passed.
+     - major
+     - Library cells are built with comparisons and objective steps run to the end, so neither report holds an
+       undecided check; beset_tgf_inv_1 now routes at 5 sites. The objective stage fails on an open end (a layout
+       undecided, not compared or untried, a placement not drawn, an origin not tried) at or below the chosen
+       width that the cell's ``objective:CELL`` row does not name; both cells' rows name the origins not tried.
+     - tests/test_objective_rows.py and the ``objective`` stage of ``make test``.
+   * - 31
+     - A GDMR NOR2 of kit-sized parts took 130 s on one core, and a GDMR NAND2 written apart from the benchmark's
+       routed with 1 hit point on its weakest pin where the benchmark's had 3.
+     - major
+     - The search's counts bound it: 16 layouts a column count, probe and screen caps on first checks, a shared
+       objective budget. The benchmark's GDMR rows and their reordered copies are timed; see the benchmark table
+       for the weakest pins.
+     - The benchmark's GDMR rows, its "Budgets missed" list, and ``budget:bench_14_devices``.
+
 
 Findings while building the characteriser
 -----------------------------------------

@@ -292,12 +292,13 @@ def test_determinism(pdk_root, tmp_path):
     assert gds[0], "the generator wrote an empty GDS"
     assert gds[0] == gds[1], "two runs on beset_guard2_1 gave different GDS bytes"
 
-    # at the default limits the first layout routes and two of the three others are shown unable to beat it,
-    # before the comparisons' budget runs out at the last
+    # At the default limits the first layout in rank order (x0 = 480 nm, where three slots lie near a track)
+    # routes, the next is shown unable to beat it, and the comparisons' budget runs out at the one after, so the
+    # eight layouts left are not compared.
     report = json.loads((tmp_path / "first" / "beset" / "beset_guard2_1.json").read_text())
-    assert report["chosen_layout"] == "routing/columns=2/placement=1/x0=260"
+    assert report["chosen_layout"] == "routing/columns=2/placement=1/x0=480"
     (width,) = report["search"]["widths"]
-    assert (width["routed"], width["not_better"], width["not_compared"]) == (1, 2, 1), width
+    assert (width["routed"], width["not_better"], width["not_compared"]) == (1, 1, 8), width
     assert report["undecided_steps"] == []
 
 
@@ -309,11 +310,11 @@ def test_tiny_rlimit(run, pdk_root, tmp_path):
     assert re.search(r"\brlimit[ =]1\b", result.output), result.output
 
 
-# beset_tgf_inv_1's first layout (5 sites) is unroutable, so a budget of one unit is spent with no routing in hand;
-# the report still holds the placement checks of that column count
+# beset_tgf_inv_1 at 5 sites does not route at its leftmost origin, so held to that origin a budget of one unit is
+# spent with no routing in hand; the report still holds the placement checks of that column count
 def test_search_budget_spent(run, pdk_root, tmp_path):
     out = tmp_path / "out"
-    result = generate(run, pdk_root, out, "--search-rlimit", "1", cell="beset_tgf_inv_1")
+    result = generate(run, pdk_root, out, "--search-rlimit", "1", "--origins-per-placement", "1", cell="beset_tgf_inv_1")
     assert result.returncode == 1, result.output
     assert "spent its 1 resource units at width 5 sites (columns=2) without a routing" in result.output
     report = json.loads((out / "beset" / "beset_tgf_inv_1.json").read_text())
@@ -325,17 +326,17 @@ def test_search_budget_spent(run, pdk_root, tmp_path):
 
 
 def test_undecided_comparison_after_a_routing_keeps_it(run, pdk_root, tmp_path):
-    # beset_guard2_1's first check takes 1.55 million units at its first layout, and the comparison of its next
-    # layout 10.5 million, so a comparison budget of 1,000,000 runs out at the first comparison's check
+    # beset_guard2_1's first check takes 1.6 million units at its first layout, and the comparison of its next
+    # layout some 30 million, so a comparison budget of 1,000,000 runs out at the first comparison's check
     out = tmp_path / "out"
     result = generate(run, pdk_root, out, "--rlimit", "1700000", "--compare-rlimit", "1000000")
     assert result.returncode == 0, result.output
     assert "the comparison's units ran out at its first check; the routing in hand is kept" in result.output
     report = json.loads((out / "beset" / "beset_guard2_1.json").read_text())
     assert report["outcome"] == "routed"
-    assert report["chosen_layout"] == "routing/columns=2/placement=1/x0=260"
+    assert report["chosen_layout"] == "routing/columns=2/placement=1/x0=480"
     (width,) = report["search"]["widths"]
-    assert width["routed"] == 1 and width["not_compared"] == 3 and width["not_better"] == 0, width
+    assert width["routed"] == 1 and width["not_compared"] == 9 and width["not_better"] == 0, width
     assert (out / "gds" / "beset_guard2_1.gds").exists()
 
 

@@ -20,11 +20,13 @@ width = 6
 
 [[circuit]]
 cell = "bench_nand2_x2"
+width = 6
 kit = "sg13g2_nand2_2"
 target = 6
 
 [[circuit]]
 cell = "bench_guard_x2"
+width = 6
 kit = "sg13g2_nand2_2"
 target = 6
 
@@ -35,6 +37,11 @@ target = 12
 
 [[circuit]]
 cell = "bench_gdmr_nand2"
+width = 10
+target = 12
+
+[[circuit]]
+cell = "bench_gdmr_nor2"
 width = 10
 target = 12
 

@@ -28,9 +28,12 @@ make bench-generator  # the generator's benchmark on tests/cases/generator (not 
 `make -k -j$(nproc)` carries on past a cell that fails to solve. The cells' solves run at most SOLVE_JOBS at once:
 the memory available (MemAvailable in /proc/meminfo) divided by 3000 MB, the largest cell's budget, and no more
 than the cores. make says how many it runs and why; `make SOLVE_JOBS=N` overrides the count, and make stops if
-it cannot read the memory available. A cell whose report lists an objective step that
-the generator left undecided must have a row `objective:CELL` in signoff/pending naming it, and `make test` fails
-otherwise. CI runs `.ci/run`, which installs the packages and then calls `make test`.
+it cannot read the memory available. Library cells are built with the comparisons and the objective search run
+to the end (`LIBRARY_SEARCH` in the Makefile). A cell whose report lists an objective step that the generator
+left undecided, or an open end of its search at or below its width (a layout undecided, not compared or untried,
+a placement not drawn, an origin not tried), must have a row `objective:CELL` in signoff/pending naming each,
+and `make test` fails otherwise. `make bench-generator` also runs two reordered copies of every circuit, written by
+tools/reorder_circuit.py. CI runs `.ci/run`, which installs the packages and then calls `make test`.
 
 ## Tree
 

@@ -16,21 +16,36 @@ take each to the opposite rail. These contacts are fixed shapes, not options.
 
 The column count starts from a lower bound computed outside z3 from Euler trails of the NMOS and PMOS diffusion
 graphs, and goes up by one until some placement routes, at most four columns above the bound. At each column
-count the placer gives up to four placements, and each has up to three origins (x of the leftmost diffusion
-slot): the leftmost, and the first positions that put a slot on a Metal2 track. A placement at one origin is a
-layout. All the layouts of a column count are ranked before any routing model is built (Search and report).
+count the placer gives up to 16 placements (`--placements-per-columns`), and each has up to five origins (x of
+the leftmost diffusion slot, `--origins-per-placement`). A placement at one origin is a layout. All the layouts of
+a column count are ranked before any routing model is built (Search and report).
 
-The placements come ranked by their span, least first. A net's span is the distance, in half columns, between its
-leftmost and rightmost terminal (a gate at its column's centre, a source or drain at its diffusion slot). VDD and
-VSS count nothing, since the rails carry them, and the placement's span is the sum over its nets. The placement
-model holds each net's span as two integers that bound its terminals.
+Two devices of one type, gate, width, length and finger count on the same two diffusion nets can change places
+without changing the layout, and so can two calls of one subcircuit on exactly the same nets. The placer puts
+the first of each such pair left of the second. Without that rule the guard gate with every device line
+repeated (bench_guard_x2) gave each of its 4 distinct placements at 4 columns 16 times, so the four placements
+drawn were one layout four times (a probe build that enumerated every placement, not kept). A device of a
+replica pair's call changes places only with one of the same first call, whose partners in the second call then
+change places too. tests/unit/test_place.cpp holds the pairs of bench_guard_x2 and of two repeated NAND2 calls,
+and checks that every layout of bench_guard_x2 comes once.
+
+The placements come ranked by their gate islands first and their span second, least first. A placement's gate
+islands count, for each gate net, its gate columns from left to right, where two in a row are one island when no
+device lies in a column between them, so that a poly strap can join them (Search and report says why they come
+first). A net's span is the distance, in half columns, between its leftmost and rightmost terminal (a gate at its
+column's centre, a source or drain at its diffusion slot). VDD and VSS count nothing, since the rails carry them,
+and the placement's span is the sum over its nets. The placer ranks by one integer, the islands times a weight
+above any span at the column count (twice the columns times the signal nets, plus one) plus the span. The
+placement model holds each net's span as two integers that bound its terminals, and the islands as a sum over
+the columns of each gate net: a column holding the net's gate starts an island unless the nearest column on its
+left that holds any device holds that gate too.
 
 The placer asks for any placement first, under the check limit, as before; an undecided answer there stops the
-cell, and an unsat one means that no placement is left. It then bisects the span between one above the greatest
-bound shown unsat and the least sum found so far, with a bound check under the step limit at each step. Each
+cell, and an unsat one means that no placement is left. It then bisects the rank between one above the greatest
+bound shown unsat and the least rank found so far, with a bound check under the step limit at each step. Each
 later call first asks for a placement within the current bound and, when none is shown, starts over in the same
-way above it. A found placement is ruled out once given, and the column loop takes up to four. The checks are
-recorded as `placement/columns=C/solution=K` (no bound) and `placement/columns=C/solution=K/span<=B`. A bound
+way above it. A found placement is ruled out once given, and the column loop takes up to 16. The checks are
+recorded as `placement/columns=C/solution=K` (no bound) and `placement/columns=C/solution=K/rank<=B`. A bound
 check left undecided ends the ranking: the placement found so far is given, and the rest, at this column count
 and every later one, come in the solver's order with no bound check, because each further one would most likely
 spend the step limit again (the GDMR XOR2 of the benchmark spent 100,000,000 units on each of five undecided bound checks before this
@@ -40,20 +55,16 @@ another counts one bound check in all). For the
 inverter chain of tests/unit/test_place.cpp at 5 columns the 24 placements cost 47 checks in all (30 sat,
 17 unsat), none above 850,000 units.
 
-A placement whose mirror image is also a placement of the model has the same span, and the two are both given,
-usually close together, because they sit differently against the Metal2 tracks. So two of the four placements are
+A placement whose mirror image is also a placement of the model has the same rank, and the two are both given,
+usually close together, because they sit differently against the Metal2 tracks. So two placements in a row are
 often one order and its mirror. For beset_guard2_1 at 2 columns the two are all there is. A cell with a tie
 column has no mirror, since the tie takes the last column.
 
-The span ranks what the routing needs only in part. It is the sum over the column gaps of the nets crossing each
-gap, so it favours the least average crossing, not the least peak, and it does not count the gate contacts in the
-channel (Known limits). It also pulls a net's drains and the gates it drives together, which for a GDMR cell means
-the two replicas' output drains next to the guard gate's columns; the rule on their distance
-(`set:replica_drain_distance`) must be in the placement model before GDMR cells are placed this way. Before the
-ranking, placements came in the solver's order: in a probe with commit 68f95b0's placer, the first placement of
-four inverters in a chain at 5 columns had a span of 17 (one net crossed 9 of the 10 half columns), where the
-least is 9. tests/unit/test_place.cpp holds the span of a least placement to a hand calculation and checks the
-order.
+The span alone does not say which placement routes (Why reordered and doubled circuits did not route), and the
+islands were added in front of it for that reason. The span also pulls a net's drains and the gates it drives together, which for a GDMR cell means the two replicas'
+output drains next to the guard gate's columns; the rule on their distance (`set:replica_drain_distance`) must
+be in the placement model before GDMR cells are placed this way. tests/unit/test_place.cpp holds the span of a
+least placement to a hand calculation and checks the order.
 
 Replicated logic is placed once. Two top-level calls of one subcircuit whose nets agree on every port but the
 subcircuit's outputs (O in its `*.PININFO`), and differ on at least one output, are a replica pair, and their
@@ -158,6 +169,15 @@ that is not joined to the rest in metal, and a net whose drains met through poly
 it. A check whose answer still splits a net into pieces in metal adds a cut to every piece that does not hold the
 net's root, and is asked again; with the reach encoding in place no cut has been needed in the runs of this page.
 
+Crossing constraints are added on top. At every vertical line (each diffusion slot and gate) and halfway between
+two neighbouring lines, a net that has used metal entirely left of the line and used metal entirely right of it
+must have some used metal that meets the line. Every connected routing keeps this, so the constraints remove no
+routing, but they let the solver see a congested stretch of the cell at once, where the reach alone shows it
+element by element. On the first 40 placements of the XOR2 with its AOI21's NMOS stack reversed (xor2_aoi_nrev
+below) at 6 columns, origin 260 nm, the first checks without them were undecided at a cap of 25,000,000 units on
+18 of 24 layouts; with them every one was decided at 12 to 24 million units, and placement 13 turned out to route
+(probe runs of the generator of this page's commit with the constraints behind a switch, not kept).
+
 Before the model is built, a breadth-first search through each net's candidates gives every element the fewest
 steps to it from each element that may be the net's root. The element's band runs from the least of these to the
 greatest plus the detour (`--detour`, 4 steps by default). A drawn element must be reached within its band, and
@@ -221,29 +241,57 @@ domains (`QF_FD`), and each bound is a cardinality constraint (`z3::atleast` on 
 them, `z3::atmost` on the Metal2 segments) rather than a sum of integers. The placement, whose spans are
 integers, stays on the SMT core. A routing on the SMT core is refused, so a test cannot route on the wrong
 core by mistake. The first check at a layout (is there a routing with at least one hit point
-on every pin) must be decided within the check limit while no layout has routed yet, and an undecided one then
-stops the cell, as does an undecided placement check. Once a routing is in hand, a later layout's first check
-is the comparison's `beats` check (Search and report), and one left undecided counts the layout as not compared;
-the search goes on, so a cell that has routed is never lost to a later layout. Each improvement after the first
-check has its own limit. An
-improvement left undecided there ends that part of the search with the best routing found, and the report lists
-it under `undecided_steps`. The routing kept is complete and legal, but its hit points are not shown to be the
+on every pin) runs under the probe's cap (`--probe-rlimit`, 25,000,000 units) while no layout has routed yet,
+and one left undecided there counts the layout as undecided and the search goes on (Search and report). With a
+probe of 0 the first check runs at the check limit and an undecided one stops the cell, as an undecided
+placement check does. Once a routing is in hand, a later layout's first check is the comparison's `beats` check
+(Search and report), and one left undecided counts the layout as not compared; the search goes on, so a cell
+that has routed is never lost to a later layout. Each improvement after the first check runs under the step
+limit, and the improvements of one layout share the objective's budget (`--objective-rlimit`, 60,000,000 units;
+0 for none). An improvement left undecided there ends that part of the search with the best routing found, and
+the report lists it under `undecided_steps`. The routing kept is complete and legal, but its hit points are not shown to be the
 most, so such a cell must have a row `objective:CELL` in signoff/pending that names every undecided step.
 `make test` checks this in its `objective` stage (tools/check_objective_rows.py), which fails on a cell whose
 report lists a step that no row names, on a row left for a cell whose steps are all decided, and on a report that
-is missing or cannot be read. With the limits below, both library cells decide every step.
+is missing or cannot be read. The library cells are built with no objective budget and a comparisons' budget of
+1,000,000,000 units (`LIBRARY_SEARCH` in the Makefile), so both decide every step and every comparison.
 
 ## Search and report
 
 At each column count the layouts are ranked before any routing model is built: the narrower first, then the
-layout whose origin comes earlier among its placement's origins (so that the first origin of every placement
-comes before the second of any), then the placement with the lower track density (the most signal nets that
-cross one gap between neighbouring terminal positions, counted as the span counts), then the lower span. Equal estimates keep the placer's
-order. The density only reorders the four placements that the placer gives by span; a placement of lower
-density and a larger span is not drawn. The first layout in that order that routes gets the whole objective search
-(Routing), each step under the step limit. Every later layout as wide as it is compared with the routing in
-hand: its first check asks for a routing that beats it (more hit points on the weakest pin, or as many and more
-in total, or as many of both and fewer Metal2 segments), recorded as
+placement with fewer gate islands, then the layout with more diffusion slots near a Metal2 track, then the
+placement with the lower span, then the origin that comes earlier among its placement's. Equal estimates keep the
+placer's order.
+
+- Gate islands. For each gate net, its gate columns from left to right, where two in a row are one island when
+  no device lies in a column between them, so that a poly strap can join them; summed over the nets. Each island
+  past the first of its net is a join that the routing must make in metal, across the channel that every gate
+  contact crowds. On the XOR2 with a reversed stack every one of the 10 routable placements among the first 160
+  had the fewest islands (4), and none of the 150 others did (Why reordered and doubled circuits did not route).
+- Slots near a track. A diffusion slot whose strip can take a Via1 straight off it: a Metal2 track strictly
+  inside the cell lies within 65 nm (the landing's half width, 145 nm, less the strip's, 80 nm). The slots are
+  510 nm apart against 480 nm tracks, so this varies with the origin; at x0 = 260 nm no slot of a 4-column cell
+  is near one, and at 480 nm three are. tests/unit/test_layout.cpp counts a NAND2's slots by hand at four origins,
+  two of them just inside and just past the 65 nm.
+
+The origins of a placement are, in this order: the leftmost, the first that puts a slot and then a gate on a
+Metal2 track, and then points spread over the range (the rightmost, the middle, the quarters and so on), up to
+five; `--origins-per-placement 0` takes every origin on the 5 nm grid. beset_tgf_inv_1 routes at 5 sites only
+at origins from 340 nm to 430 nm of the 260 nm to 430 nm that the width allows, so the three choices of the
+previous search (of which only 260 nm fitted) missed it, and the cell was 6 sites wide.
+
+While no routing is in hand, each layout in that order first goes through a screen: the routing model without the
+reach of each net to its root, with the crossing constraints (Routing) in its place, asked for a hit point on
+every pin within `--screen-rlimit` (25,000,000 units). Every routing of the full model is one of the screen's, so
+an unsat screen proves the layout unroutable; the report counts it under `unroutable` and under `screened`. A
+screen costs about a fifth of a full first check (5 to 8 million units on the 10- and 12-device circuits), and on
+the voter circuit it proved 59 of 70 layouts unroutable. A layout that the screen does not rule out gets the full
+first check under the probe's cap (Routing). A column count checks at most 16 layouts (`--layouts-per-columns`),
+screens included, counts the rest as untried, and the search goes on at the next column count.
+
+The first layout that routes gets the whole objective search (Routing). Every later layout as wide as it is
+compared with the routing in hand: its first check asks for a routing that beats it (more hit points on the
+weakest pin, or as many and more in total, or as many of both and fewer Metal2 segments), recorded as
 `beats(min_pin_hits=M,total_hits=T,metal2_segments=S)`. Unsat means the layout cannot beat it. Sat starts the
 objective search there from the routing found, and the layout's routing takes the place of the one in hand. A
 wider layout is not routed at all, since it cannot win. The ranking puts narrower layouts first, so no layout
@@ -252,38 +300,30 @@ narrower than the routing in hand comes up at that column count, and the search 
 The comparisons of a cell share one budget of resource units (`--compare-rlimit`, 40,000,000 by default), and
 every check of a compared layout runs within what is left of it as well as under the step limit. A comparison
 whose first check runs out, whether at the budget or at the step limit, is counted as not compared and the
-routing in hand is kept. One that runs out later
-has already beaten the routing in hand, so its routing is kept with the steps left undecided listed in
-`undecided_steps`, as for any undecided improvement. Once the budget is spent the remaining layouts are not
-routed. The budget is why the search no longer proves every layout's optimum: a routing proof is spent only
-where it can pay. In the benchmark run of this page the GDMR INV and GDMR NAND2 chose the first layout in rank
-order, with the row order, weakest pin and total that the generator of da10577 found by searching every layout
-in full (Benchmark). Both library cells keep their widths and hit points (doc/cells.md); beset_tgf_inv_1's
-routing changed, because its chosen layout's search now starts from the routing that beat its first layout.
-
-Before a routing is in hand, proofs that a layout cannot route are the dear ones (the GDMR XOR2 of the benchmark run
-of this page spent 44 to 96 million units on each). So a column count gives up after two layouts proved unroutable
-(`--unroutable-per-columns`), counts the rest as untried, and the search goes on at the next column count. With
-the origins interleaved, the two are the first origins of two placements. The limit can cost a narrower width
-where only a third layout routes; the benchmark's width check would show that for its circuits.
+routing in hand is kept. One that runs out later has already beaten the routing in hand, so its routing is kept
+with the steps left undecided listed in `undecided_steps`, as for any undecided improvement. Once the budget is
+spent the remaining layouts are not routed. The budget is why the search does not prove every layout's optimum:
+a routing proof is spent only where it can pay. The library cells are built with a budget of 1,000,000,000
+units, so every layout that their search draws at their width is compared to the end.
 
 The layout chosen is the narrowest routed, then the one with the better objective, and of equals the first.
 build/beset/CELL.json holds the chosen width and layout (`chosen_layout`, its stage name), the hit points of
 each pin, the Metal2 tracks used, every check with its status, its core and its resource count, and the search:
-the lower bound in columns and in sites, the limits, the window and the unroutable limit, and for each width tried
-the placements and origins tried, whether the placer ran out of placements there, whether every origin on the
-grid was tried, and how many layouts routed, were proved unroutable, were left undecided, could not beat the
-routing in hand (`not_better`), were not compared with it because the budget ran out (`not_compared`), were not
-routed because they were wider (`wider`), or were left untried after the unroutable limit (`untried`). It also
-holds the replica pairs and the generator's peak resident memory (`peak_memory_kb`, read from the operating
-system at the end, informational like the seconds).
+the lower bound in columns and in sites, the limits and counts, the window, and for each width tried the
+placements and origins tried, whether the placer ran out of placements there, whether every origin on the grid
+was tried, and how many layouts routed, were proved unroutable (and of those, by the screen), were left
+undecided, could not beat the routing in hand (`not_better`), were not compared with it because the budget ran
+out (`not_compared`), were not routed because they were wider (`wider`), or were left untried after the column
+count's layouts were spent (`untried`). It also holds the replica pairs and the generator's peak resident memory
+(`peak_memory_kb`, read from the operating system at the end, informational like the seconds).
 
-A layout left uncompared for the budget is of the same kind as a placement the search never drew (it tries four
-of many at each width): the objective is proved the most at the chosen layout only, and the report says how
-many layouts were not compared. So an uncompared layout needs no row in signoff/pending, while an undecided
-step of the chosen layout does. A width is proved unroutable only where every
-placement at every origin was proved so; the generator tries four placements, three origins and two unroutable
-layouts a column count, so in practice a narrower width is reported as not fully tried.
+Open ends. A width is proved unroutable, and a chosen routing the best, only where every placement at every
+origin there was decided. At or below the chosen width, a layout left undecided, a comparison not made, a layout
+untried, a placement not drawn and an origin not tried are open ends. The `objective` stage of `make test`
+requires the cell's `objective:CELL` row in signoff/pending to name each of them by a token: `undecided@S`,
+`not_compared@S`, `untried@S`, `placements@S` and `origins@S`, with S the width in sites. It fails on a report
+that lacks any of the search's counts (tests/test_objective_rows.py). Both library cells have such a row: each
+tries five of the grid's origins at its width.
 
 The report is written however the search ends: routed (exit 0); no route within four columns above the bound
 (`--max-extra-columns`), exit 1, with a message that names the cell, the widest width tried, and for each width
@@ -291,11 +331,10 @@ the layouts tried and what came of them; undecided (exit 3); or the search's own
 (`--search-rlimit`, off by default; exit 1, with the same account of the widths). The search budget is compared
 after each layout with the units of every check so far, placement checks included, so a routing in hand is kept
 and a search without one stops there. GDS, LEF and CDL are written only for a routed cell. For example,
-beset_tgf_inv_1 held to its lower bound (`--max-extra-columns 0`) ends with "no placement routes within 0
-columns above the lower bound 2 (widest tried 5 sites); widths tried: 5 sites, 1 layout of 1 placement tried: 0
-routed, 1 unroutable, 0 undecided, other origins on the grid not tried" (tests/test_generator_search.py). The
-placer has one placement there, and the other origins are the grid positions that the three origin choices
-leave out.
+beset_tgf_inv_1 held to its lower bound and its leftmost origin (`--max-extra-columns 0 --origins-per-placement
+1`) ends with "no placement routes within 0 columns above the lower bound 2 (widest tried 5 sites); widths tried:
+5 sites, 1 layout of 1 placement tried: 0 routed, 1 unroutable, 0 undecided, other origins on the grid not
+tried" (tests/test_generator_search.py).
 
 Each layout is solved in a z3 context of its own, and the names of the routing model's variables do not carry
 the stage name; they are built from element and net indices only. Until this change they did. The stage name
@@ -314,32 +353,37 @@ alone sees its implant end at the overhang; before this page's commit the PMOS d
 from the pSD edge at the leftmost origin, which the kit's DRC flags as pSD.c (found on a benchmark cell; neither
 library cell had that origin). The right edge mirrors the left.
 
-The limits are set from the largest decided counts of the benchmark run below (Benchmark), all circuits
-together, and of the library cells' `make all`:
+The limits are set from the largest decided counts of the benchmark run below (Benchmark), all circuits and
+copies together, and of the library cells' `make all`:
 
 | limit | default | largest decided count | headroom | option |
 |---|---|---|---|---|
-| one check (first checks on the SAT core, unbounded placement checks on the SMT core) | 250,000,000 | 96,253,052 (SAT: bench_gdmr_xor2_aoi's first check at 19 columns, unsat); 44,937,116 (SMT: its placement at 19 columns, sat) | 2.6 times | `--rlimit` |
-| one improvement of the objective, and one bound check of the placer (SMT) | 150,000,000 (never above the check limit) | 128,680,930 (bench_nand2_pair, an improvement at its first layout); 74,787,729 (bench_xor2_aoi, min_pin_hits>=2, unsat); 73,993,894 (SMT: bench_xor2's span<=39 at 8 columns, unsat) | 1.2 times over the first, 2.0 over the next | `--step-rlimit` |
-| the comparisons of one cell, together | 40,000,000 | spent in full by bench_gdmr_inv, bench_gdmr_nand2, bench_nand2_pair and bench_xor2_aoi; 36,428,400 by bench_and2 | set for the 60 s budget (below) | `--compare-rlimit` |
-| one cell's whole search | none | 962,769,479 (bench_gdmr_xor2_aoi, no routing) | | `--search-rlimit` |
-| layouts proved unroutable at one column count before the next | 2 | | | `--unroutable-per-columns` |
+| one check: unbounded placement checks (SMT), and first checks where the probe is 0 | 250,000,000 | 89,689,708 (SMT: bench_gdmr_xor2_aoi_rl's placement at 18 columns, sat) | 2.8 times | `--rlimit` |
+| one improvement of the objective, and one bound check of the placer (SMT) | 150,000,000 (never above the check limit) | 45,501,890 (SAT: bench_guard_x2_rl, min_pin_hits>=3, sat); 137,912,922 (SMT: bench_xor2_rl's rank<=698 at 9 columns, sat) | 3.3 times on the SAT core, 1.1 on the SMT core | `--step-rlimit` |
+| a layout's first check while no routing is in hand | 25,000,000 | 24,977,979 (bench_xor2_rl, unsat) | none: the cap is meant to cut checks off | `--probe-rlimit` |
+| a layout's screen | 25,000,000 | 24,913,162 (bench_gdmr_xor2_aoi, unsat); 7,461,816 on circuits of up to 14 devices | none on the GDMR XOR2, 3.4 times below it | `--screen-rlimit` |
+| the improvements of one layout, together | 60,000,000 | spent in full by most routed circuits (their undecided steps) | set for the 60 s budget | `--objective-rlimit` |
+| the comparisons of one cell, together | 40,000,000 | 37,383,857 (bench_and2, a comparison's first check, unsat) | set for the 60 s budget | `--compare-rlimit` |
+| one cell's whole search | none | 2,000,000,000 spent by bench_maj3, bench_xor2_rl and the GDMR XOR2 of beset_xor2_aoi in the benchmark, which runs at that budget | | `--search-rlimit` |
+| placements drawn at one column count | 16 | | | `--placements-per-columns` |
+| origins of a placement | 5 | | | `--origins-per-placement` |
+| layouts checked at one column count while no routing is in hand | 16 | | | `--layouts-per-columns` |
 | the detour of the reach | 4 steps | | | `--detour` |
 | the inner nets' window | 480 nm | | | `--net-window` |
 
-The limits and `--seed` take whole numbers written in digits; `2e9` or `20M` is refused, not read as 2 or 20.
+The limits, the counts and `--seed` take whole numbers written in digits; `2e9` or `20M` is refused, not read as 2
+or 20.
 
-The check limit was 100,000,000 until this page's commit, below the GDMR XOR2's first checks. The step limit
-was 100,000,000 too, and bench_nand2_pair left one improvement undecided at it; at 150,000,000 it decides it,
-with little headroom. The one undecided count of 2,000,000,000 units in the benchmark's history, the GDMR XOR2
-of the twelve-transistor XOR2's placement at 18 columns, is not one that a limit can serve: at 17 columns its
-placement was proved to have none at 1.91 billion units. The comparisons' budget is set for the GDMR NAND2's 60 s: its
-placement and first layout spend about 144 million units, and with 40 million more for comparisons its slowest
-run on one core took 53.5 s (Benchmark). At that budget the library cells spend 35 million (beset_guard2_1) and
-25 million (beset_tgf_inv_1) on comparing all but one of their layouts, and keep their routings
-(doc/cells.md). beset_guard2_1 built in 16.9 s and beset_tgf_inv_1 in 11.3 s in the `make
-all` of this page (the reports' `stage_seconds`, the two cells side by side). The GDMR XOR2 has no routing yet,
-so no count of its objective sets a limit (`budget:gdmr_solve`).
+The probe and the screen cut checks off by design. A routable layout whose first check needs more than 25 million
+units is passed over; in the enumeration above that was 22 % of the routable layouts at 20 million (Why
+reordered and doubled circuits did not route), and every circuit that routed in the benchmark did so at one of
+its first two layouts. The placer's bound checks have little headroom at the step limit, and one left undecided
+only ends the ranking (Placement). The objective and comparison budgets are set so that a 14-device GDMR cell
+builds within 60 s on one core: bench_gdmr_nand2 spends 47 million SMT units on its placement, 24 million SAT
+units on the screen and first check of its first layout, and the full 60 and 40 million of the two budgets, in
+35.2 s with six circuits sharing the machine (its copies 35.1 and 42.6 s). With
+the library's budgets (`LIBRARY_SEARCH`) beset_guard2_1 built in 38.1 s and beset_tgf_inv_1 in 4.6 s in the `make
+all` of this page, two cores shared by the two cells and their characterisation.
 
 Every limit is a count, so the generator itself bounds neither time nor memory; the report records both
 (`stage_seconds`, `peak_memory_kb`). `make` bounds how many cells solve at once instead: the cells stage runs with
@@ -358,10 +402,74 @@ net interrupts. A drain-to-drain crossing of the channel in Metal1 is a wall for
 to Metal2 where they can. This follows from the rule values above; it was not measured.
 
 With beset_guard2_1 the objective's order costs the output hit points. A routing with at least 2 hit points on A
-and B and 9 on Y is unsat at both of its placements and both origins at 4 sites, and at all four placements
-tried at 5 sites, and sat at 6 sites (a probe that added those floors to the first check of the model of a4c1db2,
-whose poly reach was still layered, with the limit at 1,000,000,000 units). The previous model, with one reach bound for every element, found it sat
-at 5 sites. So the weakest pin's 3 hit points come with 5 on Y.
+and B and 9 on Y was unsat at both of its placements and both origins then tried at 4 sites, and at all four
+placements tried at 5 sites, and sat at 6 sites (a probe that added those floors to the first check of the model
+of a4c1db2, whose poly reach was still layered, with the limit at 1,000,000,000 units). The model with one reach
+bound for every element found it sat at 5 sites. The cell now has A 4, B 3 and Y 6 at x0 = 355 nm; the probe
+was not rerun on the present model and origins.
+
+The search's estimates are found on few circuits. The gate islands were found on xor2_aoi_nrev and checked on
+three more, and the voter circuit (bench_maj3) does not route within the search's counts, although a run with 64
+placements a column count and 200 layouts routed it at 9 sites at the 45th placement in span order, which has 5
+islands where the least is 4 (a run of this page's generator before the placer ranked by islands, 433 s).
+
+### Why reordered and doubled circuits did not route
+
+At the review of commit cd9f81b the search found no routing for circuits that route in the model: our XOR2
+(bench_xor2_aoi) with its AOI21's NMOS stack written the other way (xor2_aoi_nrev below), the guard gate and the
+NAND2 with every device line repeated (bench_guard_x2 and bench_nand2_x2, the shape of sg13g2_nand2_2, 6 sites),
+and the voter circuit (bench_maj3). We looked for the cause with probe builds of cd9f81b that enumerated every
+placement and tried each at each origin with the first check alone (not kept), and with runs of this page's
+generator. Three things were wrong with the search, and one with the model.
+
+1. The origins. The diffusion slots are 510 nm apart and the Metal2 tracks 480 nm, and a strip takes a Via1
+   only within 65 nm of a track. At the leftmost origin (260 nm) no slot of a 4-column cell is that close, and
+   at 480 nm three are. Leaving one net's connectivity out of bench_nand2_x2's first placement at 260 nm showed
+   the conflict: n1 must pass Y's slot on the track at 1.26 um, above a strip of Y's lower contact alone, and Y
+   then cannot leave its slot, because it cannot drop to Metal2 there. In the enumeration no layout of either
+   doubled circuit routed at 260 nm, while at 480 nm 2 of the guard gate's 4 distinct placements and 6 of the
+   NAND2's 8 did. The old ranking put every placement's leftmost origin first and gave up after two unroutable
+   layouts, so it never got to 480 nm. beset_tgf_inv_1 shows the same at 5 sites: unroutable at every origin up to
+   335 nm and routable from 340 nm, where only 260 nm was tried.
+2. Duplicates. Exchanging two identical parallel devices gives the same layout, so the doubled guard gate's 4
+   distinct placements at 4 columns came 16 times each, and the four placements drawn were one layout.
+3. The ranking measure. On xor2_aoi_nrev at 6 columns the first 160 placements in span order (spans 25 to 31)
+   hold 10 that route (placement 13 first, as the review found). Placements 11 and 13 have the same span (27),
+   density (4) and crossings at every gap, yet only 13 routes. Leaving A, B or n out of placement 11 makes it
+   sat, and leaving Y, n2 or p1 out does not, so the conflict is among the gate nets. Placement 13's columns
+   read A/A, -/B, B/-, B/B, A/A, n/n (NMOS/PMOS gate), so B's three columns join by poly and only A needs a metal
+   join. Placement 11's read A/A, B/B, n/-, -/n, A/A, B/B, so A and B both need metal joins over the same
+   stretch. Counting gate islands (Search and report) separates them: every routable placement of the 160 has
+   4, and none of the others do (114 have 5 and 36 have 6). The count was found on this circuit; on
+   bench_xor2_aoi's first 60 placements, which were not used to find it, all 11 with 4 islands route, 4 of 40
+   with 5 and none of 9 with 6.
+4. The model's proofs. The reach encoding tells the solver that a net is cut only element by element, so a
+   first check on a 10-device cell often took 20 to 80 million units to prove a layout unroutable, and a routable
+   one (xor2_aoi_nrev's placement 13 at 260 nm) was undecided at 25 million. The crossing constraints (Routing)
+   decided every such check in the same probe at 12 to 24 million units, and the screen proves most layouts
+   that cannot route in about a fifth of that.
+
+First checks of distinct layouts in the enumeration, in millions of units (three runs shared the machine):
+
+| circuit | answer | layouts | least | median | 90th percentile | largest |
+|---|---|---|---|---|---|---|
+| bench_guard_x2 | sat | 2 | 8.0 | 8.0 | 8.2 | 8.2 |
+| bench_guard_x2 | unsat | 6 | 8.2 | 8.6 | 9.6 | 63.1 |
+| bench_nand2_x2 | sat | 6 | 4.1 | 6.8 | 17.4 | 18.2 |
+| bench_nand2_x2 | unsat | 10 | 6.3 | 6.7 | 8.0 | 8.0 |
+| xor2_aoi_nrev | sat | 20 | 11.3 | 18.3 | 25.7 | 43.5 |
+| xor2_aoi_nrev | unsat | 299 | 10.9 | 29.4 | 77.8 | 188.6 |
+| bench_xor2_aoi | sat | 23 | 9.8 | 14.1 | 29.4 | 45.9 |
+| bench_xor2_aoi | unsat | 95 | 14.4 | 30.4 | 80.9 | 152.4 |
+
+At 20 million units 78 % of the sat checks and 20 % of the unsat ones were decided, which is why the probe's cap
+is 25 million.
+
+A replay of those answers under the search of this page (16 placements, ranked by islands, then slots near a
+track, then span) routes each of the four circuits at its first layout. A probe also added horizontal Metal1
+inside the diffusion rows at the heights that clear one end's contacts, as sg13g2_nand2_2 runs its inner node
+under and over single contacts. It let more of bench_nand2_x2's layouts route, but the doubled circuits reach 6
+sites without it once the origins and duplicates are right, so it is not in the model.
 
 ### How our XOR2 was made to route
 
@@ -397,65 +505,95 @@ benchmark as the circuit it was, and its row says how far it got.
 `make bench-generator` runs the generator over the circuits listed in tests/cases/generator/bench.toml, one at a
 time unless `BENCH_JOBS` says otherwise, at the generator's check limit and with a search budget of
 2,000,000,000 units, and writes the table to build/bench/generator.md. The circuits are built from the blocks in
-cells/common.sp at the kit's sizes. A circuit with a `width` in bench.toml (the width at which it routed in the
-last committed run) fails the run when it comes out wider or does not route. It is a benchmark, not a test:
-`make test` does not run it.
+cells/common.sp, or written out device by device, at the kit's sizes. A circuit with a `width` in bench.toml (the
+width at which it routed in the last committed run) fails the run when it comes out wider or does not route. It is
+a benchmark, not a test: `make test` does not run it.
 
-The table below is from `make bench-generator BENCH_JOBS=4` on this machine (8 cores) on 2026-12-23, run on the
-sources committed along with it, at the default limits (check 250,000,000, step 150,000,000, comparisons
-40,000,000 units). Wall times are with four circuits sharing the cores and two timing runs of the GDMR INV and
-GDMR NAND2 beside them, so they are longer than alone (below). The kit widths come from the kit's LEF. Placement
-units are the SMT core's and routing units the SAT core's, which are not comparable, so they are kept apart. A
-"largest routing check" of exactly 40,000,000 is the comparisons' budget running out.
+Every circuit is also run as two reordered copies, which tools/reorder_circuit.py writes into build/bench/cases/
+before the first run. CELL_rs has the gates of every series stack in reverse order along the stack, and CELL_rl has
+the device lines of every subcircuit in reverse order. Both describe the same cell, so the generator should find
+much the same width for them. A copy may come out one site wider than its circuit, and the run fails when it is
+two or more sites wider or does not route where the circuit did. The copies' rows follow their circuit's.
 
-| circuit | devices | column lower bound | lower-bound sites | width (sites) | kit width (sites) | narrower widths | layouts at the chosen width | undecided steps | placement units (SMT) | routing units (SAT) | largest routing check | wall time (s) | peak memory (MB) | weakest pin hit points | Metal2 tracks used |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| bench_nand2 | 4 | 2 | 4 | 4 | 4 |  | 3 routed, 1 not better, 4 not compared | 0 | 30,347 | 53,796,770 | 8,468,623 | 15.2 | 116 | 3 (A) | 1 |
-| bench_and2 | 6 | 3 | 5 | 5 | 5 |  | 2 routed, 2 not compared | 0 | 91,930 | 81,927,432 | 27,523,190 | 24.9 | 173 | 2 (A) | 1 |
-| bench_nand2_pair | 8 | 4 | 6 | 6 |  |  | 1 routed, 7 not compared | 0 | 1,438,799 | 271,124,890 | 128,680,930 | 123.4 | 284 | 3 (Z) | 1 |
-| bench_gdmr_inv | 10 | 6 | 8 | 8 |  |  | 1 routed, 7 not compared | 0 | 4,316,619 | 165,317,056 | 40,000,000 | 73.2 | 302 | 4 (A) | 3 |
-| bench_gdmr_nand2 | 14 | 8 | 10 | 10 |  |  | 1 routed, 3 not compared | 0 | 41,532,583 | 142,109,940 | 40,000,000 | 67.1 | 434 | 3 (B) | 3 |
-| bench_xor2 | 12 | 6 | 8 | no route: cell bench_xor2: no placement routes within 4 columns above the lower bound 6 (widest tried 12 sites); widths tried: 9 sites, 2 layouts of 4 placements tried: 0 routed, 2 unroutable, 0 undecided, 6 layouts left untried, further placements not tried, other origins on the grid not tried; 10 sites, 2 layouts of 4 placements tried: 0 routed, 2 unroutable, 0 undecided, 2 layouts left untried, further placements not tried, other origins on the grid not tried; 11 sites, 2 layouts of 4 placements tried: 0 routed, 2 unroutable, 0 undecided, 2 layouts left untried, further placements not tried, other origins on the grid not tried; 12 sites, 2 layouts of 4 placements tried: 0 routed, 2 unroutable, 0 undecided, 2 layouts left untried, further placements not tried, other origins on the grid not tried (widest tried 12 sites) | 8 | 9: 2 layouts of 4 placements unroutable, further placements and origins not tried; 10: 2 layouts of 4 placements unroutable, further placements and origins not tried; 11: 2 layouts of 4 placements unroutable, further placements and origins not tried; 12: 2 layouts of 4 placements unroutable, further placements and origins not tried |  |  | 528,937,092 | 322,500,602 | 65,481,033 | 151.4 | 664 |  |  |
-| bench_xor2_aoi | 10 | 6 | 8 | 8 | 8 |  | 1 routed, 1 not better, 6 not compared | 0 | 7,195,552 | 213,199,001 | 74,787,729 | 85.3 | 341 | 1 (A) | 1 |
-| bench_gdmr_xor2 | 30 | 17 | 20 | undecided: cell bench_gdmr_xor2: stage placement/columns=17/solution=1 ended undecided (canceled) with rlimit 250000000 (no width tried) |  |  |  |  | 250,000,000 | 0 |  | 16.8 | 61 |  |  |
-| bench_gdmr_xor2_aoi | 26 | 16 | 19 | no route: cell bench_gdmr_xor2_aoi: no placement routes within 4 columns above the lower bound 16 (widest tried 23 sites); widths tried: 19 sites, 2 layouts of 4 placements tried: 0 routed, 2 unroutable, 0 undecided, 6 layouts left untried, further placements not tried, other origins on the grid not tried; 20 sites, 2 layouts of 4 placements tried: 0 routed, 2 unroutable, 0 undecided, 6 layouts left untried, further placements not tried, other origins on the grid not tried; 21 sites, 2 layouts of 4 placements tried: 0 routed, 2 unroutable, 0 undecided, 6 layouts left untried, further placements not tried, other origins on the grid not tried; 22 sites, 2 layouts of 4 placements tried: 0 routed, 2 unroutable, 0 undecided, 6 layouts left untried, further placements not tried, other origins on the grid not tried; 23 sites, 2 layouts of 4 placements tried: 0 routed, 2 unroutable, 0 undecided, 6 layouts left untried, further placements not tried, other origins on the grid not tried (widest tried 23 sites) |  | 19: 2 layouts of 4 placements unroutable, further placements and origins not tried; 20: 2 layouts of 4 placements unroutable, further placements and origins not tried; 21: 2 layouts of 4 placements unroutable, further placements and origins not tried; 22: 2 layouts of 4 placements unroutable, further placements and origins not tried; 23: 2 layouts of 4 placements unroutable, further placements and origins not tried |  |  | 421,470,776 | 591,298,703 | 96,253,052 | 340.2 | 1621 |  |  |
+A `target` in bench.toml is the width we aim for. A circuit that is wider than its target or does not route is
+listed under the table, and so is a circuit of up to 14 devices that takes more than 60 s or more than 1,536 MB.
+Neither list fails the run.
 
-Every circuit that routed before routes at the same width, with the same weakest pin as in the run of da10577
-for all but bench_nand2_pair, whose weakest pin has 3 hit points where it had 4 (its comparisons ran out after its
-first layout; its two NAND2 are now a replica pair). The run exited 0: no circuit came out wider.
+The table below is from tools/bench_generator.py with six circuits at a time (`make bench-generator
+BENCH_JOBS=6`) on this machine (8 cores) on 2026-12-23, with the generator of commit f0f7825 (the sources of this
+page's commit, less the documents and views), at the default limits and counts (Search and report). The GDMR NOR2
+was added to the list after that run started, and its three rows come from a run of the same generator on it
+alone, two circuits at a time. The kit widths come from the kit's LEF. Placement units are the SMT core's and
+routing units the SAT core's, which are not comparable, so they are kept apart. A "largest routing check" of
+exactly 40,000,000 is the comparisons' budget running out.
 
-The GDMR budgets of the architecture, with each cell timed as a whole process pinned to one core (three runs,
-the two cells side by side on two cores and nothing else running, at the default limits, on the sources
-committed with this page):
+| circuit | devices | column lower bound | lower-bound sites | width (sites) | kit width (sites) | target (sites) | narrower widths | layouts at the chosen width | undecided steps | placement units (SMT) | routing units (SAT) | largest routing check | wall time (s) | peak memory (MB) | weakest pin hit points | Metal2 tracks used |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| bench_nand2 | 4 | 2 | 4 | 4 | 4 |  |  | 1 routed, 1 not better, 18 not compared | 0 | 72,497 | 79,402,144 | 22,200,488 | 11.8 | 107 | 3 (A) | 1 |
+| bench_nand2_rs | 4 | 2 | 4 | 4 | 4 |  |  | 1 routed, 1 not better, 18 not compared | 0 | 72,808 | 73,467,126 | 21,313,887 | 10.2 | 107 | 3 (A) | 1 |
+| bench_nand2_rl | 4 | 2 | 4 | 4 | 4 |  |  | 1 routed, 1 not better, 18 not compared | 0 | 68,755 | 79,402,144 | 22,200,488 | 11.0 | 105 | 3 (A) | 1 |
+| bench_and2 | 6 | 3 | 5 | 5 | 5 |  |  | 1 routed, 1 not better, 8 not compared | 2 | 144,931 | 104,964,858 | 37,383,857 | 18.7 | 162 | 2 (A) | 2 |
+| bench_and2_rs | 6 | 3 | 5 | 5 | 5 |  |  | 1 routed, 9 not compared | 1 | 141,446 | 104,964,860 | 40,000,000 | 18.9 | 161 | 2 (A) | 2 |
+| bench_and2_rl | 6 | 3 | 5 | 5 | 5 |  |  | 1 routed, 1 not better, 8 not compared | 0 | 137,459 | 88,514,920 | 34,646,195 | 14.4 | 164 | 2 (A) | 2 |
+| bench_nand2_pair | 8 | 4 | 6 | 6 |  |  |  | 2 routed, 18 not compared | 3 | 740,189 | 108,687,527 | 58,273,174 | 18.4 | 247 | 3 (Y) | 2 |
+| bench_nand2_pair_rs | 8 | 4 | 6 | 6 |  |  |  | 2 routed, 18 not compared | 3 | 719,203 | 108,704,149 | 36,646,240 | 19.7 | 249 | 3 (A) | 2 |
+| bench_nand2_pair_rl | 8 | 4 | 6 | 6 |  |  |  | 2 routed, 18 not compared | 3 | 580,479 | 108,687,527 | 58,273,174 | 19.4 | 247 | 3 (Y) | 2 |
+| bench_nand2_x2 | 8 | 4 | 6 | 6 | 6 | 6 |  | 1 routed, 39 not compared | 0 | 915,361 | 102,069,551 | 40,000,000 | 17.9 | 244 | 4 (Y) | 1 |
+| bench_nand2_x2_rs | 8 | 4 | 6 | 6 | 6 | 6 |  | 1 routed, 39 not compared | 0 | 915,361 | 102,069,551 | 40,000,000 | 19.2 | 244 | 4 (Y) | 1 |
+| bench_nand2_x2_rl | 8 | 4 | 6 | 6 | 6 | 6 |  | 1 routed, 39 not compared | 0 | 799,023 | 100,038,505 | 40,000,000 | 17.6 | 249 | 4 (A) | 1 |
+| bench_guard_x2 | 8 | 4 | 6 | 6 | 6 | 6 |  | 2 routed, 18 not compared | 3 | 616,398 | 114,050,935 | 26,231,640 | 19.3 | 258 | 3 (A) | 1 |
+| bench_guard_x2_rs | 8 | 4 | 6 | 6 | 6 | 6 |  | 2 routed, 18 not compared | 3 | 616,398 | 114,050,935 | 26,231,640 | 20.6 | 256 | 3 (A) | 1 |
+| bench_guard_x2_rl | 8 | 4 | 6 | 6 | 6 | 6 |  | 1 routed, 19 not compared | 3 | 589,921 | 113,331,957 | 45,501,890 | 20.1 | 258 | 3 (A) | 3 |
+| bench_gdmr_inv | 10 | 6 | 8 | 8 |  | 12 |  | 1 routed, 79 not compared | 3 | 10,811,448 | 114,452,352 | 40,000,000 | 22.5 | 279 | 5 (A) | 3 |
+| bench_gdmr_inv_rs | 10 | 6 | 8 | 8 |  | 12 |  | 1 routed, 79 not compared | 3 | 8,574,713 | 116,254,463 | 40,000,000 | 26.9 | 277 | 5 (A) | 3 |
+| bench_gdmr_inv_rl | 10 | 6 | 8 | 8 |  | 12 |  | 1 routed, 79 not compared | 3 | 8,903,757 | 115,115,291 | 40,000,000 | 22.9 | 269 | 4 (A) | 3 |
+| bench_gdmr_nand2 | 14 | 8 | 10 | 10 |  | 12 |  | 1 routed, 79 not compared | 3 | 47,244,491 | 123,902,124 | 40,000,000 | 35.2 | 430 | 3 (A) | 7 |
+| bench_gdmr_nand2_rs | 14 | 8 | 10 | 10 |  | 12 |  | 2 routed, 78 not compared | 3 | 44,333,372 | 125,306,152 | 53,178,075 | 35.1 | 421 | 2 (A) | 7 |
+| bench_gdmr_nand2_rl | 14 | 8 | 10 | 10 |  | 12 |  | 2 routed, 1 undecided, 77 not compared | 3 | 37,546,834 | 157,388,398 | 60,000,000 | 42.6 | 434 | 2 (B) | 5 |
+| bench_xor2 | 12 | 6 | 8 | no route: cell bench_xor2: no placement routes within 4 columns above the lower bound 6 (widest tried 12 sites); widths tried: 9 sites, 16 layouts of 16 placements tried: 0 routed, 16 unroutable, 0 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried; 10 sites, 16 layouts of 16 placements tried: 0 routed, 16 unroutable, 0 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried; 11 sites, 16 layouts of 16 placements tried: 0 routed, 14 unroutable, 2 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried; 12 sites, 16 layouts of 16 placements tried: 0 routed, 16 unroutable, 0 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried (widest tried 12 sites) | 8 |  | 9: 16 layouts of 16 placements unroutable, further placements and origins not tried; 10: 16 layouts of 16 placements unroutable, further placements and origins not tried; 11: 16 layouts of 16 placements: 14 unroutable, 2 undecided, further placements and origins not tried; 12: 16 layouts of 16 placements unroutable, further placements and origins not tried |  |  | 1,146,130,610 | 899,963,986 | 25,000,000 | 314.4 | 456 |  |  |
+| bench_xor2_rs | 12 | 6 | 8 | no route: cell bench_xor2_rs: no placement routes within 4 columns above the lower bound 6 (widest tried 12 sites); widths tried: 9 sites, 16 layouts of 16 placements tried: 0 routed, 16 unroutable, 0 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried; 10 sites, 16 layouts of 16 placements tried: 0 routed, 16 unroutable, 0 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried; 11 sites, 16 layouts of 16 placements tried: 0 routed, 14 unroutable, 2 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried; 12 sites, 16 layouts of 16 placements tried: 0 routed, 16 unroutable, 0 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried (widest tried 12 sites) | 8 |  | 9: 16 layouts of 16 placements unroutable, further placements and origins not tried; 10: 16 layouts of 16 placements unroutable, further placements and origins not tried; 11: 16 layouts of 16 placements: 14 unroutable, 2 undecided, further placements and origins not tried; 12: 16 layouts of 16 placements unroutable, further placements and origins not tried |  |  | 1,083,651,983 | 930,162,674 | 25,000,000 | 314.9 | 471 |  |  |
+| bench_xor2_rl | 12 | 6 | 8 | search budget spent: cell bench_xor2_rl: the search spent its 2000000000 resource units at width 12 sites (columns=10) without a routing; widths tried: 9 sites, 16 layouts of 16 placements tried: 0 routed, 16 unroutable, 0 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried; 10 sites, 16 layouts of 16 placements tried: 0 routed, 16 unroutable, 0 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried; 11 sites, 16 layouts of 16 placements tried: 0 routed, 14 unroutable, 2 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried; 12 sites, 5 layouts of 16 placements tried: 0 routed, 5 unroutable, 0 undecided, further placements not tried, other origins on the grid not tried (widest tried 12 sites) | 8 |  | 9: 16 layouts of 16 placements unroutable, further placements and origins not tried; 10: 16 layouts of 16 placements unroutable, further placements and origins not tried; 11: 16 layouts of 16 placements: 14 unroutable, 2 undecided, further placements and origins not tried; 12: 5 layouts of 16 placements unroutable, further placements and origins not tried |  |  | 1,630,774,628 | 823,755,419 | 25,000,000 | 320.8 | 449 |  |  |
+| bench_xor2_aoi | 10 | 6 | 8 | 8 | 8 |  |  | 2 routed, 78 not compared | 3 | 15,920,467 | 120,764,370 | 43,977,232 | 27.5 | 398 | 2 (A) | 2 |
+| bench_xor2_aoi_rs | 10 | 6 | 8 | 8 | 8 |  |  | 1 routed, 1 unroutable, 1 not better, 77 not compared | 3 | 15,378,548 | 153,876,566 | 54,411,701 | 34.2 | 401 | 2 (A) | 2 |
+| bench_xor2_aoi_rl | 10 | 6 | 8 | 8 | 8 |  |  | 2 routed, 1 not better, 77 not compared | 3 | 17,557,895 | 131,469,518 | 60,000,000 | 30.2 | 400 | 1 (A) | 4 |
+| bench_maj3 | 12 | 6 | 8 | search budget spent: cell bench_maj3: the search spent its 2000000000 resource units at width 11 sites (columns=9) without a routing; widths tried: 8 sites, 16 layouts of 12 placements tried: 0 routed, 16 unroutable, 0 undecided, 44 layouts left untried, other origins on the grid not tried; 9 sites, 16 layouts of 16 placements tried: 0 routed, 11 unroutable, 5 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried; 10 sites, 16 layouts of 16 placements tried: 0 routed, 8 unroutable, 8 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried; 11 sites, 1 layout of 16 placements tried: 0 routed, 0 unroutable, 1 undecided, further placements not tried, other origins on the grid not tried (widest tried 11 sites) | 7 | 10 | 8: 16 layouts of 12 placements unroutable, further origins not tried; 9: 16 layouts of 16 placements: 11 unroutable, 5 undecided, further placements and origins not tried; 10: 16 layouts of 16 placements: 8 unroutable, 8 undecided, further placements and origins not tried; 11: 1 layout of 16 placements: 1 undecided, further placements and origins not tried |  |  | 1,503,204,493 | 1,001,535,453 | 25,000,000 | 361.8 | 453 |  |  |
+| bench_maj3_rs | 12 | 6 | 8 | search budget spent: cell bench_maj3_rs: the search spent its 2000000000 resource units at width 11 sites (columns=9) without a routing; widths tried: 8 sites, 16 layouts of 12 placements tried: 0 routed, 16 unroutable, 0 undecided, 44 layouts left untried, other origins on the grid not tried; 9 sites, 16 layouts of 16 placements tried: 0 routed, 11 unroutable, 5 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried; 10 sites, 16 layouts of 16 placements tried: 0 routed, 7 unroutable, 9 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried; 11 sites, 1 layout of 16 placements tried: 0 routed, 1 unroutable, 0 undecided, further placements not tried, other origins on the grid not tried (widest tried 11 sites) | 7 | 10 | 8: 16 layouts of 12 placements unroutable, further origins not tried; 9: 16 layouts of 16 placements: 11 unroutable, 5 undecided, further placements and origins not tried; 10: 16 layouts of 16 placements: 7 unroutable, 9 undecided, further placements and origins not tried; 11: 1 layout of 16 placements unroutable, further placements and origins not tried |  |  | 1,406,640,602 | 1,010,129,947 | 25,000,000 | 356.6 | 453 |  |  |
+| bench_maj3_rl | 12 | 6 | 8 | search budget spent: cell bench_maj3_rl: the search spent its 2000000000 resource units at width 11 sites (columns=9) without a routing; widths tried: 8 sites, 16 layouts of 12 placements tried: 0 routed, 16 unroutable, 0 undecided, 44 layouts left untried, other origins on the grid not tried; 9 sites, 16 layouts of 16 placements tried: 0 routed, 11 unroutable, 5 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried; 10 sites, 16 layouts of 16 placements tried: 0 routed, 6 unroutable, 10 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried; 11 sites, 1 layout of 16 placements tried: 0 routed, 0 unroutable, 1 undecided, further placements not tried, other origins on the grid not tried (widest tried 11 sites) | 7 | 10 | 8: 16 layouts of 12 placements unroutable, further origins not tried; 9: 16 layouts of 16 placements: 11 unroutable, 5 undecided, further placements and origins not tried; 10: 16 layouts of 16 placements: 6 unroutable, 10 undecided, further placements and origins not tried; 11: 1 layout of 16 placements: 1 undecided, further placements and origins not tried |  |  | 1,386,439,292 | 1,017,414,722 | 25,000,000 | 358.4 | 464 |  |  |
+| bench_gdmr_xor2 | 30 | 17 | 20 | undecided: cell bench_gdmr_xor2: stage placement/columns=17/solution=1 ended undecided (canceled) with rlimit 250000000 (no width tried) |  |  |  |  |  | 250,000,000 | 0 |  | 11.0 | 44 |  |  |
+| bench_gdmr_xor2_rs | 30 | 17 | 20 | undecided: cell bench_gdmr_xor2_rs: stage placement/columns=17/solution=1 ended undecided (canceled) with rlimit 250000000 (no width tried) |  |  |  |  |  | 250,000,000 | 0 |  | 11.7 | 45 |  |  |
+| bench_gdmr_xor2_rl | 30 | 17 | 20 | undecided: cell bench_gdmr_xor2_rl: stage placement/columns=17/solution=1 ended undecided (canceled) with rlimit 250000000 (no width tried) |  |  |  |  |  | 250,000,000 | 0 |  | 10.9 | 44 |  |  |
+| bench_gdmr_xor2_aoi | 26 | 16 | 19 | search budget spent: cell bench_gdmr_xor2_aoi: the search spent its 2000000000 resource units at width 22 sites (columns=19) without a routing; widths tried: 19 sites, 16 layouts of 16 placements tried: 0 routed, 16 unroutable, 0 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried; 20 sites, 16 layouts of 16 placements tried: 0 routed, 16 unroutable, 0 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried; 21 sites, 16 layouts of 16 placements tried: 0 routed, 16 unroutable, 0 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried; 22 sites, 16 layouts of 16 placements tried: 0 routed, 10 unroutable, 6 undecided, further placements not tried, other origins on the grid not tried (widest tried 22 sites) |  | 24 | 19: 16 layouts of 16 placements unroutable, further placements and origins not tried; 20: 16 layouts of 16 placements unroutable, further placements and origins not tried; 21: 16 layouts of 16 placements unroutable, further placements and origins not tried; 22: 16 layouts of 16 placements: 10 unroutable, 6 undecided, further placements and origins not tried |  |  | 611,510,841 | 1,427,619,958 | 25,000,000 | 526.9 | 1212 |  |  |
+| bench_gdmr_xor2_aoi_rs | 26 | 16 | 19 | search budget spent: cell bench_gdmr_xor2_aoi_rs: the search spent its 2000000000 resource units at width 23 sites (columns=20) without a routing; widths tried: 19 sites, 16 layouts of 16 placements tried: 0 routed, 16 unroutable, 0 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried; 20 sites, 16 layouts of 16 placements tried: 0 routed, 16 unroutable, 0 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried; 21 sites, 16 layouts of 16 placements tried: 0 routed, 15 unroutable, 1 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried; 22 sites, 16 layouts of 16 placements tried: 0 routed, 9 unroutable, 7 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried; 23 sites, 7 layouts of 16 placements tried: 0 routed, 6 unroutable, 1 undecided, further placements not tried, other origins on the grid not tried (widest tried 23 sites) |  | 24 | 19: 16 layouts of 16 placements unroutable, further placements and origins not tried; 20: 16 layouts of 16 placements unroutable, further placements and origins not tried; 21: 16 layouts of 16 placements: 15 unroutable, 1 undecided, further placements and origins not tried; 22: 16 layouts of 16 placements: 9 unroutable, 7 undecided, further placements and origins not tried; 23: 7 layouts of 16 placements: 6 unroutable, 1 undecided, further placements and origins not tried |  |  | 557,528,335 | 1,668,454,540 | 25,000,000 | 622.2 | 1166 |  |  |
+| bench_gdmr_xor2_aoi_rl | 26 | 16 | 19 | search budget spent: cell bench_gdmr_xor2_aoi_rl: the search spent its 2000000000 resource units at width 22 sites (columns=19) without a routing; widths tried: 19 sites, 16 layouts of 16 placements tried: 0 routed, 16 unroutable, 0 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried; 20 sites, 16 layouts of 16 placements tried: 0 routed, 16 unroutable, 0 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried; 21 sites, 16 layouts of 16 placements tried: 0 routed, 13 unroutable, 3 undecided, 64 layouts left untried, further placements not tried, other origins on the grid not tried; 22 sites, 5 layouts of 16 placements tried: 0 routed, 1 unroutable, 4 undecided, further placements not tried, other origins on the grid not tried (widest tried 22 sites) |  | 24 | 19: 16 layouts of 16 placements unroutable, further placements and origins not tried; 20: 16 layouts of 16 placements unroutable, further placements and origins not tried; 21: 16 layouts of 16 placements: 13 unroutable, 3 undecided, further placements and origins not tried; 22: 5 layouts of 16 placements: 1 unroutable, 4 undecided, further placements and origins not tried |  |  | 809,252,860 | 1,230,319,956 | 25,000,000 | 467.5 | 1154 |  |  |
+| bench_gdmr_nor2 | 14 | 8 | 10 | 10 |  | 12 |  | 1 routed, 79 not compared | 3 | 38,539,605 | 130,445,231 | 40,000,000 | 32.6 | 439 | 3 (A) | 6 |
+| bench_gdmr_nor2_rs | 14 | 8 | 10 | 10 |  | 12 |  | 1 routed, 79 not compared | 3 | 40,328,247 | 131,277,761 | 44,824,305 | 32.0 | 423 | 2 (A) | 4 |
+| bench_gdmr_nor2_rl | 14 | 8 | 10 | 10 |  | 12 |  | 1 routed, 79 not compared | 3 | 57,056,932 | 131,062,088 | 40,000,000 | 37.3 | 432 | 2 (A) | 8 |
 
-| circuit | target | width (sites) | wall time, median (min to max) | peak memory | weakest pin, total | before this change |
-|---|---|---|---|---|---|---|
-| bench_gdmr_inv | 12 sites, 60 s, 1.5 GB | 8 | 52.9 s (42.9 to 53.8 s) | 299 MB | 4, 8 | 8 sites, 244.5 s, 352 MB, 4, 8 |
-| bench_gdmr_nand2 | 12 sites, 60 s, 1.5 GB | 10 | 45.6 s (45.3 to 53.5 s) | 434 MB | 3, 10 | 10 sites, 315.8 s, 501 MB, 3, 10 |
-| bench_gdmr_xor2_aoi | 24 sites (three times our XOR2's 8), 5 minutes, 3 GB | no routing up to 23 sites | 340.2 s in the run above | 1,621 MB | | |
+Every copy came out at its circuit's width, so the run passed its width checks. What the search now does on the
+circuits that the review found wanting:
 
-The figures before the change are the medians of two runs of the generator of da10577, paired run by run with
-two of the new one on the same core, at its default limits (check and step 100,000,000 units), with the new
-generator at 44.4 s (GDMR INV) and 43.2 s (GDMR NAND2) in those pairs. The spread between the runs of one
-binary is the machine's: every run of a cell spends the same units.
+| circuit | target | before (commit cd9f81b, at the review) | now, circuit and its two copies |
+|---|---|---|---|
+| bench_xor2_aoi with one stack reversed (bench_xor2_aoi_rs) | its circuit's width, 8 sites | no routing from 8 to 12 sites | 8 sites in 27.5 to 34.2 s |
+| bench_guard_x2 | 6 sites | no routing from 6 to 10 sites | 6 sites in 19.3 to 20.6 s |
+| bench_nand2_x2 | 6 sites | 7 sites | 6 sites in 17.6 to 19.2 s |
+| bench_maj3 | 10 sites | no routing from 8 to 12 sites | no routing within the search budget, about 360 s each |
+| bench_gdmr_nor2 | 60 s | 130 s | 10 sites in 32.0 to 37.3 s |
+| bench_gdmr_nand2 | 60 s | 45.6 s (median of three alone) | 10 sites in 35.1 to 42.6 s |
 
-The GDMR INV and GDMR NAND2 meet their targets in time, memory and width. Each chose the first layout in rank
-order (placement 1, x0 = 260 nm), and each has the row order of the layout that the generator of da10577 chose
-after searching every layout in full, with the same weakest pin and total (GDMR INV 4 and 8, GDMR NAND2 3 and
-10; the GDMR NAND2's hit points now fall A 4, B 3 where they fell A 3, B 4). The first comparison of each ran
-out of the budget, so the other layouts were not compared.
+Every circuit of up to 14 devices that routes did so within 43 s and 440 MB, with six sharing the machine. Two
+do not route: the twelve-transistor XOR2 (bench_xor2, which never routed in any earlier run either) and the voter
+(bench_maj3). Both spend 314 to 362 s before their search ends without a routing, over the 60 s, and both stay in
+signoff/pending (`budget:bench_14_devices`). The voter did route at 9 sites in a run with 64 placements a column
+count and 200 layouts (Known limits), so the gap is the search's reach, not the model. The two GDMR XOR2s stay
+where they were: the twelve-transistor one stops on an undecided placement check at 17 columns, and ours finds no
+routing at 19 to 23 sites before the search budget is spent (`budget:gdmr_solve`).
 
-The GDMR XOR2 of our XOR2 does not meet its target: it finds no routing within four columns above its bound of 16
-(19 to 23 sites), where the first two layouts of each column count were unroutable at 44 to 96 million units a
-check, and the run took 340 s under the load above. Its placement comes unranked after the first bound check, so
-its layouts are in the solver's order. A probe that held both replicas to the order of the replica's own first
-placement (ranked, span 99 at 16 columns) was unroutable at the first two layouts of 16 to 19 columns as well
-(71 to 112 million units a check; a modified build of this page's generator, not kept). The architecture's
-fallback, the replica solved once and placed twice with only the nets between the parts left to the routing
-model, is not built. The GDMR XOR2 of the twelve-transistor XOR2 (bench_gdmr_xor2) stops on its first placement
-check at 17 columns, undecided at the check limit; at 2,000,000,000 units that check was unsat (1.91 billion
-units), and the next count's was undecided. Both stay in signoff/pending as `budget:gdmr_solve`.
+The objective budget leaves steps undecided on most benchmark circuits, so their hit points are not shown to be
+the most there. Against the previous committed run the weakest pins held or rose: bench_xor2_aoi 2 where it had
+1, bench_gdmr_inv 5 where it had 4, and bench_nand2, bench_and2, bench_nand2_pair and bench_gdmr_nand2 as they
+were (3, 2, 3 and 3). The copies show that the hit points depend on the written order even where the width does
+not (bench_xor2_aoi 2, 2 and 1; bench_gdmr_nand2 3, 2 and 2).
 
-The benchmark cells that route were checked with the kit's KLayout decks outside the benchmark, on the GDS and
-CDL of the run above: bench_nand2, bench_and2, bench_nand2_pair, bench_gdmr_inv, bench_gdmr_nand2 and
-bench_xor2_aoi pass DRC (run_drc.py with `--no_density`) and LVS (run_lvs.py).
+The benchmark cells that route were not checked with the kit's DRC and LVS decks in this run; the library cells
+were, by `signoff run` (doc/cells.md).
