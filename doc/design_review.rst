@@ -656,6 +656,101 @@ Findings while building the second generator
        objective budget. The benchmark's GDMR rows and their reordered copies are timed; see the benchmark table
        for the weakest pins.
      - The benchmark's GDMR rows, its "Budgets missed" list, and ``budget:bench_14_devices``.
+   * - G54
+     - The voter (a mirror majority gate and inverter, 12 devices) finds no routing from 8 to 12 sites at the
+       defaults, in 9 to 10 minutes. Gate islands come first in the ranking, so the 16 layouts of a column count go
+       to the placements with the fewest islands, and the routable ones (5 islands where the least is 4) are not
+       drawn. With 64 placements and 64 layouts it routes at 9 sites.
+     - blocker
+     - Not fixed. Mixing island classes or spreading the layouts over more placements was not tried. The gap stays
+       listed with row 29.
+     - The benchmark's bench_maj3 rows and ``budget:bench_14_devices`` in signoff/pending.
+   * - G55
+     - A search budget that ran out with a routing in hand left the remaining layouts uncounted, so a report showed
+       no open end (3 of beset_guard2_1's 10 layouts tried, nothing not compared). A layout shown unroutable by the
+       screen never reached the budget check at all.
+     - major
+     - Every layout left when the budget runs out is counted: not compared where a routing is in hand and it is as
+       wide, untried where none is, wider otherwise. The report says ``budget_spent``. The budget is checked after
+       screened layouts too. The benchmark rows of this page were run before the second part, so a search budget
+       there could be overrun by a few screens.
+     - tests/test_generator_search.py (the two search-budget cases).
+   * - G56
+     - The probe's cap of 25 million units passes over routable layouts whose first check needs more. In a review
+       run two NAND2 calls and a pass pair routed at 8 sites with their subcircuit's ``*.PININFO`` and at 9
+       without, where the first layout at 8 sites routes at 45.6 million. Undecided layouts are never tried again.
+     - major
+     - Not fixed. The cap is set from the enumeration (78 % of sat checks decided at 20 million); an undecided
+       layout is an open end of the report (``undecided@S``), so a library cell with one needs its pending row.
+       Retrying the best undecided layouts before the next column count was not tried.
+     - The objective stage, which requires ``undecided@S`` to be named.
+   * - G57
+     - Counts do not bound time: the voter at the defaults ran 9 min 20 s, and its placer's rank bisection alone spent
+       1.77 billion units in 130 bound checks.
+     - major
+     - Not fixed. The benchmark runs with a search budget of 2,000,000,000 units; the cells that run long are listed
+       in ``budget:bench_14_devices``. A shared budget for the bound checks of a column count was not tried.
+     - The benchmark's "Budgets missed" list.
+   * - G58
+     - The library's budgets neither finish nor decide everything for a larger cell: a GDMR NAND2 at those budgets
+       took 6 min 37 s with two steps undecided, and comparisons ignore ``--layouts-per-columns``.
+     - major
+     - doc/generator.md (Search and report) says that the library's budgets suit the two cells of today and must be
+       set per cell before a GDMR cell joins the library. Both library cells decide every step and comparison.
+     - The library cells' reports (no check of status unknown) and the objective stage.
+   * - G59
+     - Two calls of one subcircuit on the same nets gave each layout twice where the subcircuit lists a device
+       with an identical partner first: the call's ordering device was one that an identical pair already ordered,
+       so it ordered nothing more.
+     - major
+     - The calls are ordered by their first device that no identical pair orders. Flat repeats with separate inner
+       nodes are not recognised as repeats; not fixed.
+     - tests/unit/test_place.cpp (``GivesRepeatedCallsOnce`` fails with the old rule).
+   * - G60
+     - The report's ``placements_tried`` counts placements drawn and ``origins_tried`` layouts tried, so a message
+       reads "16 layouts of 16 placements tried" where 4 placements were tried.
+     - minor
+     - Not changed: the names are read by the benchmark and the objective stage. doc/generator.md (Search and report)
+       says what each counts.
+     - No test.
+   * - G61
+     - doc/generator.md gave no figures for what the comparisons' budget costs a library cell at the defaults.
+     - minor
+     - The page now gives beset_guard2_1 at the defaults (weakest 3, total 10) and at the library's budgets
+       (weakest 3, total 13).
+     - doc/generator.md.
+   * - G62
+     - Hit points and decided steps follow the written order even where the width does not (bench_guard_x2 draws
+       1 Metal2 segment, its line-reversed copy 5).
+     - minor
+     - Not fixed. The requirement is on width, within a site, and the benchmark's copies meet it; the page states
+       the spread of weakest pins over the copies.
+     - The benchmark's reordered rows.
+   * - G63
+     - The replica rule restricts the placement model (the GDMR INV has 40 placements at 6 columns where it had 48),
+       but no open end names it, so a narrower width reads as decided.
+     - minor
+     - Not fixed. It belongs with the GDMR cells of a later change, where a width below the chosen one must be
+       decided or named; no library cell has a replica pair yet.
+     - None yet.
+   * - G64
+     - The limits table listed ``--unroutable-per-columns``, which the program refuses, and did not say that a
+       screen limit of 0 turns the screen off.
+     - minor
+     - The table was redone from this page's counts, and the screen's paragraph says what 0 does.
+     - doc/generator.md.
+   * - G65
+     - A pin that no device touches was found only after placement, and ended with the undecided exit code.
+     - minor
+     - It is refused before placement, with exit 1.
+     - tests/test_generator_search.py.
+   * - G66
+     - ``ng`` was read but not drawn: an inverter with ``w=0.74u ng=2`` came out as one gate over 0.74 um, against
+       a CDL with two fingers.
+     - major
+     - A device with ng other than 1 is refused; fingers are written as repeated device lines, which the placer
+       puts in order (G59).
+     - tests/test_generator_search.py.
 
 
 Findings while building the characteriser

@@ -159,6 +159,11 @@ int main(int argc, char **argv) {
         std::set<Coord> lengths;
         for (const Mos &m : circuit.devices) lengths.insert(m.l_nm);
         if (lengths.size() != 1) throw std::runtime_error("cell " + opt.cell + ": every device must have one gate length");
+        // the layout draws one gate a device, so fingers are written as repeated device lines
+        for (const Mos &m : circuit.devices)
+            if (m.ng != 1)
+                throw std::runtime_error("cell " + opt.cell + ": device " + m.name + " has ng=" + std::to_string(m.ng) +
+                                         "; write each finger as a device line of its own");
         Sizes z = Sizes::from(rules, *lengths.begin());
 
         auto t_place = Clock::now();

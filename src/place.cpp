@@ -106,12 +106,13 @@ std::vector<std::pair<int, int>> interchangeable_devices(const Circuit &c) {
             const Mos &x = c.devices[a], &y = c.devices[b];
             if (!may_exchange(x, y)) continue;
             bool same_terminals = (x.drain == y.drain && x.source == y.source) || (x.drain == y.source && x.source == y.drain);
-            if (x.type == y.type && x.gate == y.gate && x.w_nm == y.w_nm && x.l_nm == y.l_nm && x.ng == y.ng &&
-                same_terminals)
+            if (x.type == y.type && x.model == y.model && x.gate == y.gate && x.bulk == y.bulk && x.w_nm == y.w_nm &&
+                x.l_nm == y.l_nm && x.ng == y.ng && same_terminals)
                 pairs.emplace_back(a, b);
         }
 
     // whole calls on the same nets, device by device
+    const size_t device_pairs = pairs.size();
     for (size_t i = 0; i < c.calls.size(); ++i)
         for (size_t j = i + 1; j < c.calls.size(); ++j) {
             const CallInfo &first = c.calls[i], &second = c.calls[j];
@@ -120,13 +121,17 @@ std::vector<std::pair<int, int>> interchangeable_devices(const Circuit &c) {
             std::map<std::string, int> inner;
             for (int d = 0; d < n; ++d)
                 if (c.devices[d].call == second.name) inner[c.devices[d].inner_name] = d;
+            // One device orders the two calls. It must be one that no pair above already orders, since a pair of
+            // identical devices can be put in order on its own, without the rest of the calls; where every
+            // device is in such a pair, exchanging the calls is those exchanges together.
             for (int d = 0; d < n; ++d) {
                 if (c.devices[d].call != first.name) continue;
                 auto match = inner.find(c.devices[d].inner_name);
                 if (match == inner.end()) continue;
                 std::pair<int, int> p{d, match->second};
-                if (std::find(pairs.begin(), pairs.end(), p) == pairs.end()) pairs.push_back(p);
-                break;  // one device orders the two calls
+                if (std::find(pairs.begin(), pairs.begin() + device_pairs, p) != pairs.begin() + device_pairs) continue;
+                pairs.push_back(p);
+                break;
             }
         }
     return pairs;

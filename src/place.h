@@ -36,8 +36,8 @@ struct ReplicaPair {
 // Each call joins one pair at most, so three equal calls give the first two as a pair.
 std::vector<ReplicaPair> replica_pairs(const Circuit &c);
 
-// Pairs of devices, as indices with the first the lower, whose exchange gives the same layout: one type, one gate,
-// one width, length and finger count, and the same two diffusion nets. Calls repeated on exactly the same nets
+// Pairs of devices, as indices with the first the lower, whose exchange gives the same layout: one model, gate and
+// bulk, one width, length and finger count, and the same two diffusion nets. Calls repeated on exactly the same nets
 // are exchanged whole, so their devices pair up by their names inside the call as well. The second call of a
 // replica pair is left out, since the pair's rule already places it.
 std::vector<std::pair<int, int>> interchangeable_devices(const Circuit &c);

@@ -54,6 +54,7 @@ std::string report_json(const CellReport &r) {
                    {"placements_per_columns", r.search.placements_per_columns},
                    {"layouts_per_columns", r.search.layouts_per_columns},
                    {"origins_per_placement", r.search.origins_per_placement},
+                   {"budget_spent", r.search.budget_spent},
                    {"widths", widths}};
 
     json replicas = json::array();

@@ -41,6 +41,7 @@ struct SearchRecord {
     int detour = 0;
     Coord net_window = 0;  // nm
     int placements_per_columns = 0, layouts_per_columns = 0, origins_per_placement = 0;
+    bool budget_spent = false;  // the search budget ran out, so the search stopped with layouts left
     std::vector<WidthRecord> widths;  // ascending
 };
 

@@ -117,6 +117,14 @@ SearchResult search_cell(const Circuit &circuit, const Sizes &z, const Template 
         return result;
     };
 
+    // a pin that no device touches could never be routed, whatever the placement
+    for (const PortInfo &port : circuit.ports) {
+        bool touched = is_supply(port.name);
+        for (const Mos &m : circuit.devices)
+            touched = touched || m.gate == port.name || m.drain == port.name || m.source == port.name;
+        if (!touched) throw std::runtime_error("pin " + port.name + " has no device terminal");
+    }
+
     int lower = column_lower_bound(circuit);
     std::printf("cell %s: %zu devices, column lower bound %d\n", cell.c_str(), circuit.devices.size(), lower);
     report.devices = static_cast<int>(circuit.devices.size());
@@ -209,8 +217,20 @@ SearchResult search_cell(const Circuit &circuit, const Sizes &z, const Template 
             for (int sites : widths_here) width_record(report.search, sites).all_placements_tried = false;
 
         int first_checks_here = 0;
-        for (size_t index : rank_layouts(estimates)) {
-            const Layout &at = layouts[index];
+        const std::vector<size_t> order = rank_layouts(estimates);
+        // once the search budget is spent, the layouts left are open ends: not compared where a routing is in hand
+        // and they are as wide as it, untried where none is, and wider otherwise
+        auto leave_rest = [&](size_t from) {
+            for (size_t i = from; i < order.size(); ++i) {
+                const Layout &left = layouts[order[i]];
+                WidthRecord &w = width_record(report.search, left.sites);
+                if (!done) w.untried++;
+                else if (left.sites > result.sites) w.wider++;
+                else w.not_compared++;
+            }
+        };
+        for (size_t rank = 0; rank < order.size(); ++rank) {
+            const Layout &at = layouts[order[rank]];
             const Placement &p = placements[at.placement];
             const int sites = at.sites;
             WidthRecord &record = width_record(report.search, sites);
@@ -237,6 +257,7 @@ SearchResult search_cell(const Circuit &circuit, const Sizes &z, const Template 
             std::string stage = "routing/columns=" + std::to_string(columns) + "/placement=" +
                                 std::to_string(at.placement + 1) + "/x0=" + std::to_string(at.x0);
             // a cheap necessary check first, which proves many layouts unroutable for a fraction of the full check
+            bool screened_out = false;
             if (!compare && options.screen_rlimit > 0) {
                 ++first_checks_here;
                 z3::context sctx;
@@ -248,62 +269,66 @@ SearchResult search_cell(const Circuit &circuit, const Sizes &z, const Template 
                     record.unroutable++;
                     record.screened++;
                     std::printf("%s: the screen shows no routing\n", stage.c_str());
-                    continue;
+                    screened_out = true;
                 }
             }
 
-            z3::context rctx;
-            Checker rcheck(rctx, solve, cell, Core::Sat);
-            RoutingProblem problem(rctx, rcheck, circuit, L, z, tmpl, stage);
-            RouteResult r;
-            bool failed = false;
-            std::string failure;
-            try {
-                r = problem.route(sites, compare ? &against : nullptr, options.probe_rlimit);
-            } catch (const SolveFailure &e) {
-                failed = true;
-                failure = e.what();
-            }
-            for (const SolveRecord &rec : rcheck.records()) {
-                report.solves.push_back(rec);
-                if (compare) compared += rec.rlimit_used;
-            }
-            if (!compare && options.screen_rlimit == 0) ++first_checks_here;
-            record.origins_tried++;
-            if (failed) {
-                record.undecided++;
-                if (!done) {
-                    keep_placement_records();
-                    return stop("undecided", failure, 3);
+            if (!screened_out) {
+                z3::context rctx;
+                Checker rcheck(rctx, solve, cell, Core::Sat);
+                RoutingProblem problem(rctx, rcheck, circuit, L, z, tmpl, stage);
+                RouteResult r;
+                bool failed = false;
+                std::string failure;
+                try {
+                    r = problem.route(sites, compare ? &against : nullptr, options.probe_rlimit);
+                } catch (const SolveFailure &e) {
+                    failed = true;
+                    failure = e.what();
                 }
-                // with a routing in hand, an undecided layout is counted and the search goes on
-                std::printf("%s; a routing is in hand, so the search goes on\n", failure.c_str());
-            } else if (r.outcome == RouteOutcome::Routed) {
-                record.routed++;
-            } else if (r.outcome == RouteOutcome::Unroutable) {
-                record.unroutable++;
-            } else if (r.outcome == RouteOutcome::NotBetter) {
-                record.not_better++;
-            } else if (compare) {
-                record.not_compared++;
-                std::printf("%s: the comparison's units ran out at %s; the routing in hand is kept\n", stage.c_str(),
-                            r.undecided_steps.empty() ? "its first check" : r.undecided_steps.back().c_str());
-            } else {
-                record.undecided++;
-                std::printf("%s: the first check spent the probe's %llu units; the layout is left undecided\n",
-                            stage.c_str(), options.probe_rlimit);
-            }
+                for (const SolveRecord &rec : rcheck.records()) {
+                    report.solves.push_back(rec);
+                    if (compare) compared += rec.rlimit_used;
+                }
+                if (!compare && options.screen_rlimit == 0) ++first_checks_here;
+                record.origins_tried++;
+                if (failed) {
+                    record.undecided++;
+                    if (!done) {
+                        keep_placement_records();
+                        return stop("undecided", failure, 3);
+                    }
+                    // with a routing in hand, an undecided layout is counted and the search goes on
+                    std::printf("%s; a routing is in hand, so the search goes on\n", failure.c_str());
+                } else if (r.outcome == RouteOutcome::Routed) {
+                    record.routed++;
+                } else if (r.outcome == RouteOutcome::Unroutable) {
+                    record.unroutable++;
+                } else if (r.outcome == RouteOutcome::NotBetter) {
+                    record.not_better++;
+                } else if (compare) {
+                    record.not_compared++;
+                    std::printf("%s: the comparison's units ran out at %s; the routing in hand is kept\n", stage.c_str(),
+                                r.undecided_steps.empty() ? "its first check" : r.undecided_steps.back().c_str());
+                } else {
+                    record.undecided++;
+                    std::printf("%s: the first check spent the probe's %llu units; the layout is left undecided\n",
+                                stage.c_str(), options.probe_rlimit);
+                }
 
-            bool better = r.routed() && (!done || better_layout(sites, r.objective, result.sites, result.best.objective));
-            if (better) {
-                result.best = r;
-                result.layout = L;
-                result.placement = p;
-                result.sites = sites;
-                report.chosen_layout = stage;
-                done = true;
+                bool better = r.routed() && (!done || better_layout(sites, r.objective, result.sites, result.best.objective));
+                if (better) {
+                    result.best = r;
+                    result.layout = L;
+                    result.placement = p;
+                    result.sites = sites;
+                    report.chosen_layout = stage;
+                    done = true;
+                }
             }
             if (budget_spent(&pcheck)) {
+                leave_rest(rank + 1);
+                report.search.budget_spent = true;
                 if (!done) {
                     keep_placement_records();
                     return stop("search budget spent",

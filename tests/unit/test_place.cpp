@@ -360,11 +360,48 @@ TEST(PlaceInterchangeable, RepeatedLinesAndCallsPairUp) {
         EXPECT_EQ(lines.devices[a].name + "b", lines.devices[b].name);
     }
 
-    // two NAND2 calls on the same nets exchange whole; the PMOS are interchangeable one by one as well
+    // Two NAND2 calls on the same nets: the PMOS are interchangeable one by one, and the calls exchange whole,
+    // ordered by their first NMOS, which is the first device that no identical pair already orders.
     const Circuit calls = nand2_calls({"X0 A B Y VDD VSS beset_nand2", "X1 A B Y VDD VSS beset_nand2"});
     std::set<std::pair<std::string, std::string>> named;
     for (const auto &[a, b] : interchangeable_devices(calls)) named.insert({calls.devices[a].name, calls.devices[b].name});
-    EXPECT_EQ(named, (std::set<std::pair<std::string, std::string>>{{"MX0_MP0", "MX1_MP0"}, {"MX0_MP1", "MX1_MP1"}}));
+    EXPECT_EQ(named, (std::set<std::pair<std::string, std::string>>{
+                         {"MX0_MP0", "MX1_MP0"}, {"MX0_MP1", "MX1_MP1"}, {"MX0_MN0", "MX1_MN0"}}));
+}
+
+// Two NAND2 calls on the same nets: no placement comes along with the one that exchanges the two calls whole.
+TEST(Placer, GivesRepeatedCallsOnce) {
+    const Circuit c = nand2_calls({"X0 A B Y VDD VSS beset_nand2", "X1 A B Y VDD VSS beset_nand2"});
+    std::map<int, int> partner;
+    for (size_t a = 0; a < c.devices.size(); ++a)
+        for (size_t b = 0; b < c.devices.size(); ++b)
+            if (c.devices[a].call == "X0" && c.devices[b].call == "X1" && c.devices[a].inner_name == c.devices[b].inner_name)
+                partner[static_cast<int>(a)] = static_cast<int>(b), partner[static_cast<int>(b)] = static_cast<int>(a);
+    ASSERT_EQ(partner.size(), c.devices.size());
+
+    auto key = [](const Placement &p) { return std::make_tuple(p.nmos_at, p.pmos_at, p.flip); };
+    std::vector<Placement> all = all_placements(c, column_lower_bound(c), nullptr);
+    ASSERT_FALSE(all.empty());
+    std::set<decltype(key(all[0]))> given;
+    for (const Placement &p : all) given.insert(key(p));
+    for (const Placement &p : all) {
+        Placement swapped = p;
+        for (auto *row : {&swapped.nmos_at, &swapped.pmos_at})
+            for (int &d : *row)
+                if (d >= 0) d = partner.at(d);
+        for (const auto &[a, b] : partner) swapped.flip[b] = p.flip[a];
+        // the identical PMOS pairs are then put back in their own order, as the placer keeps them
+        for (const auto &[a, b] : partner) {
+            const Mos &x = c.devices[a], &y = c.devices[b];
+            if (a > b || x.drain != y.drain || x.source != y.source) continue;
+            auto ia = std::find(swapped.pmos_at.begin(), swapped.pmos_at.end(), a);
+            auto ib = std::find(swapped.pmos_at.begin(), swapped.pmos_at.end(), b);
+            if (ia == swapped.pmos_at.end() || ib == swapped.pmos_at.end() || ia < ib) continue;
+            std::iter_swap(ia, ib);
+            std::vector<bool>::swap(swapped.flip[a], swapped.flip[b]);
+        }
+        if (key(swapped) != key(p)) EXPECT_FALSE(given.count(key(swapped))) << "a placement and its exchange both given";
+    }
 }
 
 TEST(PlaceInterchangeable, NoneAcrossAReplicaPairOrBetweenUnequalDevices) {
@@ -378,6 +415,15 @@ TEST(PlaceInterchangeable, NoneAcrossAReplicaPairOrBetweenUnequalDevices) {
                            "MP1 Y A VDD VDD sg13_lv_pmos " + w.substr(w.find(' ') + 1) + " l=0.13u ng=1\n"
                            "MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1\n.ends\n";
         EXPECT_TRUE(interchangeable_devices(read_cdl_text(text, "test", "two")).empty()) << widths;
+    }
+    // one bulk apart, in both orders
+    for (const char *bulks : {"VDD nb", "nb VDD"}) {
+        std::string b = bulks;
+        std::string text = ".subckt two A Y VDD VSS nb\n*.PININFO A:I Y:O VDD:B VSS:B nb:B\n"
+                           "MP0 Y A VDD " + b.substr(0, b.find(' ')) + " sg13_lv_pmos w=1.12u l=0.13u ng=1\n"
+                           "MP1 Y A VDD " + b.substr(b.find(' ') + 1) + " sg13_lv_pmos w=1.12u l=0.13u ng=1\n"
+                           "MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1\n.ends\n";
+        EXPECT_TRUE(interchangeable_devices(read_cdl_text(text, "test", "two")).empty()) << bulks;
     }
 }
 

@@ -282,11 +282,13 @@ previous search (of which only 260 nm fitted) missed it, and the cell was 6 site
 
 While no routing is in hand, each layout in that order first goes through a screen: the routing model without the
 reach of each net to its root, with the crossing constraints (Routing) in its place, asked for a hit point on
-every pin within `--screen-rlimit` (25,000,000 units). Every routing of the full model is one of the screen's, so
+every pin within `--screen-rlimit` (25,000,000 units; 0 turns the screen off). Every routing of the full model is
+one of the screen's, so
 an unsat screen proves the layout unroutable; the report counts it under `unroutable` and under `screened`. A
 screen costs about a fifth of a full first check (5 to 8 million units on the 10- and 12-device circuits), and on
 the voter circuit it proved 59 of 70 layouts unroutable. A layout that the screen does not rule out gets the full
-first check under the probe's cap (Routing). A column count checks at most 16 layouts (`--layouts-per-columns`),
+first check under the probe's cap (Routing). While no routing is in hand, a column count checks at most 16
+layouts (`--layouts-per-columns`),
 screens included, counts the rest as untried, and the search goes on at the next column count.
 
 The first layout that routes gets the whole objective search (Routing). Every later layout as wide as it is
@@ -303,8 +305,13 @@ whose first check runs out, whether at the budget or at the step limit, is count
 routing in hand is kept. One that runs out later has already beaten the routing in hand, so its routing is kept
 with the steps left undecided listed in `undecided_steps`, as for any undecided improvement. Once the budget is
 spent the remaining layouts are not routed. The budget is why the search does not prove every layout's optimum:
-a routing proof is spent only where it can pay. The library cells are built with a budget of 1,000,000,000
-units, so every layout that their search draws at their width is compared to the end.
+a routing proof is spent only where it can pay. At the defaults beset_guard2_1 compares one layout with its first
+routing, runs out of the budget at the next, and ends with A 3, B 4, Y 3 (weakest 3, total 10); with the library's
+budget of 1,000,000,000 units every one of its 10 layouts is compared to the end and it ends with A 4, B 3, Y 6
+(weakest 3, total 13). The comparisons are not held to `--layouts-per-columns`, so the library's budget costs
+time in proportion to the layouts drawn at the chosen width: a review run of a GDMR NAND2 at the library's
+budgets took 6 min 37 s and still left two improvements undecided at the step limit. The library's budgets suit
+the two cells of today and must be set per cell before a GDMR cell joins the library.
 
 The layout chosen is the narrowest routed, then the one with the better objective, and of equals the first.
 build/beset/CELL.json holds the chosen width and layout (`chosen_layout`, its stage name), the hit points of
@@ -409,9 +416,11 @@ bound for every element found it sat at 5 sites. The cell now has A 4, B 3 and Y
 was not rerun on the present model and origins.
 
 The search's estimates are found on few circuits. The gate islands were found on xor2_aoi_nrev and checked on
-three more, and the voter circuit (bench_maj3) does not route within the search's counts, although a run with 64
-placements a column count and 200 layouts routed it at 9 sites at the 45th placement in span order, which has 5
-islands where the least is 4 (a run of this page's generator before the placer ranked by islands, 433 s).
+three more, and the voter circuit (bench_maj3) does not route within the search's counts. With 64 placements and
+64 layouts a column count (`--placements-per-columns 64 --layouts-per-columns 64`) this page's generator routed
+it at 9 sites, at the 26th placement in rank order at 7 columns, after every one of the 64 layouts at 6 columns
+proved unroutable (106 screens and 20 first checks, 349 s). A run before the placer ranked by islands, with 64
+placements and 200 layouts, routed it at 9 sites at the 45th placement in span order (433 s).
 
 ### Why reordered and doubled circuits did not route
 
@@ -584,8 +593,8 @@ circuits that the review found wanting:
 Every circuit of up to 14 devices that routes did so within 43 s and 440 MB, with six sharing the machine. Two
 do not route: the twelve-transistor XOR2 (bench_xor2, which never routed in any earlier run either) and the voter
 (bench_maj3). Both spend 314 to 362 s before their search ends without a routing, over the 60 s, and both stay in
-signoff/pending (`budget:bench_14_devices`). The voter did route at 9 sites in a run with 64 placements a column
-count and 200 layouts (Known limits), so the gap is the search's reach, not the model. The two GDMR XOR2s stay
+signoff/pending (`budget:bench_14_devices`). The voter did route at 9 sites with 64 placements and 64 layouts a
+column count (Known limits), so the gap is the search's reach within its budget, not the model. The two GDMR XOR2s stay
 where they were: the twelve-transistor one stops on an undecided placement check at 17 columns, and ours finds no
 routing at 19 to 23 sites before the search budget is spent (`budget:gdmr_solve`).
 
