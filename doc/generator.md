@@ -60,11 +60,11 @@ usually close together, because they sit differently against the Metal2 tracks. 
 often one order and its mirror. For beset_guard2_1 at 2 columns the two are all there is. A cell with a tie
 column has no mirror, since the tie takes the last column.
 
-The span alone does not say which placement routes (Why reordered and doubled circuits did not route), and the
-islands were added in front of it for that reason. The span also pulls a net's drains and the gates it drives together, which for a GDMR cell means the two replicas'
-output drains next to the guard gate's columns; the rule on their distance (`set:replica_drain_distance`) must
-be in the placement model before GDMR cells are placed this way. tests/unit/test_place.cpp holds the span of a
-least placement to a hand calculation and checks the order.
+The span alone does not say which placement routes (Why reordered and doubled circuits did not route), and the islands
+were added in front of it for that reason. The span also pulls a net's drains and the gates it drives together, which
+for a GDMR cell means the two replicas' output drains next to the guard gate's columns; the rule on their distance
+(`set:replica_drain_distance`) must be in the placement model before GDMR cells are placed this way.
+tests/unit/test_place.cpp holds the span of a least placement to a hand calculation and checks the order.
 
 Replicated logic is placed once. Two top-level calls of one subcircuit whose nets agree on every port but the
 subcircuit's outputs (O in its `*.PININFO`), and differ on at least one output, are a replica pair, and their
@@ -232,29 +232,28 @@ touch such an element of its net directly. A Metal1 island that reaches the rest
 a landing, which meets the area or touches an element that does, so the island meets it; a net with one island
 holds its element.
 
-A hit point is a crossing of a Metal2 track and a Metal1 track where a landing of the pin's net is drawn (a wide
-gate pad counts where it contains the whole landing at the crossing) and no Metal2 of the cell lies within one
-Via1 landing on that track. The objective is
-lexicographic: the hit points of the weakest pin, then the total, then fewer Metal2 segments. It is sought by
-plain checks with tightening bounds. The routing model is Boolean, so it is solved on z3's SAT core for finite
-domains (`QF_FD`), and each bound is a cardinality constraint (`z3::atleast` on each pin's hit points or on all of
-them, `z3::atmost` on the Metal2 segments) rather than a sum of integers. The placement, whose spans are
-integers, stays on the SMT core. A routing on the SMT core is refused, so a test cannot route on the wrong
-core by mistake. The first check at a layout (is there a routing with at least one hit point
-on every pin) runs under the probe's cap (`--probe-rlimit`, 25,000,000 units) while no layout has routed yet,
-and one left undecided there counts the layout as undecided and the search goes on (Search and report). With a
-probe of 0 the first check runs at the check limit and an undecided one stops the cell, as an undecided
-placement check does. Once a routing is in hand, a later layout's first check is the comparison's `beats` check
-(Search and report), and one left undecided counts the layout as not compared; the search goes on, so a cell
-that has routed is never lost to a later layout. Each improvement after the first check runs under the step
-limit, and the improvements of one layout share the objective's budget (`--objective-rlimit`, 60,000,000 units;
-0 for none). An improvement left undecided there ends that part of the search with the best routing found, and
-the report lists it under `undecided_steps`. The routing kept is complete and legal, but its hit points are not shown to be the
-most, so such a cell must have a row `objective:CELL` in signoff/pending that names every undecided step.
-`make test` checks this in its `objective` stage (tools/check_objective_rows.py), which fails on a cell whose
-report lists a step that no row names, on a row left for a cell whose steps are all decided, and on a report that
-is missing or cannot be read. The library cells are built with no objective budget and a comparisons' budget of
-1,000,000,000 units (`LIBRARY_SEARCH` in the Makefile), so both decide every step and every comparison.
+A hit point is a crossing of a Metal2 track and a Metal1 track where a landing of the pin's net is drawn (a wide gate
+pad counts where it contains the whole landing at the crossing) and no Metal2 of the cell lies within one Via1 landing
+on that track. The objective is lexicographic: the hit points of the weakest pin, then the total, then fewer Metal2
+segments. It is sought by plain checks with tightening bounds. The routing model is Boolean, so it is solved on z3's
+SAT core for finite domains (`QF_FD`), and each bound is a cardinality constraint (`z3::atleast` on each pin's hit
+points or on all of them, `z3::atmost` on the Metal2 segments) rather than a sum of integers. The placement, whose
+spans are integers, stays on the SMT core. A routing on the SMT core is refused, so a test cannot route on the wrong
+core by mistake. The first check at a layout (is there a routing with at least one hit point on every pin) runs under
+the probe's cap (`--probe-rlimit`, 25,000,000 units) while no layout has routed yet, and one left undecided there
+counts the layout as undecided and the search goes on (Search and report). With a probe of 0 the first check runs at
+the check limit and an undecided one stops the cell, as an undecided placement check does. Once a routing is in hand,
+a later layout's first check is the comparison's `beats` check (Search and report), and one left undecided counts the
+layout as not compared; the search goes on, so a cell that has routed is never lost to a later layout. Each
+improvement after the first check runs under the step limit, and the improvements of one layout share the objective's
+budget (`--objective-rlimit`, 60,000,000 units; 0 for none). An improvement left undecided there ends that part of the
+search with the best routing found, and the report lists it under `undecided_steps`. The routing kept is complete and
+legal, but its hit points are not shown to be the most, so such a cell must have a row `objective:CELL` in
+signoff/pending that names every undecided step. `make test` checks this in its `objective` stage
+(tools/check_objective_rows.py), which fails on a cell whose report lists a step that no row names, on a row left for
+a cell whose steps are all decided, and on a report that is missing or cannot be read. The library cells are built
+with no objective budget and a comparisons' budget of 1,000,000,000 units (`LIBRARY_SEARCH` in the Makefile), so both
+decide every step and every comparison.
 
 ## Search and report
 
@@ -271,8 +270,8 @@ placer's order.
 - Slots near a track. A diffusion slot whose strip can take a Via1 straight off it: a Metal2 track strictly
   inside the cell lies within 65 nm (the landing's half width, 145 nm, less the strip's, 80 nm). The slots are
   510 nm apart against 480 nm tracks, so this varies with the origin; at x0 = 260 nm no slot of a 4-column cell
-  is near one, and at 480 nm three are. tests/unit/test_layout.cpp counts a NAND2's slots by hand at four origins,
-  two of them just inside and just past the 65 nm.
+  is near one, and at 480 nm three are. tests/unit/test_layout.cpp holds a NAND2's count to a hand calculation at
+  four origins, two of them just inside and just past the 65 nm.
 
 The origins of a placement are, in this order: the leftmost, the first that puts a slot and then a gate on a
 Metal2 track, and then points spread over the range (the rightmost, the middle, the quarters and so on), up to
