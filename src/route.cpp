@@ -9,67 +9,49 @@ namespace beset {
 
 namespace {
 
-// a layout's candidates and the model on them, which refers to them
+// the model's counts are cardinality constraints, which the SMT core solves no faster than sums
+Checker &on_sat_core(Checker &checker, const std::string &stage) {
+    if (checker.core() != Core::Sat) throw std::logic_error("routing " + stage + ": solved on the SAT core (Core::Sat)");
+    return checker;
+}
+
+// a layout's candidates and the model on them; with reach false, the screen's model (no reach to the roots)
 struct Built {
     routing::Candidates k;
     routing::Model m;
-    Built(z3::context &ctx, z3::solver &s, const Circuit &c, const DeviceLayout &L, const Sizes &z, const Template &t,
-          const SolveSettings &settings, const std::string &stage)
-        : k(routing::build_candidates(c, L, z, t, settings.net_window)), m(ctx, s, k, L, z, settings.detour, stage) {}
-};
+    bool buildable;  // false where some gate column can be reached by no contact and no strap
 
-// every constraint of the routing model; false where some gate column can be reached by no contact and no strap
-bool build_model(routing::Model &m) {
-    if (!m.add_choices()) return false;
-    m.add_conflicts();
-    m.add_connectivity();
-    m.add_crossings();
-    m.add_area();
-    return true;
-}
+    Built(z3::context &ctx, Checker &checker, const Circuit &c, const DeviceLayout &L, const Sizes &z, const Template &t,
+          const std::string &stage, bool reach)
+        : k(routing::build_candidates(c, L, z, t, on_sat_core(checker, stage).settings().net_window)),
+          m(ctx, checker.solver(), k, L, z, checker.settings().detour, stage) {
+        buildable = m.add_choices();
+        if (!buildable) return;
+        m.add_conflicts();
+        m.add_connectivity(reach);
+        m.add_crossings();
+        m.add_area();
+    }
+};
 
 }  // namespace
-
-struct RoutingProblem::Parts : Built {
-    using Built::Built;
-};
-
-RoutingProblem::RoutingProblem(z3::context &ctx, Checker &checker, const Circuit &c, const DeviceLayout &L,
-                               const Sizes &z, const Template &t, const std::string &stage)
-    : circuit_(c), checker_(checker) {
-    // the model's counts are cardinality constraints, which the SMT core solves no faster than sums
-    if (checker.core() != Core::Sat) throw std::logic_error("route_cell: the routing is solved on the SAT core (Core::Sat)");
-    parts_ = std::make_unique<Parts>(ctx, checker.solver(), c, L, z, t, checker.settings(), stage);
-    std::printf("route %s: %zu elements, %zu via sites, %zu nets\n", stage.c_str(), parts_->k.elems.size(),
-                parts_->k.sites.size(), parts_->k.nets.size());
-    buildable_ = build_model(parts_->m);
-}
-
-RoutingProblem::~RoutingProblem() = default;
-
-RouteResult RoutingProblem::route(int width_sites, const Comparison *against, unsigned long long probe) {
-    if (!buildable_) return RouteResult{};
-    return routing::search_routing(parts_->m, checker_, circuit_, width_sites, against, probe);
-}
 
 z3::check_result screen_layout(z3::context &ctx, Checker &checker, const Circuit &c, const DeviceLayout &L,
                                const Sizes &z, const Template &t, int width_sites, const std::string &stage,
                                unsigned long long cap) {
-    if (checker.core() != Core::Sat) throw std::logic_error("screen_layout: the routing is solved on the SAT core (Core::Sat)");
-    Built parts(ctx, checker.solver(), c, L, z, t, checker.settings(), stage);
-    routing::Model &m = parts.m;
-    if (!m.add_choices()) return z3::unsat;
-    m.add_conflicts();
-    m.add_connectivity(false);
-    m.add_crossings();
-    m.add_area();
-    return routing::screen_check(m, checker, width_sites, cap);
+    Built parts(ctx, checker, c, L, z, t, stage, false);
+    if (!parts.buildable) return z3::unsat;
+    return routing::screen_check(parts.m, checker, width_sites, cap);
 }
 
 RouteResult route_cell(z3::context &ctx, Checker &checker, const Circuit &c, const DeviceLayout &L, const Sizes &z,
-                       const Template &t, int width_sites, const std::string &stage, const Comparison *against) {
-    RoutingProblem problem(ctx, checker, c, L, z, t, stage);
-    return problem.route(width_sites, against);
+                       const Template &t, int width_sites, const std::string &stage, const Comparison *against,
+                       unsigned long long probe) {
+    Built parts(ctx, checker, c, L, z, t, stage, true);
+    std::printf("route %s: %zu elements, %zu via sites, %zu nets\n", stage.c_str(), parts.k.elems.size(),
+                parts.k.sites.size(), parts.k.nets.size());
+    if (!parts.buildable) return RouteResult{};
+    return routing::search_routing(parts.m, checker, c, width_sites, against, probe);
 }
 
 }  // namespace beset

@@ -2,7 +2,6 @@
 #pragma once
 
 #include <map>
-#include <memory>
 #include <string>
 #include <vector>
 
@@ -54,10 +53,12 @@ struct RouteResult {
 };
 
 // Routes every signal net of the cell on the fixed layout; routed is false when no routing exists, or, with a
-// comparison, when none beats the incumbent or the comparison's units ran out first.
+// comparison, when none beats the incumbent or the comparison's units ran out first. Without a comparison, probe
+// caps the first check's units where it is above 0, and a first check that spends them gives outcome Undecided
+// instead of stopping the cell.
 RouteResult route_cell(z3::context &ctx, Checker &checker, const Circuit &c, const DeviceLayout &L,
                        const Sizes &z, const Template &t, int width_sites, const std::string &stage,
-                       const Comparison *against = nullptr);
+                       const Comparison *against = nullptr, unsigned long long probe = 0);
 
 // A cheap necessary check before the full one: the routing model without the reach of each net to its root, with
 // crossing constraints in its place (every net that has metal on both sides of a vertical line meets the line).
@@ -66,26 +67,5 @@ RouteResult route_cell(z3::context &ctx, Checker &checker, const Circuit &c, con
 z3::check_result screen_layout(z3::context &ctx, Checker &checker, const Circuit &c, const DeviceLayout &L,
                                const Sizes &z, const Template &t, int width_sites, const std::string &stage,
                                unsigned long long cap);
-
-// One layout's routing model, built in a z3 context of its own and then solved.
-class RoutingProblem {
-  public:
-    RoutingProblem(z3::context &ctx, Checker &checker, const Circuit &c, const DeviceLayout &L, const Sizes &z,
-                   const Template &t, const std::string &stage);
-    ~RoutingProblem();
-    RoutingProblem(const RoutingProblem &) = delete;
-    RoutingProblem &operator=(const RoutingProblem &) = delete;
-
-    // As route_cell. Without a comparison, probe caps the first check's units where it is above 0, and a first
-    // check that spends them gives outcome Undecided instead of stopping the cell.
-    RouteResult route(int width_sites, const Comparison *against = nullptr, unsigned long long probe = 0);
-
-  private:
-    struct Parts;
-    std::unique_ptr<Parts> parts_;
-    const Circuit &circuit_;
-    Checker &checker_;
-    bool buildable_ = true;  // false where some gate column can be reached by no contact and no strap
-};
 
 }  // namespace beset

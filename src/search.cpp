@@ -276,12 +276,12 @@ SearchResult search_cell(const Circuit &circuit, const Sizes &z, const Template 
             if (!screened_out) {
                 z3::context rctx;
                 Checker rcheck(rctx, solve, cell, Core::Sat);
-                RoutingProblem problem(rctx, rcheck, circuit, L, z, tmpl, stage);
                 RouteResult r;
                 bool failed = false;
                 std::string failure;
                 try {
-                    r = problem.route(sites, compare ? &against : nullptr, options.probe_rlimit);
+                    r = route_cell(rctx, rcheck, circuit, L, z, tmpl, sites, stage, compare ? &against : nullptr,
+                                   options.probe_rlimit);
                 } catch (const SolveFailure &e) {
                     failed = true;
                     failure = e.what();
