@@ -172,8 +172,10 @@ unit: generator
 	cd build/cmake && ctest --output-on-failure --no-tests=error -j$(NPROC)
 	$(PYTHON) -m pytest -q tests
 
+# The SET benches write their tables and CPU times under build/set, which each run starts afresh.
 signoff:
 	@mkdir -p build
+	rm -rf build/set
 	signoff run signoff/beset.toml | tee build/signoff.log
 	@verdict=$$(tail -n 1 build/signoff.log); \
 	if ! [[ $$verdict =~ ^SIGNOFF\ (PASS|OPEN) ]]; then echo "make: signoff ended with: $$verdict" >&2; exit 1; fi
@@ -207,6 +209,7 @@ test:
 	stage objective $(PYTHON) tools/check_objective_rows.py --pending signoff/pending --reports build/beset $(CELLS) \
 		|| failed="$$failed objective"; \
 	stage signoff $(MAKE) --no-print-directory signoff || failed="$$failed signoff"; \
+	stage set_budget $(PYTHON) -m set.budget || failed="$$failed set_budget"; \
 	echo; echo "Open items (signoff/pending):"; \
 	cat signoff/pending || failed="$$failed pending"; \
 	if [ -n "$$failed" ]; then echo; echo "make test: failed:$$failed" >&2; exit 1; fi

@@ -257,6 +257,8 @@ DeviceLayout build_devices(const Circuit &c, const Placement &p, Coord width, Co
     }
 
     // gate columns
+    std::string nmos_hold;   // the gate net of the held-on NMOS, once its contact is drawn
+    bool pmos_hold = false;
     for (int col = 0; col < p.columns; ++col) {
         int n = p.nmos_at[col], q = p.pmos_at[col];
         if (n < 0 && q < 0) continue;
@@ -266,7 +268,8 @@ DeviceLayout build_devices(const Circuit &c, const Placement &p, Coord width, Co
 
         if (tie) {
             // held-on pair: each half leaves through the middle to a contact right of the last diffusion,
-            // and a Metal1 strap takes it to the opposite rail
+            // and a Metal1 strap takes it to the opposite rail. Several such columns run their arms on to one
+            // contact of each net, drawn with the first of them.
             TieEscape e = tie_positions(L.slot_x.back() - x0, z);
             Coord xs = x0 + e.x_strap_vss, xd = x0 + e.x_strap_vdd;
             Coord arm_n0 = nmos_top_max + z.poly_to_activ, arm_n1 = arm_n0 + z.gate_length;
@@ -278,11 +281,17 @@ DeviceLayout build_devices(const Circuit &c, const Placement &p, Coord width, Co
                 Coord yc = arm_n1 - z.poly_pad_half;
                 L.base.push_back(shape("GatPoly", {xg - half_l, t.nmos_activ_y0 - z.poly_endcap, xg + half_l, arm_n1}, g));
                 L.base.push_back(shape("GatPoly", {xg - half_l, arm_n0, xd, arm_n1}, g));
-                L.base.push_back(shape("GatPoly", {xd - z.poly_pad_half, yc - z.poly_pad_half, xd + z.poly_pad_half, yc + z.poly_pad_half}, g));
-                L.base.push_back(shape("Cont", {xd - z.cont / 2, yc - z.cont / 2, xd + z.cont / 2, yc + z.cont / 2}, g));
-                Rect strap = g == "VDD" ? Rect{xd - z.m1_width / 2, yc - z.cont / 2 - z.m1_endcap, xd + z.m1_width / 2, H + t.rail_half_width}
-                                        : Rect{xd - z.m1_width / 2, -t.rail_half_width, xd + z.m1_width / 2, yc + z.cont / 2 + z.m1_endcap};
-                L.metal1.push_back({strap, g, "strap"});
+                if (nmos_hold.empty()) {
+                    nmos_hold = g;
+                    L.base.push_back(shape("GatPoly", {xd - z.poly_pad_half, yc - z.poly_pad_half, xd + z.poly_pad_half, yc + z.poly_pad_half}, g));
+                    L.base.push_back(shape("Cont", {xd - z.cont / 2, yc - z.cont / 2, xd + z.cont / 2, yc + z.cont / 2}, g));
+                    Rect strap = g == "VDD" ? Rect{xd - z.m1_width / 2, yc - z.cont / 2 - z.m1_endcap, xd + z.m1_width / 2, H + t.rail_half_width}
+                                            : Rect{xd - z.m1_width / 2, -t.rail_half_width, xd + z.m1_width / 2, yc + z.cont / 2 + z.m1_endcap};
+                    L.metal1.push_back({strap, g, "strap"});
+                } else if (g != nmos_hold) {
+                    throw std::runtime_error("held-on NMOS " + m.name + " has gate " + g + " where another has " + nmos_hold +
+                                             ", and their arms would meet");
+                }
                 L.poly.push_back({xg - half_l, t.nmos_activ_y0 - z.poly_endcap, xg + half_l, arm_n1});
                 L.poly.push_back({xg - half_l, arm_n0, xd + z.poly_pad_half, arm_n1});
             }
@@ -294,9 +303,12 @@ DeviceLayout build_devices(const Circuit &c, const Placement &p, Coord width, Co
                     throw std::runtime_error("PMOS hold contact does not meet its arm");
                 L.base.push_back(shape("GatPoly", {xg - half_l, arm_p0, xg + half_l, t.pmos_activ_y1 + z.poly_endcap}, "VSS"));
                 L.base.push_back(shape("GatPoly", {xg - half_l, arm_p0, xs, arm_p1}, "VSS"));
-                L.base.push_back(shape("GatPoly", {xs - z.poly_pad_half, yc - z.poly_pad_half, xs + z.poly_pad_half, yc + z.poly_pad_half}, "VSS"));
-                L.base.push_back(shape("Cont", {xs - z.cont / 2, yc - z.cont / 2, xs + z.cont / 2, yc + z.cont / 2}, "VSS"));
-                L.metal1.push_back({{xs - z.m1_width / 2, -t.rail_half_width, xs + z.m1_width / 2, yc + z.cont / 2 + z.m1_endcap}, "VSS", "strap"});
+                if (!pmos_hold) {
+                    pmos_hold = true;
+                    L.base.push_back(shape("GatPoly", {xs - z.poly_pad_half, yc - z.poly_pad_half, xs + z.poly_pad_half, yc + z.poly_pad_half}, "VSS"));
+                    L.base.push_back(shape("Cont", {xs - z.cont / 2, yc - z.cont / 2, xs + z.cont / 2, yc + z.cont / 2}, "VSS"));
+                    L.metal1.push_back({{xs - z.m1_width / 2, -t.rail_half_width, xs + z.m1_width / 2, yc + z.cont / 2 + z.m1_endcap}, "VSS", "strap"});
+                }
                 L.poly.push_back({xg - half_l, arm_p0, xg + half_l, t.pmos_activ_y1 + z.poly_endcap});
                 L.poly.push_back({xg - half_l, arm_p0, xs + z.poly_pad_half, arm_p1});
             }

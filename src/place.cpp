@@ -271,9 +271,18 @@ Placer::Placer(z3::context &ctx, Checker &checker, const Circuit &c, int columns
                 if (!same_gate && !tied_pair) s.add(column_[a] != column_[b]);
             }
         }
-        // the held-on pair escapes through the middle to the right edge, so it takes the last column
-        if (is_tie(devs[a])) s.add(column_[a] == columns_ - 1);
     }
+
+    // Held-on pairs escape through the middle to the right edge, so they take the last columns, one pair a
+    // column; their arms share the escape, and no other gate may stand among them.
+    int ties = 0;
+    for (MosType type : {MosType::Pmos, MosType::Nmos}) {
+        int count = 0;
+        for (const Mos &m : devs) count += m.type == type && is_tie(m);
+        ties = std::max(ties, count);
+    }
+    for (size_t d = 0; d < devs.size(); ++d)
+        s.add(is_tie(devs[d]) ? column_[d] >= columns_ - ties : column_[d] < columns_ - ties);
 
     // the span of every signal net, for ranking: lo and hi bound its terminals' positions in half columns
     std::map<std::string, std::vector<z3::expr>> terminals;

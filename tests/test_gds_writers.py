@@ -272,7 +272,7 @@ def generator_command(pdk_root, out, *extra, cell="beset_guard2_1"):
     assert GENERATOR.is_file(), f"no generator at {GENERATOR} (make generator builds it)"
     return [str(part) for part in
             (GENERATOR, "--pdk-root", pdk_root, "--kit", KIT, "--template", "tech/template.toml",
-             "--circuit", f"cells/{cell}.sp", "--cell", cell, "--out", out, *extra)]
+             "--circuit", f"tests/cases/gds/{cell}.sp", "--cell", cell, "--out", out, *extra)]
 
 
 def generate(run, pdk_root, out, *extra, cell="beset_guard2_1"):

@@ -18,7 +18,7 @@ def generate(tmp_path, *options):
 def test_a_cell_that_routes_at_no_width_tried_names_itself_and_how_far_it_went(tmp_path):
     """beset_tgf_inv_1 has one placement at its lower bound of 2 columns, which routes only at origins right of
     x0 = 340 nm, so held to its leftmost origin it does not route."""
-    run = generate(tmp_path, "--circuit", "cells/beset_tgf_inv_1.sp", "--cell", "beset_tgf_inv_1",
+    run = generate(tmp_path, "--circuit", "tests/cases/gds/beset_tgf_inv_1.sp", "--cell", "beset_tgf_inv_1",
                    "--max-extra-columns", "0", "--origins-per-placement", "1")
     assert run.returncode == 1, run.stderr
     assert run.stderr.strip().splitlines()[-1] == (
@@ -45,7 +45,7 @@ def test_a_cell_that_routes_at_no_width_tried_names_itself_and_how_far_it_went(t
     ("--origins-per-placement", "4097", "takes a number up to 4096"),
 ])
 def test_search_options_refuse_values_past_their_limits(tmp_path, option, value, message):
-    run = generate(tmp_path, "--circuit", "cells/beset_tgf_inv_1.sp", "--cell", "beset_tgf_inv_1", option, value)
+    run = generate(tmp_path, "--circuit", "tests/cases/gds/beset_tgf_inv_1.sp", "--cell", "beset_tgf_inv_1", option, value)
     assert run.returncode == 2
     assert message in run.stderr
 
@@ -56,7 +56,7 @@ def test_the_reported_peak_memory_matches_the_operating_systems_account(tmp_path
     command = ["/usr/bin/time", "-f", "%M", "-o", str(time_out), str(GENERATOR), "--pdk-root", "/opt/pdk",
                "--template", str(ROOT / "tech" / "template.toml"),
                "--rule-supplement", str(ROOT / "tech" / "rules_supplement.toml"), "--out", str(tmp_path),
-               "--circuit", "cells/beset_tgf_inv_1.sp", "--cell", "beset_tgf_inv_1", "--max-extra-columns", "0",
+               "--circuit", "tests/cases/gds/beset_tgf_inv_1.sp", "--cell", "beset_tgf_inv_1", "--max-extra-columns", "0",
                "--origins-per-placement", "1"]
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 1, run.stderr
@@ -74,7 +74,7 @@ def width_counts(report):
 def test_a_spent_search_budget_leaves_its_layouts_counted_as_open_ends(tmp_path):
     """beset_guard2_1 has 2 placements at 5 origins; once a budget of 90,000,000 units runs out after a few of the
     ten, every layout left is counted as not compared, so the report still accounts for all ten."""
-    run = generate(tmp_path, "--circuit", "cells/beset_guard2_1.sp", "--cell", "beset_guard2_1",
+    run = generate(tmp_path, "--circuit", "tests/cases/gds/beset_guard2_1.sp", "--cell", "beset_guard2_1",
                    "--compare-rlimit", "1000000000", "--objective-rlimit", "0", "--search-rlimit", "90000000")
     assert run.returncode == 0, run.stderr
     report = json.loads((tmp_path / "beset" / "beset_guard2_1.json").read_text())

@@ -766,3 +766,105 @@ TEST(SlotsNearTracks, MatchTheHandCount) {
     EXPECT_EQ(slots_near_tracks(nand2_layout(f, width, 545), f.z, f.t), 1);
     EXPECT_EQ(slots_near_tracks(nand2_layout(f, width, 550), f.z, f.t), 0);
 }
+
+namespace {
+
+// An inverter from A to n1, then held-on halves from n1 to Y: pmos of them with gate VSS, and one NMOS for each
+// gate net in nmos_gates.
+std::string held_on_text(int pmos, const std::vector<std::string> &nmos_gates) {
+    std::string text = ".subckt held A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n"
+                       "MP0 n1 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1\n"
+                       "MN0 n1 A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1\n";
+    for (int i = 0; i < pmos; ++i) text += "MPH" + std::to_string(i) + " Y VSS n1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1\n";
+    for (size_t i = 0; i < nmos_gates.size(); ++i)
+        text += "MNH" + std::to_string(i) + " Y " + nmos_gates[i] + " n1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1\n";
+    return text + ".ends\n";
+}
+
+// The inverter in column 0, then the held-on columns as named, the even ones n1 | Y and the odd ones Y | n1.
+Placement held_on_placement(const Fixture &f, const std::vector<std::string> &nmos, const std::vector<std::string> &pmos) {
+    Placement p;
+    p.columns = static_cast<int>(nmos.size()) + 1;
+    p.nmos_at = {f.device("MN0")};
+    p.pmos_at = {f.device("MP0")};
+    p.flip.assign(f.c.devices.size(), false);
+    for (size_t col = 0; col < nmos.size(); ++col) {
+        p.nmos_at.push_back(nmos[col].empty() ? -1 : f.device(nmos[col]));
+        p.pmos_at.push_back(pmos[col].empty() ? -1 : f.device(pmos[col]));
+        for (int d : {p.nmos_at.back(), p.pmos_at.back()})
+            if (d >= 0) p.flip[d] = col % 2 == 1;
+    }
+    return p;
+}
+
+DeviceLayout held_on_layout(const Fixture &f, const Placement &p) {
+    const Coord x0 = left_extent(f.z, f.t);
+    return build_devices(f.c, p, x0 + right_extent(f.c, p, f.z, f.t), x0, f.z, f.t);
+}
+
+}  // namespace
+
+// Every held-on column runs its arms to one gate contact and one strap per net: the PMOS's VSS and the NMOS's
+// VDD. Two pairs, then two PMOS with one NMOS and the other way round, the lone half in either held-on column.
+TEST(Layout, HeldOnColumnsShareOneContactAndStrapPerNet) {
+    struct Case {
+        int pmos, nmos;
+        std::vector<std::string> nmos_at, pmos_at;
+    };
+    const std::vector<Case> cases = {
+        {2, 2, {"MNH0", "MNH1"}, {"MPH0", "MPH1"}},
+        {2, 1, {"MNH0", ""}, {"MPH0", "MPH1"}},
+        {2, 1, {"", "MNH0"}, {"MPH0", "MPH1"}},
+        {1, 2, {"MNH0", "MNH1"}, {"MPH0", ""}},
+        {1, 2, {"MNH0", "MNH1"}, {"", "MPH0"}},
+    };
+    for (const Case &k : cases) {
+        const std::string label = std::to_string(k.pmos) + " PMOS, " + std::to_string(k.nmos) + " NMOS, first " +
+                                  k.nmos_at.front() + "/" + k.pmos_at.front();
+        Fixture f(held_on_text(k.pmos, std::vector<std::string>(k.nmos, "VDD")), "held");
+        const Placement p = held_on_placement(f, k.nmos_at, k.pmos_at);
+        DeviceLayout L = held_on_layout(f, p);
+
+        // gate contacts between the rows, and straps
+        std::map<std::string, std::vector<Rect>> contacts;
+        std::map<std::string, int> straps;
+        for (const Shape &s : L.base)
+            if (s.layer == "Cont" && s.rect.y0 > f.t.nmos_activ_y0 && s.rect.y1 < f.t.pmos_activ_y1) contacts[s.net].push_back(s.rect);
+        for (const FixedMetal &m : L.metal1)
+            if (m.what == "strap") straps[m.net]++;
+        EXPECT_EQ(contacts.size(), 2u) << label;
+        EXPECT_EQ(straps, (std::map<std::string, int>{{"VDD", 1}, {"VSS", 1}})) << label;
+        ASSERT_EQ(contacts["VDD"].size(), 1u) << label;
+        ASSERT_EQ(contacts["VSS"].size(), 1u) << label;
+
+        // each held-on device's arm runs from its own gate to past its net's contact
+        for (int col = 1; col < p.columns; ++col)
+            for (int d : {p.nmos_at[col], p.pmos_at[col]}) {
+                if (d < 0) continue;
+                const std::string &net = f.c.devices[d].gate;
+                const Coord xg = L.slot_x[2 * col + 1], xc = (contacts[net][0].x0 + contacts[net][0].x1) / 2;
+                bool reaches = false;
+                for (const Shape &s : L.base)
+                    reaches = reaches || (s.layer == "GatPoly" && s.net == net && s.rect.height() == f.z.gate_length &&
+                                          s.rect.x0 <= xg && s.rect.x1 >= xc);
+                EXPECT_TRUE(reaches) << label << ", " << f.c.devices[d].name;
+            }
+
+        // the held-on poly on its own: every island over a gate holds a contact, and VDD keeps the spacing from VSS
+        std::vector<Shape> held;
+        for (const Shape &s : L.base)
+            if (s.layer == "Activ" || ((s.layer == "GatPoly" || s.layer == "Cont") && is_supply(s.net))) held.push_back(s);
+        expect_gates_contacted(f, held, L.width);
+    }
+}
+
+// Held-on NMOS gates of two nets would run their arms into one another: build_devices refuses them in both orders.
+TEST(Layout, HeldOnNmosOfTwoGateNetsThrow) {
+    for (const auto &[first, second] : {std::pair{"VDD", "VSS"}, std::pair{"VSS", "VDD"}}) {
+        Fixture f(held_on_text(2, {first, second}), "held");
+        const Placement p = held_on_placement(f, {"MNH0", "MNH1"}, {"MPH0", "MPH1"});
+        const std::string error = error_of<std::runtime_error>([&] { held_on_layout(f, p); });
+        EXPECT_NE(error.find("MNH1 has gate " + std::string(second) + " where another has " + first), std::string::npos) << error;
+        EXPECT_NE(error.find("arms would meet"), std::string::npos) << error;
+    }
+}

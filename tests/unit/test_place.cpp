@@ -435,3 +435,107 @@ TEST(Placer, GivesEachLayoutOfRepeatedDevicesOnce) {
     std::set<std::set<std::tuple<int, int, std::string, std::string, std::string>>> layouts;
     for (const Placement &p : all) EXPECT_TRUE(layouts.insert(drawn(c, p)).second);
 }
+
+namespace {
+
+// An inverter from A to n1 and held-on halves from n1 to Y, pmos of them with gate VSS and nmos with gate VDD
+Circuit held_on(int pmos, int nmos) {
+    std::string text = ".subckt held A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n"
+                       "MP0 n1 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1\n"
+                       "MN0 n1 A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1\n";
+    for (int i = 0; i < pmos; ++i) text += "MPH" + std::to_string(i) + " Y VSS n1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1\n";
+    for (int i = 0; i < nmos; ++i) text += "MNH" + std::to_string(i) + " Y VDD n1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1\n";
+    return read_cdl_text(text + ".ends\n", "test", "held");
+}
+
+// the larger of the held-on PMOS and held-on NMOS counts
+int held_columns(const Circuit &c) {
+    int pmos = 0, nmos = 0;
+    for (const Mos &m : c.devices)
+        if (is_tie(m)) ++(m.type == MosType::Pmos ? pmos : nmos);
+    return std::max(pmos, nmos);
+}
+
+// Every one of the last k columns holds a held-on device and nothing else, and every other device lies before them.
+::testing::AssertionResult keeps_held_on_right(const Circuit &c, const Placement &p, int k) {
+    for (int col = 0; col < p.columns; ++col) {
+        bool held = false;
+        for (int d : {p.nmos_at[col], p.pmos_at[col]}) {
+            if (d < 0) continue;
+            const bool tie = is_tie(c.devices[d]);
+            if (tie != (col >= p.columns - k))
+                return ::testing::AssertionFailure() << c.devices[d].name << " in column " << col << " of " << p.columns;
+            held = held || tie;
+        }
+        if (col >= p.columns - k && !held)
+            return ::testing::AssertionFailure() << "column " << col << " of " << p.columns << " holds no held-on device";
+    }
+    return ::testing::AssertionSuccess();
+}
+
+}  // namespace
+
+// two and three held-on pairs in parallel take the last two and three columns, at the lower bound and one past it
+TEST(PlaceHeldOn, ParallelPairsTakeTheLastColumns) {
+    for (int pairs : {2, 3}) {
+        const Circuit c = held_on(pairs, pairs);
+        ASSERT_EQ(held_columns(c), pairs);
+        const int least = column_lower_bound(c);
+        EXPECT_EQ(least, pairs + 1);
+        for (int columns : {least, least + 1}) {
+            std::vector<Placement> all = all_placements(c, columns, nullptr);
+            EXPECT_FALSE(all.empty()) << pairs << " pairs, " << columns << " columns";
+            for (const Placement &p : all) EXPECT_TRUE(keeps_held_on_right(c, p, pairs)) << pairs << " pairs";
+        }
+    }
+}
+
+// Two held-on PMOS with one held-on NMOS, and the other way round: the ties take the last two columns, one of
+// them with a row empty, and the column just before them stays open to the inverter.
+TEST(PlaceHeldOn, UnequalCountsTakeTheLargerCount) {
+    for (auto [pmos, nmos] : {std::pair{2, 1}, std::pair{1, 2}}) {
+        const Circuit c = held_on(pmos, nmos);
+        ASSERT_EQ(held_columns(c), 2);
+        const int least = column_lower_bound(c);
+        EXPECT_EQ(least, 3) << pmos << " PMOS, " << nmos << " NMOS";
+        for (int columns : {least, least + 1}) {
+            std::vector<Placement> all = all_placements(c, columns, nullptr);
+            EXPECT_FALSE(all.empty()) << pmos << " PMOS, " << nmos << " NMOS, " << columns << " columns";
+            bool next_to_ties = false;
+            for (const Placement &p : all) {
+                EXPECT_TRUE(keeps_held_on_right(c, p, 2)) << pmos << " PMOS, " << nmos << " NMOS";
+                next_to_ties = next_to_ties || p.nmos_at[columns - 3] >= 0 || p.pmos_at[columns - 3] >= 0;
+            }
+            EXPECT_TRUE(next_to_ties) << pmos << " PMOS, " << nmos << " NMOS, " << columns << " columns";
+        }
+    }
+}
+
+// At the lower bound each row's only trail runs through the held-on devices, so another gate would have to stand
+// among or right of them: MN0 | MNH | MN2 with one pair, MN0 | MNH0 MNH1 | MN2 with two. The placer refuses that
+// count and places one column more.
+TEST(PlaceHeldOn, RefusesTheLeastColumnsWhereAGateMustStandAmongThem) {
+    const std::string pass_one = ".subckt pass1 A B D Y VDD VSS\n*.PININFO A:I B:I D:I Y:O VDD:B VSS:B\n"
+                                 "MP0 n1 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1\n"
+                                 "MN0 n1 A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1\n"
+                                 "MPH Y VSS n1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1\n"
+                                 "MNH Y VDD n1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1\n"
+                                 "MN2 Y B D VSS sg13_lv_nmos w=0.74u l=0.13u ng=1\n.ends\n";
+    const std::string pass_two = ".subckt pass2 A B D Y VDD VSS\n*.PININFO A:I B:I D:I Y:O VDD:B VSS:B\n"
+                                 "MP0 n1 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1\n"
+                                 "MN0 n1 A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1\n"
+                                 "MPH0 Y VSS n1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1\n"
+                                 "MNH0 Y VDD n1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1\n"
+                                 "MPH1 Y VSS n1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1\n"
+                                 "MNH1 Y VDD n1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1\n"
+                                 "MN2 D B n1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1\n.ends\n";
+    for (const auto &[text, top, k, least] : {std::tuple{pass_one, "pass1", 1, 3}, std::tuple{pass_two, "pass2", 2, 4}}) {
+        const Circuit c = read_cdl_text(text, "test", top);
+        ASSERT_EQ(held_columns(c), k) << top;
+        EXPECT_EQ(column_lower_bound(c), least) << top;
+        EXPECT_TRUE(all_placements(c, least, nullptr).empty()) << top;
+        std::vector<Placement> wider = all_placements(c, least + 1, nullptr);
+        EXPECT_FALSE(wider.empty()) << top;
+        for (const Placement &p : wider) EXPECT_TRUE(keeps_held_on_right(c, p, k)) << top;
+    }
+}

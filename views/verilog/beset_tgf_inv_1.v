@@ -9,7 +9,7 @@ module beset_tgf_inv_1 (A, Y);
 	not (Y, A);
 
 	specify
-		(A => Y) = (0.165, 0.140);
+		(A => Y) = (0.113, 0.101);
 	endspecify
 
 endmodule

@@ -1,0 +1,441 @@
+"""Critical-charge bench: the least strike charge that moves a cell's output across VDD/2."""
+
+import argparse
+import csv
+import json
+import math
+import os
+import resource
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from char.logic import Z
+
+from . import cells
+from .ngspice import Session, SpiceError, child_cpu_seconds
+
+ROOT = Path(__file__).resolve().parent.parent
+STRIKE = Path(__file__).with_name("strike.toml")
+GRID = ROOT / "char/cells.toml"
+FC = 1e-15
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# settings
+
+
+@dataclass(frozen=True)
+class Settings:
+    rise: float          # s
+    fall: float          # s
+    bottom: float        # fC
+    top: float           # fC
+    stop: float
+    goal_stop: float
+    loads: dict          # name: F
+    input_edge: float    # s
+    input_ramp: float    # s
+    strike: float        # s
+    window: float        # s
+    step: float          # s
+    held_share: float
+
+
+def load_settings(path=STRIKE, grid=GRID):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+        settings = Settings(
+            rise=float(data["strike"]["rise_ps"]) * 1e-12, fall=float(data["strike"]["fall_ps"]) * 1e-12,
+            bottom=float(data["charge"]["bottom_fc"]), top=float(data["charge"]["top_fc"]),
+            stop=float(data["charge"]["stop"]), goal_stop=float(data["charge"]["goal_stop"]),
+            loads={"light": float(data["load"]["light_pf"]) * 1e-12, "heavy": float(data["load"]["heavy_pf"]) * 1e-12},
+            input_edge=float(data["timing"]["input_edge_ns"]) * 1e-9,
+            input_ramp=float(data["timing"]["input_ramp_ns"]) * 1e-9,
+            strike=float(data["timing"]["strike_ns"]) * 1e-9, window=float(data["timing"]["window_ns"]) * 1e-9,
+            step=float(data["timing"]["step_ps"]) * 1e-12, held_share=float(data["timing"]["held_share"]))
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{path}: missing or bad entry {error}") from None
+    if not 0 < settings.rise < settings.fall:
+        raise BenchError(f"{path}: the strike's rise time constant must be positive and below its fall")
+    if not 0 < settings.bottom < settings.top:
+        raise BenchError(f"{path}: the charge range must be positive and increasing")
+    if not 0 < settings.goal_stop <= settings.stop < 1:
+        raise BenchError(f"{path}: the stops must satisfy 0 < goal_stop <= stop < 1")
+    if settings.input_ramp <= 0 or settings.window <= 0 or settings.step <= 0:
+        raise BenchError(f"{path}: the input ramp, the window and the step must be positive")
+    if not (0 < settings.input_edge and settings.input_edge + settings.input_ramp < settings.strike):
+        raise BenchError(f"{path}: the timing must finish the input edge before the strike")
+    if not 0 < settings.held_share < 0.5:
+        raise BenchError(f"{path}: held_share must lie between 0 and one half")
+    try:
+        loads = tomllib.loads(Path(grid).read_text())["grid"]["loads"]
+        light, heavy = float(loads[0]) * 1e-12, float(loads[-1]) * 1e-12
+    except (OSError, tomllib.TOMLDecodeError, KeyError, IndexError, TypeError, ValueError) as error:
+        raise BenchError(f"cannot read the Liberty loads in {grid}: {error}") from None
+    for name, value in (("light", light), ("heavy", heavy)):
+        if not math.isclose(settings.loads[name], value, rel_tol=1e-9):
+            raise BenchError(f"{path}: the {name} load is {settings.loads[name] * 1e12:g} pF, "
+                             f"but the Liberty grid's is {value * 1e12:g} pF")
+    return settings
+
+
+# bisection
+
+
+@dataclass
+class Bracket:
+    """The least charge that upsets lies in (lower, upper]; upper is None above the range."""
+    lower: float
+    upper: object
+    runs: int = 0
+    swings: list = field(default_factory=list)   # (charge, swing) per run
+
+    @property
+    def above(self):
+        return self.upper is None
+
+
+def bisect(strike, start, bottom, top, stop):
+    """Bracket the least upsetting charge to within 'stop' in log charge.
+
+    strike(charge) returns (upset, swing). A strike at the top comes first, and where it does not upset, that
+    one run is the answer: above the range. A case that upsets even at the bottom raises BenchError.
+    """
+    bracket = Bracket(bottom, None)
+
+    def upsets(charge):
+        upset, swing = strike(charge)
+        bracket.runs += 1
+        bracket.swings.append((charge, swing))
+        return upset
+
+    if not upsets(top):
+        bracket.lower = top
+        return bracket
+    bracket.upper = top
+    charge = min(max(start, bottom), top)
+    if charge < top and not upsets(charge):
+        bracket.lower = charge
+        while charge * 2 < top:
+            charge *= 2
+            if upsets(charge):
+                bracket.upper = charge
+                break
+            bracket.lower = charge
+        return narrow(upsets, bracket, stop)
+    bracket.upper = charge
+    while True:
+        if charge <= bottom:
+            raise BenchError(f"upset at the bottom of the charge range, {bottom:g} fC")
+        charge = max(charge / 2, bottom)
+        if not upsets(charge):
+            bracket.lower = charge
+            break
+        bracket.upper = charge
+    return narrow(upsets, bracket, stop)
+
+
+def narrow(upsets, bracket, stop):
+    while bracket.upper > bracket.lower * (1 + stop):
+        middle = math.sqrt(bracket.lower * bracket.upper)
+        if upsets(middle):
+            bracket.upper = middle
+        else:
+            bracket.lower = middle
+    return bracket
+
+
+def refine(strike, bracket, stop):
+    """Go on narrowing a bracket that bisect() made."""
+    if bracket.above:
+        return bracket
+
+    def upsets(charge):
+        upset, swing = strike(charge)
+        bracket.runs += 1
+        bracket.swings.append((charge, swing))
+        return upset
+
+    return narrow(upsets, bracket, stop)
+
+
+def least(results):
+    """The result with the least upper charge; above-range results count as larger than any charge. None if all are."""
+    inside = [result for result in results if not result.bracket.above]
+    return min(inside, key=lambda result: result.bracket.upper) if inside else None
+
+
+def goal_candidates(results):
+    """The results that could still hold the least charge: their lower end lies below the least upper end."""
+    best = least(results)
+    if best is None:
+        return []
+    return [result for result in results if not result.bracket.above and result.bracket.lower < best.bracket.upper]
+
+
+# cases
+
+
+@dataclass(frozen=True)
+class History:
+    state: tuple         # ((pin, level), ...) at the strike
+    start: tuple         # the same pins before the input edge
+    held: int            # the output's level at the strike
+    floating: bool
+
+    def label(self, which="state"):
+        return " ".join(f"{pin}{level}" for pin, level in getattr(self, which))
+
+
+@dataclass
+class Result:
+    history: History
+    node: str
+    diffusion: str       # n: current out of the node; p: current into it
+    load: str
+    bracket: Bracket = None
+
+
+def histories(cell):
+    """Every input state with the edge that leads into it.
+
+    A driven state is reached from every input at the opposite level. A floating state is reached from each
+    neighbour (one input flipped) that drives the output, and holds that neighbour's level.
+    """
+    found = []
+    for levels in cell.vectors():
+        output = cell.output_level(levels)
+        state = tuple(levels.items())
+        if output != Z:
+            start = {pin: 1 - level for pin, level in levels.items()}
+            if cell.output_level(start) == Z:
+                neighbours = [dict(levels, **{pin: 1 - level}) for pin, level in levels.items()]
+                driven = [other for other in neighbours if cell.output_level(other) != Z]
+                if not driven:
+                    raise BenchError(f"{cell.name}: state {levels} has no neighbour that drives the output")
+                start = driven[0]
+            found.append(History(state, tuple(start.items()), output, False))
+            continue
+        for pin, level in levels.items():
+            start = dict(levels, **{pin: 1 - level})
+            before = cell.output_level(start)
+            if before != Z:
+                found.append(History(state, tuple(start.items()), before, True))
+    return found
+
+
+# one state in one ngspice process
+
+
+def node_name(node):
+    return f"n_{node}".lower()
+
+
+def deck(cell, subckt, history, nodes, settings, vdd, header, netlist, title):
+    """The deck of one input history, with a zero-charge strike source per node and diffusion."""
+    edge, ramp = settings.input_edge, settings.input_ramp
+    ports = []
+    for port in subckt.ports:
+        if port == "VDD":
+            ports.append("vdd")
+        elif port == "VSS":
+            ports.append("vss")
+        elif port in cell.inputs or port == cell.output:
+            ports.append(port.lower())
+        else:
+            ports.append(node_name(port))
+    lines = [f"* {title}", f".include {header}", f".include {netlist}",
+             f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0"]
+    start, state = dict(history.start), dict(history.state)
+    for pin in cell.inputs:
+        before, after = start[pin] * vdd, state[pin] * vdd
+        lines.append(f"v_{pin.lower()} {pin.lower()} 0 pwl(0 {before:g} {edge:g} {before:g} {edge + ramp:g} {after:g})")
+    lines.append(f"x1 {' '.join(ports)} {subckt.name}")
+    lines.append(f"cload {cell.output.lower()} 0 1e-15")
+    lines.append(f"ishape 0 shape exp(0 1 {settings.strike:g} {settings.rise:g} {settings.strike:g} {settings.fall:g})")
+    lines.append("rshape shape 0 1")
+    scale = FC / (settings.fall - settings.rise)
+    for index, (node, diffusion) in enumerate(nodes):
+        target = cell.output.lower() if node == cell.output else node_name(node)
+        # n-diffusion: current out of the node; p-diffusion: into it
+        ends = f"{target} 0" if diffusion == "n" else f"0 {target}"
+        lines += [f"vq{index} q{index} 0 0", f"bq{index} {ends} i=v(q{index})*v(shape)*{scale:.6e}"]
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+class StateBench:
+    """The strikes of one input history, run in one ngspice process: reset, alter, then tran, each time."""
+
+    def __init__(self, session, cell, history, nodes, settings, vdd):
+        self.session, self.cell, self.history, self.nodes = session, cell, history, nodes
+        self.settings, self.vdd = settings, vdd
+        self.runs = 0
+
+    def strike(self, index, load, charge):
+        settings, output = self.settings, self.cell.output.lower()
+        stop = settings.strike + settings.window
+        self.session.command("reset")
+        self.session.command(f"alter cload = {load:.6e}")
+        self.session.command(f"alter vq{index} = {charge:.6e}")  # fC
+        self.session.command(f"tran {settings.step:g} {stop:g} 0 {settings.step:g}")
+        self.runs += 1
+        # just before the strike, because a point at the strike's own time can already carry its first current
+        before = settings.strike - 10 * settings.step
+        held = self.session.value(f"meas tran held find v({output}) at={before:g}", "held")
+        # a floating output can be pushed past its rail by an input edge, which holds it all the more
+        margin = settings.held_share * self.vdd
+        if (held < self.vdd - margin) if self.history.held else (held > margin):
+            rail = self.history.held * self.vdd
+            raise BenchError(f"{self.cell.name}, {self.history.label()}: the output is at {held:.3f} V at the "
+                             f"strike, not within {settings.held_share:.0%} of VDD of {rail:g} V or past it")
+        kind = "min" if self.history.held else "max"
+        extreme = self.session.value(f"meas tran extreme {kind} v({output}) from={settings.strike:g} to={stop:g}",
+                                     "extreme")
+        upset = extreme < self.vdd / 2 if self.history.held else extreme > self.vdd / 2
+        return upset, abs(extreme - held)
+
+
+# the bench
+
+
+def start_charge(subckt, node, output, load, vdd):
+    """fC: the node's netlist capacitance, with the load on the output, times VDD."""
+    farads = subckt.capacitance(node) + (load if node == output else 0)
+    return farads * vdd / FC
+
+
+def run_bench(cell_name, netlist, header, vdd, corner, work, settings, pdk_root, liberty=None, program="ngspice"):
+    cell = cells.liberty_cell(cell_name, liberty or cells.liberty_path(cell_name, pdk_root))
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist {netlist}: {error}") from None
+    subckt = cells.read_subckt(text, cell_name)
+    missing = [pin for pin in (*cell.inputs, cell.output) if pin not in subckt.ports]
+    if missing:
+        raise BenchError(f"{cell_name}: the netlist has no port {', '.join(missing)}")
+    if settings.top < 2 * settings.loads["heavy"] * vdd / FC:
+        raise BenchError(f"the top of the charge range, {settings.top:g} fC, is below twice the heaviest load "
+                         f"times VDD, {2 * settings.loads['heavy'] * vdd / FC:g} fC")
+    diffusions = subckt.diffusions(skip=cell.inputs)
+    if cell.output not in diffusions:
+        raise BenchError(f"{cell_name}: no source or drain on the output {cell.output}")
+    nodes = [(node, kind) for node in sorted(diffusions) for kind in diffusions[node]]
+    inner = [node for node in diffusions if node not in subckt.ports]
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    exposed = work / "cell.spice"
+    exposed.write_text(cells.expose(text, cell_name, inner))
+    results, sessions = [], []
+    try:
+        for number, history in enumerate(histories(cell)):
+            title = f"critical charge of {cell_name} at {corner}, {history.label()} from {history.label('start')}"
+            text_deck = deck(cell, cells.Subckt(cell_name, subckt.ports + inner), history, nodes, settings, vdd,
+                             Path(header).resolve(), exposed.resolve(), title)
+            session = Session(work / f"state{number}", text_deck, pdk_root, program)
+            sessions.append(session)
+            bench = StateBench(session, cell, history, nodes, settings, vdd)
+            for load_name, load in settings.loads.items():
+                for index, (node, diffusion) in enumerate(nodes):
+                    result = Result(history, node, diffusion, load_name)
+                    result.strike = (lambda charge, b=bench, i=index, c=load: b.strike(i, c, charge))
+                    start = start_charge(subckt, node, cell.output, load, vdd)
+                    result.bracket = bisect(result.strike, start, settings.bottom, settings.top, settings.stop)
+                    results.append(result)
+        for load_name in settings.loads:
+            driven = [result for result in results if result.load == load_name and not result.history.floating]
+            for result in goal_candidates(driven):
+                refine(result.strike, result.bracket, settings.goal_stop)
+    finally:
+        for session in sessions:
+            session.close()
+    return cell, results
+
+
+def write_table(path, results):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["load", "state", "from", "held", "floating", "node", "diffusion", "result",
+                         "lower_fc", "upper_fc", "runs"])
+        for result in results:
+            bracket = result.bracket
+            writer.writerow([result.load, result.history.label(), result.history.label("start"), result.history.held,
+                             "yes" if result.history.floating else "no", result.node, result.diffusion,
+                             "above range" if bracket.above else f"{bracket.upper:.4g}", f"{bracket.lower:.4g}",
+                             "" if bracket.above else f"{bracket.upper:.4g}", bracket.runs])
+
+
+def describe(result):
+    polarity = "n-diffusion (current out)" if result.diffusion == "n" else "p-diffusion (current in)"
+    return (f"{result.bracket.upper:.4g} fC on {result.node}, {polarity}, state {result.history.label()} "
+            f"held {result.history.held}")
+
+
+def report(cell, results, settings, top):
+    """The lines that the bench prints: a figure per load, and the floating states apart."""
+    lines = []
+    for load_name, load in settings.loads.items():
+        driven = [result for result in results if result.load == load_name and not result.history.floating]
+        floating = [result for result in results if result.load == load_name and result.history.floating]
+        best = least(driven)
+        if best is None:
+            raise BenchError(f"{cell.name}: no strike upsets the output within the range at the {load_name} load, "
+                             f"every case is above {top:g} fC")
+        lines.append(f"qcrit_{load_name}_fc = {best.bracket.upper:.6g}")
+        lines.append(f"# {load_name} load {load * 1e15:g} fF, least {describe(best)}")
+        if floating:
+            worst = least(floating)
+            text = describe(worst) if worst else f"every case above {top:g} fC"
+            lines.append(f"# {load_name} load, floating states (inputs differ), reported apart because a strike "
+                         f"there meets only the node's own capacitance: least {text}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m set.qcrit", description=__doc__.split("\n")[0])
+    parser.add_argument("cell")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--table", help="default: build/set/CELL/qcrit_CORNER.csv")
+    parser.add_argument("--strike", default=str(STRIKE))
+    parser.add_argument("--liberty", help="default: views/lib for our cells, the kit's for sg13g2 cells")
+    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"))
+    arguments = parser.parse_args(argv)
+    for name in ("netlist", "header", "vdd", "corner", "work", "pdk_root"):
+        if getattr(arguments, name) in (None, ""):
+            parser.error(f"no --{name.replace('_', '-')} and no SIGNOFF_ variable for it")
+    started = time.process_time()
+    try:
+        settings = load_settings(arguments.strike)
+        cell, results = run_bench(arguments.cell, arguments.netlist, arguments.header, float(arguments.vdd),
+                                  arguments.corner, arguments.work, settings, arguments.pdk_root, arguments.liberty)
+        lines = report(cell, results, settings, settings.top)
+    except (BenchError, SpiceError, cells.CellError) as error:
+        print(f"set.qcrit: {error}", file=sys.stderr)
+        return 1
+    table = Path(arguments.table or ROOT / "build/set" / arguments.cell / f"qcrit_{arguments.corner}.csv")
+    write_table(table, results)
+    cpu = time.process_time() - started + child_cpu_seconds()
+    runs = sum(result.bracket.runs for result in results)
+    table.with_suffix(".json").write_text(json.dumps({"cell": arguments.cell, "corner": arguments.corner,
+                                                      "runs": runs, "cpu_s": round(cpu, 2)}) + "\n")
+    print("\n".join(lines))
+    print(f"# {runs} ngspice runs, {cpu:.1f} s of CPU time; the whole table is in {table}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

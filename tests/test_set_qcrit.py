@@ -1,0 +1,459 @@
+import csv
+import dataclasses
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from char import logic
+from set import cells, qcrit
+from set.ngspice import Session, SpiceError
+from set.qcrit import BenchError, Bracket, History, Result
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "set"
+HOLD_LIBERTY = CASES / "qcrit_hold.lib"
+KIT_NETLIST = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+VDD = 1.2
+FF = 1e-15
+
+GUARD = logic.Cell("beset_guard2_1", ("A", "B"), "Y", "!A", "A^B")
+INVERTER = logic.Cell("sg13g2_inv_1", ("A",), "Y", "!A")
+
+
+def result(lower, upper, node="Y", load="light", history=None):
+    history = history or History((("A", 0),), (("A", 1),), 1, False)
+    return Result(history, node, "n", load, Bracket(lower, upper))
+
+
+def threshold(charge_fc):
+    """A fake strike that upsets from charge_fc on, with the charge as its swing."""
+    return lambda charge: (charge >= charge_fc, charge)
+
+
+# least and goal candidates
+
+def test_least_picks_the_least_upper_in_both_orders():
+    small, large = result(9.8, 10.0, node="X"), result(19.5, 20.0)
+    assert qcrit.least([small, large]) is small
+    assert qcrit.least([large, small]) is small
+
+
+def test_least_counts_above_range_as_larger_than_any_charge():
+    above, inside = result(1000, None, node="X"), result(950, 990)
+    assert qcrit.least([above, inside]) is inside
+    assert qcrit.least([inside, above]) is inside
+    assert qcrit.least([above, result(1000, None)]) is None
+
+
+def test_goal_candidates_in_both_orders():
+    best, close, far, above = result(10.0, 10.2), result(10.1, 10.3), result(10.2, 10.4), result(1000, None)
+    for order in ([best, close, far, above], [above, far, close, best]):
+        found = qcrit.goal_candidates(order)
+        assert len(found) == 2
+        assert {id(item) for item in found} == {id(best), id(close)}
+    assert qcrit.goal_candidates([above]) == []
+
+
+# ngspice sessions that fail
+
+@pytest.fixture
+def fake_ngspice(tmp_path):
+    program = tmp_path / "fake_ngspice"
+    shutil.copy(CASES / "qcrit_fake_ngspice.sh", program)
+    program.chmod(0o755)
+    return str(program)
+
+
+def fake_session(folder, mode, pdk_root, program):
+    return Session(folder, f"* {mode}\n.end\n", pdk_root, program)
+
+
+def test_fake_ngspice_gives_a_good_value(tmp_path, pdk_root, fake_ngspice):
+    with fake_session(tmp_path / "run", "value 0.6", pdk_root, fake_ngspice) as session:
+        assert session.value("meas tran held find v(y) at=1n", "held") == 0.6
+
+
+def test_ngspice_that_exits_at_once_fails(tmp_path, pdk_root, fake_ngspice):
+    with pytest.raises(SpiceError, match="ended"):
+        fake_session(tmp_path / "run", "exit", pdk_root, fake_ngspice)
+
+
+def test_ngspice_that_ends_before_the_value_fails(tmp_path, pdk_root, fake_ngspice):
+    with fake_session(tmp_path / "run", "ends", pdk_root, fake_ngspice) as session:
+        with pytest.raises(SpiceError, match="ended"):
+            session.value("meas tran held find v(y) at=1n", "held")
+
+
+def test_ngspice_that_prints_no_value_fails(tmp_path, pdk_root, fake_ngspice):
+    with fake_session(tmp_path / "run", "silent", pdk_root, fake_ngspice) as session:
+        with pytest.raises(SpiceError, match="0 values"):
+            session.value("meas tran held find v(y) at=1n", "held")
+
+
+@pytest.mark.parametrize("garbled", [
+    "1.2.3", "abc", "1e", "-",
+    "0.6x7",
+    "1e999",
+])
+def test_ngspice_that_prints_a_garbled_value_fails(tmp_path, pdk_root, fake_ngspice, garbled):
+    with fake_session(tmp_path / "run", f"value {garbled}", pdk_root, fake_ngspice) as session:
+        with pytest.raises(SpiceError):
+            session.value("meas tran held find v(y) at=1n", "held")
+
+
+def test_missing_ngspice_fails(tmp_path, pdk_root):
+    with pytest.raises(SpiceError, match="cannot start"):
+        Session(tmp_path / "run", "* none\n.end\n", pdk_root, str(tmp_path / "no_such_ngspice"))
+
+
+# cells and netlists that fail
+
+def test_hold_cell_reads():
+    cell = cells.liberty_cell("qcrit_hold", HOLD_LIBERTY)
+    assert (cell.inputs, cell.output, cell.function, cell.three_state) == (("A", "B"), "Y", "!A", "A^B")
+    subckt = cells.read_subckt((CASES / "qcrit_hold.spice").read_text(), "qcrit_hold")
+    assert subckt.diffusions(skip=cell.inputs) == {"P": "p", "Y": "np", "N": "n"}
+    assert subckt.capacitance("Y") == pytest.approx(100 * FF)
+
+
+def test_liberty_without_the_cell_fails():
+    with pytest.raises(cells.CellError, match="no cell qcrit_none"):
+        cells.liberty_cell("qcrit_none", HOLD_LIBERTY)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(cells.CellError, match="cannot read"):
+        cells.liberty_cell("qcrit_hold", tmp_path / "none.lib")
+
+
+def test_unreadable_netlist_line_fails():
+    with pytest.raises(cells.CellError, match="cannot read netlist line L1"):
+        cells.read_subckt((CASES / "qcrit_unreadable.spice").read_text(), "qcrit_hold")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("C1 Y VSS 100f", "C1 Y VSS big", "not a SPICE number"),
+    ("C1 Y VSS 100f", "C1 Y", "capacitor line too short"),
+    ("XN1 N A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ad=0.2516p as=0.2516p pd=2.16u ps=2.16u", "XN1 N A VSS",
+     "device line too short"),
+    ("Y A B VDD VSS", "Y A B VDD", "no port VSS"),
+    (".subckt qcrit_hold", ".subckt qcrit_other", "no .subckt qcrit_hold"),
+])
+def test_garbled_netlist_fails(old, new, message):
+    text = (CASES / "qcrit_hold.spice").read_text()
+    assert old in text
+    with pytest.raises(cells.CellError, match=message):
+        cells.read_subckt(text.replace(old, new), "qcrit_hold")
+
+
+def test_missing_netlist_fails(tmp_path, pdk_root):
+    with pytest.raises(BenchError, match="cannot read the netlist"):
+        qcrit.run_bench("qcrit_hold", tmp_path / "none.spice", tmp_path / "header.spice", VDD, "tt", tmp_path / "work",
+                        qcrit.load_settings(), pdk_root, liberty=HOLD_LIBERTY)
+
+
+def test_command_with_missing_netlist_fails(tmp_path, pdk_root, capsys):
+    code = qcrit.main(["qcrit_hold", "--netlist", str(tmp_path / "none.spice"), "--header", str(tmp_path / "h.spice"),
+                       "--vdd", "1.2", "--corner", "tt", "--work", str(tmp_path / "work"),
+                       "--liberty", str(HOLD_LIBERTY), "--pdk-root", str(pdk_root)])
+    assert code == 1
+    assert "cannot read the netlist" in capsys.readouterr().err
+    assert not (tmp_path / "work").exists()
+
+
+# above the range
+
+def test_strike_that_never_upsets_is_above_after_one_run():
+    bracket = qcrit.bisect(threshold(float("inf")), 5.0, 0.1, 1000.0, 0.02)
+    assert bracket.above
+    assert bracket.upper is None
+    assert bracket.runs == 1
+    assert bracket.swings == [(1000.0, 1000.0)]
+
+
+def test_refine_leaves_above_range_alone():
+    bracket = qcrit.bisect(threshold(float("inf")), 5.0, 0.1, 1000.0, 0.02)
+    assert qcrit.refine(threshold(float("inf")), bracket, 0.005).runs == 1
+
+
+def report_results(light_first_above=True):
+    driven = History((("A", 0),), (("A", 1),), 1, False)
+    floating = History((("A", 1), ("B", 0)), (("A", 0), ("B", 0)), 1, True)
+    results = []
+    for load, figure in (("light", 15.5), ("heavy", 216.0)):
+        above = result(1000, None, "Y", load, driven)
+        inside = result(figure * 0.99, figure, "Y", load, driven)
+        results += [above, inside] if light_first_above else [inside, above]
+        results.append(result(1000, None, "Y", load, floating))
+    return results
+
+
+@pytest.mark.parametrize("above_first", [True, False])
+def test_report_never_prints_above_range_as_a_figure(above_first):
+    lines = qcrit.report(INVERTER, report_results(above_first), qcrit.load_settings(), 1000)
+    figures = dict(re.fullmatch(r"(qcrit_\w+_fc) = (\S+)", line).groups() for line in lines
+                   if line.startswith("qcrit_"))
+    assert figures == {"qcrit_light_fc": "15.5", "qcrit_heavy_fc": "216"}
+    floating = [line for line in lines if "floating" in line]
+    assert len(floating) == 2
+    assert all("every case above 1000 fC" in line for line in floating)
+    assert not any(re.search(r"(?<![\d.])0(\.0*)?(?![\d.])", line) for line in floating)
+
+
+def test_report_raises_when_every_driven_case_is_above():
+    results = [item for item in report_results() if item.bracket.above or item.load == "heavy"]
+    with pytest.raises(BenchError, match="light load"):
+        qcrit.report(INVERTER, results, qcrit.load_settings(), 1000)
+
+
+def test_table_marks_above_range(tmp_path):
+    table = tmp_path / "table.csv"
+    qcrit.write_table(table, report_results())
+    rows = list(csv.DictReader(table.open()))
+    above = [row for row in rows if row["result"] == "above range"]
+    assert len(above) == 4
+    assert all(row["upper_fc"] == "" and row["runs"] == "0" for row in above)
+    assert sorted(row["result"] for row in rows if row not in above) == ["15.5", "216"]
+
+
+# strikes in ngspice
+
+@pytest.fixture
+def header(tmp_path, pdk_root):
+    path = tmp_path / "header_tt.spice"
+    path.write_text(f"* tt\n.lib {pdk_root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
+                    ".temp 25\n.param vdd=1.2\n")
+    return path
+
+
+def state_bench(folder, cell, netlist_text, history, header, pdk_root):
+    """A StateBench on one history, built as run_bench builds it, with the index of every (node, diffusion)."""
+    settings = qcrit.load_settings()
+    subckt = cells.read_subckt(netlist_text, cell.name)
+    diffusions = subckt.diffusions(skip=cell.inputs)
+    nodes = [(node, kind) for node in sorted(diffusions) for kind in diffusions[node]]
+    inner = [node for node in diffusions if node not in subckt.ports]
+    folder.mkdir(parents=True)
+    exposed = folder / "cell.spice"
+    exposed.write_text(cells.expose(netlist_text, cell.name, inner))
+    text = qcrit.deck(cell, cells.Subckt(cell.name, subckt.ports + inner), history, nodes, settings, VDD,
+                      header.resolve(), exposed.resolve(), f"strike test of {cell.name}")
+    session = Session(folder / "state", text, pdk_root)
+    return session, qcrit.StateBench(session, cell, history, nodes, settings, VDD), nodes, subckt, settings
+
+
+def hold_history(cell, state, held):
+    found = [history for history in qcrit.histories(cell)
+             if history.label() == state and history.held == held and history.floating]
+    assert len(found) == 1
+    return found[0]
+
+
+def test_each_step_strikes_its_own_charge(tmp_path, pdk_root, header):
+    """The second of two steps on a 10 fF node swings about twice as far, and a third step repeats the first."""
+    cell = cells.liberty_cell("qcrit_hold", HOLD_LIBERTY)
+    history = hold_history(cell, "A0 B1", 1)
+    session, bench, nodes, _, settings = state_bench(tmp_path / "ten", cell, (CASES / "qcrit_hold_10f.spice").read_text(),
+                                                     history, header, pdk_root)
+    with session:
+        light = settings.loads["light"]
+        output, inner = nodes.index(("Y", "n")), nodes.index(("P", "p"))
+        steps = [bench.strike(output, light, charge) for charge in (0.45, 0.9, 0.45)]
+        # P is held by its own on device, so a small strike there hardly moves Y
+        other = bench.strike(inner, light, 0.1)
+    (upset_1, swing_1), (upset_2, swing_2), (upset_3, swing_3) = steps
+    assert not (upset_1 or upset_2 or upset_3)
+    # 0.45 fC on the capacitor and the light load, 11 fF
+    assert swing_1 == pytest.approx(0.45 * FF / (11 * FF), rel=0.2)
+    assert swing_2 == pytest.approx(2 * swing_1, rel=0.1)
+    assert swing_3 == pytest.approx(swing_1, rel=1e-3)
+    assert other[1] < 0.2 * swing_1
+    assert bench.runs == 4
+
+
+@pytest.mark.parametrize("state, held, diffusion", [("A0 B1", 1, "n"), ("A1 B0", 0, "p")])
+def test_capacitor_alone_needs_its_charge(tmp_path, pdk_root, header, state, held, diffusion):
+    """With both stacks off, the critical charge is the capacitance times the swing to VDD/2."""
+    cell = cells.liberty_cell("qcrit_hold", HOLD_LIBERTY)
+    history = hold_history(cell, state, held)
+    session, bench, nodes, subckt, settings = state_bench(tmp_path / "hold", cell,
+                                                          (CASES / "qcrit_hold.spice").read_text(), history,
+                                                          header, pdk_root)
+    light = settings.loads["light"]
+    index = nodes.index(("Y", diffusion))
+    start = qcrit.start_charge(subckt, "Y", cell.output, light, VDD)
+    with session:
+        bracket = qcrit.bisect(lambda charge: bench.strike(index, light, charge), start, settings.bottom,
+                               settings.top, settings.stop)
+    # 100 fF and the 1 fF light load, from the rail to 0.6 V
+    expected = (100 + 1) * 0.6
+    assert not bracket.above
+    assert bracket.upper == pytest.approx(expected, rel=0.2)
+    assert bracket.upper <= bracket.lower * (1 + settings.stop)
+
+
+def test_wrong_polarity_on_a_rail_held_node_never_upsets(tmp_path, pdk_root, header):
+    """The kit's inverter with its output held high: current into the output is above the range after one run."""
+    cell = cells.liberty_cell("sg13g2_inv_1", cells.liberty_path("sg13g2_inv_1", pdk_root))
+    history = next(history for history in qcrit.histories(cell) if history.label() == "A0")
+    assert history.held == 1
+    session, bench, nodes, subckt, settings = state_bench(tmp_path / "inv", cell, (pdk_root / KIT_NETLIST).read_text(),
+                                                          history, header, pdk_root)
+    light = settings.loads["light"]
+    start = qcrit.start_charge(subckt, "Y", cell.output, light, VDD)
+    with session:
+        into = nodes.index(("Y", "p"))
+        bracket = qcrit.bisect(lambda charge: bench.strike(into, light, charge), start, settings.bottom,
+                               settings.top, settings.stop)
+        # the other polarity at the top of the range, to show that the strike reaches the node
+        upset, _ = bench.strike(nodes.index(("Y", "n")), light, settings.top)
+    assert bracket.above
+    assert bracket.runs == 1
+    assert upset
+
+
+# settings
+
+def settings_file(tmp_path, changes=None, drop=None):
+    text = qcrit.STRIKE.read_text()
+    for key, value in (changes or {}).items():
+        text, count = re.subn(rf"(?m)^{key} = .*$", f"{key} = {value}", text)
+        assert count == 1, key
+    if drop:
+        text, count = re.subn(rf"(?m)^{drop} = .*\n", "", text)
+        assert count == 1, drop
+    path = tmp_path / "strike.toml"
+    path.write_text(text)
+    return path
+
+
+def test_settings_load():
+    settings = qcrit.load_settings()
+    assert settings.rise < settings.fall
+    assert settings.loads == {"light": pytest.approx(1 * FF), "heavy": pytest.approx(300 * FF)}
+
+
+@pytest.mark.parametrize("changes", [
+    {"rise_ps": 49.9}, {"bottom_fc": 999.9}, {"goal_stop": 0.02}, {"stop": 0.99}, {"strike_ns": 0.3},
+    {"strike_ns": 0.251}, {"input_ramp_ns": 0.001}, {"held_share": 0.49},
+])
+def test_settings_just_inside_the_limits_load(tmp_path, changes):
+    qcrit.load_settings(settings_file(tmp_path, changes))
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"rise_ps": 50}, "rise time constant"),
+    ({"rise_ps": 0}, "rise time constant"),
+    ({"bottom_fc": 1000}, "charge range"),
+    ({"goal_stop": 0.0201}, "stops"),
+    ({"stop": 1}, "stops"),
+    ({"strike_ns": 0.2}, "input edge before the strike"),
+    ({"strike_ns": 0.1}, "input edge before the strike"),
+    ({"light_pf": 0.0011}, "light load"),
+    ({"heavy_pf": 0.29}, "heavy load"),
+    ({"stop": '"fine"'}, "missing or bad entry"),
+    ({"strike_ns": 0.22}, "input edge before the strike"),
+    ({"input_ramp_ns": 0}, "ramp"),
+    ({"held_share": 0.5}, "held"),
+])
+def test_settings_just_past_a_limit_fail(tmp_path, changes, message):
+    with pytest.raises(BenchError, match=message):
+        qcrit.load_settings(settings_file(tmp_path, changes))
+
+
+def test_settings_missing_key_fails(tmp_path):
+    with pytest.raises(BenchError, match="goal_stop"):
+        qcrit.load_settings(settings_file(tmp_path, drop="goal_stop"))
+
+
+def test_settings_missing_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="cannot read"):
+        qcrit.load_settings(tmp_path / "none.toml")
+
+
+def test_settings_against_another_grid_fail(tmp_path):
+    grid = tmp_path / "cells.toml"
+    grid.write_text("[grid]\nslews = [0.0186]\nloads = [0.001, 0.0234, 0.25]\n")
+    with pytest.raises(BenchError, match="heavy load"):
+        qcrit.load_settings(grid=grid)
+
+
+@pytest.mark.parametrize("top, passes", [(719.9, False), (720.0, True), (720.1, True)])
+def test_range_top_against_the_heavy_load(tmp_path, pdk_root, top, passes):
+    """The top must reach twice 300 fF times 1.2 V. A missing ngspice stops a top that passes at the first session."""
+    settings = dataclasses.replace(qcrit.load_settings(), top=top)
+    expected = (SpiceError, "cannot start") if passes else (BenchError, "top of the charge range")
+    with pytest.raises(expected[0], match=expected[1]):
+        qcrit.run_bench("qcrit_hold", CASES / "qcrit_hold.spice", tmp_path / "header.spice", VDD, "tt",
+                        tmp_path / "work", settings, pdk_root, liberty=HOLD_LIBERTY,
+                        program=str(tmp_path / "no_such_ngspice"))
+
+
+# histories
+
+def test_guard_histories():
+    found = {(history.label(), history.label("start")): (history.held, history.floating)
+             for history in qcrit.histories(GUARD)}
+    assert len(qcrit.histories(GUARD)) == len(found) == 6
+    assert found == {
+        ("A0 B0", "A1 B1"): (1, False),
+        ("A1 B1", "A0 B0"): (0, False),
+        ("A0 B1", "A0 B0"): (1, True),
+        ("A0 B1", "A1 B1"): (0, True),
+        ("A1 B0", "A0 B0"): (1, True),
+        ("A1 B0", "A1 B1"): (0, True),
+    }
+
+
+def test_driven_state_with_floating_opposite_starts_from_a_driving_neighbour():
+    buffer = logic.Cell("qcrit_tristate", ("A", "E"), "Y", "A", "!E")
+    driven = {history.label(): history for history in qcrit.histories(buffer) if not history.floating}
+    assert driven["A0 E1"].label("start") == "A1 E1"
+    assert driven["A1 E1"].label("start") == "A0 E1"
+
+
+def test_driven_state_without_a_driving_neighbour_fails():
+    lonely = logic.Cell("qcrit_lonely", ("A", "B", "C"), "Y", "A", "A|B|C")
+    with pytest.raises(BenchError, match="no neighbour"):
+        qcrit.histories(lonely)
+
+
+# bisection
+
+@pytest.mark.parametrize("limit", [0.37, 7.3, 61.0, 999.0])
+@pytest.mark.parametrize("start", [0.1, 1.0, 50.0, 1000.0])
+def test_bisect_brackets_the_threshold(limit, start):
+    bracket = qcrit.bisect(threshold(limit), start, 0.1, 1000.0, 0.02)
+    assert bracket.lower < limit <= bracket.upper
+    assert bracket.upper <= bracket.lower * 1.02
+    assert bracket.runs == len(bracket.swings)
+    assert bracket.swings[0][0] == 1000.0
+
+
+def test_bisect_start_above_and_below_the_threshold():
+    above = qcrit.bisect(threshold(6.0), 40.0, 0.1, 1000.0, 0.02)
+    below = qcrit.bisect(threshold(6.0), 0.9, 0.1, 1000.0, 0.02)
+    for bracket in (above, below):
+        assert bracket.lower < 6.0 <= bracket.upper <= bracket.lower * 1.02
+    assert all(charge < 40.0 for charge, _ in above.swings[2:])
+    assert all(charge > 0.9 for charge, _ in below.swings[2:])
+
+
+def test_refine_narrows_to_the_goal_stop():
+    strike = threshold(6.0)
+    bracket = qcrit.bisect(strike, 5.0, 0.1, 1000.0, 0.02)
+    runs = bracket.runs
+    qcrit.refine(strike, bracket, 0.005)
+    assert bracket.lower < 6.0 <= bracket.upper <= bracket.lower * 1.005
+    assert bracket.runs > runs
+
+
+@pytest.mark.parametrize("start", [
+    0.1, 0.3, 5.0, 999.0,
+    1000.0,
+])
+def test_bisect_upset_at_the_bottom_fails(start):
+    with pytest.raises(BenchError, match="bottom"):
+        qcrit.bisect(threshold(0.05), start, 0.1, 1000.0, 0.02)

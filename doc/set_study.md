@@ -1,83 +1,129 @@
 # SET study
 
-The SET study is not built yet. There is no `set/` folder and no `set/strike.toml`, and every part described
-here is listed in `signoff/pending` until it runs. This page says how we will build it.
+The SET study asks whether a BESET cell is harder to upset than the kit cell it replaces. Two benches in `set/`
+run under `signoff run` as `[[bench]]` commands, once per cell and corner (tt and ss), on the netlists that
+`signoff extract` writes, so the wiring capacitance of the real layout is in every figure. The kit counterparts
+(sg13g2_inv_1 for beset_tgf_inv_1, sg13g2_nand2_1 for beset_guard2_1) are benched the same way, and `[[goal]]`
+rows in signoff/beset.toml compare the two. The strike, the charge range, the loads, the pulse widths and the
+timing are stated once, in `set/strike.toml`, with their sources.
 
-The study asks whether a BESET cell is harder to upset than the kit cell it replaces. Our benches in `set/` run
-under `signoff run` as `[[bench]]` commands, one per cell, at every corner (tt and ss). They simulate the
-netlists that `signoff extract` writes, so the wiring capacitance of the real layout is in every figure. Each
-kit counterpart (sg13g2_inv_1, sg13g2_nand2_1 and so on, paired as in the BESET architecture, section Cells) is
-benched once, and a `[[goal]]` compares our figure with the kit's.
-
-| figure | stimulus | result |
+| bench | stimulus | figure |
 |---|---|---|
-| critical charge | double-exponential current on one drain node | least charge that moves the output |
-| propagated width | trapezoidal voltage pulse on one input | widest input pulse that is fully filtered |
+| `python3 -m set.qcrit CELL` | double-exponential current (5 ps rise, 50 ps fall) on one source or drain node | least charge that moves the output across VDD/2 (fC) |
+| `python3 -m set.pulse CELL` | straight-ramped pulse (18.6 ps slew) on one sensitised input | widest input pulse after which the output never crosses VDD/2 (ps) |
 
-These are the stimuli of the talk "Gate-Level Techniques for Mitigation of Single Event Transients (SETs) in
-Combinational Circuits" (section 4, the analysis methodology). The talk's area, delay and power ratios are printed
-beside ours as context only, because they come from another simulator and other circuits.
+These follow the stimuli of the talk "Gate-Level Techniques for Mitigation of Single Event Transients (SETs) in
+Combinational Circuits" (section 4, analysis methodology).
 
 ## Critical charge
 
-The current source strikes the junction that is reverse-biased for the node's state. A node held high is hit on
-its NMOS drain and pulled towards VSS, and a node held low is hit on its PMOS drain. The held value is set by a
-transient run before the strike, never by a DC operating point, because a floating node would settle at a
-leakage level instead of the value it holds.
+The bench strikes every node that touches a source or drain, other than the rails and the inputs. The polarity
+follows the diffusion and not the held level: an n-diffusion strike draws current out of the node, a
+p-diffusion strike drives it in, and a node with both kinds is struck both ways. This matters on inner stack
+nodes. In beset_guard2_1 at A = B = 0 the NMOS stack node floats below VSS after the input edge, and only the
+n-diffusion strike moves Y.
 
-The charge is bisected in log charge to 2 %, starting from the node's capacitance times VDD. The whole bisection
-runs in one ngspice process, with `alter` and `reset` between steps. A node that does not move the output even at
-the top of the charge range is reported as above that range.
+Every input state that the function allows is benched, and the held level is set by a transient. The inputs
+start at the opposite levels, switch at 0.2 ns, and the strike comes at 15 ns, after the output has settled even
+at the heavy load at ss. A case whose output is not within 10 % of VDD of its rail at the strike fails the bench.
+A floating state of beset_guard2_1 (A and B differ) is reached from each driven neighbour and holds that
+neighbour's level. These states are reported apart, because a strike there meets only the node's own
+capacitance, and they do not enter the cell's figure.
 
-The cell's critical charge is the least over its nodes, in the states that its function allows. For
-beset_guard2_1 that means A = B. The floating states (A and B differ) are reported apart with that reason, because
-a strike there meets only the node's capacitance and says nothing about the hardening.
+The output carries the lightest (1 fF) and the heaviest (300 fF) load of our Liberty tables, the same for our
+cell and the kit cell. Each case first runs at the top of the range (1000 fC, more than twice 300 fF times
+VDD). A case that does not upset there costs that one run and is reported as above the range. Otherwise the
+charge is bracketed from the node's netlist capacitance times VDD, and bisected in log charge to 2 %. The cases
+whose lower end still lies below the least upper end go on to 0.5 %, because at the heavy load the output stage
+dominates and cells land within a few per cent of each other. The figure is the least upper end over nodes,
+polarities and driven states.
 
-A hardened cell whose critical charge does not exceed its kit counterpart's stays listed in `signoff/pending`.
+Each input history runs in one ngspice process in pipe mode. Every step is `reset`, then `alter` of the load and
+of the struck node's charge, then `tran`, because an `alter` before `reset` is lost. The whole table goes to
+`build/set/CELL/qcrit_CORNER.csv`.
 
-## Output load
+## Results
 
-The load on the output changes the comparison, so the loads are stated in `set/strike.toml` and are the same for
-our cell and its kit counterpart. The goal must hold at both the lightest and the heaviest load of the Liberty
-table.
+The figures are from the `signoff run` of signoff/beset.toml on the build that this page was committed with
+(the new layouts), and from `python3 -m set.qcrit` run by hand with the same settings and corner headers on the
+`signoff extract` netlists of the layouts of commit 99e9e62 (the old layouts). The ratio is ours over the kit's.
+Each goal needs more than 1.005.
 
-The reason is that the two cells do not carry the load on the same node. In sg13g2_inv_1 the struck node is the
-output, so the load adds to its charge (moving 30 fF by half of VDD takes about 30 fF x 0.6 V = 18 fC). In a GDMR cell
-the weakest node may be the guard gate's output, which sits behind the polarity inverter and never sees the load.
-A GDMR cell that leads with no load can therefore trail at a heavy one.
+| cell | corner | load | old layouts (fC) | new layouts (fC) | kit cell (fC) | ratio, new | weakest case, new |
+|---|---|---|---|---|---|---|---|
+| beset_tgf_inv_1 | tt | 1 fF | 10.07 | 23.46 | 15.51 | 1.513 | Y, n-diffusion, A = 0 |
+| beset_tgf_inv_1 | tt | 300 fF | 202.1 | 225.1 | 216.7 | 1.039 | Y, n-diffusion, A = 0 |
+| beset_tgf_inv_1 | ss | 1 fF | 6.914 | 15.93 | 10.08 | 1.580 | Y, n-diffusion, A = 0 |
+| beset_tgf_inv_1 | ss | 300 fF | 176.6 | 191.9 | 185.8 | 1.033 | Y, n-diffusion, A = 0 |
+| beset_guard2_1 | tt | 1 fF | 9.756 | 17.83 | 13.30 | 1.341 | Y, n-diffusion, A = B = 0 |
+| beset_guard2_1 | tt | 300 fF | 202.1 | 217.8 | 210.0 | 1.037 | Y, n-diffusion, A = B = 0 |
+| beset_guard2_1 | ss | 1 fF | 6.716 | 11.95 | 8.625 | 1.385 | Y, n-diffusion, A = B = 0 |
+| beset_guard2_1 | ss | 300 fF | 176.1 | 186.7 | 180.5 | 1.034 | Y, n-diffusion, A = B = 0 |
 
-## Strikes that reach two nodes
+The weakest case of sg13g2_inv_1 is Y struck on its n-diffusion at A = 0, and that of sg13g2_nand2_1 is Y struck
+on its p-diffusion at A = B = 1 (held low by the series NMOS), at both corners and loads. With the old layouts,
+beset_tgf_inv_1 reached 0.65 to 0.69 of the kit's charge at the light load and 0.93 to 0.95 at the heavy one,
+and beset_guard2_1 0.73 to 0.78 and 0.96 to 0.98.
 
-A GDMR cell only helps if one particle cannot upset both replicas. The placement model places the second replica
-by repeating or mirroring the first, and a mirrored copy can put the two replicas' drains right next to each
-other. For example, in beset_gdmr_inv_1 with A = 0 both inverter outputs are high, and if the two NMOS share one
-VSS source diffusion their drains end up less than 1 um apart. One strike there pulls both outputs low, the guard
-gate sees two inputs that agree, and the wrong value passes to the output. A bench that strikes one node at a time
-reports both nodes above its range and misses this completely.
+beset_guard2_1's floating states, reported apart:
 
-We close this in two places:
+| corner | load | least charge (fC) | case |
+|---|---|---|---|
+| tt | 1 fF | 2.914 | Y, p-diffusion, A = 1, B = 0, held 0 |
+| tt | 300 fF | 184.7 | Y, n-diffusion, A = 0, B = 1, held 1 |
+| ss | 1 fF | 2.379 | Y, p-diffusion, A = 1, B = 0, held 0 |
+| ss | 300 fF | 166.2 | Y, n-diffusion, A = 0, B = 1, held 1 |
 
-- The placement model keeps matching drains of the two replicas at least a minimum distance apart. The distance
-  is set when the GDMR cells are built and is not chosen yet.
-- The critical-charge bench gets a split-strike case that divides one strike's charge between the nearest such
-  pair of drains, and the cell's figure is the least over single and split strikes.
+## Sizing
 
-The talk describes the same effect in section 2 (layout-based SET mitigation). In scaled processes one particle
-can hit several transistors, and the remedy it lists is more space between them.
+Both cells were sized on this bench. We first ran candidates on their CDL (no wiring) at tt and ss, with the
+inverter, the gate or the stacks repeated one to three times, then built the chosen ones and benched their
+extracted netlists. The reasons are written beside the sizes in cells/.
+
+- beset_tgf_inv_1 is two inverters and three transmission gates in parallel. A single inverter leaves Y's
+  restoring current too weak at the heavy load. Two inverters with two gates passed the goals but filtered
+  31.4 ps at tt, below the 33.2 ps of the old layout, and the third gate loads n1 and Y enough to bring the
+  filtering back.
+- beset_guard2_1 has every device doubled. Doubling only the PMOS stack left A = B = 1 level with the kit's
+  weakest state (ratio 1.002 at tt and the light load on the CDL), inside the 0.5 % tolerance.
 
 ## Propagated width
 
-A trapezoidal pulse is applied to each sensitised input and swept in width. The output pulse width is measured at
-VDD/2, and the widest input pulse that is fully filtered is found by bisection.
+The pulse bench puts a pulse of each sense on each input that the output follows with the other inputs held,
+and bisects the pulse width at VDD/2 for the widest one that is fully filtered, at the light load. The input
+ramp keeps its slope at every width, so a pulse narrower than a full ramp (31 ps) is a triangle that falls short
+of the rail. beset_guard2_1 has no such input (with one input held, Y floats), so the bench refuses it and
+signoff/pending lists that.
 
-## Path study
+| cell | corner | old layout (ps) | new layout (ps) |
+|---|---|---|---|
+| beset_tgf_inv_1 | tt | 33.17 | 34.83 |
+| beset_tgf_inv_1 | ss | 45.48 | 48.62 |
+| sg13g2_inv_1 | tt | | 22.63 |
+| sg13g2_inv_1 | ss | | 29.20 |
 
-The path study repeats the strike on the first gate of both block variants, path10_kit and path10_beset, and
-reports the width of the SET at the path output and the path delay. It follows the ten-gate NAND-NOR case study of
-the talk (section 5). The talk injects its pulse with a bias-dependent current source, which we only plan for the
-next release, so its widths are context and not a target.
+The new figures are from the `signoff run` above, and the old ones from `python3 -m set.pulse` on the old
+layouts' netlists. A goal holds beset_tgf_inv_1's figure at tt at no less than the old 33.17 ps.
 
-## Strike parameters
+## Checks of the benches
 
-The strike's time constants, the charge range, the pulse widths and the output loads are stated exactly once, in
-`set/strike.toml`, each with its source. The benches read them from there and no bench repeats a value.
+tests/test_set_qcrit.py and tests/test_set_pulse.py hold the benches' own tests. Two of them compare the figures
+with something independent:
+
+- Strike sanity. A node held only by a 100 fF capacitor must take C times the swing to VDD/2, within 20 %. The
+  bench finds 63.3 fC against 60.6 fC by hand (101 fF times 0.6 V). A strike driving current into sg13g2_inv_1's
+  high output is above the range after one run. Two steps of 0.45 and 0.9 fC on a 10 fF node swing 37 and 73 mV.
+- Pulse sanity. Pulses of both senses through sg13g2_inv_1 at 300 fF, where its Liberty rise and fall delays
+  differ by 167.1 ps, must come out wider or narrower by that difference, within less than it. The bench gives
+  +173.5 and -169.9 ps.
+
+## CPU time
+
+`make test` prints the benches' CPU time after `signoff run` (`python3 -m set.budget`), against the 45 CPU
+minutes that the architecture sets for the SET benches. The run above took 12.5 CPU minutes for the four cells
+at two corners, most of it in beset_guard2_1's floating states (197 s a corner).
+
+## Not built yet
+
+The split strike on two replica drains, the path study on the two blocks, and a propagated width for the guard
+gate are listed in signoff/pending.
