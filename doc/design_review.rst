@@ -813,3 +813,81 @@ These came up while ``char/`` was written and first run against ``signoff run``.
      - A second copy holds its output exactly at the driven rail, where the stack carries no current, and its
        current (the coupling alone) is subtracted before the threshold is applied. The same entry now reads 14.8 ps.
      - tests/test_char_second.py::test_guard_disable_delay, a second ngspice deck with the same definition.
+
+Rows 13 to 17 and 19 are the findings of that number in the Design review of the BESET architecture (section
+Later findings), on the SET study. Rows S1 to S4 came from building the benches and resizing the two cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 13
+     - A strike whose polarity follows the held level misses inner stack nodes. In beset_guard2_1 at A = B = 0 the
+       NMOS stack node floats below VSS, and current driven into it never moves Y.
+     - major
+     - set.qcrit strikes every source or drain node with the polarity of each diffusion on it, both ways where
+       it has both.
+     - The critical-charge bench in ``signoff run``, whose table holds the n-diffusion case on the NMOS stack
+       node of beset_guard2_1 at A = B = 0, and tests/test_set_qcrit.py.
+   * - 14
+     - Both cells were softer than their kit counterparts. On our bench with the old layouts, beset_tgf_inv_1
+       reached 0.65 to 0.95 of sg13g2_inv_1's charge and beset_guard2_1 0.73 to 0.98 of sg13g2_nand2_1's.
+     - blocker
+     - Both cells were resized on the bench (doc/set_study.md, Sizing) and now exceed the kit cells by 3.3 to
+       58 % at tt and ss and both loads.
+     - The eight critical-charge goals in signoff/beset.toml.
+   * - 15
+     - A sanity case that compares a restored node's charge with C times VDD lets a factor of 2 pass.
+     - major
+     - The sanity case is a node held by a capacitor alone, whose charge must be C times the swing to VDD/2
+       within 20 %, and a wrong-polarity strike on a rail-held node, which must not upset it.
+     - tests/test_set_qcrit.py (63.3 fC against 60.6 fC by hand, and one run above the range).
+   * - 16
+     - An ``alter`` before ``reset`` is lost, so every bisection step reruns the first charge.
+     - major
+     - Every step is ``reset``, then ``alter``, then ``tran``.
+     - tests/test_set_qcrit.py, where 0.45 and 0.9 fC on a 10 fF node swing 37 and 73 mV.
+   * - 17
+     - At the heavy load a cell whose output stage matches the kit's lands inside a 2 % bisection step of it, so
+       the goal cannot order them.
+     - major
+     - The cases that can decide a goal are bisected on to 0.5 %, a goal needs a ratio above 1.005, and the
+       range top (1000 fC) is more than twice the heavy load times VDD.
+     - The heavy-load goals (ratios 1.033 to 1.039), and tests/test_set_budget.py, which holds the goals' bound
+       to 1 plus the stop in set/strike.toml.
+   * - 19
+     - Propagated width has no second check, and an inverting cell lets a width measure pair the wrong edges.
+     - major
+     - A pulse-sanity case through sg13g2_inv_1 at 300 fF, where the Liberty rise and fall delays differ by
+       167.1 ps. Path delay against OpenSTA waits for the blocks.
+     - tests/test_set_pulse.py (+173.5 and -169.9 ps for the two senses).
+   * - S1
+     - A held-on transmission gate had to take the last column, so a cell with two or three such gates in
+       parallel had no placement at any width.
+     - blocker
+     - Held-on pairs take the last columns, one a column, and share one contact and strap per net.
+     - tests/unit/test_place.cpp and test_layout.cpp (PlaceHeldOn, HeldOnColumnsShareOneContactAndStrapPerNet).
+   * - S2
+     - Held-on pairs on unrelated nets, or of unequal widths, still find no placement, because the larger row
+       fills every held-on column and neighbours there must share a diffusion. No cell needs either yet.
+     - minor
+     - None yet. Found by a probe on a scratch copy while the tests above were written, not kept as a case.
+     - Not covered.
+   * - S3
+     - The first bench read a glued value (``0.6x7``) as 0.6, took an infinite value, let the strike fall inside
+       the input ramp, and never struck the bottom of the range when the start was at the top.
+     - major
+     - Values must be whole finite numbers, the timing and held_share are checked, and a start at the top
+       halves down from it.
+     - tests/test_set_qcrit.py, whose cases were listed misses until the fix.
+   * - S4
+     - Two inverters with two held-on gates passed every critical-charge goal but filtered 31.4 ps at tt, below
+       the 33.2 ps of the cell before resizing.
+     - major
+     - A third held-on gate (34.8 ps).
+     - The goal ``pulse_beset_tgf_inv_1_tt_kept`` in signoff/beset.toml.

@@ -1,5 +1,43 @@
 # Cells
 
+## Resized for critical charge
+
+Both cells were resized on the critical-charge bench (doc/set_study.md). beset_tgf_inv_1 is now two inverters
+and three held-on transmission gates in parallel, and beset_guard2_1 has every device doubled. The new figures
+are from the build committed with them (`make -k all`, then `make views`), the old ones from the build of
+f0f7825 that the rest of this page describes. The new solve times are medians of three runs of the generator
+pinned to one core (farm-bench), with the library's options, and the old ones that build's report times (below). The delays are read from views/lib at an input slew of
+96.6 ps and a load of 23.4 fF, the larger of the inputs' arcs where a cell has two.
+
+| cell | build | devices | width (sites) | hit points per pin | solve (s) |
+|---|---|---|---|---|---|
+| beset_tgf_inv_1 | resized | 10 | 8 | A 5, Y 5 | 13.9 |
+| beset_tgf_inv_1 | f0f7825 | 4 | 5 | A 4, Y 3 | 4.6 |
+| beset_guard2_1 | resized | 8 | 6 | A 3, B 3, Y 3 | 105.7 |
+| beset_guard2_1 | f0f7825 | 4 | 4 | A 4, B 3, Y 6 | 38.1 |
+
+| corner | cell | build | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | input capacitance (fF) | leakage (pW) |
+|---|---|---|---|---|---|---|---|---|
+| tt | beset_tgf_inv_1 | resized | 113.4 | 100.9 | 102.9 | 71.4 | A 7.30 | 154.6 |
+| tt | beset_tgf_inv_1 | f0f7825 | 164.6 | 140.2 | 195.8 | 134.0 | A 3.55 | 66.8 |
+| tt | beset_guard2_1 | resized | 125.7 | 103.0 | 109.3 | 74.7 | A 5.05, B 4.95 | 56.4 |
+| tt | beset_guard2_1 | f0f7825 | 196.3 | 153.0 | 206.0 | 139.2 | A 2.94, B 2.79 | 28.2 |
+| ss | beset_tgf_inv_1 | resized | 159.4 | 141.8 | 155.8 | 112.3 | A 7.06 | 982.3 |
+| ss | beset_tgf_inv_1 | f0f7825 | 242.8 | 208.3 | 305.1 | 221.2 | A 3.43 | 427.9 |
+| ss | beset_guard2_1 | resized | 177.8 | 145.3 | 168.7 | 120.7 | A 4.83, B 4.78 | 264.5 |
+| ss | beset_guard2_1 | f0f7825 | 289.5 | 228.9 | 320.3 | 229.5 | A 2.84, B 2.70 | 132.3 |
+
+The wider cells drive the 23.4 fF load faster, so the delays fell by 28 to 39 %, while the input capacitance
+rose by 70 to 106 % and the leakage doubled or more. beset_tgf_inv_1 is now 2.7 times as wide as sg13g2_inv_1 and beset_guard2_1
+1.5 times as wide as sg13g2_nand2_1, both within the three times that the cells are allowed. beset_guard2_1's
+solve is over the 60 s a cell, and signoff/pending lists it (budget:guard2_solve). Its width is the lower bound,
+and the time goes into showing that none of its other layouts beats the first one's hit points. The doubled
+guard gate also routes at 6 sites in the generator's benchmark as bench_guard_x2, in both reordered copies
+(benchmark of f0f7825), and beset_tgf_inv_1 routes at 8 sites with A 5 and Y 5 when its lines are reversed or
+written as plain devices.
+
+## The build of f0f7825
+
 Figures from build/beset/CELL.json of the build of 2026-12-23 on this machine (`make -k all`, then
 `make views`), with the sources of commit f0f7825 and the views committed along with this page. The build ran
 under `taskset -c 6,7` beside a benchmark run, so its seconds are longer than the cells take alone. Where the
