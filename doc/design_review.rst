@@ -846,7 +846,7 @@ Later findings), on the SET study. Rows S1 to S4 came from building the benches 
      - major
      - The sanity case is a node held by a capacitor alone, whose charge must be C times the swing to VDD/2
        within 20 %, and a wrong-polarity strike on a rail-held node, which must not upset it.
-     - tests/test_set_qcrit.py (63.3 fC against 60.6 fC by hand, and one run above the range).
+     - tests/test_set_qcrit.py (63.3 fC against a hand calculation of 60.6 fC, and one run above the range).
    * - 16
      - An ``alter`` before ``reset`` is lost, so every bisection step reruns the first charge.
      - major

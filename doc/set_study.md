@@ -45,7 +45,7 @@ of the struck node's charge, then `tran`, because an `alter` before `reset` is l
 ## Results
 
 The figures are from the `signoff run` of signoff/beset.toml on the build that this page was committed with
-(the new layouts), and from `python3 -m set.qcrit` run by hand with the same settings and corner headers on the
+(the new layouts), and from `python3 -m set.qcrit` run outside signoff with the same settings and corner headers on the
 `signoff extract` netlists of the layouts of commit 99e9e62 (the old layouts). The ratio is ours over the kit's.
 Each goal needs more than 1.005.
 
@@ -111,7 +111,7 @@ tests/test_set_qcrit.py and tests/test_set_pulse.py hold the benches' own tests.
 with something independent:
 
 - Strike sanity. A node held only by a 100 fF capacitor must take C times the swing to VDD/2, within 20 %. The
-  bench finds 63.3 fC against 60.6 fC by hand (101 fF times 0.6 V). A strike driving current into sg13g2_inv_1's
+  bench finds 63.3 fC against a hand calculation of 60.6 fC (101 fF times 0.6 V). A strike driving current into sg13g2_inv_1's
   high output is above the range after one run. Two steps of 0.45 and 0.9 fC on a 10 fF node swing 37 and 73 mV.
 - Pulse sanity. Pulses of both senses through sg13g2_inv_1 at 300 fF, where its Liberty rise and fall delays
   differ by 167.1 ps, must come out wider or narrower by that difference, within less than it. The bench gives
