@@ -1,5 +1,6 @@
 """What the SET benches need to know of a cell: its function from Liberty, and its devices and nodes from a netlist."""
 
+import argparse
 import os
 import re
 from dataclasses import dataclass, field
@@ -199,3 +200,18 @@ def expose(text, name, nodes):
     if not done:
         raise CellError(f"no .subckt {name} in the netlist")
     return "\n".join(lines)
+
+
+def bench_parser(prog, description, table):
+    """The command line that both benches take: the SIGNOFF_ variables, with options that stand in for them."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("cell")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--table", help=f"default: {table}")
+    parser.add_argument("--liberty", help="default: views/lib for our cells, the kit's for sg13g2 cells")
+    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"))
+    return parser

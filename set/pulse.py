@@ -388,17 +388,8 @@ def report(cell, results, settings):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m set.pulse", description=__doc__.split("\n")[0])
-    parser.add_argument("cell")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--table", help="default: build/set/CELL/pulse_CORNER.csv")
+    parser = cells.bench_parser("python3 -m set.pulse", __doc__, "build/set/CELL/pulse_CORNER.csv")
     parser.add_argument("--strike", default=str(STRIKE))
-    parser.add_argument("--liberty", help="default: views/lib for our cells, the kit's for sg13g2 cells")
-    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"))
     parser.add_argument("--ngspice", default="ngspice", help=argparse.SUPPRESS)
     arguments = parser.parse_args(argv)
     for name in ("netlist", "header", "vdd", "corner", "work", "pdk_root"):
