@@ -1,6 +1,7 @@
 """Critical-charge bench: the least strike charge that moves a cell's output across VDD/2."""
 
 import csv
+import dataclasses
 import json
 import math
 import sys
@@ -18,9 +19,6 @@ ROOT = Path(__file__).resolve().parent.parent
 STRIKE = Path(__file__).with_name("strike.toml")
 GRID = ROOT / "char/cells.toml"
 FC = 1e-15
-
-
-LOADS = ("light", "heavy")
 
 
 def load_name(settings, load):
@@ -46,7 +44,8 @@ class Settings:
     top: float           # fC
     stop: float
     goal_stop: float
-    loads: dict          # name: F
+    loads: dict          # name: F, in rising order
+    heaviest: float      # F, the grid's heaviest load, which the charge range must cover
     input_edge: float    # s
     input_ramp: float    # s
     strike: dict         # load name: s
@@ -55,22 +54,38 @@ class Settings:
     held_share: float
 
 
+def read_loads(path, data):
+    """Every load of [load] (NAME_pf), in rising order, with its strike time and window from [timing]."""
+    loads, strike, window = {}, {}, {}
+    for key, value in data["load"].items():
+        if not key.endswith("_pf") or key == "_pf":
+            raise BenchError(f"{path}: [load] {key} is not a load (NAME_pf)")
+        name = key[:-len("_pf")]
+        loads[name] = float(value) * 1e-12
+        strike[name] = float(data["timing"][f"strike_{name}_ns"]) * 1e-9
+        window[name] = float(data["timing"][f"window_{name}_ns"]) * 1e-9
+    if len(set(loads.values())) < len(loads):
+        raise BenchError(f"{path}: two loads have the same capacitance")
+    order = sorted(loads, key=loads.get)
+    return {name: loads[name] for name in order}, strike, window
+
+
 def load_settings(path=STRIKE, grid=GRID):
     try:
         data = tomllib.loads(Path(path).read_text())
+        loads, strike, window = read_loads(path, data)
         settings = Settings(
             rise=float(data["strike"]["rise_ps"]) * 1e-12, fall=float(data["strike"]["fall_ps"]) * 1e-12,
             bottom=float(data["charge"]["bottom_fc"]), top=float(data["charge"]["top_fc"]),
             stop=float(data["charge"]["stop"]), goal_stop=float(data["charge"]["goal_stop"]),
-            loads={"light": float(data["load"]["light_pf"]) * 1e-12, "heavy": float(data["load"]["heavy_pf"]) * 1e-12},
+            loads=loads, heaviest=loads["heavy"],
             input_edge=float(data["timing"]["input_edge_ns"]) * 1e-9,
             input_ramp=float(data["timing"]["input_ramp_ns"]) * 1e-9,
-            strike={name: float(data["timing"][f"strike_{name}_ns"]) * 1e-9 for name in LOADS},
-            window={name: float(data["timing"][f"window_{name}_ns"]) * 1e-9 for name in LOADS},
+            strike=strike, window=window,
             step=float(data["timing"]["step_ps"]) * 1e-12, held_share=float(data["timing"]["held_share"]))
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise BenchError(f"cannot read {path}: {error}") from None
-    except (KeyError, TypeError, ValueError) as error:
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise BenchError(f"{path}: missing or bad entry {error}") from None
     if not 0 < settings.rise < settings.fall:
         raise BenchError(f"{path}: the strike's rise time constant must be positive and below its fall")
@@ -84,16 +99,39 @@ def load_settings(path=STRIKE, grid=GRID):
         raise BenchError(f"{path}: the timing must finish the input edge before the strike")
     if not 0 < settings.held_share < 0.5:
         raise BenchError(f"{path}: held_share must lie between 0 and one half")
+    check_grid(path, grid, settings)
+    return settings
+
+
+def check_grid(path, grid, settings):
+    """Every load must be one of the Liberty grid's, light its lightest and heavy its heaviest."""
     try:
-        loads = tomllib.loads(Path(grid).read_text())["grid"]["loads"]
-        light, heavy = float(loads[0]) * 1e-12, float(loads[-1]) * 1e-12
+        loads = [float(value) * 1e-12 for value in tomllib.loads(Path(grid).read_text())["grid"]["loads"]]
+        light, heavy = loads[0], loads[-1]
     except (OSError, tomllib.TOMLDecodeError, KeyError, IndexError, TypeError, ValueError) as error:
         raise BenchError(f"cannot read the Liberty loads in {grid}: {error}") from None
     for name, value in (("light", light), ("heavy", heavy)):
-        if not math.isclose(settings.loads[name], value, rel_tol=1e-9):
-            raise BenchError(f"{path}: the {name} load is {settings.loads[name] * 1e12:g} pF, "
+        if not math.isclose(settings.loads.get(name, 0), value, rel_tol=1e-9):
+            raise BenchError(f"{path}: the {name} load is {settings.loads.get(name, 0) * 1e12:g} pF, "
                              f"but the Liberty grid's is {value * 1e12:g} pF")
-    return settings
+    for name, value in settings.loads.items():
+        if not any(math.isclose(value, load, rel_tol=1e-9) for load in loads):
+            raise BenchError(f"{path}: the {name} load, {value * 1e12:g} pF, is not one of the Liberty grid's")
+
+
+def choose_loads(settings, names):
+    """The settings with only the named loads, in rising order. Light and heavy are the default."""
+    names = list(names)
+    unknown = [name for name in names if name not in settings.loads]
+    if unknown:
+        raise BenchError(f"no load {', '.join(unknown)} in the settings, whose loads are "
+                         f"{', '.join(settings.loads)}")
+    if not names or len(set(names)) < len(names):
+        raise BenchError(f"the loads {', '.join(names) or '(none)'} must name each load once, and at least one")
+    kept = [name for name in settings.loads if name in names]
+    return dataclasses.replace(settings, loads={name: settings.loads[name] for name in kept},
+                               strike={name: settings.strike[name] for name in kept},
+                               window={name: settings.window[name] for name in kept})
 
 
 # bisection
@@ -350,12 +388,14 @@ def deck(cell, subckt, history, nodes, pairs, settings, vdd, header, netlist, ti
         lines.append(f"v_{pin.lower()} {pin.lower()} 0 pwl(0 {before:g} {edge:g} {before:g} {edge + ramp:g} {after:g})")
     lines.append(f"x1 {' '.join(ports)} {subckt.name}")
     lines.append(f"cload {cell.output.lower()} 0 1e-15")
-    # one shape a load, since each load has its own strike time; vsel picks the heavy one
-    for name in LOADS:
+    # one shape a load, since each load has its own strike time; the one whose vsel is 1 strikes
+    chosen = []
+    for name in settings.loads:
         at = settings.strike[name]
         lines += [f"ishape_{name} 0 shape_{name} exp(0 1 {at:g} {settings.rise:g} {at:g} {settings.fall:g})",
-                  f"rshape_{name} shape_{name} 0 1"]
-    lines += ["vsel sel 0 0", "bshape shape 0 v=v(sel)*v(shape_heavy)+(1-v(sel))*v(shape_light)"]
+                  f"rshape_{name} shape_{name} 0 1", f"vsel_{name} sel_{name} 0 0"]
+        chosen.append(f"v(sel_{name})*v(shape_{name})")
+    lines.append(f"bshape shape 0 v={'+'.join(chosen)}")
     scale = FC / (settings.fall - settings.rise)
 
     def ends(node, diffusion):
@@ -397,7 +437,8 @@ class StateBench:
         stop = strike + settings.window[name]
         self.session.command("reset")
         self.session.command(f"alter cload = {load:.6e}")
-        self.session.command(f"alter vsel = {1 if name == 'heavy' else 0}")
+        for other in settings.loads:
+            self.session.command(f"alter vsel_{other} = {1 if other == name else 0}")
         self.session.command(f"alter {source} = {charge:.6e}")  # fC
         self.session.command(f"tran {settings.step:g} {stop:g} 0 {settings.step:g}")
         self.runs += 1
@@ -439,9 +480,9 @@ def run_bench(cell_name, netlist, header, vdd, corner, work, settings, pdk_root,
         raise BenchError(f"{cell_name}: the netlist has no port {', '.join(missing)}")
     report_path = replicas_path(cell_name, replicas)
     pairs = read_replicas(report_path, subckt, cell.inputs) if report_path else []
-    if settings.top < 2 * settings.loads["heavy"] * vdd / FC:
+    if settings.top < 2 * settings.heaviest * vdd / FC:
         raise BenchError(f"the top of the charge range, {settings.top:g} fC, is below twice the heaviest load "
-                         f"times VDD, {2 * settings.loads['heavy'] * vdd / FC:g} fC")
+                         f"times VDD, {2 * settings.heaviest * vdd / FC:g} fC")
     diffusions = subckt.diffusions(skip=cell.inputs)
     if cell.output not in diffusions:
         raise BenchError(f"{cell_name}: no source or drain on the output {cell.output}")
@@ -546,13 +587,15 @@ def main(argv=None):
     parser = cells.bench_parser("python3 -m set.qcrit", __doc__, "build/set/CELL/qcrit_CORNER.csv")
     parser.add_argument("--strike", default=str(STRIKE))
     parser.add_argument("--replicas", help="default: build/beset/CELL.json for our cells, none for sg13g2 cells")
+    parser.add_argument("--loads", default="light,heavy",
+                        help="the loads of set/strike.toml to strike at, by name (default: light,heavy)")
     arguments = parser.parse_args(argv)
     for name in ("netlist", "header", "vdd", "corner", "work", "pdk_root"):
         if getattr(arguments, name) in (None, ""):
             parser.error(f"no --{name.replace('_', '-')} and no SIGNOFF_ variable for it")
     started = time.process_time()
     try:
-        settings = load_settings(arguments.strike)
+        settings = choose_loads(load_settings(arguments.strike), arguments.loads.split(","))
         cell, results = run_bench(arguments.cell, arguments.netlist, arguments.header, float(arguments.vdd),
                                   arguments.corner, arguments.work, settings, arguments.pdk_root, arguments.liberty,
                                   replicas=arguments.replicas)

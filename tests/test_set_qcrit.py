@@ -34,6 +34,11 @@ def split_result(lower, upper, load="light", pair=None):
     return Result(history, pair.label, pair.row, load, Bracket(lower, upper), pair)
 
 
+def two_loads():
+    """The settings of a bench run without --loads: light and heavy."""
+    return qcrit.choose_loads(qcrit.load_settings(), ["light", "heavy"])
+
+
 def threshold(charge_fc):
     """A fake strike that upsets from charge_fc on, with the charge as its swing."""
     return lambda charge: (charge >= charge_fc, charge)
@@ -199,7 +204,7 @@ def report_results(light_first_above=True):
 
 @pytest.mark.parametrize("above_first", [True, False])
 def test_report_never_prints_above_range_as_a_figure(above_first):
-    lines = qcrit.report(INVERTER, report_results(above_first), qcrit.load_settings(), 1000)
+    lines = qcrit.report(INVERTER, report_results(above_first), two_loads(), 1000)
     figures = dict(re.fullmatch(r"(qcrit_\w+_fc) = (\S+)", line).groups() for line in lines
                    if line.startswith("qcrit_"))
     assert figures == {"qcrit_light_fc": "15.5", "qcrit_heavy_fc": "216"}
@@ -212,7 +217,7 @@ def test_report_never_prints_above_range_as_a_figure(above_first):
 def test_report_raises_when_every_driven_case_is_above():
     results = [item for item in report_results() if item.bracket.above or item.load == "heavy"]
     with pytest.raises(BenchError, match="light load"):
-        qcrit.report(INVERTER, results, qcrit.load_settings(), 1000)
+        qcrit.report(INVERTER, results, two_loads(), 1000)
 
 
 @pytest.mark.parametrize("larger_first", [True, False])
@@ -222,7 +227,7 @@ def test_report_picks_the_least_split_strike_apart(larger_first):
     splits = [split_result(11.8, 12.0), split_result(8.9, 9.0, pair=stack)]
     splits = (splits if larger_first else splits[::-1]) + [split_result(1000, None, "heavy", stack),
                                                            split_result(1000, None, "heavy")]
-    lines = qcrit.report(INVERTER, report_results() + splits, qcrit.load_settings(), 1000)
+    lines = qcrit.report(INVERTER, report_results() + splits, two_loads(), 1000)
     figures = dict(re.fullmatch(r"(qcrit_\w+_fc) = (\S+)", line).groups() for line in lines
                    if line.startswith("qcrit_"))
     assert figures == {"qcrit_light_fc": "15.5", "qcrit_heavy_fc": "216", "qcrit_split_light_fc": "9"}
@@ -235,7 +240,7 @@ def test_report_picks_the_least_split_strike_apart(larger_first):
 def test_empty_replica_list_gives_no_split_lines():
     subckt = cells.read_subckt((CASES / "qcrit_split.spice").read_text(), "qcrit_hold")
     assert qcrit.read_replicas(CASES / "qcrit_replicas_empty.json", subckt, ("A", "B")) == []
-    lines = qcrit.report(INVERTER, report_results(), qcrit.load_settings(), 1000)
+    lines = qcrit.report(INVERTER, report_results(), two_loads(), 1000)
     assert not any("split" in line for line in lines)
 
 
@@ -315,21 +320,23 @@ def test_each_step_strikes_its_own_charge(tmp_path, pdk_root, header):
 
 
 @pytest.mark.parametrize("state, held, diffusion", [("A0 B1", 1, "n"), ("A1 B0", 0, "p")])
-def test_capacitor_alone_needs_its_charge(tmp_path, pdk_root, header, state, held, diffusion):
-    """With both stacks off, the critical charge is the capacitance times the swing to VDD/2."""
+@pytest.mark.parametrize("load_name, load_ff", [("light", 1), ("load64p8", 64.8)])
+def test_capacitor_alone_needs_its_charge(tmp_path, pdk_root, header, state, held, diffusion, load_name, load_ff):
+    """With both stacks off, the critical charge is the capacitance times the swing to VDD/2. A middle load
+    strikes at its own time, inside its own window."""
     cell = cells.liberty_cell("qcrit_hold", HOLD_LIBERTY)
     history = hold_history(cell, state, held)
     session, bench, nodes, subckt, settings = state_bench(tmp_path / "hold", cell,
                                                           (CASES / "qcrit_hold.spice").read_text(), history,
                                                           header, pdk_root)
-    light = settings.loads["light"]
+    load = settings.loads[load_name]
     index = nodes.index(("Y", diffusion))
-    start = qcrit.start_charge(subckt, "Y", cell.output, light, VDD)
+    start = qcrit.start_charge(subckt, "Y", cell.output, load, VDD)
     with session:
-        bracket = qcrit.bisect(lambda charge: bench.strike(index, light, charge), start, settings.bottom,
+        bracket = qcrit.bisect(lambda charge: bench.strike(index, load, charge), start, settings.bottom,
                                settings.top, settings.stop)
-    # 100 fF and the 1 fF light load, from the rail to 0.6 V
-    expected = (100 + 1) * 0.6
+    # 100 fF and the load, from the rail to 0.6 V
+    expected = (100 + load_ff) * 0.6
     assert not bracket.above
     assert bracket.upper == pytest.approx(expected, rel=0.2)
     assert bracket.upper <= bracket.lower * (1 + settings.stop)
@@ -500,7 +507,67 @@ def settings_file(tmp_path, changes=None, drop=None):
 def test_settings_load():
     settings = qcrit.load_settings()
     assert settings.rise < settings.fall
-    assert settings.loads == {"light": pytest.approx(1 * FF), "heavy": pytest.approx(300 * FF)}
+    assert settings.loads == {"light": pytest.approx(1 * FF), "load23p4": pytest.approx(23.4 * FF),
+                              "load39": pytest.approx(39 * FF), "load64p8": pytest.approx(64.8 * FF),
+                              "load108": pytest.approx(108 * FF), "load180": pytest.approx(180 * FF),
+                              "heavy": pytest.approx(300 * FF)}
+    assert list(settings.loads) == sorted(settings.loads, key=settings.loads.get)
+    assert settings.heaviest == pytest.approx(300 * FF)
+
+
+@pytest.mark.parametrize("names", [["load64p8", "light", "load23p4"], ["load23p4", "load64p8", "light"]])
+def test_chosen_loads_keep_the_rising_order_in_both_orders(names):
+    settings = qcrit.choose_loads(qcrit.load_settings(), names)
+    assert list(settings.loads) == list(settings.strike) == list(settings.window) == ["light", "load23p4", "load64p8"]
+    assert settings.heaviest == pytest.approx(300 * FF)
+
+
+@pytest.mark.parametrize("names, message", [
+    (["light", "load50"], "no load load50"),
+    ([""], "no load  in the settings"),
+    ([], "at least one"),
+    (["light", "heavy", "light"], "each load once"),
+])
+def test_unknown_repeated_or_no_loads_fail(names, message):
+    with pytest.raises(BenchError, match=message):
+        qcrit.choose_loads(qcrit.load_settings(), names)
+
+
+def test_command_with_an_unknown_load_fails(tmp_path, pdk_root, capsys):
+    code = qcrit.main(["qcrit_hold", "--netlist", str(CASES / "qcrit_hold.spice"), "--header", str(tmp_path / "h.spice"),
+                       "--vdd", "1.2", "--corner", "tt", "--work", str(tmp_path / "work"), "--loads", "light,load50",
+                       "--liberty", str(HOLD_LIBERTY), "--pdk-root", str(pdk_root)])
+    assert code == 1
+    assert "no load load50" in capsys.readouterr().err
+    assert not (tmp_path / "work").exists()
+
+
+def test_middle_load_off_the_grid_fails(tmp_path):
+    with pytest.raises(BenchError, match="load39 load, 0.04 pF, is not one of the Liberty grid's"):
+        qcrit.load_settings(settings_file(tmp_path, {"load39_pf": 0.04}))
+
+
+def test_middle_load_just_on_the_grid_loads(tmp_path):
+    settings = qcrit.load_settings(settings_file(tmp_path, {"load39_pf": 0.039}))
+    assert settings.loads["load39"] == pytest.approx(39 * FF)
+
+
+@pytest.mark.parametrize("drop", ["strike_load64p8_ns", "window_load180_ns"])
+def test_middle_load_without_its_timing_fails(tmp_path, drop):
+    with pytest.raises(BenchError, match=drop):
+        qcrit.load_settings(settings_file(tmp_path, drop=drop))
+
+
+def test_two_loads_of_one_capacitance_fail(tmp_path):
+    with pytest.raises(BenchError, match="same capacitance"):
+        qcrit.load_settings(settings_file(tmp_path, {"load39_pf": 0.0234}))
+
+
+def test_load_key_without_its_unit_fails(tmp_path):
+    path = settings_file(tmp_path)
+    path.write_text(path.read_text().replace("load39_pf = 0.039", "load39 = 0.039"))
+    with pytest.raises(BenchError, match=r"\[load\] load39 is not a load"):
+        qcrit.load_settings(path)
 
 
 @pytest.mark.parametrize("changes", [
@@ -553,9 +620,11 @@ def test_settings_against_another_grid_fail(tmp_path):
 
 
 @pytest.mark.parametrize("top, passes", [(719.9, False), (720.0, True), (720.1, True)])
-def test_range_top_against_the_heavy_load(tmp_path, pdk_root, top, passes):
-    """The top must reach twice 300 fF times 1.2 V. A missing ngspice stops a top that passes at the first session."""
-    settings = dataclasses.replace(qcrit.load_settings(), top=top)
+@pytest.mark.parametrize("loads", [["light", "heavy"], ["light"]])
+def test_range_top_against_the_heavy_load(tmp_path, pdk_root, top, passes, loads):
+    """The top must reach twice 300 fF times 1.2 V, also where the bench leaves the heavy load out. A missing
+    ngspice stops a top that passes at the first session."""
+    settings = dataclasses.replace(qcrit.choose_loads(qcrit.load_settings(), loads), top=top)
     expected = (SpiceError, "cannot start") if passes else (BenchError, "top of the charge range")
     with pytest.raises(expected[0], match=expected[1]):
         qcrit.run_bench("qcrit_hold", CASES / "qcrit_hold.spice", tmp_path / "header.spice", VDD, "tt",
