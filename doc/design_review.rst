@@ -966,3 +966,8 @@ rows S5 to S8 from building beset_gdmr_nand2_1.
      - The pull-up is split into two 0.6 um PMOS (1.2 um in all). The built cell clears the kit cell at the heavy
        load by 1.2 % at tt and 0.9 % at ss, above the goals' 0.5 % stop but with little room.
      - The four qcrit goals of beset_maj3_1 in signoff/beset.toml.
+   * - S11
+     - beset_gdmr_nand2_1 upsets at 0.34 to 0.87 of sg13g2_nand2_1's charge at 23.4 to 180 fF.
+     - major
+     - None: guard stacks of four copies pass on the CDL, need 16 sites and found no routing.
+     - Goals at 23.4 and 64.8 fF; signoff/pending.

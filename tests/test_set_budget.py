@@ -64,7 +64,13 @@ def test_goal_bound_is_one_plus_the_goal_stop():
     config = tomllib.loads((ROOT / "signoff/beset.toml").read_text())
     goals = [goal for goal in config["goal"] if goal["figure"].startswith("qcrit_")]
     ours = [bench for bench in config["bench"] if bench["name"].startswith("qcrit_beset_")]
-    # one goal per cell, load and corner
-    assert len(goals) == 4 * len(ours) == 20
+    # one goal per cell, load and corner, at the loads that the cell's bench names (light and heavy by default)
+    expected = set()
+    for bench in ours:
+        words = bench["command"].split()
+        loads = words[words.index("--loads") + 1].split(",") if "--loads" in words else ["light", "heavy"]
+        expected |= {f"qcrit_{bench['cell']}_over_kit_{load}_{corner}" for load in loads for corner in ("tt", "ss")}
+    assert {goal["figure"] for goal in goals} == expected
+    assert len(goals) == len(expected) == 28
     for goal in goals:
         assert goal["min"] == pytest.approx(1 + goal_stop, abs=1e-12), goal["figure"]

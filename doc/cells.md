@@ -18,7 +18,9 @@ signoff report.
 | beset_maj3_1 | sg13g2_a21o_1 | 10 / 7 | 1.43 | 191.0 / 196.9 | 287.1 / 292.8 | 163.4 / 158.3 | 15.26 / 219.4 (12.77 / 216.8) | 1.196 / 1.012 | 1.200 / 1.009 |
 | beset_stbuf_1 | sg13g2_buf_1 | 11 / 4 | 2.75 | 172.2 / 149.2 | 252.0 / 217.9 | 185.3 / 110.3 | 20.77 / 225.0 (16.25 / 216.8) | 1.278 / 1.038 | 1.260 / 1.030 |
 
-Every ratio of critical charge is above the goals' 1.005. For context only, the talk "Gate-Level Techniques for
+Every ratio of critical charge at these two loads is above the goals' 1.005. At the loads between,
+beset_gdmr_nand2_1 is softer than sg13g2_nand2_1 and beset_stbuf_1 is softer than sg13g2_buf_1 at 108 and
+180 fF (signoff/pending). For context only, the talk "Gate-Level Techniques for
 Mitigation of Single Event Transients (SETs) in Combinational Circuits" (section 4) gives, against the library's
 x1 cell, an area of 1.99 and a delay of 105 ps against 73 ps for its transmission-gate inverter, 2.92 and 189
 against 85 ps for the GDMR NAND2, and 2.3 and 165 against 103 ps for the Schmitt-trigger buffer. It has no row
@@ -60,10 +62,17 @@ unroutable before the comparisons' budget ran out with 50 not compared (`objecti
 The GDMR NAND2 holds two NAND2 replicas (X0 and X1, outputs r1 and r2), the guard gate (X2, output g) and the
 output inverter (X3), 14 devices, every one at the kit's single-stage widths (NMOS 0.74 um, PMOS 1.12 um). The
 guard gate follows only while r1 and r2 agree, so a strike on one replica is masked, and the inverter restores
-the polarity. We sized it on the critical-charge bench (doc/set_study.md). The kit-sized parts already exceed
-sg13g2_nand2_1 at both corners and loads. A doubled guard gate added nothing that was needed, and a doubled output
-inverter made the cell weaker at the heavy load. The stronger inverter pulls the 300 fF across faster once a
-strike lifts g, and on the CDL that case upset at 42.8 fC at tt against the kit's 210 fC.
+the polarity.
+
+The cell is softer than sg13g2_nand2_1 at every load from 23.4 to 180 fF, at tt and ss, and exceeds it only at
+1 fF and 300 fF (table below, and `beset:goals:qcrit_beset_gdmr_nand2_1_over_kit_load*` in signoff/pending).
+Between those loads the weakest node is g, held by one series pair of the guard gate, and once it flips the
+kit-sized inverter drives the load across, while the kit cell's weakest node is its output, whose charge grows
+with the load. On the CDL, the guard gate with four parallel copies of each stack and the kit inverter exceeds
+sg13g2_nand2_1 at all seven loads at tt and ss. That circuit needs 16 sites at least, more than the 12 of three
+times the kit cell's width, and the generator found no routing for it within 8 columns above that bound
+(doc/set_study.md, Sizing of the GDMR NAND2). A stronger output inverter made the cell weaker at the heavy load,
+because it pulls the 300 fF across faster once a strike lifts g.
 
 The generator keeps matching source and drain nodes of the two replicas at least 2.12 um apart in each row
 (`[replica]` in tech/template.toml, where the reason is given). It rounds this up to 9 diffusion slots of
@@ -99,7 +108,25 @@ load of its delays, so its ratio and ours do not compare directly.
 
 The weakest node at the light load is g, struck on its n-diffusion at A = B = 1 (held high by the guard's series
 PMOS). At the heavy load it is Y, struck on its n-diffusion with Y held high. Single strikes on r1, r2, X0_n1 and
-X1_n1 never upset the cell within the bench's range of 1000 fC. The four goals in signoff/beset.toml passed.
+X1_n1 never upset the cell within the bench's range of 1000 fC. The four goals at 1 fF and 300 fF in
+signoff/beset.toml passed.
+
+At every load of the Liberty index, from `python3 -m set.qcrit` with `--loads` naming all seven, run outside
+signoff with the corner headers of signoff/beset.toml on the `signoff extract` netlists of this layout (built
+from the sources of 6b1520f) and of sg13g2_nand2_1. CI benches 23.4 and 64.8 fF besides the two ends; the four
+goals there fail and signoff/pending lists them.
+
+| load (fF) | tt, ours / kit (fC) | ratio tt | ss, ours / kit (fC) | ratio ss | weakest case, ours |
+|---|---|---|---|---|---|
+| 1 | 14.12 / 13.30 | 1.062 | 10.43 / 8.625 | 1.209 | g, n-diffusion, A = B = 1 |
+| 23.4 | 18.21 / 31.84 | 0.572 | 13.78 / 24.09 | 0.572 | g, n-diffusion, A = B = 1 |
+| 39 | 19.80 / 43.09 | 0.460 | 15.11 / 33.59 | 0.450 | g, n-diffusion, A = B = 1 |
+| 64.8 | 22.13 / 60.70 | 0.365 | 17.30 / 48.89 | 0.354 | g, n-diffusion, A = B = 1 |
+| 108 | 30.13 / 89.12 | 0.338 | 27.86 / 73.55 | 0.379 | g, n-diffusion, A = B = 1 (tt); g, p-diffusion, A = 0, B = 1 (ss) |
+| 180 | 62.92 / 135.1 | 0.466 | 99.19 / 113.9 | 0.871 | g, p-diffusion, A = 0, B = 1 |
+| 300 | 217.0 / 210.0 | 1.033 | 186.0 / 180.5 | 1.030 | Y, n-diffusion, A = B = 0 |
+
+sg13g2_nand2_1's weakest case is Y struck on its p-diffusion at A = B = 1 at every load and corner.
 
 ### Solves
 

@@ -27,16 +27,21 @@ n-diffusion strike moves Y.
 
 Every input state that the function allows is benched, and the held level is set by a transient. The inputs
 start at the opposite levels and switch at 0.2 ns. The strike comes at 2 ns at the light load and at 10 ns at the
-heavy one, after the output has settled at that load even at ss, and the run ends 2 ns and 4 ns after it. A case
+heavy one, after the output has settled at that load even at ss, and the run ends 2 ns and 4 ns after it. Each
+middle load has its own times in set/strike.toml (2 to 6 ns, and windows of 2 to 3 ns). A case
 whose output is not within 10 % of VDD of its rail at the strike fails the bench.
 A floating state of beset_guard2_1 (A and B differ) is reached from each driven neighbour and holds that
 neighbour's level. These states are reported apart, because a strike there meets only the node's own
 capacitance, and they do not enter the cell's figure.
 
 The output carries the lightest (1 fF) and the heaviest (300 fF) load of our Liberty tables, the same for our
-cell and the kit cell. Each case first runs at the top of the range (1000 fC, more than twice 300 fF times
-VDD). A case that does not upset there costs that one run and is reported as above the range. Otherwise the
-charge is bracketed from the node's netlist capacitance times VDD, and bisected in log charge to 2 %. The cases
+cell and the kit cell, and for two cells also the middle loads where they were found softer than the kit cell:
+23.4 and 64.8 fF for beset_gdmr_nand2_1 and sg13g2_nand2_1, 108 and 180 fF for beset_stbuf_1 and sg13g2_buf_1.
+set/strike.toml names every load of the index, and the bench's `--loads` picks among them. The other loads
+were run once outside CI (doc/cells.md).
+
+Each case first runs at the top of the range (1000 fC, more than twice 300 fF times VDD). A case that does not
+upset there costs that one run and is reported as above the range. Otherwise the charge is bracketed from the node's netlist capacitance times VDD, and bisected in log charge to 2 %. The cases
 whose lower end still lies below the least upper end go on to 0.5 %, because at the heavy load the output stage
 dominates and cells land within a few per cent of each other. The figure is the least upper end over nodes,
 polarities and driven states.
@@ -132,11 +137,44 @@ split figure. We asked that this takes at least the 1000 fC top of the range, as
 does, which gives d = 0.5 um x ln(2 x 1000 / 28.84 - 1) = 2.12 um. The extracted layout's split figure at ss
 (28.89 fC) gives the same distance to within 1 nm.
 
-The sizing of the GDMR NAND2 used the same candidates as the other cells, on its CDL. With the guard gate and the
-inverter at the kit's widths it passed every goal (1.04 at tt and the light load). Doubling the guard gate raised
-the light-load figure to 15.84 fC at tt and left the heavy one unchanged. Doubling the inverter dropped the
-heavy-load figure to 42.8 fC at tt, because g struck on its p-diffusion at A = 0, B = 1 then drives Y down
-through the stronger NMOS, so we kept the kit's widths.
+## Sizing of the GDMR NAND2
+
+The guard gate and the output inverter were sized together on flat CDL netlists of candidates (no wiring, each
+source and drain given 0.29 um of diffusion), with `python3 -m set.qcrit` run outside signoff at all seven loads
+of the Liberty index or at the four middle ones, with the corner headers of signoff/beset.toml and the strike
+times of set/strike.toml. A PMOS wider than 1.12 um does not fit the row, so a wider stack is written as parallel
+copies of the series pair, which share the inner node. The kit row is sg13g2_nand2_1's extracted netlist under
+the same bench. The width is the generator's lower bound for the circuit (its column bound and the two edge
+sites); three times sg13g2_nand2_1 is 12 sites.
+
+| guard PMOS pairs | guard NMOS pairs | inverter | least width (sites) | tt at 1 / 23.4 / 39 / 64.8 / 108 / 180 / 300 fF (fC) | layout |
+|---|---|---|---|---|---|
+| sg13g2_nand2_1 | | | 4 | 13.30 / 31.84 / 43.09 / 60.70 / 89.12 / 135.1 / 210.0 | |
+| 1 | 1 | kit | 10 | 13.73 / 17.86 / 19.42 / 21.76 / 29.79 / 61.88 / 216.4 | routes at 13 sites (the cell) |
+| 2 | 2 | kit | 12 | 15.76 / 32.66 / 35.43 / 40.24 / 58.78 / 126.1 / 216.4 | not tried |
+| 3 | 2 | kit | 13 | 15.76 / 35.25 / 42.82 / 47.72 / 60.89 / 124.4 / 216.4 | none within 4 columns above the bound |
+| 4 | 2 | kit | 15 | 15.76 / 35.25 / 44.48 / 49.30 / 62.73 / 122.8 / 216.4 | not tried |
+| 3 | 3 | kit | 14 | - / - / 46.80 / 59.74 / 86.81 / 140.4 / - | none within 4 columns above the bound |
+| 3 | 4 | kit | 16 | - / - / 46.80 / 61.38 / 88.95 / 140.4 / - | not tried |
+| 3 | 2 | NMOS 0.4 um | 13 | - / - / 41.32 / 56.75 / 87.05 / 132.7 / - | not tried |
+| 3 | 2 | NMOS 0.5 um | 13 | - / - / 44.69 / 57.06 / 87.28 / 137.8 / - | not tried |
+| 3 | 3 | NMOS 0.5 um | 14 | - / - / 44.69 / 58.94 / 87.99 / 137.8 / - | not tried |
+| 4 | 3 | NMOS 0.5 um | 15 | 13.76 / 33.21 / 44.69 / 62.62 / 91.39 / 137.8 / 212.9 | none within 8 columns (with kit inverter) |
+| 4 | 4 | kit | 16 | 15.50 / 35.06 / 46.80 / 64.86 / 93.90 / 140.4 / 216.4 | none within 8 columns above the bound |
+
+"NMOS 0.4 um" and "0.5 um" narrow the inverter's NMOS, with its PMOS at the kit's 1.12 um. Four PMOS pairs with
+four NMOS pairs, or with three and the 0.5 um inverter NMOS, exceed sg13g2_nand2_1 at every load at tt; at ss
+the first gave 10.05 / 26.53 / 36.39 /
+52.10 / 77.50 / 118.4 / 185.5 fC against the kit's 8.625 / 24.09 / 33.59 / 48.89 / 73.55 / 113.9 / 180.5, with
+Y struck on its n-diffusion the weakest case at every load. The same circuit written as four separate guard gates,
+each with its own inner nodes, gave the same figures at both corners. The layouts were searched with the
+library's options, with the default 16 placements and 16 layouts a column count ("within 4 columns") or with 64
+of each ("within 8 columns", 1 h 26 min for four PMOS and three NMOS pairs, 1 h 35 min for four and four, each
+up to 1.3 GB), and the four separate guard gates also found none within 4 columns. Every candidate that exceeds
+the kit cell at the middle loads is wider than three times its width, so the cell keeps the kit's widths and is
+listed in signoff/pending as softer at 23.4 to 180 fF (doc/cells.md). A stronger inverter moves the weak spot
+to the heavy load: with the inverter doubled, g struck on its p-diffusion at A = 0, B = 1 drives Y down through
+the stronger NMOS from 42.8 fC at tt and 300 fF.
 
 ## The voter and the Schmitt buffer
 
