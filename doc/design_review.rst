@@ -956,9 +956,9 @@ rows S5 to S8 from building beset_gdmr_nand2_1.
        the heavy load at 28 fC at tt, because the feedback device lifts the stack's inner node and starves the
        pull-down; a doubled output inverter, the usual remedy at the output, made yn weaker still.
      - major
-     - beset_stbuf_1 has both series stacks doubled, 0.5 um feedback devices, and the kit inverter with a 0.3 um
-       PMOS beside it. Its hysteresis fell from 341 to 185 mV at tt.
-     - The four qcrit goals of beset_stbuf_1 in signoff/beset.toml.
+     - beset_stbuf_1 has three copies of each series stack, 0.5 um feedback devices, and the kit inverter with a
+       0.3 um PMOS beside it. Its hysteresis is 139 mV at tt, against 341 mV at the kit's widths.
+     - The eight qcrit goals of beset_stbuf_1 in signoff/beset.toml.
    * - S10
      - At the heavy load a voter whose output stage equals sg13g2_a21o_1's ties with it, and a stronger pull-up
        makes yn, held high by one series PMOS pair, the weak node (201 fC with a 0.3 um PMOS added).
@@ -971,3 +971,9 @@ rows S5 to S8 from building beset_gdmr_nand2_1.
      - major
      - None: guard stacks of four copies pass on the CDL, need 16 sites and found no routing.
      - Goals at 23.4 and 64.8 fF; signoff/pending.
+   * - S12
+     - beset_stbuf_1 upset at 0.61 to 0.86 of sg13g2_buf_1's charge at 108 and 180 fF: feedback starved yn's
+       restoring stack.
+     - major
+     - Three copies of each series stack; above the kit cell at every load.
+     - Goals at 108 and 180 fF.

@@ -9,7 +9,7 @@ module beset_stbuf_1 (A, Y);
 	buf (Y, A);
 
 	specify
-		(A => Y) = (0.156, 0.172);
+		(A => Y) = (0.149, 0.164);
 	endspecify
 
 endmodule

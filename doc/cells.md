@@ -3,7 +3,9 @@
 ## The five central cells
 
 The five central cells beside their kit cells, from the build of the commit that adds beset_maj3_1 and
-beset_stbuf_1 (`make`, then `make views`, on 2026-12-23) and the `signoff run` after it. Timing and leakage are
+beset_stbuf_1 (`make`, then `make views`, on 2026-12-23) and the `signoff run` after it, and for beset_stbuf_1 from
+the build of its resizing for the middle loads (`make -k all`, then `make views`, on 2026-12-24) and the
+`signoff run` after that. Timing and leakage are
 read from views/lib and the kit's Liberty files at an input slew of 96.6 ps and a load of 23.4 fF. The delay is the larger of the rise and fall delays over every
 input (for beset_guard2_1, its three-state enable arcs), and leakage is the cell's mean over its input states. The
 critical charge is the least over nodes, polarities and the allowed states, at the light (1 fF) and heavy (300 fF)
@@ -16,11 +18,11 @@ signoff report.
 | beset_guard2_1 | sg13g2_nand2_1 | 6 / 4 | 1.50 | 125.7 / 165.6 | 177.8 / 246.0 | 56.4 / 81.2 | 17.83 / 217.8 (13.30 / 210.0) | 1.341 / 1.037 | 1.385 / 1.034 |
 | beset_gdmr_nand2_1 | sg13g2_nand2_1 | 13 / 4 | 3.25 | 219.8 / 165.6 | 338.9 / 246.0 | 215.7 / 81.2 | 14.12 / 217.0 (13.30 / 210.0) | 1.061 / 1.033 | 1.209 / 1.030 |
 | beset_maj3_1 | sg13g2_a21o_1 | 10 / 7 | 1.43 | 191.0 / 196.9 | 287.1 / 292.8 | 163.4 / 158.3 | 15.26 / 219.4 (12.77 / 216.8) | 1.196 / 1.012 | 1.200 / 1.009 |
-| beset_stbuf_1 | sg13g2_buf_1 | 11 / 4 | 2.75 | 172.2 / 149.2 | 252.0 / 217.9 | 185.3 / 110.3 | 20.77 / 225.0 (16.25 / 216.8) | 1.278 / 1.038 | 1.260 / 1.030 |
+| beset_stbuf_1 | sg13g2_buf_1 | 13 / 4 | 3.25 | 164.0 / 149.2 | 240.6 / 217.9 | 233.2 / 110.3 | 20.86 / 225.2 (16.25 / 216.8) | 1.283 / 1.039 | 1.269 / 1.030 |
 
 Every ratio of critical charge at these two loads is above the goals' 1.005. At the loads between,
-beset_gdmr_nand2_1 is softer than sg13g2_nand2_1 and beset_stbuf_1 is softer than sg13g2_buf_1 at 108 and
-180 fF (signoff/pending). For context only, the talk "Gate-Level Techniques for
+beset_gdmr_nand2_1 is softer than sg13g2_nand2_1 and beset_stbuf_1 exceeds sg13g2_buf_1 (their sections below).
+For context only, the talk "Gate-Level Techniques for
 Mitigation of Single Event Transients (SETs) in Combinational Circuits" (section 4) gives, against the library's
 x1 cell, an area of 1.99 and a delay of 105 ps against 73 ps for its transmission-gate inverter, 2.92 and 189
 against 85 ps for the GDMR NAND2, and 2.3 and 165 against 103 ps for the Schmitt-trigger buffer. It has no row
@@ -44,18 +46,39 @@ counts. The build's solve took 278.8 s and 470 MB, over the architecture's 60 s 
 
 ## beset_stbuf_1
 
-The Schmitt buffer is the six-transistor Schmitt trigger with its two series stacks repeated (eight devices at
-the kit's single-stage widths), two 0.5 um feedback devices, and the kit inverter with a 0.3 um PMOS beside it.
-The feedback devices tie the PMOS stack's inner node p1 to VSS and the NMOS stack's n1 to VDD, so each has the
-other row's rail on a terminal. Their strips run across the far row to that rail, and the generator places them
-at the two edges of the cell (doc/generator.md, Placement). The PMOS row reads MP2 at the left edge, an empty
-column, the two stacks, the inverter, another empty column and MP3, and the NMOS row has MN2 at the right edge. It is 11 sites wide
-against sg13g2_buf_1's 4, with 5 hit points on A and on Y.
+The Schmitt buffer is the six-transistor Schmitt trigger with its two series stacks in three parallel copies
+(twelve devices at the kit's single-stage widths), two 0.5 um feedback devices, and the kit inverter with a
+0.3 um PMOS beside it. The feedback devices tie the PMOS stack's inner node p1 to VSS and the NMOS stack's n1 to
+VDD, so each has the other row's rail on a terminal. Their strips run across the far row to that rail, and the
+generator places them at the two edges of the cell (doc/generator.md, Placement). The PMOS row reads MP2 at the
+left edge, an empty column, the three stacks, the inverter, another empty column and MP3, and the NMOS row has
+the stacks and the inverter under them and MN2 at the right edge. It is 13 sites wide against sg13g2_buf_1's 4,
+with 4 hit points on A and 5 on Y.
 
-The first build had no rule for such strips. Its feedback strips met in one column and joined VDD and VSS, the
-generator took that for a routing at 12 sites, and signoff's extraction refused the layout. With the rules, the
-search found no placement at 7 or 8 columns, and at 9 columns (11 sites) one layout routed and one was shown
-unroutable before the comparisons' budget ran out with 50 not compared (`objective:beset_stbuf_1`). The solve took 275.3 s and 429 MB.
+The search found no placement at 10 columns, and at 11 columns (13 sites) two layouts routed, three were shown
+unroutable and one was left undecided at the probe's limit, before the comparisons' budget ran out with 57 not
+compared (`objective:beset_stbuf_1`). The solve took 327.1 s and 486 MB, run alone (`/usr/bin/time`), over the
+architecture's 60 s a cell (`budget:maj3_stbuf_solve`).
+
+It exceeds sg13g2_buf_1 at every load of the Liberty index at tt and ss. The figures are from
+`python3 -m set.qcrit` with `--loads` naming all seven, run outside signoff with the corner headers of
+signoff/beset.toml on the `signoff extract` netlists of this layout and of sg13g2_buf_1; the `signoff run` after
+the build, which benches 1, 108, 180 and 300 fF, gave the same figures there, and its eight goals passed.
+
+| load (fF) | tt, ours / kit (fC) | ratio tt | ss, ours / kit (fC) | ratio ss | weakest case, ours (tt; ss where it differs) |
+|---|---|---|---|---|---|
+| 1 | 20.86 / 16.25 | 1.284 | 13.64 / 10.74 | 1.270 | Y, n-diffusion, A = 1 |
+| 23.4 | 40.70 / 22.26 | 1.828 | 30.31 / 16.09 | 1.884 | Y, n-diffusion, A = 1 |
+| 39 | 45.42 / 24.40 | 1.861 | 33.28 / 17.97 | 1.852 | yn, n-diffusion, A = 0 |
+| 64.8 | 48.60 / 30.39 | 1.599 | 36.29 / 22.81 | 1.591 | yn, n-diffusion, A = 0 |
+| 108 | 59.06 / 44.75 | 1.320 | 48.61 / 45.25 | 1.074 | yn, n-diffusion, A = 0 |
+| 180 | 119.7 / 108.5 | 1.103 | 123.6 / 118.8 | 1.040 | yn, n-diffusion, A = 0; Y, p-diffusion, A = 0 |
+| 300 | 225.2 / 216.8 | 1.039 | 191.5 / 185.8 | 1.031 | Y, n-diffusion, A = 1; Y, p-diffusion, A = 0 |
+
+The third stack copies cost two sites, 48 more pW of leakage at tt (233.2 against 185.3 pW) and input
+capacitance (A 19.6 fF at tt against 13.8 fF), and the delay at 96.6 ps and 23.4 fF fell from 172.2 to 164.0 ps
+at tt and from 252.0 to 240.6 ps at ss. The width is 3.25 times sg13g2_buf_1's; the talk cited above gives an
+area of 2.3 times for its Schmitt-trigger buffer.
 
 ## beset_gdmr_nand2_1
 

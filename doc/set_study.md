@@ -200,12 +200,31 @@ Candidates of beset_stbuf_1 on the CDL at tt, against sg13g2_buf_1's 16.06 fC (l
 | two | 0.5 um | two kit inverters | 27.32 | 54.93 | yn, p-diffusion, A = 1 |
 | two | 0.3 um | kit inverter and a 0.5 um PMOS | 21.22 | 222.7 | yn, n-diffusion, A = 0 |
 | two | 0.3 um | kit inverter and a 0.3 um PMOS | 19.94 | 224.1 | Y, n-diffusion, A = 1 |
-| two | 0.5 um | kit inverter and a 0.3 um PMOS (chosen) | 19.94 | 224.1 | Y, n-diffusion, A = 1 |
+| two | 0.5 um | kit inverter and a 0.3 um PMOS | 19.94 | 224.1 | Y, n-diffusion, A = 1 |
 
 With single stacks, yn held low at A = 1 is restored through two series NMOS while the feedback NMOS lifts
-their inner node n1, so a strike on yn keeps it high for hundreds of picoseconds. The chosen cell keeps yn at
-296 and 312 fC at the heavy load, above Y, and by the estimate below its wider feedback devices give more
-hysteresis than 0.3 um ones at the same figures. On the CDL at ss it reached 12.73 and 190.6 fC against the kit's 10.53 and 186.0.
+their inner node n1, so a strike on yn keeps it high for hundreds of picoseconds. The last row's output stage
+and feedback devices are the cell's. At the middle loads its two stacks were not enough: a strike on yn's
+n-diffusion at A = 0 turns on the feedback PMOS, which pulls p1 towards VSS and starves the pull-up that should
+restore yn, and the output stage then swings 108 to 180 fF. Candidates at every load of the index, on the CDL
+at tt with the strike times of set/strike.toml, against sg13g2_buf_1's extracted netlist:
+
+| PMOS stacks | NMOS stacks | feedback | tt at 1 / 23.4 / 39 / 64.8 / 108 / 180 / 300 fF (fC) | weakest case at 180 fF |
+|---|---|---|---|---|
+| sg13g2_buf_1 | | | 16.25 / 22.26 / 24.40 / 30.39 / 44.75 / 108.5 / 216.8 | |
+| two | two | 0.5 um | 19.83 / 30.20 / 31.88 / 33.74 / 38.63 / 64.80 / 224.1 | yn, n-diffusion, A = 0 |
+| two | two | PMOS 0.3 um | 19.83 / 30.36 / 32.22 / 34.48 / 41.01 / 70.28 / 224.1 | yn, p-diffusion, A = 1 |
+| three | two | 0.5 um | 19.83 / 38.22 / 39.59 / 41.23 / 47.59 / 74.80 / 224.1 | yn, p-diffusion, A = 1 |
+| three | two | PMOS 0.3 um | 19.83 / 37.91 / 39.27 / 40.78 / 47.33 / 75.00 / 224.1 | yn, p-diffusion, A = 1 |
+| three | three | 0.5 um (chosen) | 19.57 / 39.82 / 44.96 / 48.11 / 58.62 / 116.6 / 224.1 | yn, n-diffusion, A = 0 |
+| three | three | NMOS 0.3 um | 19.57 / 39.82 / 44.60 / 47.72 / 58.31 / 117.6 / 224.1 | yn, n-diffusion, A = 0 |
+| three | four | 0.5 um | 19.41 / 39.71 / 46.07 / 49.30 / 61.05 / 119.8 / 224.1 | yn, n-diffusion, A = 0 |
+
+Every candidate has the kit inverter and a 0.3 um PMOS as its output stage, and "PMOS 0.3 um" or "NMOS 0.3 um"
+narrows one feedback device, the other staying at 0.5 um. A narrower feedback device gained under 10 %, and a
+third PMOS stack alone moved the weak case to yn's p-diffusion at A = 1, which the NMOS stack restores. With
+three of each, yn is restored soon enough at 180 fF; a fourth NMOS stack gained 3 % more there for two more
+devices, so the cell has three. Its extracted figures at every load are in doc/cells.md.
 
 Candidates of beset_maj3_1 on the CDL at tt, against sg13g2_a21o_1's 13.01 fC and 216.4 fC:
 
@@ -221,17 +240,18 @@ grows by a quarter. A PMOS wider than 1.12 um does not fit the row, and 0.3 um i
 contact, so the pull-up was split into two 0.6 um devices that share their drain (1.2 um in all). On the CDL at ss
 it reached 11.05 and 187.5 fC against the kit's 9.555 and 185.5 fC.
 
-The built cells, from the `signoff run` of the build that adds them:
+The built cells, from the `signoff run` of the build that adds them, and for beset_stbuf_1 of the build of its
+three stacks:
 
 | cell | corner | 1 fF (fC) | 300 fF (fC) | kit cell, 1 fF / 300 fF (fC) | ratios |
 |---|---|---|---|---|---|
 | beset_maj3_1 | tt | 15.26 | 219.4 | 12.77 / 216.8 | 1.196 / 1.012 |
 | beset_maj3_1 | ss | 11.32 | 187.5 | 9.428 / 185.8 | 1.200 / 1.009 |
-| beset_stbuf_1 | tt | 20.77 | 225.0 | 16.25 / 216.8 | 1.278 / 1.038 |
-| beset_stbuf_1 | ss | 13.54 | 191.3 | 10.74 / 185.8 | 1.260 / 1.030 |
+| beset_stbuf_1 | tt | 20.86 | 225.2 | 16.25 / 216.8 | 1.283 / 1.039 |
+| beset_stbuf_1 | ss | 13.64 | 191.5 | 10.74 / 185.8 | 1.269 / 1.030 |
 
-All eight goals passed. beset_maj3_1 clears the heavy load by only 0.9 to 1.2 %, which is more than the goals'
-0.5 % stop but not by much.
+All eight goals at 1 fF and 300 fF passed, and so did beset_stbuf_1's four at 108 and 180 fF. beset_maj3_1
+clears the heavy load by only 0.9 to 1.2 %, which is more than the goals' 0.5 % stop but not by much.
 
 ## The Schmitt buffer's hysteresis
 
@@ -240,22 +260,24 @@ hand estimate of the thresholds is a closed-form calculation with the square-law
 Schmitt trigger, evaluated from the device widths. On the way up,
 the inner stack device starts to conduct once A exceeds n1 by Vtn, where n1 is set by the lower stack device
 against the feedback NMOS, which gives V+ = (VDD + r Vtn) / (1 + r) with r = sqrt(W_stack / W_feedback). On the
-way down, V- = r_p (VDD - |Vtp|) / (1 + r_p) in the same way. The stacks are doubled, so r = sqrt(1.48 / 0.5) =
-1.72 and r_p = sqrt(2.24 / 0.5) = 2.12. The threshold voltages were read off a DC sweep of one sg13_lv_nmos
-(0.74 um) and one sg13_lv_pmos (1.12 um) at |Vds| = VDD, by extrapolating the square root of the drain current
-at its steepest point: 0.433 and 0.376 V at tt, 0.405 and 0.372 V at ss.
+way down, V- = r_p (VDD - |Vtp|) / (1 + r_p) in the same way. Each stack has three copies, so
+r = sqrt(2.22 / 0.5) = 2.11 and r_p = sqrt(3.36 / 0.5) = 2.59. The threshold voltages were read off a DC sweep
+of one sg13_lv_nmos (0.74 um) and one sg13_lv_pmos (1.12 um) at |Vds| = VDD, by extrapolating the square root of
+the drain current at its steepest point: 0.433 and 0.376 V at tt, 0.405 and 0.372 V at ss.
 
 | cell | corner | rising (V) | falling (V) | hysteresis (mV) | hand estimate (V) |
 |---|---|---|---|---|---|
-| beset_stbuf_1 | tt | 0.7116 | 0.5269 | 184.6 | 0.715 / 0.560 (155 mV) |
-| beset_stbuf_1 | ss | 0.6428 | 0.4750 | 167.8 | 0.653 / 0.481 (172 mV) |
+| beset_stbuf_1 | tt | 0.6885 | 0.5494 | 139.2 | 0.680 / 0.595 (85 mV) |
+| beset_stbuf_1 | ss | 0.6240 | 0.4936 | 130.4 | 0.622 / 0.511 (111 mV) |
 | sg13g2_buf_1 | tt | 0.6074 | 0.6073 | 0.005 | |
 | sg13g2_buf_1 | ss | 0.5478 | 0.5478 | 0.008 | |
 
-The estimate is within 3 to 10 mV of the rising threshold and 6 to 33 mV of the falling one. It ignores the body
+The estimate is within 2 to 9 mV of the rising threshold and 17 to 46 mV of the falling one, so it gives 39 %
+and 15 % less hysteresis than the bench at tt and ss. It ignores the body
 effect of the feedback devices and the short channel, and it takes the lower stack device as saturated where it
 sits near the edge of triode. On a trial netlist with single stacks and kit-width feedback (the plain
-six-transistor circuit) the bench gave 341 mV at tt, so the sizing for critical charge cost about half of the hysteresis.
+six-transistor circuit) the bench gave 341 mV at tt, so the sizing for critical charge cost about three fifths
+of the hysteresis.
 As a second simulation, a DC sweep along each branch came within 0.14 mV of the bench on that trial netlist (run
 outside the tests), and tests/test_set_hysteresis.py holds a plain inverter's two thresholds to a DC sweep.
 
@@ -278,12 +300,12 @@ The Schmitt buffer against sg13g2_buf_1, each sense on its own (a positive pulse
 
 | cell | corner | least (ps) | positive (ps) | negative (ps) |
 |---|---|---|---|---|
-| beset_stbuf_1 | tt | 51.67 | 51.67 | 60.87 |
-| beset_stbuf_1 | ss | 77.12 | 77.12 | 91.96 |
+| beset_stbuf_1 | tt | 45.76 | 45.76 | 54.57 |
+| beset_stbuf_1 | ss | 67.89 | 67.89 | 81.45 |
 | sg13g2_buf_1 | tt | 37.46 | 37.46 | 40.53 |
 | sg13g2_buf_1 | ss | 53.91 | 53.91 | 57.63 |
 
-At tt it filters pulses 14.2 ps wider than the kit buffer.
+It filters pulses 8.3 ps wider than the kit buffer at tt and 14.0 ps wider at ss.
 
 The new figures are from the `signoff run` above, and the old ones from `python3 -m set.pulse` on the old
 layouts' netlists. A goal holds beset_tgf_inv_1's figure at tt at no less than the old 33.17 ps.
