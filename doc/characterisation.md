@@ -53,8 +53,9 @@ cells do.
 The enable hold is a convention worth knowing about. While the guard gate's output floats, the inner stack node
 joined to it keeps drifting, and the longer the output has floated, the later a lightly loaded output switches on
 the next enable edge. At tt, slew 1.263 ns and 1 fF, the rise from A took 30.1 ps after 0.5 ns of floating,
-32.7 ps after 2.5 ns and 36.2 ps after 11 ns. We use 2.5 ns, which is about as long as the sign-off's own
-trials leave the output floating.
+32.7 ps after 2.5 ns and 36.2 ps after 11 ns. The tables start the output exactly at the other rail after 0.2 ns
+of float, as the sign-off's arcs check does. When the other input has just switched, its edge pushes the floating
+output past the rail, so at light loads the enable delay in use is longer than the table.
 
 A floating output's leakage is taken at the operating point, where the output sits at the level that the
 leakage currents hold it (0.93 V for beset_guard2_1 with A = 1 and B = 0 at tt). Its `when` names only the
