@@ -944,11 +944,10 @@ rows S5 to S8 from building beset_gdmr_nand2_1.
      - With the voter, the Schmitt buffer and their kit cells, the SET benches would have taken about 67 CPU
        minutes (estimated from the CDL runs) against their 45, because every run settled for 15 ns at a 2 ps step.
      - major
-     - Each load has its own strike time and window (2 ns and 2 ns at the light load, 10 ns and 4 ns at the heavy
-       one). On the extracted netlists of four cells every cell figure stayed the same in 0.43 to 0.54 of the CPU time,
-       driven cases that are no cell's least moved by up to 1.1 %, and beset_guard2_1's floating states,
-       which are reported apart, by up to 9.1 %. The five cells and four kit cells took 29.9 CPU
-       minutes in the local ``signoff run`` of the build that adds beset_maj3_1 and beset_stbuf_1.
+     - Each load has its own strike time and window (now 2 ns and 1 ns at the light load, 8 ns and 2 ns at the
+       heavy one). Each shortening was checked on extracted netlists against the times before (set/strike.toml).
+       With the middle loads, the critical-charge benches took 37.9 CPU minutes outside signoff on the netlists of
+       the ``.ci/run`` of fcb5582, which had taken 51.3 with the longer times.
      - The set_budget stage of ``make test``, which fails past the budget, and the settings tests of
        tests/test_set_qcrit.py.
    * - S9

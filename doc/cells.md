@@ -62,8 +62,9 @@ architecture's 60 s a cell (`budget:maj3_stbuf_solve`).
 
 It exceeds sg13g2_buf_1 at every load of the Liberty index at tt and ss. The figures are from
 `python3 -m set.qcrit` with `--loads` naming all seven, run outside signoff with the corner headers of
-signoff/beset.toml on the `signoff extract` netlists of this layout and of sg13g2_buf_1; the `signoff run` after
-the build, which benches 1, 108, 180 and 300 fF, gave the same figures there, and its eight goals passed.
+signoff/beset.toml and the strike times of 55242ae, on the `signoff extract` netlists of this layout and of
+sg13g2_buf_1; the `signoff run` after the build, which benches 1, 108, 180 and 300 fF, gave the same figures
+there, and its eight goals passed.
 
 | load (fF) | tt, ours / kit (fC) | ratio tt | ss, ours / kit (fC) | ratio ss | weakest case, ours (tt; ss where it differs) |
 |---|---|---|---|---|---|
@@ -135,8 +136,8 @@ X1_n1 never upset the cell within the bench's range of 1000 fC. The four goals a
 signoff/beset.toml passed.
 
 At every load of the Liberty index, from `python3 -m set.qcrit` with `--loads` naming all seven, run outside
-signoff with the corner headers of signoff/beset.toml on the `signoff extract` netlists of this layout (built
-from the sources of 6b1520f) and of sg13g2_nand2_1. CI benches 23.4 and 64.8 fF besides the two ends; the four
+signoff with the corner headers of signoff/beset.toml and the strike times of 55242ae, on the `signoff extract`
+netlists of this layout (built from the sources of 6b1520f) and of sg13g2_nand2_1. CI benches 23.4 and 64.8 fF besides the two ends; the four
 goals there fail and signoff/pending lists them.
 
 | load (fF) | tt, ours / kit (fC) | ratio tt | ss, ours / kit (fC) | ratio ss | weakest case, ours |

@@ -26,9 +26,9 @@ nodes. In beset_guard2_1 at A = B = 0 the NMOS stack node floats below VSS after
 n-diffusion strike moves Y.
 
 Every input state that the function allows is benched, and the held level is set by a transient. The inputs
-start at the opposite levels and switch at 0.2 ns. The strike comes at 2 ns at the light load and at 10 ns at the
-heavy one, after the output has settled at that load even at ss, and the run ends 2 ns and 4 ns after it. Each
-middle load has its own times in set/strike.toml (2 to 6 ns, and windows of 2 to 3 ns). A case
+start at the opposite levels and switch at 0.2 ns. The strike comes at 2 ns at the light load and at 8 ns at the
+heavy one, after the output has settled at that load even at ss, and the run ends 1 ns and 2 ns after it. Each
+middle load has its own times in set/strike.toml (2 to 6 ns, and windows of 1 to 2 ns). A case
 whose output is not within 10 % of VDD of its rail at the strike fails the bench.
 A floating state of beset_guard2_1 (A and B differ) is reached from each driven neighbour and holds that
 neighbour's level. These states are reported apart, because a strike there meets only the node's own
@@ -142,7 +142,7 @@ does, which gives d = 0.5 um x ln(2 x 1000 / 28.84 - 1) = 2.12 um. The extracted
 The guard gate and the output inverter were sized together on flat CDL netlists of candidates (no wiring, each
 source and drain given 0.29 um of diffusion), with `python3 -m set.qcrit` run outside signoff at all seven loads
 of the Liberty index or at the four middle ones, with the corner headers of signoff/beset.toml and the strike
-times of set/strike.toml. A PMOS wider than 1.12 um does not fit the row, so a wider stack is written as parallel
+times of 55242ae. A PMOS wider than 1.12 um does not fit the row, so a wider stack is written as parallel
 copies of the series pair, which share the inner node. The kit row is sg13g2_nand2_1's extracted netlist under
 the same bench. The width is the generator's lower bound for the circuit (its column bound and the two edge
 sites); three times sg13g2_nand2_1 is 12 sites.
@@ -207,7 +207,7 @@ their inner node n1, so a strike on yn keeps it high for hundreds of picoseconds
 and feedback devices are the cell's. At the middle loads its two stacks were not enough: a strike on yn's
 n-diffusion at A = 0 turns on the feedback PMOS, which pulls p1 towards VSS and starves the pull-up that should
 restore yn, and the output stage then swings 108 to 180 fF. Candidates at every load of the index, on the CDL
-at tt with the strike times of set/strike.toml, against sg13g2_buf_1's extracted netlist:
+at tt with the strike times of 55242ae, against sg13g2_buf_1's extracted netlist:
 
 | PMOS stacks | NMOS stacks | feedback | tt at 1 / 23.4 / 39 / 64.8 / 108 / 180 / 300 fF (fC) | weakest case at 180 fF |
 |---|---|---|---|---|
@@ -327,9 +327,9 @@ with something independent:
 `make test` prints the benches' CPU time after `signoff run` (`python3 -m set.budget`), against the 45 CPU
 minutes that the architecture sets for the SET benches. In the `.ci/run` on a fresh clone of a693f16 they took
 23.7 CPU minutes in 14 bench runs, with the strike at 15 ns at both loads. The voter and the Schmitt buffer with
-their kit cells would have added about 44 minutes by their CDL runs, so each load now has its own strike time and
-window (2 ns and 2 ns at the light load, 10 ns and 4 ns at the heavy one), and the light-load runs no longer wait
-out the heavy load's settle. We ran the bench both ways outside signoff:
+their kit cells would have added about 44 minutes by their CDL runs, so each load got its own strike time and
+window (at first 2 ns and 2 ns at the light load, 10 ns and 4 ns at the heavy one), and the light-load runs no
+longer wait out the heavy load's settle. We ran the bench both ways outside signoff:
 
 | cell | netlist | corner | strike at 15 ns, CPU (s) | per load, CPU (s) | cell figures | other cases |
 |---|---|---|---|---|---|---|
@@ -343,6 +343,17 @@ The CPU times of this table are the process times that `time` gave for each run,
 local `signoff run` of the build that adds beset_maj3_1 and beset_stbuf_1, the benches of the five cells and
 their four kit cells took 29.9 CPU minutes in 30 bench runs. The GDMR NAND2's split strike at tt moved from 40.74
 to 40.30 fC, within the 2 % stop of a case that decides no goal.
+
+With the middle loads of beset_gdmr_nand2_1 and beset_stbuf_1 and their kit cells, the `.ci/run` on a fresh clone
+of fcb5582 (8 cores, an empty HOME) took 51.3 CPU minutes in the SET benches, and `make test` failed at its
+set_budget stage. The windows were then cut to 1 ns at the light load and at 23.4 to 64.8 fF and to 2 ns at 108
+fF, 180 fF and the heavy load, and the heavy load's strike moved from 10 to 8 ns (set/strike.toml). On the
+netlists that signoff extracted in that run, `python3 -m set.qcrit` outside signoff, at the loads that signoff
+benches, gave the same figure in 1294 of the 1296 cases at tt and ss: sg13g2_nand2_1 at 300 fF and ss went from
+180.5 to 180.0 fC, one step of the 0.5 % bisection, and g of beset_gdmr_nand2_1 on its p-diffusion at A = B = 0,
+300 fF and ss from 1000 to 989.9 fC, a case that decides no goal. The 18 runs took 37.9 CPU minutes against
+the 50.7 of the critical-charge benches in that CI run, both with eight benches at a time. A heavy-load strike
+at 6 ns moved sg13g2_nand2_1 at ss by 4.0 %, so the output there is still settling at 6 ns.
 
 ## Not built yet
 
