@@ -946,8 +946,8 @@ rows S5 to S8 from building beset_gdmr_nand2_1.
      - major
      - Each load has its own strike time and window (now 2 ns and 1 ns at the light load, 8 ns and 2 ns at the
        heavy one). Each shortening was checked on extracted netlists against the times before (set/strike.toml).
-       With the middle loads, the critical-charge benches took 37.9 CPU minutes outside signoff on the netlists of
-       the ``.ci/run`` of fcb5582, which had taken 51.3 with the longer times.
+       The critical-charge benches run with ``--least-only`` under signoff: on the netlists of the ``.ci/run`` of
+       2dd7573 they took 28.2 CPU minutes outside signoff against that run's 50.3, every figure within 0.35 %.
      - The set_budget stage of ``make test``, which fails past the budget, and the settings tests of
        tests/test_set_qcrit.py.
    * - S9

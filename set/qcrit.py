@@ -214,6 +214,27 @@ def refine(strike, bracket, stop):
     return narrow(upsets, bracket, stop)
 
 
+def bisect_every(results, settings):
+    """The full table: every case bisected to the stop, in the order given."""
+    for result in results:
+        result.bracket = bisect(result.strike, result.start, settings.bottom, settings.top, settings.stop)
+
+
+def bisect_least(cases, settings):
+    """The least figure only (the BESET architecture, section Build and CI).
+
+    The cases run in rising order of their start charge. Each first strikes at the least upper charge found so far
+    (the top of the range before any), and one that does not upset there lies above the least and is not bisected.
+    """
+    best = None
+    for result in sorted(cases, key=lambda case: case.start):
+        ceiling = settings.top if best is None else best.bracket.upper
+        result.ceiling = None if best is None else ceiling
+        result.bracket = bisect(result.strike, result.start, settings.bottom, ceiling, settings.stop)
+        if not result.bracket.above and (best is None or result.bracket.upper < best.bracket.upper):
+            best = result
+
+
 def least(results):
     """The result with the least upper charge; above-range results count as larger than any charge. None if all are."""
     inside = [result for result in results if not result.bracket.above]
@@ -265,6 +286,9 @@ class Result:
     load: str
     bracket: Bracket = None
     pair: Pair = None    # set for a split strike, whose node is the pair's label
+    start: float = 0.0   # fC: where the bisection starts, the node's capacitance times VDD
+    ceiling: float = None  # fC: set where the least-only search struck no higher than the least found so far
+    strike: object = None
 
     @property
     def split(self):
@@ -468,7 +492,7 @@ def start_charge(subckt, node, output, load, vdd):
 
 
 def run_bench(cell_name, netlist, header, vdd, corner, work, settings, pdk_root, liberty=None, program="ngspice",
-              replicas=None):
+              replicas=None, least_only=False):
     cell = cells.liberty_cell(cell_name, liberty or cells.liberty_path(cell_name, pdk_root))
     try:
         text = Path(netlist).read_text()
@@ -505,16 +529,15 @@ def run_bench(cell_name, netlist, header, vdd, corner, work, settings, pdk_root,
                 for index, (node, diffusion) in enumerate(nodes):
                     result = Result(history, node, diffusion, load_name)
                     result.strike = (lambda charge, b=bench, i=index, c=load: b.strike(i, c, charge))
-                    start = start_charge(subckt, node, cell.output, load, vdd)
-                    result.bracket = bisect(result.strike, start, settings.bottom, settings.top, settings.stop)
+                    result.start = start_charge(subckt, node, cell.output, load, vdd)
                     results.append(result)
                 for index, pair in enumerate([] if history.floating else pairs):
                     result = Result(history, pair.label, pair.row, load_name, pair=pair)
                     result.strike = (lambda charge, b=bench, i=index, c=load: b.split(i, c, charge))
-                    start = sum(start_charge(subckt, node, cell.output, load, vdd)
-                                for node in (pair.first, pair.second))
-                    result.bracket = bisect(result.strike, start, settings.bottom, settings.top, settings.stop)
+                    result.start = sum(start_charge(subckt, node, cell.output, load, vdd)
+                                       for node in (pair.first, pair.second))
                     results.append(result)
+        search(results, settings, least_only)
 
         # split strikes have their own figure and never decide a goal
         for load_name in settings.loads:
@@ -528,6 +551,16 @@ def run_bench(cell_name, netlist, header, vdd, corner, work, settings, pdk_root,
     return cell, results
 
 
+def search(results, settings, least_only):
+    """Bisect the cases: every one, or with least_only each load's driven single strikes by bisect_least, and the
+    floating states and split strikes, which have figures of their own, in full."""
+    if least_only:
+        for load_name in settings.loads:
+            bisect_least([result for result in results if result.load == load_name and not result.history.floating
+                          and not result.split], settings)
+    bisect_every([result for result in results if result.bracket is None], settings)
+
+
 def write_table(path, results):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as stream:
@@ -539,8 +572,12 @@ def write_table(path, results):
             writer.writerow([result.load, result.history.label(), result.history.label("start"), result.history.held,
                              "yes" if result.history.floating else "no", "split" if result.split else "single",
                              result.node, result.diffusion,
-                             "above range" if bracket.above else f"{bracket.upper:.4g}", f"{bracket.lower:.4g}",
+                             above_text(result) if bracket.above else f"{bracket.upper:.4g}", f"{bracket.lower:.4g}",
                              "" if bracket.above else f"{bracket.upper:.4g}", bracket.runs])
+
+
+def above_text(result):
+    return "above range" if result.ceiling is None else f"above the least, {result.ceiling:.4g}"
 
 
 def describe(result):
@@ -589,6 +626,9 @@ def main(argv=None):
     parser.add_argument("--replicas", help="default: build/beset/CELL.json for our cells, none for sg13g2 cells")
     parser.add_argument("--loads", default="light,heavy",
                         help="the loads of set/strike.toml to strike at, by name (default: light,heavy)")
+    parser.add_argument("--least-only", action="store_true",
+                        help="bisect only the cases that upset below each load's least so far, as CI does; the "
+                             "table then gives the others as above the least")
     arguments = parser.parse_args(argv)
     for name in ("netlist", "header", "vdd", "corner", "work", "pdk_root"):
         if getattr(arguments, name) in (None, ""):
@@ -598,7 +638,7 @@ def main(argv=None):
         settings = choose_loads(load_settings(arguments.strike), arguments.loads.split(","))
         cell, results = run_bench(arguments.cell, arguments.netlist, arguments.header, float(arguments.vdd),
                                   arguments.corner, arguments.work, settings, arguments.pdk_root, arguments.liberty,
-                                  replicas=arguments.replicas)
+                                  replicas=arguments.replicas, least_only=arguments.least_only)
         lines = report(cell, results, settings, settings.top)
     except (BenchError, SpiceError, cells.CellError) as error:
         print(f"set.qcrit: {error}", file=sys.stderr)

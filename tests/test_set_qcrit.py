@@ -68,6 +68,77 @@ def test_goal_candidates_in_both_orders():
     assert qcrit.goal_candidates([above]) == []
 
 
+# least-only search (CI)
+
+def case(threshold_fc, start_fc, node="Y"):
+    """An unbisected case whose fake strike upsets from threshold_fc on."""
+    history = History((("A", 0),), (("A", 1),), 1, False)
+    found = Result(history, node, "n", "light", start=start_fc)
+    found.strike = counted(threshold(threshold_fc) if threshold_fc else (lambda charge: (False, 0.0)))
+    return found
+
+
+def counted(strike):
+    def run(charge):
+        run.charges.append(charge)
+        return strike(charge)
+    run.charges = []
+    return run
+
+
+@pytest.mark.parametrize("weakest_first", [True, False])
+def test_least_only_finds_the_full_tables_least_in_both_orders(weakest_first):
+    settings = qcrit.load_settings()
+    thresholds = [(12.0, 1.0), (30.0, 2.0), (18.0, 3.0)]
+    if not weakest_first:
+        thresholds = [(30.0, 1.0), (18.0, 2.0), (12.0, 3.0)]
+    full = [case(q, start) for q, start in thresholds]
+    quick = [case(q, start) for q, start in reversed(thresholds)]
+    qcrit.bisect_every(full, settings)
+    qcrit.bisect_least(quick, settings)
+    assert qcrit.least(quick).bracket.upper == pytest.approx(qcrit.least(full).bracket.upper, rel=settings.stop)
+    assert qcrit.least(quick).bracket.lower < 12.0 <= qcrit.least(quick).bracket.upper
+    assert sum(item.bracket.runs for item in quick) < sum(item.bracket.runs for item in full)
+
+
+def test_least_only_strikes_a_stronger_case_once_at_the_least():
+    settings = qcrit.load_settings()
+    weak, strong = case(12.0, 1.0), case(12.0 * 1.03, 2.0)
+    qcrit.bisect_least([strong, weak], settings)
+    assert strong.bracket.above and strong.bracket.runs == 1
+    assert strong.strike.charges == [weak.bracket.upper]
+    assert strong.ceiling == weak.bracket.upper and weak.ceiling is None
+
+
+def test_least_only_bisects_a_case_just_below_the_least():
+    settings = qcrit.load_settings()
+    first, lower = case(12.0, 1.0), case(12.0 * 0.97, 2.0)
+    qcrit.bisect_least([first, lower], settings)
+    assert not lower.bracket.above
+    assert lower.bracket.upper <= lower.bracket.lower * (1 + settings.stop)
+    assert qcrit.least([first, lower]) is lower
+
+
+def test_least_only_with_every_case_above_strikes_each_once_at_the_top():
+    settings = qcrit.load_settings()
+    cases = [case(None, 1.0), case(None, 2.0)]
+    qcrit.bisect_least(cases, settings)
+    assert all(item.bracket.above and item.bracket.runs == 1 and item.ceiling is None for item in cases)
+    assert [item.strike.charges for item in cases] == [[settings.top], [settings.top]]
+
+
+def test_table_marks_a_case_above_the_least(tmp_path):
+    settings = qcrit.load_settings()
+    weak, strong = case(12.0, 1.0), case(40.0, 2.0, node="X")
+    qcrit.bisect_least([weak, strong], settings)
+    table = tmp_path / "table.csv"
+    qcrit.write_table(table, [weak, strong])
+    rows = {row["node"]: row for row in csv.DictReader(table.open())}
+    assert rows["X"]["result"] == f"above the least, {weak.bracket.upper:.4g}"
+    assert rows["X"]["upper_fc"] == ""
+    assert float(rows["Y"]["result"]) == pytest.approx(weak.bracket.upper, rel=1e-3)
+
+
 # ngspice sessions that fail
 
 @pytest.fixture

@@ -41,10 +41,18 @@ set/strike.toml names every load of the index, and the bench's `--loads` picks a
 were run once outside CI (doc/cells.md).
 
 Each case first runs at the top of the range (1000 fC, more than twice 300 fF times VDD). A case that does not
-upset there costs that one run and is reported as above the range. Otherwise the charge is bracketed from the node's netlist capacitance times VDD, and bisected in log charge to 2 %. The cases
-whose lower end still lies below the least upper end go on to 0.5 %, because at the heavy load the output stage
-dominates and cells land within a few per cent of each other. The figure is the least upper end over nodes,
-polarities and driven states.
+upset there costs that one run and is reported as above the range. Otherwise the charge is bracketed from the
+node's netlist capacitance times VDD, and bisected in log charge to 2 %. The cases whose lower end still lies
+below the least upper end go on to 0.5 %, because at the heavy load the output stage dominates and cells land
+within a few per cent of each other. The figure is the least upper end over nodes, polarities and driven states.
+
+Under `signoff run` each bench runs with `--least-only`, as the BESET architecture (section Build and CI) asks
+of CI. At each load the driven single strikes run in rising order of their capacitance times VDD, and each first
+strikes at the least upper charge found so far instead of the top of the range. A case that does not upset there
+lies above the least, costs that one run and is written to the table as above the least; one that upsets is
+bisected as above. The figure is the same least upper end, found with fewer runs. The floating states and the
+split strikes have figures of their own and are bisected in full. The full table of every node, which the study
+needs, comes from the bench without the option, run outside CI.
 
 Each input history runs in one ngspice process in pipe mode. Every step is `reset`, then `alter` of the load and
 of the struck node's charge, then `tran`, because an `alter` before `reset` is lost. The whole table goes to
@@ -354,6 +362,13 @@ benches, gave the same figure in 1294 of the 1296 cases at tt and ss: sg13g2_nan
 300 fF and ss from 1000 to 989.9 fC, a case that decides no goal. The 18 runs took 37.9 CPU minutes against
 the 50.7 of the critical-charge benches in that CI run, both with eight benches at a time. A heavy-load strike
 at 6 ns moved sg13g2_nand2_1 at ss by 4.0 %, so the output there is still settling at 6 ns.
+
+The `.ci/run` on a fresh clone of 2dd7573, with those times, still took 50.9 CPU minutes in the SET benches: the
+CPU time of a bench under `signoff run`, beside the other checks, was up to a third above the same bench's in
+the comparison above. The benches now run with `--least-only`. On the netlists that signoff extracted in that
+run, `python3 -m set.qcrit --least-only` outside signoff, at the loads that signoff benches, gave every floating
+and split figure unchanged, and each driven figure within 0.35 % of the full table's (a different bisection
+path inside the same stops), in 28.2 CPU minutes against the 50.3 of the critical-charge benches in that run.
 
 ## Not built yet
 
